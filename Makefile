@@ -1,0 +1,37 @@
+# namsan-tick build and test entry points
+SIGNOFF_CONFIG := signoff/namsan_tick.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all setup tables loop test signoff pending bench clean
+
+all: cosim
+
+-include mk/*.mk
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+# sizing tables (generated, committed)
+tables:
+	$(PYTHON) tools/sizing_tables.py --out tables
+
+# closed loop at one corner, printing its lock figures
+loop: cosim
+	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
+
+# one block bench at one corner: make bench BENCH=dco CORNER=tt
+bench: cosim
+	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER)
+
+# pytest, then the whole sign-off; SIGNOFF OPEN passes, FAIL and ERROR fail
+test: cosim
+	$(PYTHON) -m pytest -q tests
+	signoff run $(SIGNOFF_CONFIG); status=$$?; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
