@@ -1,0 +1,84 @@
+Design failures
+===============
+
+Each failure met while designing the blocks is kept here with its cause and its fix, so that the
+same slip is not made twice. Runs are schematic simulations unless a note says otherwise.
+
+Bias
+----
+
+- A minimum-length PMOS pull-up on a filtered mirror gate leaked about 10 nA at 125 C. Across the
+  600 kohm filter resistor that is 6.7 mV, which cost 7 % of IB_DAC. The pull-up is now W 0.42 um,
+  L 1 um.
+- The bandgap's five-transistor amplifier could not pull the PMOS gate low enough and latched in a
+  wrong state. The amplifier now drives an NMOS into a PMOS diode.
+- A DC sweep at ff -40 C found a second stable state of the bandgap with both pnp devices off. R1b
+  is now 2 % shorter than R1a, so the amplifier always pushes the current up from that state.
+- The bandgap start-up kicked the PMOS gate, but the amplifier output then slewed at 0.6 V/us and
+  the bias took 7.6 us to settle with FAST high. The kick now drives the amplifier output, which
+  gives 0.96 us.
+- In cpbias, a regular transmission gate into the 0.9 V node left 7 % of the charge on C_sc because
+  of body effect. The switches are lvt devices (whose PMOS has no bin below L 0.35 um).
+
+Models
+------
+
+- The kit's pfet_01v8 has a threshold of 0.94 to 1.04 V at L >= 0.3 um, against 0.7 V at 0.15 um.
+  A long PMOS near 0.9 V of gate drive is nearly off, so the ring and several bias branches use the
+  lvt devices.
+- An nfet_01v8 wired as a MOS capacitor (W = L = 10 um) shows only about 6.8 fF, its overlap
+  capacitance, in these models. Capacitors that matter are MIM.
+- The kit's dlygate4sd3_1 fails ngspice's BSIM4 parameter check at ss 125 C ("Dsub negative") and
+  aborts the run. Delays use clkdlybuf4s15 and clkdlybuf4s50.
+
+Detector
+--------
+
+- A clkdlybuf4s50 in the START path swallowed the 0.4 ns reset pulse. EOC never cleared and the
+  SAR stopped for good. The path now has two clkdlybuf4s15 stages.
+- The bench held EN low for the first 10 ns, and cpbias's shut-down devices wiped the preset gate
+  voltages. EN is high from the start.
+- CODE6 was overwritten by the last decision after EOC, because the reset set the bit-6 token and
+  reopened its decision latch. The token is now set only by START, and B6 takes its reset value from
+  the inverted RUN signal.
+- Decisions that took OUTP from 0 to 1 were lost, because OUTP came through slow skewed inverters
+  and the token flop closed the latch on the old value. The output latch is now a NAND pair driven
+  straight from the comparator's outputs.
+- The 4 um reset switches stayed in saturation through the 1.5 ns reset, so the top plates crept up
+  to 1.8 V and charge carried from one cycle to the next. The switches are 16 um and the equaliser
+  8 um, and VCM was raised to VDD/3 so the comparator decides within 0.6 ns.
+
+Divider and output
+------------------
+
+- Taking DIV straight from the third /2/3 cell put three flop delays ahead of the retiming flop,
+  and at ss 2 GHz the first DIV edge came one cycle late. A pipeline flop clocked by the first cell's
+  output now feeds the retiming flop.
+- The state just after a DIV edge has DIV high, so a plain reset made DIV rise as SYNC was asserted.
+  A mask latch, set by SYNC and cleared when the third cell's output falls, holds DIV low.
+- The kit latch dlxtn_1 takes 425 ps from CK falling at ss, more than half a 1.45 GHz cycle, and cut
+  the first pulse after enable to 38.7 %. The clock gate uses its own two-stage latch.
+- The kit and2_4 skewed duty by -2.8 % at ss and +2.7 % at ff. The gate is a sized NAND and
+  inverter.
+- A bench first put the 150 fF wire load in series with the clkbuf_16 input instead of to ground.
+
+Oscillator
+----------
+
+- Adding parallel rings for the bands alone gives a concave curve (first step 10 %, last 3 %), so the
+  first band pair did not overlap enough. Each band unit also drops a switched MIM load as it turns
+  on, which keeps the steps near geometric.
+- The ring's gain from VREG (12 to 14 % per 100 mV) left no room for a window wider than 80 mV
+  under the 1 MHz fine-step limit, so the DAC window is the narrowest allowed and placed high.
+- With a 4:1 NMOS-to-PMOS ratio the level shifter's duty was 40 to 44 %. The output is taken from
+  the later phase and the ratio is 8:1.
+- The full-chain oscillator bench took about 2.5 minutes for each frequency point, because the
+  string DAC's 500 devices slow every time step. The bench now takes the DAC's transfer from its own
+  run and feeds the LDO with those voltages for the frequency points.
+
+Benches and tools
+-----------------
+
+- In ngspice's .control language `>` inside an `if` is taken as output redirection. Use gt and lt.
+- `vector(1)` in ngspice is a scalar and cannot be indexed, and a plain `let` inside an analysis plot
+  makes a shadow copy, so only indexed assignments reach the constants plot.
