@@ -1,0 +1,519 @@
+"""Closed-loop bench: DCO and divider fit, settling run, and ten transistor cycles in lock."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATES = ROOT / "loop"
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+N_DIV = 22
+F_TARGET = N_DIV * F_REF
+LOOP_GAIN = 0.08
+T_RES = T_REF / 1600
+SETTLE_CYCLES = 150
+TRANSISTOR_CYCLES = 10
+INITIAL_ERROR = 200e-12
+REF_DELAY = 9e-9
+VREG_MID = 1.30
+VREG_POINTS = np.array([1.24, 1.27, 1.30, 1.33, 1.36])
+SYNC_FALL = 3e-9
+# bias settles in the first microsecond of the DAC fit, then a code every 0.5 us
+DAC_CODES = np.array([0, 32, 64, 96, 127])
+DAC_BOUNDS = [0, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6]
+# Time step limits: 100 a reference cycle in the settling run (its ring is an integrator with
+# no GHz waveform), 50 a DCO cycle in the transistor run
+SETTLE_STEP = T_REF / 100
+TRANSISTOR_STEP = 1 / F_TARGET / 50
+TRANSISTOR_OFFSET = 150e-12
+# The switched-capacitor reference takes microseconds to reach its periodic state, so it is
+# run once alone and the loop runs start from its node voltages
+CPBIAS_NODES = ["X", "VH", "G", "GZ", "GF", "D1", "TAIL"]
+CPBIAS_CYCLES = 250
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]
+
+# Next stages of the ring in its fit: light for the band search, as in analog_top for the
+# chosen band, because the counter, clock gate and buffer behind CKV slow the ring by about 1 %
+LIGHT_STAGES = """* next stages, light: band search only
+xl1 CKV 0 0 VDD VDD L1 sky130_fd_sc_hd__buf_2
+xl2 CKVB 0 0 VDD VDD L2 sky130_fd_sc_hd__buf_2
+Cw_CKV CKV 0 45f"""
+FULL_STAGES = """* next stages as in analog_top: divider, counter (window closed), clock gate and buffer
+vn4 N4s 0 $vdd
+vn3 N3s 0 0
+vn2 N2s 0 $vdd
+vn1 N1s 0 $vdd
+vn0 N0s 0 0
+vsync SYNCs 0 0
+vwin WINs 0 0
+vclr CLRs 0 $vdd
+xn4 N4s 0 0 VDDL VDDL N4 sky130_fd_sc_hd__buf_2
+xn3 N3s 0 0 VDDL VDDL N3 sky130_fd_sc_hd__buf_2
+xn2 N2s 0 0 VDDL VDDL N2 sky130_fd_sc_hd__buf_2
+xn1 N1s 0 0 VDDL VDDL N1 sky130_fd_sc_hd__buf_2
+xn0 N0s 0 0 VDDL VDDL N0 sky130_fd_sc_hd__buf_2
+xsync SYNCs 0 0 VDDL VDDL SYNC sky130_fd_sc_hd__buf_2
+xwin WINs 0 0 VDDL VDDL WIN sky130_fd_sc_hd__buf_2
+xclr CLRs 0 0 VDDL VDDL CLR sky130_fd_sc_hd__buf_2
+xdivider VDD 0 CKV N4 N3 N2 N1 N0 SYNC DIV divider
+xfcount VDD 0 CKV WIN CLR C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 fcount
+xclkgate VDD 0 CKV EN CKG clkgate
+xoutbuf VDD 0 CKG CLK_OUT outbuf
+Cw_CKV CKV 0 45f
+Cw_CKVB CKVB 0 3f
+Cw_CKG CKG 0 15f
+Cw_CLK_OUT CLK_OUT 0 150f
+xload CLK_OUT 0 0 VDDL VDDL SERIAL sky130_fd_sc_hd__clkbuf_16"""
+
+# detector and PI filter of the settling run
+TDC_LINE = "xtdc VDD 0 REF DIV IB_CP CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EOC tdc"
+FILTER = """.model filter d_cosim simulation="ivlng" delay=1p
++ sim_args=["$vvp" "+kp=$kp" "+ki=$ki" "+preset=$preset"]
+ain [REF RSTNs ENABLEs LOADs EOC CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0]
++ [dref drstn denable dload deoc dc6 dc5 dc4 dc3 dc2 dc1 dc0] tologic
+afilter [dref drstn denable dload deoc dc6 dc5 dc4 dc3 dc2 dc1 dc0]
++ [df6 df5 df4 df3 df2 df1 df0] filter
+aout [df6 df5 df4 df3 df2 df1 df0] [FINE6s FINE5s FINE4s FINE3s FINE2s FINE1s FINE0s] toanalog"""
+# bring-up: the detector model shares the PI filter's Icarus run, as ngspice hosts one
+FILTER_AND_MODEL = """.model filter d_cosim simulation="ivlng" delay=1p
++ sim_args=["$vvp" "+kp=$kp" "+ki=$ki" "+preset=$preset"]
+ain [REF RSTNs ENABLEs LOADs DIV] [dref drstn denable dload ddiv] tologic
+afilter [dref drstn denable dload ddiv]
++ [dc6 dc5 dc4 dc3 dc2 dc1 dc0 deoc df6 df5 df4 df3 df2 df1 df0] filter
+acode [dc6 dc5 dc4 dc3 dc2 dc1 dc0 deoc] [CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EOC] toanalog
+aout [df6 df5 df4 df3 df2 df1 df0] [FINE6s FINE5s FINE4s FINE3s FINE2s FINE1s FINE0s] toanalog"""
+# Behavioural stand-ins for blocks that are not yet working, for bring-up only
+STAND_INS = {
+    "tdc": "",
+    "cpbias": "xcpbias VDD 0 EN REF IB_BIAS_CP IB_CP cpbias_standin",
+    "refdac": "xrefdac 0 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 VREG dac_ldo",
+    "ldo": "",
+}
+TRANSISTOR_LINES = {
+    "cpbias": "xcpbias VDD 0 EN REF IB_BIAS_CP IB_CP cpbias",
+    "refdac": "xrefdac VDD 0 IB_DAC FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS2 SS1 SS0 VREF refdac",
+    "ldo": "xldo VDD 0 EN IB_LDO VREF VREG ldo",
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+class Bench:
+    def __init__(self, stand_ins=()):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set") from missing
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.stand_ins = set(stand_ins)
+        self.minutes = {}
+        self.reversals = {}
+
+    # decks and runs
+
+    def cells(self):
+        """Kit cells that the decks use beyond those the leaf netlist pulls in."""
+        text = Path(self.netlist).read_text()
+        missing = [cell for cell in KIT_CELLS
+                   if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.M | re.I)]
+        path = self.folder / "loop_cells.spice"
+        if not missing:
+            path.write_text("* no extra kit cells\n")
+            return path
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            raise BenchError("PDK_ROOT is not set and kit cells are missing from the netlist")
+        library = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        library_text = library.read_text()
+        found = []
+        for cell in missing:
+            match = re.search(rf"^\.subckt {cell} .*?^\.ends", library_text, re.M | re.S)
+            if not match:
+                raise BenchError(f"kit cell {cell} not found")
+            found.append(match.group(0))
+        path.write_text("\n\n".join(found) + "\n")
+        return path
+
+    def deck(self, name, template, **values):
+        text = Template((TEMPLATES / template).read_text())
+        common = dict(header=self.header, netlist=self.netlist, cells=self.cell_file,
+                      root=str(ROOT), vdd=f"{self.vdd:g}")
+        path = self.folder / f"{name}.sp"
+        path.write_text(text.substitute(common, **values))
+        return path
+
+    def run(self, *jobs):
+        """Run decks, two at a time at most, and fail on any ngspice error."""
+        running = []
+        for name, deck in jobs:
+            log = open(self.folder / f"{name}.log", "w")
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            running.append((name, process, log, time.time()))
+        for name, process, log, start in running:
+            process.wait()
+            log.close()
+            self.minutes[name] = (time.time() - start) / 60
+        failures = {}
+        for name, process, log, start in running:
+            text = Path(log.name).read_text(errors="replace")
+            # The Icarus shim reports a time reversal when ngspice rejects a step that the
+            # logic had already passed; it is counted in the notes, not taken as a failure.
+            self.reversals[name] = text.count("time reversal")
+            fatal = re.search(r"^(Error(?!: time reversal)|ERROR|.*[Ff]atal|"
+                              r".*simulation\(s\) aborted|.*[Tt]imestep too small).*$",
+                              text, re.M)
+            if process.returncode != 0 or fatal:
+                reason = fatal.group(0) if fatal else f"exit {process.returncode}"
+                failures[name] = f"run {name} failed: {reason} (see {log.name})"
+        return failures
+
+    def run_all(self, *jobs):
+        failures = self.run(*jobs)
+        if failures:
+            raise BenchError("; ".join(failures.values()))
+
+    def waves(self, name, names):
+        return measure.read_wrdata(self.folder / f"{name}.dat", names)
+
+    # a. fit of the DCO, DAC and divider at this corner
+
+    def fit(self, assume_dco=False):
+        if assume_dco:
+            self.assume_dco()
+            self.run_all(self.dac_deck(), self.cpbias_deck())
+            self.dac_result()
+            self.cpbias_result()
+            return
+        self.fit_ring()
+        self.run_all(self.dac_deck(), self.divider_deck())
+        self.cpbias_result()
+        self.dac_result()
+        self.divider_result()
+
+    def cpbias_deck(self):
+        nodes = " ".join(f"xcpbias.{node}" for node in CPBIAS_NODES)
+        return "fit_cpbias", self.deck("fit_cpbias", "fit_cpbias.sp", nodes=nodes,
+                                       stop=f"{CPBIAS_CYCLES * T_REF + 9e-9:.4e}")
+
+    def cpbias_result(self):
+        """Node voltages of the settled current reference, taken at a REF edge."""
+        t, w = self.waves("fit_cpbias", CPBIAS_NODES)
+        end = (CPBIAS_CYCLES - 1) * T_REF + 9e-9
+        early = end - 20 * T_REF
+        self.cpbias_ic = {}
+        for node in CPBIAS_NODES:
+            value, before = (measure.sample_at(t, w[node], [moment])[0] for moment in (end, early))
+            if abs(value - before) > 5e-3:
+                raise BenchError(f"cpbias node {node} still moves: {before:.4f} to {value:.4f} V")
+            self.cpbias_ic[node] = value
+
+    def cpbias_ics(self, prefix):
+        return " ".join(f"v({prefix}xcpbias.{node})={value:.5f}"
+                        for node, value in self.cpbias_ic.items())
+
+    def fit_ring(self):
+        lines = []
+        for band in range(16):
+            lines += self.ring_step(band, VREG_MID, f"fit_band{band}")
+        bands = self.deck("fit_bands", "fit_dco.sp", runs="\n".join(lines), stages=LIGHT_STAGES)
+        self.run_all(("fit_bands", bands), self.cpbias_deck())
+        freq = np.array([self.ring_result(f"fit_band{band}")[0] for band in range(16)])
+        self.band = int(np.argmin(np.abs(freq - F_TARGET)))
+
+        lines = []
+        for k, vreg in enumerate(VREG_POINTS):
+            lines += self.ring_step(self.band, vreg, f"fit_vreg{k}")
+        stages = Template(FULL_STAGES).substitute(vdd=f"{self.vdd:g}")
+        self.run_all(("fit_vreg", self.deck("fit_vreg", "fit_dco.sp", runs="\n".join(lines),
+                                            stages=stages)))
+        results = np.array([self.ring_result(f"fit_vreg{k}") for k in range(len(VREG_POINTS))])
+        self.f_of_v = np.polyfit(VREG_POINTS, results[:, 0], 2)
+        self.i_of_v = np.polyfit(VREG_POINTS, results[:, 1], 1)
+        roots = np.roots(self.f_of_v - np.array([0, 0, F_TARGET]))
+        roots = roots[np.isreal(roots)].real
+        roots = roots[(roots >= VREG_POINTS[0]) & (roots <= VREG_POINTS[-1])]
+        if roots.size != 1:
+            raise BenchError(f"band {self.band} does not reach {F_TARGET:.4g} Hz between "
+                             f"{VREG_POINTS[0]} and {VREG_POINTS[-1]} V")
+        self.vreg_target = float(roots[0])
+
+    def dac_deck(self):
+        sources = []
+        for k in range(7):
+            points = []
+            for step, code in enumerate(DAC_CODES):
+                level = ((code >> (6 - k)) & 1) * self.vdd
+                points += [f"{DAC_BOUNDS[step] + 1e-9:.4e} {level:g}",
+                           f"{DAC_BOUNDS[step + 1]:.4e} {level:g}"]
+            sources.append(f"vfine{6 - k} FINE{6 - k}s 0 PWL({' '.join(points)})")
+        load = float(np.polyval(self.i_of_v, self.vreg_target))
+        return "fit_dac", self.deck("fit_dac", "fit_dac.sp", fine="\n".join(sources),
+                                    load=f"{load:.4e}")
+
+    def dac_result(self):
+        t, w = self.waves("fit_dac", ["vref", "vreg"])
+        self.vreg_codes = np.array([measure.sample_at(t, w["vreg"], [end - 0.05e-6])[0]
+                                    for end in DAC_BOUNDS[1:]])
+        if np.any(np.diff(self.vreg_codes) <= 0):
+            raise BenchError(f"VREG not monotonic in FINE: {self.vreg_codes}")
+        self.dac = np.polyfit(DAC_CODES, self.vreg_codes, 2)
+        fine = np.arange(128)
+        self.preset = int(np.argmin(np.abs(np.polyval(self.dac, fine) - self.vreg_target)))
+        if not 8 <= self.preset <= 119:
+            raise BenchError(f"preset FINE {self.preset} is at the edge of the range")
+        self.k_dco = float(np.polyval(np.polyder(self.f_of_v), self.vreg_target)
+                           * np.polyval(np.polyder(self.dac), self.preset))
+        # gain trim as the logic does it: G = kp (K_dco / f_ref) (T_dco / t_res), ki = kp / 64
+        kp = LOOP_GAIN / (self.k_dco / F_REF * (1 / F_TARGET) / T_RES)
+        self.kp = int(round(kp * 65536))
+        self.ki = int(round(kp * 65536 / 64))
+        if not 0 < self.kp < 65536:
+            raise BenchError(f"kp {kp:.4f} out of range for K_dco {self.k_dco:.4g} Hz")
+
+    def divider_deck(self):
+        return "fit_divider", self.deck(
+            "fit_divider", "fit_divider.sp", vreg=f"{self.vreg_target:.6f}",
+            band=self.logic(bits(self.band, 4), "band"), count=self.logic(bits(N_DIV, 5), "n"),
+            sync_fall=f"{SYNC_FALL:.4e}", step=f"{TRANSISTOR_STEP:.4e}")
+
+    def divider_result(self):
+        t, w = self.waves("fit_divider", ["ckv", "div"])
+        ckv = measure.rising_edges(t, w["ckv"], self.vdd / 2)
+        div = measure.rising_edges(t, w["div"], self.vdd / 2)
+        div = div[div > SYNC_FALL]
+        if div.size < 3:
+            raise BenchError("divider gave fewer than three DIV edges")
+        counts = measure.edges_between(ckv, div)
+        if np.any(counts != N_DIV):
+            raise BenchError(f"divider counted {counts}, not {N_DIV}")
+        before = ckv[np.searchsorted(ckv, div[-1]) - 1]
+        self.divider_delay = float(div[-1] - before)
+        self.first_div = float(div[0])
+
+    def assume_dco(self):
+        """Nominal ring for bring-up: 1.1 GHz at code 64, 0.8 MHz a code, 5 mA."""
+        slope = 0.1 / 127
+        self.band = 0
+        self.vreg_target = VREG_MID
+        self.f_of_v = np.array([0, 0.8e6 / slope, F_TARGET - 0.8e6 / slope * VREG_MID])
+        self.i_of_v = np.array([0, 5e-3])
+        self.divider_delay = 150e-12
+
+    def ring_step(self, band, vreg, name):
+        values = bits(band, 4)
+        lines = [f"alter vband{3 - k} dc={values[k] * self.vdd:g}" for k in range(4)]
+        lines += [f"alter vreg dc={vreg:.6f}",
+                  f"tran {1 / F_TARGET / 50:.4e} 16n",
+                  f"wrdata {name}.dat v(ckv) i(vreg)"]
+        return lines
+
+    def ring_result(self, name):
+        t, w = self.waves(name, ["ckv", "current"])
+        edges = measure.rising_edges(t, w["ckv"], self.vdd / 2)
+        edges = edges[edges > 6e-9]
+        if edges.size < 4:
+            raise BenchError(f"{name}: the ring did not oscillate")
+        span = (edges[0] <= t) & (t <= edges[-1])
+        current = -np.trapezoid(w["current"][span], t[span]) / (edges[-1] - edges[0])
+        return (edges.size - 1) / (edges[-1] - edges[0]), current
+
+    def logic(self, values, name):
+        return "\n".join(f"v{name}{len(values) - 1 - k} {name.upper()}{len(values) - 1 - k}s 0 "
+                         f"{values[k] * self.vdd:g}" for k in range(len(values)))
+
+    # b. settling run with the fitted DCO and divider
+
+    def settle_deck(self, cycles):
+        phase = 1 - F_REF * (REF_DELAY + INITIAL_ERROR) + F_REF * self.divider_delay
+        blocks = "\n".join(STAND_INS[b] if b in self.stand_ins else TRANSISTOR_LINES[b]
+                           for b in ("cpbias", "refdac", "ldo"))
+        deck = self.deck(
+            "settle", "settle.sp", blocks=blocks,
+            vreg=f"{self.vreg_target:.6f}", preset=self.preset, kp=self.kp, ki=self.ki,
+            fc=f"{np.polyval(self.f_of_v, self.vreg_target):.6e}",
+            kv=f"{np.polyval(np.polyder(self.f_of_v), self.vreg_target):.6e}",
+            kq=f"{self.f_of_v[0]:.6e}", vc=f"{self.vreg_target:.6f}",
+            iload=f"{np.polyval(self.i_of_v, self.vreg_target):.6e}",
+            gload=f"{self.i_of_v[0]:.6e}", delay=f"{self.divider_delay:.6e}",
+            phase=f"{phase % 1:.6f}", ref_delay=f"{REF_DELAY:.4e}",
+            fine_ic=self.fine_ic() + " " + self.cpbias_ics(""),
+            stop=f"{(cycles + 0.5) * T_REF:.6e}", step=f"{SETTLE_STEP:.4e}",
+            stand_ins=self.stand_in_files(),
+            detector="" if "tdc" in self.stand_ins else TDC_LINE,
+            logic=Template(FILTER_AND_MODEL if "tdc" in self.stand_ins else FILTER).substitute(
+                vvp=ROOT / "build/cosim" / ("bringup.vvp" if "tdc" in self.stand_ins
+                                            else "pi_filter.vvp"),
+                kp=self.kp, ki=self.ki, preset=self.preset))
+        return "settle", deck
+
+    def settle_result(self):
+        names = ["ref", "div", "vreg"] + [f"fine{k}" for k in reversed(range(7))]
+        names += ["eoc"] + [f"code{k}" for k in reversed(range(7))]
+        t, w = self.waves("settle", names)
+        errors, ref = self.detector_errors(t, w)
+        fine = measure.bus_value([measure.sample_at(t, w[f"fine{k}"], ref + 1e-9)
+                                  for k in reversed(range(7))], self.vdd)
+        code = measure.bus_value([measure.sample_at(t, w[f"code{k}"], ref)
+                                  for k in reversed(range(7))], self.vdd)
+        np.savetxt(self.folder / "settle_cycles.txt",
+                   np.column_stack([ref, errors, fine, code]), header="t_ref_s error_s fine code")
+        return measure.peak_to_peak(errors, last=10)
+
+    def fine_ic(self):
+        return " ".join(f"v(FINE{6 - k})={level * self.vdd:g}"
+                        for k, level in enumerate(bits(self.preset, 7)))
+
+    def stand_in_files(self):
+        files = []
+        if self.stand_ins & {"refdac", "ldo"}:
+            files.append(ROOT / "benches/behavioural/dac_ldo.spice")
+        if "cpbias" in self.stand_ins:
+            files.append(ROOT / "benches/behavioural/cpbias_standin.spice")
+        return "\n".join(f".include {path}" for path in files)
+
+    def detector_errors(self, t, w):
+        ref = measure.rising_edges(t, w["ref"], self.vdd / 2)
+        div = measure.rising_edges(t, w["div"], self.vdd / 2)
+        if ref.size < 3 or div.size < 3:
+            raise BenchError("too few REF or DIV edges")
+        ref = ref[(ref > div[0] - T_REF / 2) & (ref < div[-1] + T_REF / 2)]
+        return measure.time_errors(ref, div, T_REF), ref
+
+    # c. ten cycles with every analog block as transistors
+
+    def transistor_deck(self):
+        # SYNC and the ring's kick are those of the divider fit, so the first DIV edge comes
+        # at the same time here and REF can be placed against it
+        ref_delay = self.first_div - TRANSISTOR_OFFSET
+        deck = self.deck(
+            "transistor", "transistor.sp", vreg=f"{self.vreg_target:.6f}",
+            fine_ic=self.fine_ic() + " " + self.cpbias_ics("xtop."),
+            band=self.logic(bits(self.band, 4), "band"),
+            count=self.logic(bits(N_DIV, 5), "n"), preset=self.preset, kp=self.kp, ki=self.ki,
+            sync_fall=f"{SYNC_FALL:.4e}", ref_delay=f"{ref_delay:.4e}",
+            load_end=f"{ref_delay + 5e-9:.4e}", step=f"{TRANSISTOR_STEP:.4e}",
+            stop=f"{ref_delay + (TRANSISTOR_CYCLES + 0.5) * T_REF:.6e}")
+        return "transistor", deck
+
+    def transistor_result(self):
+        names = ["ref", "div", "ckv", "supply", "vreg", "eoc"]
+        names += [f"code{k}" for k in reversed(range(7))]
+        names += [f"fine{k}" for k in reversed(range(7))]
+        t, w = self.waves("transistor", names)
+        errors, ref = self.detector_errors(t, w)
+        div = measure.rising_edges(t, w["div"], self.vdd / 2)
+        ckv = measure.rising_edges(t, w["ckv"], self.vdd / 2)
+        counts = measure.edges_between(ckv, div)
+        code = measure.bus_value([measure.sample_at(t, w[f"code{k}"], ref)
+                                  for k in reversed(range(7))], self.vdd)
+        fine = measure.bus_value([measure.sample_at(t, w[f"fine{k}"], ref + 1e-9)
+                                  for k in reversed(range(7))], self.vdd)
+        span = (t >= ref[0]) & (t <= ref[-1])
+        power = -self.vdd * np.trapezoid(w["supply"][span], t[span]) / (ref[-1] - ref[0])
+        np.savetxt(self.folder / "transistor_cycles.txt",
+                   np.column_stack([ref, errors, code, fine]),
+                   header="t_ref_s error_s code fine")
+        # REF leads by the offset, so the detector must read above 64 on the whole and FINE
+        # must end above its preset; code[0] is sampled before the first conversion
+        sign_ok = int(np.median(code[1:]) > 64 and fine[-1] > self.preset)
+        return dict(count_ok=int(np.all(counts == N_DIV)), correction_sign_ok=sign_ok,
+                    transistor_error_ps=measure.peak_to_peak(errors) * 1e12,
+                    power_mw=power * 1e3, counts=counts, code=code, fine=fine)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--stand-in", action="append", default=[], choices=sorted(STAND_INS),
+                        help="bring-up only: behavioural stand-in for a block not yet drawn")
+    parser.add_argument("--assume-dco", action="store_true",
+                        help="bring-up only: nominal DCO and divider in place of their fit")
+    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES,
+                        help="reference cycles of the settling run")
+    parser.add_argument("--skip-transistor", action="store_true",
+                        help="bring-up only: leave out the ten transistor cycles")
+    args = parser.parse_args()
+
+    # the project Makefile includes mk/cosim.mk; the fragment alone serves a tree without it
+    make = ["make"] if (ROOT / "Makefile").exists() else ["make", "-f", "mk/cosim.mk"]
+    built = subprocess.run(make + ["--no-print-directory", "cosim"], cwd=ROOT,
+                           stdout=subprocess.DEVNULL)
+    if built.returncode != 0:
+        print("loop bench failed: make cosim", file=sys.stderr)
+        return 1
+    bench = Bench(args.stand_in)
+    try:
+        bench.cell_file = bench.cells()
+        bench.fit(assume_dco=args.assume_dco)
+        decks = [bench.settle_deck(args.cycles)]
+        if not args.skip_transistor and not args.assume_dco:
+            decks.append(bench.transistor_deck())
+        failures = bench.run(*decks)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+
+    # each run's figures stand alone, so one failed run still leaves the other's
+    figures, notes = {}, []
+    parts = [f"behavioural {b} (bring-up)" if b in bench.stand_ins else f"transistor {b}"
+             for b in ("tdc", "bias", "cpbias", "refdac", "ldo")]
+    notes.append(f"# fit at {bench.corner}: band {bench.band}, preset FINE {bench.preset}, "
+                 f"VREG {bench.vreg_target:.4f} V, K_dco {bench.k_dco / 1e6:.3f} MHz a code, "
+                 f"kp {bench.kp / 65536:.4f}, divider delay {bench.divider_delay * 1e12:.0f} ps")
+    notes.append("# lock_error_ps: run settle, behavioural DCO and divider fitted at this "
+                 f"corner, {', '.join(parts)}, {args.cycles} reference cycles from "
+                 f"{INITIAL_ERROR * 1e12:.0f} ps")
+    try:
+        if "settle" in failures:
+            raise BenchError(failures["settle"])
+        figures["lock_error_ps"] = bench.settle_result() * 1e12
+    except (BenchError, measure.MeasureError) as error:
+        print(f"loop bench: settle run failed: {error}", file=sys.stderr)
+    if len(decks) > 1:
+        notes.append("# count_ok, correction_sign_ok, transistor_error_ps, power_mw: run "
+                     "transistor, every analog block as transistors, started in lock with REF "
+                     f"leading by {TRANSISTOR_OFFSET * 1e12:.0f} ps")
+        try:
+            if "transistor" in failures:
+                raise BenchError(failures["transistor"])
+            result = bench.transistor_result()
+            notes.append(f"# transistor run: DIV counts {list(result['counts'])}, "
+                         f"CODE {list(result['code'])}, FINE {list(result['fine'])}")
+            for name in ("count_ok", "correction_sign_ok", "transistor_error_ps", "power_mw"):
+                figures[name] = result[name]
+        except (BenchError, measure.MeasureError) as error:
+            print(f"loop bench: transistor run failed: {error}", file=sys.stderr)
+    notes.append("# run minutes: " + ", ".join(f"{k} {v:.1f}" for k, v in bench.minutes.items()))
+    notes.append("# Icarus shim time reversals: " + ", ".join(
+        f"{k} {v}" for k, v in bench.reversals.items() if k in ("settle", "transistor")))
+
+    print("\n".join(notes))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0 if len(figures) == 1 + 4 * (len(decks) > 1) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,95 @@
+"""Edge and time-error measurements on ngspice waveforms for the loop bench."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, one (time, value) pair a vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns, found {data.shape[1]}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def rising_edges(time, value, level):
+    """Times where value rises through level, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("waveform too short or of unequal lengths")
+    below = value[:-1] < level
+    above = value[1:] >= level
+    index = np.nonzero(below & above)[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def time_errors(ref_edges, div_edges, period):
+    """t_DIV - t_REF for every REF edge, paired with the nearest DIV edge.
+
+    Each REF edge must find exactly one DIV edge within half a reference period, so that a
+    missing or extra edge fails rather than reading as a large error.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if ref_edges.size == 0 or div_edges.size == 0:
+        raise MeasureError("no REF or no DIV edges")
+    errors = []
+    for t_ref in ref_edges:
+        near = div_edges[np.abs(div_edges - t_ref) < period / 2]
+        if near.size != 1:
+            raise MeasureError(f"REF edge at {t_ref:.4e} s has {near.size} DIV edges near it")
+        errors.append(near[0] - t_ref)
+    return np.array(errors)
+
+
+def peak_to_peak(values, last=None):
+    values = np.asarray(values, dtype=float)
+    if last is not None:
+        if values.size < last:
+            raise MeasureError(f"{values.size} values, {last} needed")
+        values = values[-last:]
+    if values.size == 0:
+        raise MeasureError("no values")
+    return float(values.max() - values.min())
+
+
+def edges_between(edges, marks):
+    """How many edges fall between each pair of consecutive marks."""
+    edges = np.asarray(edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if marks.size < 2:
+        raise MeasureError("fewer than two marks")
+    return np.diff(np.searchsorted(edges, marks))
+
+
+def bus_value(bits, vdd):
+    """Integer value of a bus given as logic voltages, MSB first."""
+    value = 0
+    for bit in bits:
+        level = np.asarray(bit, dtype=float) / vdd
+        if np.any((level > 0.25) & (level < 0.75)):
+            raise MeasureError("bus bit between levels")
+        value = 2 * value + (level >= 0.5).astype(int)
+    return value
+
+
+def sample_at(time, value, instants):
+    """Waveform values just before each instant."""
+    index = np.searchsorted(time, instants) - 1
+    if np.any(index < 0):
+        raise MeasureError("sample before the waveform starts")
+    return np.asarray(value)[index]

@@ -1,0 +1,111 @@
+"""Loop bench measurements on signals with known answers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
+import measure  # noqa: E402
+
+T_REF = 20e-9
+VDD = 1.8
+
+
+def clock(edges, stop, step=5e-12, rise=50e-12):
+    """Square wave of 10 ns pulses with linear edges, starting at each rising edge given."""
+    time = np.arange(0, stop, step)
+    value = np.zeros_like(time)
+    for edge in edges:
+        start = edge - rise / 2
+        value += np.clip((time - start) / rise, 0, 1) - np.clip((time - start - 10e-9) / rise, 0, 1)
+    return time, VDD * value
+
+
+def test_rising_edges_land_on_the_midpoint():
+    edges = np.array([3.0e-9, 23.0173e-9, 43.5e-9])
+    time, value = clock(edges, 60e-9)
+    found = measure.rising_edges(time, value, VDD / 2)
+    assert found == pytest.approx(edges, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("error", [+137e-12, -137e-12])
+def test_time_error_has_the_sign_of_div_minus_ref(error):
+    ref = 5e-9 + T_REF * np.arange(12)
+    div = ref + error
+    found = measure.time_errors(ref, div, T_REF)
+    assert found == pytest.approx(np.full(12, error), abs=1e-15)
+
+
+def test_time_error_from_waveforms():
+    ref = 5e-9 + T_REF * np.arange(8)
+    drift = np.linspace(-60e-12, 90e-12, 8)
+    time, ref_wave = clock(ref, 170e-9)
+    _, div_wave = clock(ref + drift, 170e-9)
+    errors = measure.time_errors(measure.rising_edges(time, ref_wave, VDD / 2),
+                                 measure.rising_edges(time, div_wave, VDD / 2), T_REF)
+    assert errors == pytest.approx(drift, abs=0.2e-12)
+    assert measure.peak_to_peak(errors) == pytest.approx(150e-12, abs=0.5e-12)
+
+
+def test_peak_to_peak_uses_only_the_last_cycles():
+    values = np.array([500, -400, 3, 7, -2, 10, 1, 0, 4, 5, 6, 2]) * 1e-12
+    assert measure.peak_to_peak(values, last=10) == pytest.approx(12e-12)
+    assert measure.peak_to_peak(values[::-1], last=10) == pytest.approx(900e-12)
+
+
+def test_missing_div_edge_fails():
+    ref = 5e-9 + T_REF * np.arange(10)
+    div = np.delete(ref + 30e-12, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.time_errors(ref, div, T_REF)
+
+
+def test_extra_div_edge_fails():
+    ref = 5e-9 + T_REF * np.arange(10)
+    div = np.sort(np.append(ref + 30e-12, ref[3] + 2e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.time_errors(ref, div, T_REF)
+
+
+def test_no_edges_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.time_errors([], [1e-9], T_REF)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak([1e-12, 2e-12], last=10)
+
+
+def test_edges_between_counts_div_periods():
+    ckv = np.arange(0, 100e-9, 1 / 1.1e9)
+    div = ckv[[3, 25, 47, 69]] + 10e-12
+    assert list(measure.edges_between(ckv, div)) == [22, 22, 22]
+    assert list(measure.edges_between(ckv, div[[0, 1, 3]])) == [22, 44]
+
+
+def test_bus_value_is_msb_first():
+    high, low = np.array([VDD]), np.array([0.0])
+    assert measure.bus_value([high, low, low, low, low, low, high], VDD)[0] == 65
+    assert measure.bus_value([low, low, low, low, low, high, high], VDD)[0] == 3
+    with pytest.raises(measure.MeasureError):
+        measure.bus_value([np.array([VDD / 2])], VDD)
+
+
+def test_read_wrdata(tmp_path):
+    time = np.linspace(0, 1e-9, 5)
+    path = tmp_path / "run.dat"
+    np.savetxt(path, np.column_stack([time, time * 2, time, time * 3]))
+    t, waves = measure.read_wrdata(path, ["a", "b"])
+    assert waves["b"] == pytest.approx(time * 3)
+
+
+def test_read_wrdata_rejects_garbled_files(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("0 1 0 2\n1e-9 nonsense 1e-9 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["a", "b"])
+    path.write_text("0 1 0\n1e-9 1 1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.dat", ["a"])

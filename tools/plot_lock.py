@@ -1,0 +1,42 @@
+"""Plot of the loop settling run: time error at the detector and FINE against time.
+
+This script generated doc/plots/lock_transient.png from the settle_cycles.txt that the loop
+bench leaves in its run folder:
+
+    python3 tools/plot_lock.py build/signoff/namsan_tick.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def main(folder, output, title="settling run at tt"):
+    data = np.loadtxt(Path(folder) / "settle_cycles.txt", ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != 4:
+        raise SystemExit(f"{folder}: settle_cycles.txt is too short or garbled")
+    time_us, error_ps, fine = data[:, 0] * 1e6, data[:, 1] * 1e12, data[:, 2]
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
+    top.plot(time_us, error_ps, ".-", markersize=3, linewidth=0.8)
+    top.axhline(0, color="gray", linewidth=0.5)
+    top.set_ylabel("t_DIV - t_REF (ps)")
+    top.set_title(title, fontsize=10)
+    bottom.step(time_us, fine, where="post", linewidth=0.8)
+    bottom.set_ylabel("FINE")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, bottom):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_lock.py RUN_FOLDER OUTPUT.png [TITLE]")
+    main(*sys.argv[1:])
