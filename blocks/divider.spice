@@ -29,7 +29,7 @@ xfa03p ab0 fa0_y VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487
 xfa03n ab0 fa0_y fa0_nq VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives own feedback and the output inverter
 xfa03c fa0_nq CKV VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives own feedback and the output inverter
 xfe01c fe0_pc CKV VDD VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36 ; full rate: X settles in half a 2 GHz cycle at ss, 3-stack
-xfe01ps fe0_ps SYNCB fe0_pc VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36 ; sync set in series, 3-stack
+xfe01ps fe0_ps SYNC fe0_pc VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36 ; off while SYNC pulls X low, 3-stack
 xfe01ns fe0_x SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sync set, static
 xfe01p0 fe0_x e1 fe0_ps VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36 ; full rate: X settles in half a 2 GHz cycle at ss, 3-stack
 xfe01p1 fe0_x a0 fe0_ps VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36 ; full rate: X settles in half a 2 GHz cycle at ss, 3-stack
