@@ -26,8 +26,6 @@ Models
 - The kit's pfet_01v8 has a threshold of 0.94 to 1.04 V at L >= 0.3 um, against 0.7 V at 0.15 um.
   A long PMOS near 0.9 V of gate drive is nearly off, so the ring and several bias branches use the
   lvt devices.
-- An nfet_01v8 wired as a MOS capacitor (W = L = 10 um) shows only about 6.8 fF, its overlap
-  capacitance, in these models. Capacitors that matter are MIM.
 - The kit's dlygate4sd3_1 fails ngspice's BSIM4 parameter check at ss 125 C ("Dsub negative") and
   aborts the run. Delays use clkdlybuf4s15 and clkdlybuf4s50.
 
@@ -48,8 +46,37 @@ Detector
   to 1.8 V and charge carried from one cycle to the next. The switches are 16 um and the equaliser
   8 um, and VCM was raised to VDD/3 so the comparator decides within 0.6 ns.
 
+- The bit-6 DAC bit came from an or3_4 whose single NOR stack took 354 ps to drop the bit, and the
+  comparator was clocked before the plates had settled, so bit 5 was kept on a wrong decision. The
+  bit is now a nor3_2 and an inv_4, and the drivers of bits 6 to 4 are twice as wide.
+- The pump's PMOS switch, with its gate at 0 V, dropped 0.47 V at a 0.9 V plate and pushed the
+  current source into triode, so the plate slope fell by 40 % across the span. The switches are lvt
+  devices, and VCM is VDD/4 so the plates stay lower.
+
+Tuning path
+-----------
+
+- The DAC string current was mirrored 21 times from 20 uA devices, and with the bias's 600 kohm
+  filter resistor VREF carried 1 uV/sqrt(Hz) at 100 kHz. The DAC's mirror gate is RC-filtered (the
+  filter is bypassed while SS is below 7), and soft start steers slices of the current instead of
+  switching them, so the filtered gate is never disturbed.
+- The OTA's PMOS loads at |Vth| near 1 V put its mirror node below the input pair's source at
+  VREF 1.35 V. The loads are lvt devices.
+- A pfet_01v8 pass device gave only 0.18 mA at 0.9 V of gate drive at ss -40 C. The pass device
+  is an lvt PMOS.
+- With 50 pF of decoupling the LDO's output pole fell below crossover at light load. A Miller
+  capacitor with a 305 ohm zero resistor gives 54 to 63 degrees.
+- At ff 125 C 1.71 V the lvt pass device at L 0.35 um needed only 0.12 V of gate drive for 1.4 mA,
+  the OTA ran out of swing and regulation was 2.6 % off. The pass device is L 0.6 um (0.35 %).
+- The DAC's first window (98 mV) with the ring's gain of 12 to 14 % per 100 mV gave about 1.1 MHz a
+  code at 1.1 GHz. A fifth shunt in each segment brings the window to 80 mV, placed at 1.28 to
+  1.36 V.
+
 Divider and output
 ------------------
+
+- A series PMOS in the first /2/3 cell had its gate on SYNCB instead of SYNC, so it was off in
+  normal operation and the cell froze whenever N0 = 1 (N = 19 and 21 stalled). The gate is on SYNC.
 
 - Taking DIV straight from the third /2/3 cell put three flop delays ahead of the retiming flop,
   and at ss 2 GHz the first DIV edge came one cycle late. A pipeline flop clocked by the first cell's
@@ -75,6 +102,26 @@ Oscillator
 - The full-chain oscillator bench took about 2.5 minutes for each frequency point, because the
   string DAC's 500 devices slow every time step. The bench now takes the DAC's transfer from its own
   run and feeds the LDO with those voltages for the frequency points.
+
+Closed loop
+-----------
+
+- An adc_bridge with a gap between in_low and in_high passes 0, X, 1, so the Verilog saw two
+  rising edges for one and the PI filter was clocked twice. Both thresholds are VDD/2.
+- The Icarus shim carries at most 32 bits a port, and a 51-bit input vector arrived garbled. The
+  input vector is 12 bits and kp, ki and the preset come in as plusargs.
+- ngspice hosts one Icarus simulation a process, and a second d_cosim instance crashed it.
+- A PWL source with one point a step ramps between codes, so the DAC fit read wrong codes. Each
+  step has two points.
+- The behavioural DIV started high, the detector's pairing slipped a cycle and the loop ran away.
+  The phase starts with DIV low.
+- FINE was undefined at t = 0 and VREG collapsed to 0.92 V. FINE resets to the preset and its nodes
+  carry an initial condition.
+- cpbias takes about 4 us from its operating point, so the first conversions were garbage. The
+  loop starts cpbias from the node voltages of a separate settling run.
+- XSPICE cuts trtol to 1 for every device, which slowed the runs badly. The decks set xtrtol to 7.
+- The ring on the transistor LDO ran 1.3 % slower than the fit made on an ideal VREG, so the ten
+  transistor cycles saturated the detector. The fit is made through the real DAC and LDO.
 
 Benches and tools
 -----------------

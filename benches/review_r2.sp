@@ -1,0 +1,107 @@
+* review R2: VREF(127) and LDO regulation against temperature, real bias
+.param lload=20000
+
+* supplies: DAC and LDO apart from bias and logic, so power_mw is the DAC string and OTA
+vdac VDDA 0 {vdd}
+vldo VDDL 0 {vdd}
+vbias VDDB 0 {vdd}
+vlog VLOG 0 {vdd}
+vlvl VDDS 0 {vdd}
+
+* EN high and FAST low, as after start-up: every analysis starts from the operating point
+xen 0 0 0 VLOG VLOG EN sky130_fd_sc_hd__inv_1
+xfast 0 0 0 VLOG VLOG FAST sky130_fd_sc_hd__buf_1
+
+* FINE = 127 and SS = 7 through kit buffers
+vf6 F6 0 {vdd}
+vf5 F5 0 {vdd}
+vf4 F4 0 {vdd}
+vf3 F3 0 {vdd}
+vf2 F2 0 {vdd}
+vf1 F1 0 {vdd}
+vf0 F0 0 {vdd}
+vss2 S2 0 {vdd}
+vss1 S1 0 {vdd}
+vss0 S0 0 {vdd}
+xbf6 F6 0 0 VLOG VLOG FINE6 sky130_fd_sc_hd__buf_1
+xbf5 F5 0 0 VLOG VLOG FINE5 sky130_fd_sc_hd__buf_1
+xbf4 F4 0 0 VLOG VLOG FINE4 sky130_fd_sc_hd__buf_1
+xbf3 F3 0 0 VLOG VLOG FINE3 sky130_fd_sc_hd__buf_1
+xbf2 F2 0 0 VLOG VLOG FINE2 sky130_fd_sc_hd__buf_1
+xbf1 F1 0 0 VLOG VLOG FINE1 sky130_fd_sc_hd__buf_1
+xbf0 F0 0 0 VLOG VLOG FINE0 sky130_fd_sc_hd__buf_1
+xbs2 S2 0 0 VLOG VLOG SS2 sky130_fd_sc_hd__buf_1
+xbs1 S1 0 0 VLOG VLOG SS1 sky130_fd_sc_hd__buf_1
+xbs0 S0 0 0 VLOG VLOG SS0 sky130_fd_sc_hd__buf_1
+
+* BAND = 1111; the ring is stopped for the operating points and starts at 2 ns in the transient
+vb3 B3 0 {vdd}
+vb2 B2 0 {vdd}
+vb1 B1 0 {vdd}
+vb0 B0 0 {vdd}
+xbb3 B3 0 0 VLOG VLOG BAND3 sky130_fd_sc_hd__buf_1
+xbb2 B2 0 0 VLOG VLOG BAND2 sky130_fd_sc_hd__buf_1
+xbb1 B1 0 0 VLOG VLOG BAND1 sky130_fd_sc_hd__buf_1
+xbb0 B0 0 0 VLOG VLOG BAND0 sky130_fd_sc_hd__buf_1
+vdcoen DCOENI 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+xdcoen DCOENI 0 0 VLOG VLOG DCOEN sky130_fd_sc_hd__buf_1
+
+* tuning path
+xbias VDDB 0 EN FAST IB_DAC IB_LDO IB_CP bias
+xdac VDDA 0 IB_DAC FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS2 SS1 SS0 VREF refdac
+xldo VDDL 0 EN IB_LDO VREF VREG ldo
+
+* ring and its level shifter, with the divider and counter inputs as the clock load
+vmring VREG VRING 0
+xdco VRING 0 BAND3 BAND2 BAND1 BAND0 DCOEN P1 P2 P3 dco
+xls VREG VDDS 0 P1 P2 CKV CKVB lvlshift
+xlck CKV 0 0 VDDS VDDS LCK sky130_fd_sc_hd__inv_4
+xlckb CKVB 0 0 VDDS VDDS LCKB sky130_fd_sc_hd__inv_4
+
+* cpbias's input diode takes IB_CP
+xncp IB_CP IB_CP 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* the ldo bench's resistive load, parked at 1 MOhm
+vmload VREG VLOAD 0
+xrload VLOAD 0 0 sky130_fd_pr__res_high_po_5p73 l={lload}
+
+* routing, about 100 um a net
+cwvref VREF 0 15f
+cwvreg VREG 0 15f
+cwdac IB_DAC 0 15f
+cwldo IB_LDO 0 15f
+cwcp IB_CP 0 15f
+cwck CKV 0 15f
+cwckb CKVB 0 15f
+cwlck LCK 0 1f
+cwlckb LCKB 0 1f
+
+.option method=trap
+
+.control
+* the op result is kept in the const plot, which the transient's plot can still read
+setplot const
+let dc = vector(2)
+op
+let dc[0] = v(VREF)
+
+* regulation into the running ring, BAND = 1111 and FINE = 127
+tran 12p 120n
+let vreg_avg = -1
+let vref_avg = -1
+let iring = -1
+meas tran vreg_avg avg v(VREG) from=60n to=120n
+meas tran vref_avg avg v(VREF) from=60n to=120n
+meas tran iring avg i(vmring) from=60n to=120n
+if vreg_avg < 0 or vref_avg < 0 or iring < 0.1m
+  echo "error: the ring did not run through the averaging window"
+  quit 1
+end
+let vref127_v = dc[0]
+let reg_error_pct = 100 * abs(vreg_avg - vref_avg) / vref_avg
+let ring_ma = iring * 1e3
+echo "vref127_v = $&vref127_v"
+echo "reg_error_pct = $&reg_error_pct"
+echo "ring_ma = $&ring_ma"
+.endc
+.end
