@@ -12,18 +12,20 @@ vfast fasts 0 {vdd}
 xifa fasts 0 0 vdd vdd fastb sky130_fd_sc_hd__inv_1
 xifb fastb 0 0 vdd vdd fast sky130_fd_sc_hd__inv_1
 
-* 50 MHz reference, and DIV against it once cpbias has settled: three cycles at zero offset
-* bring the plates, VCM and the reset into their steady cycle, then ten offsets from REF edge 23
-* (460 ns) on. The offsets alternate in sign so that any slow drift of I_cp loads both sides alike.
-vref refs 0 pulse({vdd} 0 20.0n 100p 100p 9.9n 20.0n)
+* 50 MHz reference and DIV against it: four cycles at zero offset bring the plates, VCM and
+* the reset into their steady cycle, then eight offsets from REF edge 5 (100 ns) on. Signs
+* alternate and sizes are mixed, so a code that depends on the previous cycle shows in the fit.
+* REF starts high for half a period, the phase in which the presets below were taken. A first
+* low phase of a whole period starves cpbias's hold node, and I_cp then drifts by 4 mV over
+* the next few microseconds.
+vref refs 0 pulse(0 {vdd} 10.0n 100p 100p 9.9n 20.0n)
 xiref refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
-vdiv divs 0 pwl(0 {vdd} 400.000n {vdd} 400.100n 0 410.000n 0 410.100n {vdd}
-+ 420.000n {vdd} 420.100n 0 430.000n 0 430.100n {vdd} 440.000n {vdd} 440.100n 0 450.000n 0 450.100n {vdd}
-+ 460.100n {vdd} 460.200n 0 470.100n 0 470.200n {vdd} 479.900n {vdd} 480.000n 0 489.900n 0 490.000n {vdd}
-+ 500.300n {vdd} 500.400n 0 510.300n 0 510.400n {vdd} 519.700n {vdd} 519.800n 0 529.700n 0 529.800n {vdd}
-+ 540.500n {vdd} 540.600n 0 550.500n 0 550.600n {vdd} 559.500n {vdd} 559.600n 0 569.500n 0 569.600n {vdd}
-+ 580.650n {vdd} 580.750n 0 590.650n 0 590.750n {vdd} 599.350n {vdd} 599.450n 0 609.350n 0 609.450n {vdd}
-+ 620.750n {vdd} 620.850n 0 630.750n 0 630.850n {vdd} 639.250n {vdd} 639.350n 0 649.250n 0 649.350n {vdd})
+vdiv divs 0 pwl(0 {vdd} 20.000n {vdd} 20.100n 0 30.000n 0 30.100n {vdd} 40.000n {vdd} 40.100n 0 50.000n 0 50.100n {vdd}
++ 60.000n {vdd} 60.100n 0 70.000n 0 70.100n {vdd} 80.000n {vdd} 80.100n 0 90.000n 0 90.100n {vdd}
++ 100.100n {vdd} 100.200n 0 110.100n 0 110.200n {vdd} 119.700n {vdd} 119.800n 0 129.700n 0 129.800n {vdd}
++ 140.500n {vdd} 140.600n 0 150.500n 0 150.600n {vdd} 159.320n {vdd} 159.420n 0 169.320n 0 169.420n {vdd}
++ 180.300n {vdd} 180.400n 0 190.300n 0 190.400n {vdd} 199.900n {vdd} 200.000n 0 209.900n 0 210.000n {vdd}
++ 220.680n {vdd} 220.780n 0 230.680n 0 230.780n {vdd} 239.500n {vdd} 239.600n 0 249.500n 0 249.600n {vdd})
 xidiv divs 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
 
 xbias vdd 0 en fast ibdac ibldo ibcp bias
@@ -36,43 +38,44 @@ xlldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 
 
 * cpbias and bias start near their settled state: the switched-capacitor loop and the 40 kHz
 * bias filters take 5 to 8 us from zero, which would dominate the run. The preset is a quadratic
-* in the supply through the values settled at tt, ss and ff; the drift check below catches the rest.
+* in the supply through the values settled at tt, ss and ff, taken at a REF rising edge; the
+* drift check below catches the rest.
 .param u = {(vdd - 1.8)/0.09}
-.ic v(xcpbias.gf)={1.1837 - 0.1684*u + 0.0254*u*u}
-.ic v(xcpbias.g)={1.1816 - 0.1692*u + 0.0260*u*u}
-.ic v(xcpbias.gz)={1.1837 - 0.1689*u + 0.0257*u*u}
-.ic v(xcpbias.x)={0.8876 + 0.0444*u + 0.0012*u*u}
-.ic v(xcpbias.vh)={0.8985 + 0.0446*u + 0.0000*u*u}
-.ic v(icp)={0.9205 + 0.1195*u + 0.0131*u*u}
-.ic v(xbias.pbf)={0.6042 - 0.0041*u + 0.0183*u*u}
-.ic v(xbias.pb)={0.6042 - 0.0040*u + 0.0181*u*u}
-.ic v(xbias.pgf)={0.6041 - 0.0278*u + 0.0258*u*u}
+.ic v(xcpbias.gf)={1.1837 - 0.1683*u + 0.0254*u*u}
+.ic v(xcpbias.g)={1.1884 - 0.1688*u + 0.0254*u*u}
+.ic v(xcpbias.gz)={1.1839 - 0.1682*u + 0.0254*u*u}
+.ic v(xcpbias.x)={0.9192 + 0.0380*u + 0.0012*u*u}
+.ic v(xcpbias.vh)={0.8988 + 0.0445*u + 0.0001*u*u}
+.ic v(icp)={0.9205 + 0.1195*u + 0.0132*u*u}
+.ic v(xbias.pbf)={0.6042 - 0.0039*u + 0.0182*u*u}
+.ic v(xbias.pb)={0.6042 - 0.0039*u + 0.0182*u*u}
+.ic v(xbias.pgf)={0.6042 - 0.0276*u + 0.0253*u*u}
 .ic v(xbias.pg)={0.6042 - 0.0276*u + 0.0253*u*u}
-.ic v(xbias.nb)={0.6763 + 0.0221*u - 0.0025*u*u}
+.ic v(xbias.nb)={0.6763 + 0.0221*u - 0.0024*u*u}
 
 .option method=trap
 .control
 set num_threads=1
 save ref div eoc c6 c5 c4 c3 c2 c1 c0 icp xtdc.start xtdc.rst vdet#branch vdet
-tran 20p 661n 0 400p
+tran 20p 261n 0 400p
 
 * sample the code just before the REF edge that follows each conversion
 meas tran vsup avg v(vdet) from=0 to=10n
 let half = vsup/2
-let n = 10
+let n = 8
 let dt = vector(n)
 let code = vector(n)
 let conv = 0
 let release = 0
 let k = 0
 while k < n
-  let edge = k + 23
+  let edge = k + 5
   let tref = -1
   let tdiv = -1
   meas tran tref when v(ref)=half rise=$&edge
-  let dedge = k + 4
+  let dedge = k + 5
   meas tran tdiv when v(div)=half rise=$&dedge
-  let late = abs(tref - 4.6e-07 - k*2e-08)
+  let late = abs(tref - 1e-07 - k*2e-08)
   if late gt 2e-9
     echo "error: REF edge $&edge not found where expected"
     quit 1
@@ -155,8 +158,8 @@ let step = 1000/gall
 let mism = 100*(gpos/gneg - 1)
 
 * refuse a reference that is still settling: 1 mV on the pump diode is about 1 % of I_cp
-meas tran icpa avg v(icp) from=460n to=500n
-meas tran icpb avg v(icp) from=620n to=660n
+meas tran icpa avg v(icp) from=100n to=140n
+meas tran icpb avg v(icp) from=220n to=260n
 let drift = abs(icpb - icpa)*1000
 echo "I_cp diode drift over the sweep: $&drift mV"
 if drift gt 1
@@ -165,7 +168,7 @@ if drift gt 1
 end
 
 * power over the measured cycles
-meas tran idet avg vdet#branch from=460n to=660n
+meas tran idet avg vdet#branch from=100n to=260n
 let power = -idet*vsup*1000
 echo "step_ps = $&step"
 echo "span_ns = $&span"

@@ -1,17 +1,17 @@
-* chargepump: two matched switched PMOS sources, UP into OUTP and DN into OUTN
+* chargepump: two matched steered PMOS sources, UP into OUTP and DN into OUTN
 .subckt chargepump VDD VSS IB_CP UP UPB DN DNB RST OUTP OUTN
 
 * reference diode, I_cp/10 sunk by cpbias
 xmd IB_CP IB_CP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 5 uA/um at Vsg 0.9 V; L 1 for matching and output resistance (lvt: the 01v8 pfet needs Vsg > 1.1 V at L 1)
 
-* gate filters, one per side, so that one source's switching kick does not reach the other
+* gate filters, one per side
 xrgu IB_CP GU VSS sky130_fd_pr__res_high_po_0p69 l=10
-* about 5 kOhm: with 3 pF, 16 ns, isolates the sides over a 1 ns pulse
+* about 5 kOhm, keeps one side's switching off the other side's gate
 xrgd IB_CP GD VSS sky130_fd_pr__res_high_po_0p69 l=10
 * matches xrgu
 xcgu GU VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 3 pF of inverted gate: keeps the drain kick on the gate near 5 mV
+* gate reservoir with the filter resistor
 xcgd GD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * matches xcgu
 
@@ -21,17 +21,29 @@ xsu SU GU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.
 xsd SD GD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * matches xsu
 
-* switches; RST holds both open while the CDAC is reset
+* switch drive; RST steers both sources away while the CDAC is reset
 xinr RST VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_1
 xgu UP RSTB VSS VSS VDD VDD GSU sky130_fd_sc_hd__nand2_2
 xgd DN RSTB VSS VSS VDD VDD GSD sky130_fd_sc_hd__nand2_2
-xhu UPB RST VSS VSS VDD VDD HSU sky130_fd_sc_hd__nor2_1
-xhd DNB RST VSS VSS VDD VDD HSD sky130_fd_sc_hd__nor2_1
+xhu UPB RST VSS VSS VDD VDD HSU sky130_fd_sc_hd__nor2_2
+* _2: HSU drives the dump switch and the dummy
+xhd DNB RST VSS VSS VDD VDD HSD sky130_fd_sc_hd__nor2_2
+
+* Steering pairs. Each source conducts all the time, into its plate or into its own dump
+* diode. A source that was switched off sat in triode with its drain at VDD, and closing the
+* switch kicked its gate by 70 mV for 15 ns, so the current followed the previous cycles.
 xwu OUTP GSU SU VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* lvt: the gate sits at 0 V, so Vsg is only the source node's 1.1 to 1.4 V. The 01v8
-* switch needed 0.47 V of it and left the current source in triode above a 1.1 V plate.
+* lvt: the gate sits at 0 V, so Vsg is only the source node's 0.8 to 1.3 V
 xwd OUTN GSD SD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * matches xwu
+xvu KU HSU SU VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* same as the plate switch, so SU moves little at the hand-over
+xvd KD HSD SD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* matches xvu
+xku KU KU VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.5 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* 9 uA/um at Vgs 0.8 V: the dump sits inside the plates' 0.6 to 1.0 V
+xkd KD KD VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.5 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* matches xku
 xdu OUTP HSU OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * half-size dummy, takes back the switch's channel charge
 xdd OUTN HSD OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -42,9 +54,11 @@ Cw_GU GU VSS 6f
 Cw_GD GD VSS 6f
 Cw_SU SU VSS 9f
 Cw_SD SD VSS 9f
+Cw_KU KU VSS 3f
+Cw_KD KD VSS 3f
 Cw_RSTB RSTB VSS 6f
 Cw_GSU GSU VSS 3f
 Cw_GSD GSD VSS 3f
-Cw_HSU HSU VSS 3f
-Cw_HSD HSD VSS 3f
+Cw_HSU HSU VSS 6f
+Cw_HSD HSD VSS 6f
 .ends chargepump
