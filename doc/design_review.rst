@@ -38,7 +38,9 @@ Findings
        string, so VREF = V_BG R_string / R_set. VREF(127) must stay at or below 1.40 V.
      - ldo_regulation row; range rows at ss and ff; run review_r2 (VREF(127) and regulation at -40,
        27 and 125 C)
-     - RESULT_R2
+     - met at tt: VREF(127) is 1.340, 1.360 and 1.377 V at -40, 27 and 125 C (-1.5 and +1.2 %), and
+       VREG is within 0.003, 0.038 and 0.132 % of VREF with the ring running (run review_r2,
+       schematic); ldo_regulation met at tt, ss and ff (bench ldo)
    * - R3
      - Gain trim measured the detector gain before any loop held the phase. After band search the
        divided clock slips 46 to 48 LSB a cycle, the measurement reads garbage and the sequence ends
@@ -64,7 +66,8 @@ Findings
        T_ref / 1600 at every corner.
      - tdc_step and tdc_span rows; run review_r5 (t_res with cpbias against a fixed current at the
        ss and ff R and C corners)
-     - RESULT_R5
+     - met at tt, ss and ff: t_res with cpbias is 12.41, 12.84 and 12.08 ps against 12.40, 14.48 and
+       9.73 ps with a fixed current (run review_r5, schematic, C_u measured in the same deck)
    * - R6
      - A 7.8 fF unit switched rail to rail gives a 28 ps step at 0.5 mA, and switching from VCM would
        lift the leading top plate above the pump's compliance.
@@ -72,7 +75,8 @@ Findings
      - 3.5 fF units (0.45 pF binary array) plus 0.55 pF fixed on each top plate, reset to
        VCM <= 0.7 V.
      - tdc_step and tdc_span rows (bench tdc)
-     - RESULT_R6
+     - open: the CDAC step gives t_res = 10.51 ps at tt (tdc_step met), but the detector's span and
+       gain mismatch rows are not met yet (bench tdc, schematic)
    * - R7
      - Mirror-gate filters below 100 kHz take about 8 us to settle to 5 %, against 2 us for
        bias_startup, so soft start would begin with IB_DAC 15 to 55 % low.
@@ -80,7 +84,9 @@ Findings
      - A FAST input shorts the filter resistors for the first 1 us. The sequencer holds soft start
        until FAST falls.
      - bias_startup row; run review_r7 (settling with and without FAST)
-     - RESULT_R7
+     - met: with FAST high for 1 us the outputs settle in 0.96 us at tt (0.92 at ss, 0.93 at ff),
+       against 19.7 us without it (22.9 and 16.0); bias_startup met at tt, ss and ff (run review_r7
+       and bench bias, schematic)
    * - R8
      - During soft start at N = 22 the divided clock runs at half the REF rate, so the watchdog sees
        runs of DIV cycles without a REF toggle and raises REF_LOST mid-start.
@@ -96,7 +102,8 @@ Findings
      - minor
      - Band step <= 0.9 r, jitter budget recomputed (7.2 ps), tuning path allowed 8 nV/sqrt(Hz).
      - band_overlap and fine_step rows (bench dco); jitter row
-     - RESULT_R9
+     - open: the oscillator bench is being restructured to run within the time budget, so the
+       band_overlap and fine_step rows have no figure yet
 
 Later cases
 -----------
@@ -118,8 +125,14 @@ Later cases
        more than that, FINE reaches 0 or 127 and lock is lost, because nothing moves the band or the
        window while LOCKED. Every row starts afresh at a fixed temperature, so none shows it.
      - serious
-     - A slow, monotonic VREF trim recentres FINE while LOCKED, in steps small enough for the loop to
-       track, sized for the whole temperature drift within VREF(127) <= 1.40 V. Ramps in both
-       directions are to be tested.
+     - A slow, monotonic recentring of FINE while LOCKED: a DAC window trim in steps small enough
+       for the loop to track, and band steps with a preloaded integrator once the trim runs out,
+       within VREF(127) <= 1.40 V. Ramps in both directions are to be tested.
      - temperature ramp case of the logic bench around the model (planned)
-     - RESULT_L1
+     - not built yet: the rule is written into the sequencer's description and the trim is on the
+       pending list (vref_recentre).
+       The case holds, and is worse than stated: with VREG held at 1.36 V in the top band, the
+       ring runs at 1.748 GHz at -40 C and 1.333 GHz at 125 C (bench divider at tt with the
+       temperature swept, schematic), a change of 27 % against a fine range of about 10 %. A
+       VREF trim within 1.40 V cannot absorb that, so the recentring must also step the band
+       while locked, one band at a time with the integrator preloaded by the band step.

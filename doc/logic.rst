@@ -24,12 +24,14 @@ The states are RESET, BIAS (FAST high for 1 us), SOFT_START (SS ramps over 2 us)
 chosen band, and kp follows from it because t_res = T_ref / 1600 by construction), FLL, PLL (SYNC,
 then the PI filter), LOCKED, HOLDOVER and CAL_FAIL.
 
-While LOCKED, a slow VREF recentring trim keeps FINE away from its ends. When the filter's integral
-holds FINE outside 32 to 96 for a whole count window, the window of the string DAC is moved by one
-trim step toward the centre. The step is small enough for the loop to absorb within its own
-settling, and the trim is monotonic within one temperature excursion, so it cannot hunt. The trim
-range covers the whole temperature drift of VREF and of the ring while VREF(127) stays at or below
-1.40 V. Without it, a loop locked cold loses lock when warmed to 125 C (see the design review).
+While LOCKED, a slow recentring keeps FINE away from its ends. When the filter's integral holds
+FINE outside 32 to 96 for a whole count window, the DAC's window is moved by one trim step toward
+the centre, and when the trim reaches its end the band is stepped by one, with the integrator
+preloaded by the counted band step so that the phase error stays inside the detector's span. Each
+step is small enough for the loop to absorb within its own settling, and the recentring is
+monotonic within one temperature excursion, so it cannot hunt. VREF(127) stays at or below 1.40 V.
+Without it, a loop locked cold loses lock when warmed to 125 C: the ring alone moves by about 27 %
+over the temperature range at a fixed VREG (see the design review).
 
 Watchdog (planned)
 ------------------
