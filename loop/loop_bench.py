@@ -22,20 +22,26 @@ T_REF = 1 / F_REF
 N_DIV = 22
 F_TARGET = N_DIV * F_REF
 LOOP_GAIN = 0.08
-T_RES = T_REF / 1600
-SETTLE_CYCLES = 150
+SETTLE_CYCLES = 80
 TRANSISTOR_CYCLES = 10
 INITIAL_ERROR = 200e-12
 REF_DELAY = 9e-9
 VREG_MID = 1.30
-VREG_POINTS = np.array([1.24, 1.27, 1.30, 1.33, 1.36])
+# FINE codes of the tuning-chain fit, and the part of each run after the LDO has recovered
+# from the ring's start. Frequency is linear in FINE to well under a code over the range.
+CHAIN_CODES = np.array([32, 96])
+CHAIN_STOP = 36e-9
+CHAIN_FROM = 26e-9
+# Detector step near zero at tt, from the tdc bench. The gain trim takes it in place of the
+# nominal t_res because the detector's code, not the design value, drives the filter.
+DETECTOR_STEP = 10.5e-12
 SYNC_FALL = 3e-9
 # bias settles in the first microsecond of the DAC fit, then a code every 0.5 us
 DAC_CODES = np.array([0, 32, 64, 96, 127])
 DAC_BOUNDS = [0, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6]
-# Time step limits: 100 a reference cycle in the settling run (its ring is an integrator with
-# no GHz waveform), 50 a DCO cycle in the transistor run
-SETTLE_STEP = T_REF / 100
+# Time step limits: that of the tdc bench in the settling run (its ring is an integrator with
+# no GHz waveform), 50 a DCO cycle in the transistor run and the chain fit
+SETTLE_STEP = 400e-12
 TRANSISTOR_STEP = 1 / F_TARGET / 50
 TRANSISTOR_OFFSET = 150e-12
 # The switched-capacitor reference takes microseconds to reach its periodic state, so it is
@@ -44,38 +50,11 @@ CPBIAS_NODES = ["X", "VH", "G", "GZ", "GF", "D1", "TAIL"]
 CPBIAS_CYCLES = 250
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]
 
-# Next stages of the ring in its fit: light for the band search, as in analog_top for the
-# chosen band, because the counter, clock gate and buffer behind CKV slow the ring by about 1 %
+# Next stages of the ring in the band search, lighter than in analog_top
 LIGHT_STAGES = """* next stages, light: band search only
 xl1 CKV 0 0 VDD VDD L1 sky130_fd_sc_hd__buf_2
 xl2 CKVB 0 0 VDD VDD L2 sky130_fd_sc_hd__buf_2
 Cw_CKV CKV 0 45f"""
-FULL_STAGES = """* next stages as in analog_top: divider, counter (window closed), clock gate and buffer
-vn4 N4s 0 $vdd
-vn3 N3s 0 0
-vn2 N2s 0 $vdd
-vn1 N1s 0 $vdd
-vn0 N0s 0 0
-vsync SYNCs 0 0
-vwin WINs 0 0
-vclr CLRs 0 $vdd
-xn4 N4s 0 0 VDDL VDDL N4 sky130_fd_sc_hd__buf_2
-xn3 N3s 0 0 VDDL VDDL N3 sky130_fd_sc_hd__buf_2
-xn2 N2s 0 0 VDDL VDDL N2 sky130_fd_sc_hd__buf_2
-xn1 N1s 0 0 VDDL VDDL N1 sky130_fd_sc_hd__buf_2
-xn0 N0s 0 0 VDDL VDDL N0 sky130_fd_sc_hd__buf_2
-xsync SYNCs 0 0 VDDL VDDL SYNC sky130_fd_sc_hd__buf_2
-xwin WINs 0 0 VDDL VDDL WIN sky130_fd_sc_hd__buf_2
-xclr CLRs 0 0 VDDL VDDL CLR sky130_fd_sc_hd__buf_2
-xdivider VDD 0 CKV N4 N3 N2 N1 N0 SYNC DIV divider
-xfcount VDD 0 CKV WIN CLR C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 fcount
-xclkgate VDD 0 CKV EN CKG clkgate
-xoutbuf VDD 0 CKG CLK_OUT outbuf
-Cw_CKV CKV 0 45f
-Cw_CKVB CKVB 0 3f
-Cw_CKG CKG 0 15f
-Cw_CLK_OUT CLK_OUT 0 150f
-xload CLK_OUT 0 0 VDDL VDDL SERIAL sky130_fd_sc_hd__clkbuf_16"""
 
 # detector and PI filter of the settling run
 TDC_LINE = "xtdc VDD 0 REF DIV IB_CP CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EOC tdc"
@@ -164,20 +143,19 @@ class Bench:
         path.write_text(text.substitute(common, **values))
         return path
 
-    def run(self, *jobs):
-        """Run decks, two at a time at most, and fail on any ngspice error."""
-        running = []
-        for name, deck in jobs:
-            log = open(self.folder / f"{name}.log", "w")
-            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder,
-                                       stdout=log, stderr=subprocess.STDOUT)
-            running.append((name, process, log, time.time()))
-        for name, process, log, start in running:
+    def start(self, name, deck):
+        log = open(self.folder / f"{name}.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        return name, process, log, time.time()
+
+    def finish(self, *jobs):
+        """Wait for started runs and fail on any ngspice error."""
+        failures = {}
+        for name, process, log, started in jobs:
             process.wait()
             log.close()
-            self.minutes[name] = (time.time() - start) / 60
-        failures = {}
-        for name, process, log, start in running:
+            self.minutes[name] = (time.time() - started) / 60
             text = Path(log.name).read_text(errors="replace")
             # The Icarus shim reports a time reversal when ngspice rejects a step that the
             # logic had already passed; it is counted in the notes, not taken as a failure.
@@ -190,6 +168,13 @@ class Bench:
                 failures[name] = f"run {name} failed: {reason} (see {log.name})"
         return failures
 
+    def run(self, *jobs):
+        """Run decks, two at a time at most."""
+        failures = {}
+        for first in range(0, len(jobs), 2):
+            failures.update(self.finish(*[self.start(*job) for job in jobs[first:first + 2]]))
+        return failures
+
     def run_all(self, *jobs):
         failures = self.run(*jobs)
         if failures:
@@ -198,7 +183,7 @@ class Bench:
     def waves(self, name, names):
         return measure.read_wrdata(self.folder / f"{name}.dat", names)
 
-    # a. fit of the DCO, DAC and divider at this corner
+    # a. fit of the tuning chain and divider at this corner
 
     def fit(self, assume_dco=False):
         if assume_dco:
@@ -206,12 +191,12 @@ class Bench:
             self.run_all(self.dac_deck(), self.cpbias_deck())
             self.dac_result()
             self.cpbias_result()
+            self.preset_from_dac()
             return
-        self.fit_ring()
-        self.run_all(self.dac_deck(), self.divider_deck())
-        self.cpbias_result()
+        self.search_band()
+        self.run_all(self.dac_deck())
         self.dac_result()
-        self.divider_result()
+        self.fit_chain()
 
     def cpbias_deck(self):
         nodes = " ".join(f"xcpbias.{node}" for node in CPBIAS_NODES)
@@ -234,31 +219,17 @@ class Bench:
         return " ".join(f"v({prefix}xcpbias.{node})={value:.5f}"
                         for node, value in self.cpbias_ic.items())
 
-    def fit_ring(self):
+    def search_band(self):
+        """Band nearest the target on an ideal VREG at mid range, as a start for the chain fit."""
         lines = []
         for band in range(16):
             lines += self.ring_step(band, VREG_MID, f"fit_band{band}")
         bands = self.deck("fit_bands", "fit_dco.sp", runs="\n".join(lines), stages=LIGHT_STAGES)
         self.run_all(("fit_bands", bands), self.cpbias_deck())
-        freq = np.array([self.ring_result(f"fit_band{band}")[0] for band in range(16)])
-        self.band = int(np.argmin(np.abs(freq - F_TARGET)))
-
-        lines = []
-        for k, vreg in enumerate(VREG_POINTS):
-            lines += self.ring_step(self.band, vreg, f"fit_vreg{k}")
-        stages = Template(FULL_STAGES).substitute(vdd=f"{self.vdd:g}")
-        self.run_all(("fit_vreg", self.deck("fit_vreg", "fit_dco.sp", runs="\n".join(lines),
-                                            stages=stages)))
-        results = np.array([self.ring_result(f"fit_vreg{k}") for k in range(len(VREG_POINTS))])
-        self.f_of_v = np.polyfit(VREG_POINTS, results[:, 0], 2)
-        self.i_of_v = np.polyfit(VREG_POINTS, results[:, 1], 1)
-        roots = np.roots(self.f_of_v - np.array([0, 0, F_TARGET]))
-        roots = roots[np.isreal(roots)].real
-        roots = roots[(roots >= VREG_POINTS[0]) & (roots <= VREG_POINTS[-1])]
-        if roots.size != 1:
-            raise BenchError(f"band {self.band} does not reach {F_TARGET:.4g} Hz between "
-                             f"{VREG_POINTS[0]} and {VREG_POINTS[-1]} V")
-        self.vreg_target = float(roots[0])
+        self.cpbias_result()
+        results = np.array([self.ring_result(f"fit_band{band}") for band in range(16)])
+        self.band_freq, self.band_current = results[:, 0], results[:, 1]
+        self.band = int(np.argmin(np.abs(self.band_freq - F_TARGET)))
 
     def dac_deck(self):
         sources = []
@@ -269,7 +240,10 @@ class Bench:
                 points += [f"{DAC_BOUNDS[step] + 1e-9:.4e} {level:g}",
                            f"{DAC_BOUNDS[step + 1]:.4e} {level:g}"]
             sources.append(f"vfine{6 - k} FINE{6 - k}s 0 PWL({' '.join(points)})")
-        load = float(np.polyval(self.i_of_v, self.vreg_target))
+        if hasattr(self, "band_current"):
+            load = self.band_current[self.band]
+        else:
+            load = float(np.polyval(self.i_of_v, self.vreg_target))
         return "fit_dac", self.deck("fit_dac", "fit_dac.sp", fine="\n".join(sources),
                                     load=f"{load:.4e}")
 
@@ -280,38 +254,88 @@ class Bench:
         if np.any(np.diff(self.vreg_codes) <= 0):
             raise BenchError(f"VREG not monotonic in FINE: {self.vreg_codes}")
         self.dac = np.polyfit(DAC_CODES, self.vreg_codes, 2)
+
+    def preset_from_dac(self):
         fine = np.arange(128)
         self.preset = int(np.argmin(np.abs(np.polyval(self.dac, fine) - self.vreg_target)))
-        if not 8 <= self.preset <= 119:
-            raise BenchError(f"preset FINE {self.preset} is at the edge of the range")
+        self.check_preset()
         self.k_dco = float(np.polyval(np.polyder(self.f_of_v), self.vreg_target)
                            * np.polyval(np.polyder(self.dac), self.preset))
-        # gain trim as the logic does it: G = kp (K_dco / f_ref) (T_dco / t_res), ki = kp / 64
-        kp = LOOP_GAIN / (self.k_dco / F_REF * (1 / F_TARGET) / T_RES)
+        self.set_gain()
+
+    def check_preset(self):
+        if not 8 <= self.preset <= 119:
+            raise BenchError(f"preset FINE {self.preset} is at the edge of the range")
+
+    def set_gain(self):
+        # gain trim: G = kp (K_dco / f_ref) (T_dco / t_step), ki = kp / 64
+        kp = LOOP_GAIN / (self.k_dco / F_REF * (1 / F_TARGET) / DETECTOR_STEP)
         self.kp = int(round(kp * 65536))
         self.ki = int(round(kp * 65536 / 64))
         if not 0 < self.kp < 65536:
             raise BenchError(f"kp {kp:.4f} out of range for K_dco {self.k_dco:.4g} Hz")
 
-    def divider_deck(self):
-        return "fit_divider", self.deck(
-            "fit_divider", "fit_divider.sp", vreg=f"{self.vreg_target:.6f}",
-            band=self.logic(bits(self.band, 4), "band"), count=self.logic(bits(N_DIV, 5), "n"),
-            sync_fall=f"{SYNC_FALL:.4e}", step=f"{TRANSISTOR_STEP:.4e}")
+    def fit_chain(self):
+        """Frequency against FINE through refdac, LDO, ring and level shifter as in analog_top.
 
-    def divider_result(self):
-        t, w = self.waves("fit_divider", ["ckv", "div"])
+        The ring on the transistor LDO runs about 1 % slower than on an ideal VREG of the same
+        mean, so the preset, K_dco and the settling run's DCO model all come from these runs.
+        One band step is tried when the target falls outside the FINE range.
+        """
+        for attempt in range(2):
+            self.run_all(*[self.chain_deck(code) for code in CHAIN_CODES])
+            rows = np.array([self.chain_point(code) for code in CHAIN_CODES])
+            freq = rows[:, 0]
+            if np.any(np.diff(freq) <= 0):
+                raise BenchError(f"band {self.band}: frequency falls with FINE: {freq}")
+            fine = np.arange(128)
+            f_of_code = np.polyfit(CHAIN_CODES, freq, 1)
+            self.preset = int(np.argmin(np.abs(np.polyval(f_of_code, fine) - F_TARGET)))
+            if 8 <= self.preset <= 119 or attempt:
+                break
+            self.band += 1 if self.preset > 119 else -1
+            if not 0 <= self.band <= 15:
+                break
+        self.check_preset()
+        self.chain = rows
+        self.k_dco = float(np.polyval(np.polyder(f_of_code), self.preset))
+        at_preset = [float(np.polyval(np.polyfit(CHAIN_CODES, column, 1), self.preset))
+                     for column in rows.T]
+        self.vreg_target, self.first_div, self.divider_delay = (at_preset[k] for k in (1, 3, 4))
+        self.f_of_v = np.concatenate([[0], np.polyfit(rows[:, 1], freq, 1)])
+        self.i_of_v = np.polyfit(rows[:, 1], rows[:, 2], 1)
+        self.set_gain()
+
+    def chain_deck(self, code):
+        name = f"fit_chain{code}"
+        values = bits(code, 7)
+        fine = "\n".join(f"vfine{6 - k} FINE{6 - k}s 0 {values[k] * self.vdd:g}"
+                         for k in range(7))
+        fine_ic = " ".join(f"v(FINE{6 - k})={values[k] * self.vdd:g}" for k in range(7))
+        deck = self.deck(
+            name, "fit_chain.sp", run=name, fine=fine, fine_ic=fine_ic,
+            vreg=f"{np.polyval(self.dac, code):.6f}",
+            band=self.logic(bits(self.band, 4), "band"), count=self.logic(bits(N_DIV, 5), "n"),
+            sync_fall=f"{SYNC_FALL:.4e}", step=f"{TRANSISTOR_STEP:.4e}", stop=f"{CHAIN_STOP:.4e}")
+        return name, deck
+
+    def chain_point(self, code):
+        """Frequency, mean VREG, ring current, first DIV edge and CKV-to-DIV delay."""
+        name = f"fit_chain{code}"
+        t, w = self.waves(name, ["ckv", "div", "vreg", "pass"])
         ckv = measure.rising_edges(t, w["ckv"], self.vdd / 2)
         div = measure.rising_edges(t, w["div"], self.vdd / 2)
         div = div[div > SYNC_FALL]
-        if div.size < 3:
-            raise BenchError("divider gave fewer than three DIV edges")
-        counts = measure.edges_between(ckv, div)
-        if np.any(counts != N_DIV):
-            raise BenchError(f"divider counted {counts}, not {N_DIV}")
+        if div.size < 1:
+            raise BenchError(f"{name}: no DIV edge after SYNC")
+        late = ckv[ckv > CHAIN_FROM]
+        if late.size < 8:
+            raise BenchError(f"{name}: the ring did not oscillate")
+        freq = measure.frequency(late)
+        vreg = measure.mean_between(t, w["vreg"], late[0], late[-1])
+        current = measure.mean_between(t, w["pass"], late[0], late[-1])
         before = ckv[np.searchsorted(ckv, div[-1]) - 1]
-        self.divider_delay = float(div[-1] - before)
-        self.first_div = float(div[0])
+        return freq, vreg, abs(current), div[0], div[-1] - before
 
     def assume_dco(self):
         """Nominal ring for bring-up: 1.1 GHz at code 64, 0.8 MHz a code, 5 mA."""
@@ -352,7 +376,7 @@ class Bench:
                            for b in ("cpbias", "refdac", "ldo"))
         deck = self.deck(
             "settle", "settle.sp", blocks=blocks,
-            vreg=f"{self.vreg_target:.6f}", preset=self.preset, kp=self.kp, ki=self.ki,
+            preset=self.preset, kp=self.kp, ki=self.ki,
             fc=f"{np.polyval(self.f_of_v, self.vreg_target):.6e}",
             kv=f"{np.polyval(np.polyder(self.f_of_v), self.vreg_target):.6e}",
             kq=f"{self.f_of_v[0]:.6e}", vc=f"{self.vreg_target:.6f}",
@@ -360,6 +384,7 @@ class Bench:
             gload=f"{self.i_of_v[0]:.6e}", delay=f"{self.divider_delay:.6e}",
             phase=f"{phase % 1:.6f}", ref_delay=f"{REF_DELAY:.4e}",
             fine_ic=self.fine_ic() + " " + self.cpbias_ics(""),
+            vreg_ic=f"v(VREG)={self.vreg_target:.6f}" if "ldo" in self.stand_ins else "",
             stop=f"{(cycles + 0.5) * T_REF:.6e}", step=f"{SETTLE_STEP:.4e}",
             stand_ins=self.stand_in_files(),
             detector="" if "tdc" in self.stand_ins else TDC_LINE,
@@ -380,6 +405,10 @@ class Bench:
                                   for k in reversed(range(7))], self.vdd)
         np.savetxt(self.folder / "settle_cycles.txt",
                    np.column_stack([ref, errors, fine, code]), header="t_ref_s error_s fine code")
+        # the code read at a REF edge is the conversion of the edge before
+        near = np.abs(errors[:-1]) < 0.3e-9
+        if np.ptp(errors[:-1][near]) > 50e-12:
+            self.detector_step = 1 / np.polyfit(errors[:-1][near], code[1:][near], 1)[0]
         return measure.peak_to_peak(errors, last=10)
 
     def fine_ic(self):
@@ -405,11 +434,11 @@ class Bench:
     # c. ten cycles with every analog block as transistors
 
     def transistor_deck(self):
-        # SYNC and the ring's kick are those of the divider fit, so the first DIV edge comes
-        # at the same time here and REF can be placed against it
+        # SYNC, the ring's kick and the VREG start are those of the chain fit, so the first DIV
+        # edge comes at the same time here and REF can be placed against it
         ref_delay = self.first_div - TRANSISTOR_OFFSET
         deck = self.deck(
-            "transistor", "transistor.sp", vreg=f"{self.vreg_target:.6f}",
+            "transistor", "transistor.sp", vreg=f"{np.polyval(self.dac, self.preset):.6f}",
             fine_ic=self.fine_ic() + " " + self.cpbias_ics("xtop."),
             band=self.logic(bits(self.band, 4), "band"),
             count=self.logic(bits(N_DIV, 5), "n"), preset=self.preset, kp=self.kp, ki=self.ki,
@@ -436,9 +465,11 @@ class Bench:
         np.savetxt(self.folder / "transistor_cycles.txt",
                    np.column_stack([ref, errors, code, fine]),
                    header="t_ref_s error_s code fine")
-        # REF leads by the offset, so the detector must read above 64 on the whole and FINE
-        # must end above its preset; code[0] is sampled before the first conversion
-        sign_ok = int(np.median(code[1:]) > 64 and fine[-1] > self.preset)
+        # The detector must read on the side of the first error, and FINE must move to undo
+        # it (up when DIV is late). code[0] is sampled before the first conversion.
+        side = np.sign(errors[0])
+        sign_ok = int(side * (np.median(code[1:]) - 64) > 0
+                      and side * (np.mean(fine[1:]) - self.preset) > 0)
         return dict(count_ok=int(np.all(counts == N_DIV)), correction_sign_ok=sign_ok,
                     transistor_error_ps=measure.peak_to_peak(errors) * 1e12,
                     power_mw=power * 1e3, counts=counts, code=code, fine=fine)
@@ -479,6 +510,11 @@ def main():
     figures, notes = {}, []
     parts = [f"behavioural {b} (bring-up)" if b in bench.stand_ins else f"transistor {b}"
              for b in ("tdc", "bias", "cpbias", "refdac", "ldo")]
+    if hasattr(bench, "chain"):
+        points = [f"FINE {code} {row[0] / 1e6:.2f} MHz at VREG {row[1]:.4f} V and "
+                  f"{row[2] * 1e3:.3f} mA" for code, row in zip(CHAIN_CODES, bench.chain)]
+        notes.append(f"# tuning chain at {bench.corner} (refdac, LDO, ring, level shifter and "
+                     f"divider as transistors), band {bench.band}: {', '.join(points)}")
     notes.append(f"# fit at {bench.corner}: band {bench.band}, preset FINE {bench.preset}, "
                  f"VREG {bench.vreg_target:.4f} V, K_dco {bench.k_dco / 1e6:.3f} MHz a code, "
                  f"kp {bench.kp / 65536:.4f}, divider delay {bench.divider_delay * 1e12:.0f} ps")
@@ -489,6 +525,9 @@ def main():
         if "settle" in failures:
             raise BenchError(failures["settle"])
         figures["lock_error_ps"] = bench.settle_result() * 1e12
+        if hasattr(bench, "detector_step"):
+            notes.append(f"# settle run: detector step {bench.detector_step * 1e12:.1f} ps within "
+                         f"+-0.3 ns, gain trim taken with {DETECTOR_STEP * 1e12:.1f} ps")
     except (BenchError, measure.MeasureError) as error:
         print(f"loop bench: settle run failed: {error}", file=sys.stderr)
     if len(decks) > 1:
@@ -499,8 +538,9 @@ def main():
             if "transistor" in failures:
                 raise BenchError(failures["transistor"])
             result = bench.transistor_result()
-            notes.append(f"# transistor run: DIV counts {list(result['counts'])}, "
-                         f"CODE {list(result['code'])}, FINE {list(result['fine'])}")
+            notes.append("# transistor run: " + ", ".join(
+                f"{label} {[int(value) for value in result[key]]}"
+                for label, key in (("DIV counts", "counts"), ("CODE", "code"), ("FINE", "fine"))))
             for name in ("count_ok", "correction_sign_ok", "transistor_error_ps", "power_mw"):
                 figures[name] = result[name]
         except (BenchError, measure.MeasureError) as error:

@@ -93,3 +93,25 @@ def sample_at(time, value, instants):
     if np.any(index < 0):
         raise MeasureError("sample before the waveform starts")
     return np.asarray(value)[index]
+
+
+def frequency(edges):
+    """Mean frequency of a run of rising edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} edges, at least 3 needed")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges not in time order")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def mean_between(time, value, start, stop):
+    """Time average of a waveform from start to stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not start < stop:
+        raise MeasureError("empty averaging window")
+    span = (time >= start) & (time <= stop)
+    if np.count_nonzero(span) < 2:
+        raise MeasureError("fewer than two points in the averaging window")
+    return float(np.trapezoid(value[span], time[span]) / (time[span][-1] - time[span][0]))

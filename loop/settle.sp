@@ -56,7 +56,9 @@ xf2 FINE2s 0 0 VDDL VDDL FINE2 sky130_fd_sc_hd__buf_2
 xf1 FINE1s 0 0 VDDL VDDL FINE1 sky130_fd_sc_hd__buf_2
 xf0 FINE0s 0 0 VDDL VDDL FINE0 sky130_fd_sc_hd__buf_2
 
-.ic $fine_ic v(VREG)=$vreg v(xdco.PHASE)=$phase
+* The transistor LDO starts from its own operating point: held at a given VREG, its amplifier
+* saturates and VREG overshoots by 100 mV on release, which costs the first cycles 1.8 ns.
+.ic $fine_ic $vreg_ic v(xdco.PHASE)=$phase
 
 .control
 set num_threads=1

@@ -109,3 +109,33 @@ def test_read_wrdata_rejects_garbled_files(tmp_path):
         measure.read_wrdata(path, ["a", "b"])
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "absent.dat", ["a"])
+
+
+def test_frequency_of_a_ring():
+    time = np.arange(0, 30e-9, 2e-12)
+    wave = VDD / 2 * (1 + np.sin(2 * np.pi * 1.1e9 * time))
+    found = measure.frequency(measure.rising_edges(time, wave, VDD / 2))
+    assert found == pytest.approx(1.1e9, rel=1e-5)
+
+
+def test_frequency_rejects_too_few_or_unordered_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([1e-9, 2e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([1e-9, 3e-9, 2e-9, 4e-9])
+
+
+@pytest.mark.parametrize("slope", [+2e6, -2e6])
+def test_mean_between_of_a_ramp(slope):
+    time = np.linspace(0, 40e-9, 4001)
+    value = 1.3 + slope * time
+    found = measure.mean_between(time, value, 10e-9, 30e-9)
+    assert found == pytest.approx(1.3 + slope * 20e-9, abs=1e-4)
+
+
+def test_mean_between_rejects_an_empty_window():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_between(time, time, 5e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_between(time, time, 20e-9, 30e-9)
