@@ -39,29 +39,29 @@ pending list with its reason.
 
 | row | limit | figure at tt | source | run | state |
 |---|---|---|---|---|---|
-| range_low | <= 0.9 GHz | DCO_LOW | schematic | bench dco | DCO_STATE |
-| range_high | >= 1.1 GHz | DCO_HIGH | schematic | bench dco | DCO_STATE |
-| band_overlap | >= 10 % | DCO_OVERLAP | schematic | bench dco | DCO_STATE |
-| fine_step | <= 1.0 MHz | DCO_STEPMAX | schematic | bench dco | DCO_STATE |
-| fine_monotonic | >= 0 MHz | DCO_STEPMIN | schematic | bench dco | DCO_STATE |
+| range_low | <= 0.9 GHz | 0.617 GHz (ss 0.429, ff 0.870) | schematic | bench dco | met |
+| range_high | >= 1.1 GHz | 1.544 GHz (ss 1.110, ff 2.089) | schematic | bench dco | met |
+| band_overlap | >= 10 % | 36.2 % (ss 23.2, ff 43.5) | schematic | bench dco | met |
+| fine_step | <= 1.0 MHz | 0.988 MHz (ss 0.805, ff 1.022) | schematic | bench dco | pending (ff) |
+| fine_monotonic | >= 0 MHz | 0.674 MHz (ss 0.561, ff 0.743) | schematic | bench dco | met |
 | cold_start | <= 30 us | none | model | not built | pending |
 | bandwidth | 0.7 to 1.3 MHz | none | model | not built | pending |
 | peaking | <= 2 dB | none | model | not built | pending |
 | jitter | <= 15 ps rms (tt) | none | model estimate | not built | pending |
 | lol_detect | <= 2 us | none | model and logic | not built | pending |
 | holdover | <= 1 % | none | model and logic | not built | pending |
-| tdc_mismatch | within +-8 % (3 sigma, 20 samples) | TDC_MISMATCH | schematic | bench tdc | pending |
-| tdc_step | 10.5 to 14.5 ps | TDC_STEP | schematic | bench tdc | TDC_STEP_STATE |
-| tdc_span | >= 1.2 ns | TDC_SPAN | schematic | bench tdc | TDC_SPAN_STATE |
+| tdc_mismatch | within +-8 % (3 sigma, 20 samples) | 15.7 % nominal, no 3 sigma yet | schematic | bench tdc | pending |
+| tdc_step | 10.5 to 14.5 ps | 12.70 ps (ff 12.60, ss run aborts) | schematic | bench tdc | pending |
+| tdc_span | >= 1.2 ns | 1.18 ns (ff 1.36) | schematic | bench tdc | pending |
 | glitch_free | >= 40 % | 45.5 % (ss 44.0, ff 44.6) | schematic | bench buffer | met |
 | ldo_phase_margin | >= 45 deg | 60.7 deg (ss 65.8, ff 55.5) | schematic | bench ldo | met |
 | ldo_regulation | <= 1 % | 0.04 % (ss 0.20, ff 0.01) | schematic | bench ldo | met |
-| divider_top | 0 miscounts | 0 at 1.55 GHz (ss 0 at 1.12, ff 0 at 2.08) | schematic | bench divider | met |
+| divider_top | 0 miscounts | 0 at 1.55 GHz (ss 0, ff 0 with the earlier level shifter) | schematic | bench divider | met at tt |
 | bias_startup | <= 2 us | 0 us (ss 0, ff 0) | schematic | bench bias | met |
-| lock_typical | <= 50 ps (tt) | LOCK_ERR | schematic and fitted model | loop, settling run | LOCK_STATE |
+| lock_typical | <= 50 ps (tt) | 21.6 ps | transistors, fitted DCO and divider | loop, settling run | met |
 | lock_every_corner | <= 50 ps | none yet | schematic and fitted model | loop | pending |
 | model_agreement | <= 20 % | none | model against schematic | not built | pending |
-| power | <= 25 mW (tt) | POWER | schematic | loop, ten transistor cycles | POWER_STATE |
+| power | <= 25 mW (tt) | 7.75 mW | schematic | loop, ten transistor cycles | met |
 | logic_bench | 0 failures | none | RTL | not built | pending |
 | logic_reset | 0 unknowns | none | RTL | not built | pending |
 | flow_routing | 0 violations | none | flow | not built | pending |
@@ -73,6 +73,38 @@ pending list with its reason.
 Figures in brackets are the same bench at the slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V,
 -40 C) corners. The design review runs are in doc/design_review.rst, and the failures met on the way
 in doc/failures.rst.
+
+Closed loop
+-----------
+
+An all-transistor settling run at 1.1 GHz would take hours in ngspice, so the `loop` bench makes
+two runs in its place at each corner, after short fits of the tuning chain.
+
+1. Fit. The real DAC, LDO, ring, level shifter and divider run at FINE 32 and 96 in the chosen band
+   (band 10 at tt). The two points give the preset FINE for 1.1 GHz, K_dco (0.89 MHz a code at tt)
+   and the ring's supply current, and from these kp is set for G = 0.08 a cycle.
+2. Settling run. Bias, cpbias, DAC, LDO and the whole TDC are transistors, the PI filter runs in
+   Icarus through d_cosim, and the DCO and divider are a phase integrator fitted in step 1. The
+   loop starts at N = 22 with a 200 ps phase error and runs 80 reference cycles. `lock_error_ps` is
+   the peak-to-peak time error at the detector over the last ten cycles: 21.6 ps at tt.
+3. Ten reference cycles with every analog block as transistors, started at the fitted preset. They
+   give the DIV count (22 CKV periods in every cycle at tt), the sign of the correction and
+   `power_mw` (7.75 mW at tt). At tt the run started 97 ps off instead of the intended 150 ps lead,
+   because the REF buffer's delay is not yet taken out of the start time, and the time error over
+   the ten cycles was 80.5 ps peak to peak.
+
+Both runs took 34 minutes together at tt. The plot below is the settling run at tt.
+
+Tuning
+------
+
+The `dco` bench takes the DAC's transfer for all 128 codes from one run of the real bias and
+refdac, then measures the real LDO, ring and level shifter with the LDO's input set to those DAC
+voltages, at FINE 0 and 127 in every band and at 32, 64 and 96 in the bands that reach 0.9 to
+1.1 GHz. f(FINE) follows by interpolation in VREF. The DAC window is 1.280 to 1.360 V at tt, the
+ring gains about 0.85 MHz a code at 1.1 GHz (K_dco) and draws 0.98 mA from VREG there. The 1.1 GHz
+preset is band 9, FINE 65 at tt, band 15, FINE 114 at ss and band 3, FINE 64 at ff. The fine step
+at ff (1.022 MHz, band 3) misses its limit by 2 %, at one of the DAC's widest steps.
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
