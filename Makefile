@@ -18,11 +18,12 @@ tables:
 
 # closed loop at one corner, printing its lock figures
 loop: cosim
-	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
+	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) --samples 0
 
 # one block bench at one corner: make bench BENCH=dco CORNER=tt
+SAMPLES ?= 0
 bench: cosim
-	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # pytest, then the whole sign-off; SIGNOFF OPEN passes, FAIL and ERROR fail
 test: cosim

@@ -11,6 +11,9 @@ from string import Template
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+from kit_cells import write_kit_cells  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
@@ -114,26 +117,10 @@ class Bench:
 
     def cells(self):
         """Kit cells that the decks use beyond those the leaf netlist pulls in."""
-        text = Path(self.netlist).read_text()
-        missing = [cell for cell in KIT_CELLS
-                   if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.M | re.I)]
-        path = self.folder / "loop_cells.spice"
-        if not missing:
-            path.write_text("* no extra kit cells\n")
-            return path
-        pdk = os.environ.get("PDK_ROOT")
-        if not pdk:
-            raise BenchError("PDK_ROOT is not set and kit cells are missing from the netlist")
-        library = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-        library_text = library.read_text()
-        found = []
-        for cell in missing:
-            match = re.search(rf"^\.subckt {cell} .*?^\.ends", library_text, re.M | re.S)
-            if not match:
-                raise BenchError(f"kit cell {cell} not found")
-            found.append(match.group(0))
-        path.write_text("\n\n".join(found) + "\n")
-        return path
+        try:
+            return write_kit_cells(self.netlist, self.folder / "loop_cells.spice", KIT_CELLS)
+        except RuntimeError as error:
+            raise BenchError(str(error)) from error
 
     def deck(self, name, template, **values):
         text = Template((TEMPLATES / template).read_text())

@@ -53,7 +53,7 @@ pending list with its reason.
 | tdc_mismatch | within +-8 % (3 sigma, 20 samples) | 15.7 % nominal, no 3 sigma yet | schematic | bench tdc | pending |
 | tdc_step | 10.5 to 14.5 ps | 12.70 ps (ff 12.60, ss run aborts) | schematic | bench tdc | pending |
 | tdc_span | >= 1.2 ns | 1.18 ns (ff 1.36) | schematic | bench tdc | pending |
-| glitch_free | >= 40 % | 45.5 % (ss 44.0, ff 44.6) | schematic | bench buffer | met |
+| glitch_free | >= 40 % | 45.5 % (ss 45.8, ff 44.6) | schematic | bench buffer | met |
 | ldo_phase_margin | >= 45 deg | 60.7 deg (ss 65.8, ff 55.5) | schematic | bench ldo | met |
 | ldo_regulation | <= 1 % | 0.04 % (ss 0.20, ff 0.01) | schematic | bench ldo | met |
 | divider_top | 0 miscounts | 0 at 1.55 GHz (ss 0, ff 0 with the earlier level shifter) | schematic | bench divider | met at tt |
@@ -93,7 +93,10 @@ two runs in its place at each corner, after short fits of the tuning chain.
    because the REF buffer's delay is not yet taken out of the start time, and the time error over
    the ten cycles was 80.5 ps peak to peak.
 
-Both runs took 34 minutes together at tt. The plot below is the settling run at tt.
+Both runs took 34 minutes together at tt. The plot below is the settling run at tt. The dip near
+0.72 us is a detector misconversion (it read 1 for about +35 ps), which the loop rides out.
+
+![lock transient](doc/plots/lock_transient.png)
 
 Tuning
 ------
@@ -108,8 +111,8 @@ at ff (1.022 MHz, band 3) misses its limit by 2 %, at one of the DAC's widest st
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
-![lock transient](doc/plots/lock_transient.png)
-
+Both plots are generated: tools/plot_lock.py draws the settling run and tools/plot_tuning.py the
+tuning curves, from the files that the loop and dco benches leave in their run folders.
 
 Sign-off
 --------
@@ -135,7 +138,8 @@ make setup test     # installs the Python packages, then runs pytest and the who
 `make loop` prints the lock figures of the closed loop at typical. `make test` is what CI runs
 (`.ci/run` installs the Debian and Python packages first). While designing, one bench at one corner
 is run with `make bench BENCH=dco CORNER=tt`, which calls
-`signoff sim signoff/namsan_tick.toml dco --corner tt`.
+`signoff sim signoff/namsan_tick.toml dco --corner tt --samples 0` (without `--samples 0` the
+detector bench runs its 20 mismatch samples).
 
 The Python packages are numpy, scipy, control, cocotb, gdstk, pytest and matplotlib, all served
 under their own names.
