@@ -129,3 +129,34 @@ Benches and tools
 - In ngspice's .control language `>` inside an `if` is taken as output redirection. Use gt and lt.
 - `vector(1)` in ngspice is a scalar and cannot be indexed, and a plain `let` inside an analysis plot
   makes a shadow copy, so only indexed assignments reach the constants plot.
+
+Rows still missed, with their attempts
+--------------------------------------
+
+Each attempt below is a schematic run of the named bench at tt unless a corner is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 66
+
+   * - Row
+     - Best figure
+     - Attempts
+   * - tdc_span
+     - 1.18 ns (1.36 at ff)
+     - 1: token and decision-latch fixes, plates reset fully, 0.95 ns. 2: faster bit-6 path and
+       wider drivers, lvt pump switches, VCM at VDD/4, 0.80 ns (monotonic but the negative side at
+       half gain). 3: steered pump currents remove the gate kick, 1.18 ns. The cause left is the
+       comparator, which decides wrongly with its inputs near 1 V.
+   * - tdc_mismatch
+     - 15.7 % nominal (-5.5 % with the longer lead-in)
+     - The same three attempts gave 9.2 %, 35.7 % and 15.7 % at nominal; no 20-sample figure yet,
+       and one tt sample in three aborts on a 28 ns conversion.
+   * - tdc_step
+     - 12.70 ps at tt, 12.60 ps at ff
+     - Met at tt and ff after attempt 3; the ss run aborts because the conversion overruns the
+       reference cycle.
+   * - fine_step
+     - 0.988 MHz at tt, 1.022 MHz at ff
+     - 1: DAC window narrowed from 98 to 80 mV; ff still misses by 2 % at one of the DAC's widest
+       steps in band 3.
