@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/namsan_tick.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all setup tables loop test signoff pending bench clean
+.PHONY: all setup tables loop test signoff pending bench tdc clean
 
 all: cosim
 
@@ -30,6 +30,10 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 	signoff run $(SIGNOFF_CONFIG); status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+# detector bench with its mismatch samples at one corner (too long for CI so far)
+tdc: cosim
+	signoff sim benches/tdc_sweep.toml tdc --corner $(CORNER) --samples 20
 
 pending:
 	@cat signoff/pending

@@ -50,9 +50,9 @@ pending list with its reason.
 | jitter | <= 15 ps rms (tt) | none | model estimate | not built | pending |
 | lol_detect | <= 2 us | none | model and logic | not built | pending |
 | holdover | <= 1 % | none | model and logic | not built | pending |
-| tdc_mismatch | within +-8 % (3 sigma, 20 samples) | 15.7 % nominal, no 3 sigma yet | schematic | bench tdc | pending |
-| tdc_step | 10.5 to 14.5 ps | 12.70 ps (ff 12.60, ss run aborts) | schematic | bench tdc | pending |
-| tdc_span | >= 1.2 ns | 1.18 ns (ff 1.36) | schematic | bench tdc | pending |
+| tdc_mismatch | within +-8 % (3 sigma, 20 samples) | 15.7 % nominal, no 3 sigma yet | schematic | bench tdc (make tdc) | pending |
+| tdc_step | 10.5 to 14.5 ps | 12.70 ps (ff 12.60, ss run aborts) | schematic | bench tdc (make tdc) | pending |
+| tdc_span | >= 1.2 ns | 1.18 ns (ff 1.36) | schematic | bench tdc (make tdc) | pending |
 | glitch_free | >= 40 % | 45.5 % (ss 45.8, ff 44.6) | schematic | bench buffer | met |
 | ldo_phase_margin | >= 45 deg | 60.7 deg (ss 65.8, ff 55.5) | schematic | bench ldo | met |
 | ldo_regulation | <= 1 % | 0.04 % (ss 0.20, ff 0.01) | schematic | bench ldo | met |
@@ -71,7 +71,9 @@ pending list with its reason.
 | ripple_jitter (stretch) | <= 5 ps | none | schematic | not built | pending |
 
 Figures in brackets are the same bench at the slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V,
--40 C) corners. The design review runs are in doc/design_review.rst, and the failures met on the way
+-40 C) corners. The detector bench runs 63 times for its three rows (20 mismatch samples and a
+nominal run at each corner), which takes over an hour, so it is run by `make tdc` through
+benches/tdc_sweep.toml and stays out of the CI configuration until it is faster. The design review runs are in doc/design_review.rst, and the failures met on the way
 in doc/failures.rst.
 
 Closed loop
