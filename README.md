@@ -56,7 +56,7 @@ pending list with its reason.
 | glitch_free | >= 40 % | 45.5 % (ss 45.8, ff 44.6) | schematic | bench buffer | met |
 | ldo_phase_margin | >= 45 deg | 60.7 deg (ss 65.8, ff 55.5) | schematic | bench ldo | met |
 | ldo_regulation | <= 1 % | 0.04 % (ss 0.20, ff 0.01) | schematic | bench ldo | met |
-| divider_top | 0 miscounts | 0 at 1.55 GHz (ss 0, ff 0 with the earlier level shifter) | schematic | bench divider | met at tt |
+| divider_top | 0 miscounts | 0 at 1.55 GHz (ss 0, ff 0) | schematic | bench divider | met |
 | bias_startup | <= 2 us | 0 us (ss 0, ff 0) | schematic | bench bias | met |
 | lock_typical | <= 50 ps (tt) | 21.6 ps | transistors, fitted DCO and divider | loop, settling run | met |
 | lock_every_corner | <= 50 ps | none yet | schematic and fitted model | loop | pending |
