@@ -1,44 +1,26 @@
 """DCO tuning curves from the refdac transfer and the ldo, dco and lvlshift chain."""
 
-import math
-import os
-import re
-import subprocess
 import sys
-import time
-from pathlib import Path
-from string import Template
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-from kit_cells import write_kit_cells  # noqa: E402
+from namsan.harness import ROOT, BenchError, Harness
+from namsan.measure import MeasureError
+from namsan.tuning import (CODES, DAC_CODE_TIME, DAC_START, PERIODS, SETTLE, dac_levels,
+                           farthest, fine_steps, frequency_span, interpolate, overlap_min,
+                           point_figures, preset, reaches, read_points)
 
-ROOT = Path(__file__).resolve().parent.parent
-TEMPLATES = ROOT / "benches"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_4"]
 
-CODES = 128
 BANDS = 16
 ENDS = (0, CODES - 1)
 INNER = (32, 64, 96)
-F_LOW = 0.9e9
-F_HIGH = 1.1e9
 
-# DAC run: bias settles in the first microsecond, then one code every 300 ns
-DAC_START = 1e-6
-DAC_CODE_TIME = 300e-9
 DAC_EDGE = 1e-9
 DAC_STEP = 5e-9
 # largest drift over a code's last half, in LSB
 DAC_SETTLED = 0.05
 
-# chain runs
-# The LDO dips by about 25 mV when the ring starts, is back by 25 ns and then overshoots by a
-# few mV until near 50 ns. Timing from 30 ns read the frequency up to 0.5 % high, so the
-# 20 periods are timed from 45 ns.
-SETTLE = 45e-9
-PERIODS = 20
 STEPS_PER_PERIOD = 50
 PASSES = 3
 # First guess of each band's frequency, from tt with an ideal VREG. A point that runs faster than
@@ -50,177 +32,15 @@ FASTER = 1.2
 SLOWER = 0.8
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-# measurement
-
-def dac_levels(time_points, vref, start=DAC_START, code_time=DAC_CODE_TIME, codes=CODES):
-    """VREF at the end of every code window, and its drift over the window's second half.
-
-    Both come from averages over a fifth of the window, because trap rings by a fraction of an
-    LSB from one time step to the next at the DAC's long steps.
-    """
-    time_points = np.asarray(time_points, float)
-    vref = np.asarray(vref, float)
-    if time_points.size < 2 or time_points.size != vref.size or not np.all(np.isfinite(vref)):
-        raise BenchError("DAC waveform is empty or garbled")
-    begins = start + code_time * np.arange(codes)
-    if begins[-1] + code_time > time_points[-1] * (1 + 1e-9):
-        raise BenchError("DAC run stopped before the last code")
-    share = np.linspace(0, 0.2, 101)
-
-    def average(offset):
-        grid = begins[:, None] + (offset + share[None, :]) * code_time
-        return np.interp(grid, time_points, vref).mean(axis=1)
-
-    levels = average(0.78)
-    return levels, levels - average(0.48)
-
-
-def interpolate(vref_points, f_points, vref_codes):
-    """f at every code, piecewise linear in VREF through the measured points."""
-    vref_points = np.asarray(vref_points, float)
-    f_points = np.asarray(f_points, float)
-    if vref_points.size < 2 or vref_points.size != f_points.size:
-        raise BenchError("a band needs two or more measured points")
-    if not (np.all(np.isfinite(vref_points)) and np.all(np.isfinite(f_points))):
-        raise BenchError("a measured point is not a number")
-    order = np.argsort(vref_points)
-    if np.any(np.diff(vref_points[order]) <= 0):
-        raise BenchError("two measured points share a VREF")
-    vref_codes = np.asarray(vref_codes, float)
-    if vref_codes.min() < vref_points.min() - 1e-9 or vref_codes.max() > vref_points.max() + 1e-9:
-        raise BenchError("a code lies outside the measured VREF span")
-    return np.interp(vref_codes, vref_points[order], f_points[order])
-
-
-def overlap_min(curves):
-    """Least overlap of adjacent bands in %, against the wider of the two spans."""
-    if any(curve[-1] <= curve[0] for curve in curves):
-        raise BenchError("a band does not rise from FINE 0 to 127")
-    worst = math.inf
-    for low, high in zip(curves[:-1], curves[1:]):
-        span = max(low[-1] - low[0], high[-1] - high[0])
-        worst = min(worst, 100 * (low[-1] - high[0]) / span)
-    return worst
-
-
-def reaches(curve, f_low=F_LOW, f_high=F_HIGH):
-    return min(curve[0], curve[-1]) <= f_high and max(curve[0], curve[-1]) >= f_low
-
-
-def fine_steps(curves, used):
-    if not used:
-        raise BenchError("no band reaches 0.9 to 1.1 GHz")
-    steps = np.concatenate([np.diff(curves[band]) for band in used])
-    return steps.max(), steps.min()
-
-
-def preset(curves, target=F_HIGH):
-    """Band that holds the target nearest its middle, and the code nearest the target."""
-    best, pick = math.inf, None
-    for band, curve in enumerate(curves):
-        if curve[0] <= target <= curve[-1]:
-            offset = abs(target - (curve[0] + curve[-1]) / 2) / (curve[-1] - curve[0])
-            if offset < best:
-                best, pick = offset, band
-    if pick is None:
-        raise BenchError(f"no band holds {target / 1e9:g} GHz")
-    return pick, int(np.argmin(np.abs(curves[pick] - target)))
-
-
-def read_points(path, count):
-    """Rows of one chain run: index, CKV rises 1, 11 and 21, first fall, ring current, VREG."""
-    rows = {}
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise BenchError(f"{path}: garbled line '{line}'") from error
-        if len(values) != 7 or not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}: garbled line '{line}'")
-        rows[int(values[0])] = values[1:]
-    missing = [index for index in range(count) if index not in rows]
-    if missing:
-        raise BenchError(f"{path}: no result for points {missing}")
-    return [rows[index] for index in range(count)]
-
-
-def point_figures(row, settle=SETTLE):
-    """Frequency, duty cycle, ring current, VREG and drift of one point, or None if it failed."""
-    rise1, rise11, rise21, fall1, current, vreg = row
-    if not (settle <= rise1 < fall1 < rise11 < rise21) or current <= 0 or vreg <= 0:
-        return None
-    frequency = PERIODS / (rise21 - rise1)
-    duty = 100 * (fall1 - rise1) * frequency
-    drift = (rise11 - rise1) / (rise21 - rise11) - 1
-    return dict(f=frequency, duty=duty, current=current, vreg=vreg, drift=drift)
-
-
 # decks and runs
 
-class Bench:
+class Bench(Harness):
     def __init__(self):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set") from missing
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.cell_file = self.cells()
-        self.minutes = {}
+        super().__init__(ROOT / "benches", KIT_CELLS, "dco_cells.spice")
 
-    def cells(self):
-        """Kit cells that the decks use beyond those the leaf netlist pulls in."""
-        try:
-            return write_kit_cells(self.netlist, self.folder / "dco_cells.spice", KIT_CELLS)
-        except RuntimeError as error:
-            raise BenchError(str(error)) from error
-
-    def deck(self, name, template, **values):
-        text = Template((TEMPLATES / template).read_text())
-        common = dict(header=self.header, netlist=self.netlist, cells=self.cell_file,
-                      vdd=f"{self.vdd:g}")
-        path = self.folder / f"{name}.sp"
-        path.write_text(text.substitute(common, **values))
-        return name, path
-
-    def run(self, jobs):
-        """Run decks two at a time and fail on any ngspice error."""
-        waiting, running, finished = list(jobs), [], []
-        while waiting or running:
-            while waiting and len(running) < 2:
-                name, deck = waiting.pop(0)
-                log = open(self.folder / f"{name}.log", "w")
-                process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder,
-                                           stdout=log, stderr=subprocess.STDOUT)
-                running.append((name, process, log, time.time()))
-            time.sleep(0.5)
-            for job in [job for job in running if job[1].poll() is not None]:
-                name, process, log, start = job
-                log.close()
-                self.minutes[name] = (time.time() - start) / 60
-                running.remove(job)
-                finished.append(job)
-        failures = []
-        for name, process, log, start in finished:
-            text = Path(log.name).read_text(errors="replace")
-            # A measurement that finds too few edges is judged by point_figures and run again.
-            fatal = re.search(r"^(Error(?!: measure)|ERROR|.*[Ff]atal|.*simulation\(s\) aborted|"
-                              r".*[Tt]imestep too small).*$", text, re.M)
-            if process.returncode != 0 or fatal:
-                reason = fatal.group(0) if fatal else f"exit {process.returncode}"
-                failures.append(f"run {name} failed: {reason} (see {log.name})")
-        if failures:
-            raise BenchError("; ".join(failures))
+    def simulate(self, jobs):
+        # A measurement that finds too few edges is judged by point_figures and run again.
+        self.run_all(jobs, parallel=2, allowed=": measure")
 
     # DAC transfer
 
@@ -239,7 +59,7 @@ class Bench:
                          stop=f"{stop:.6e}", step=f"{DAC_STEP:g}")
 
     def dac(self):
-        self.run([self.dac_deck()])
+        self.simulate([self.dac_deck()])
         data = np.loadtxt(self.folder / "dco_dac.dat", ndmin=2)
         if data.shape[1] < 2:
             raise BenchError("dco_dac.dat has no VREF column")
@@ -295,7 +115,7 @@ class Bench:
         """Run every band's points, again with a better guess where the first one missed."""
         for attempt in range(PASSES):
             jobs = [self.chain_deck(band, codes, guesses) for band, (codes, guesses) in plan.items()]
-            self.run(jobs)
+            self.simulate(jobs)
             again = {}
             for band, (codes, guesses) in plan.items():
                 rows = read_points(self.folder / f"dco_band{band}.txt", len(codes))
@@ -347,8 +167,9 @@ class Bench:
         low, high = max(code - 1, 0), min(code + 1, CODES - 1)
         kdco = (curves[band][high] - curves[band][low]) / (high - low)
         every = [point for band_points in self.points.values() for point in band_points.values()]
-        duty = max((point["duty"] for point in every), key=lambda value: abs(value - 50))
-        drift = max((point["drift"] for point in every), key=abs)
+        duty = farthest([point["duty"] for point in every], 50)
+        drift = farthest([point["drift"] for point in every])
+        f_low, f_high = frequency_span(curves)
 
         with open(self.folder / "tuning.csv", "w") as handle:
             handle.write("band,fine,vref_v,f_ghz\n")
@@ -365,8 +186,8 @@ class Bench:
                                  f"{point['duty']:.3f},{point['current'] * 1e3:.4f}\n")
 
         figures = dict(
-            f_low_ghz=curves[0][0] / 1e9,
-            f_high_ghz=curves[-1][-1] / 1e9,
+            f_low_ghz=f_low / 1e9,
+            f_high_ghz=f_high / 1e9,
             overlap_min_pct=overlap_min(curves),
             step_max_mhz=step_max / 1e6,
             step_min_mhz=step_min / 1e6,
@@ -393,7 +214,7 @@ def main():
         bench.dac()
         bench.chain()
         bench.report()
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, MeasureError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,42 +1,451 @@
 Logic
 =====
 
-The logic runs on the reference clock (REF, 50 MHz) except for the holdover watchdog, which runs
-on the divided clock (DIV). Only the PI filter is written so far (rtl/pi_filter.sv). The rest is
-described here so that the analog blocks and the loop bench are built against it.
+The logic closes the loop and runs the PLL through its modes. It lives in rtl/ as synthesisable
+SystemVerilog with namsan_logic as its top level. Everything runs on the reference clock (REF,
+50 MHz) except the reference watchdog, which runs on the divided clock (DIV) so that it still
+works when REF has stopped. Every flop has an asynchronous reset, and rst_n is released
+synchronously in each clock domain.
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Module
+     - Role
+   * - namsan_logic
+     - Top level: reset synchronisers, crossings, FINE and BAND override multiplexers
+   * - sequencer
+     - Cold start, FLL, PLL entry, holdover, re-acquisition, calibration failure and shutdown
+   * - band_search
+     - Binary search over the 16 bands with a nearest-count decision at the end
+   * - gain_trim
+     - kp, ki and the codes a count is worth, from the counts at FINE 24 and 104
+   * - count_window
+     - One 32-cycle frequency count (cnt_clr, win, then COUNT read with the window closed)
+   * - serial_divider
+     - Restoring divider, one quotient bit a cycle, used by gain_trim
+   * - pi_filter
+     - PI filter from CODE to FINE with error feedback, load and integrator preload
+   * - lock_detect
+     - LOCK and loss of lock from the detector code
+   * - recentre
+     - Band steps in LOCKED when FINE sits near an end of its range
+   * - watchdog
+     - REF watchdog on DIV, drives the LOL and HOLDOVER pins
+   * - regs
+     - Register block on the REF-synchronous bus
+   * - reset_sync, synchronizer
+     - Reset release and two-flop level synchronisers
+   * - cosim_top
+     - pi_filter alone for the ngspice loop decks (d_cosim), not part of namsan_logic
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 8 70
+
+   * - Port
+     - Dir
+     - Bits
+     - Function
+   * - clk_ref
+     - in
+     - 1
+     - REF, 50 MHz
+   * - clk_div
+     - in
+     - 1
+     - DIV from the divider, used by the watchdog only
+   * - rst_n
+     - in
+     - 1
+     - Asynchronous reset, active low
+   * - addr, wdata, we
+     - in
+     - 4, 16, 1
+     - Register bus, sampled at the REF edge
+   * - rdata
+     - out
+     - 16
+     - Read data, follows addr without a clock
+   * - code, eoc
+     - in
+     - 7, 1
+     - Detector code and end of conversion
+   * - count
+     - in
+     - 12
+     - fcount, read one cycle after win has fallen
+   * - clk_ack
+     - in
+     - 1
+     - Clock gate ACK (gate open), from the DCO domain
+   * - en
+     - out
+     - 1
+     - Bias, cpbias and LDO enable
+   * - fast
+     - out
+     - 1
+     - Bias filter bypass during BIAS
+   * - dco_en
+     - out
+     - 1
+     - DCO enable
+   * - clk_en, clk_rstb
+     - out
+     - 1, 1
+     - Output clock gate enable and its synchroniser reset (low in RESET)
+   * - ss
+     - out
+     - 3
+     - DAC soft-start level, 7 is the full window
+   * - fine, band
+     - out
+     - 7, 4
+     - DAC fine code and DCO band
+   * - n
+     - out
+     - 5
+     - Divide ratio, taken from CTRL while in RESET
+   * - sync, pfd_clr
+     - out
+     - 1, 1
+     - Divider restart and PFD clear
+   * - win, cnt_clr
+     - out
+     - 1, 1
+     - fcount window and clear
+   * - lock
+     - out
+     - 1
+     - Locked (REF domain, forced low by HOLDOVER)
+   * - lol, holdover
+     - out
+     - 1, 1
+     - Loss of lock and holdover, from DIV-domain flops
+   * - cal_fail
+     - out
+     - 1
+     - Calibration failed
+
+No port was added to the fixed top level.
+
+Register map
+------------
+
+Writes take effect at the REF edge with we high. rdata is a plain multiplexer on addr, so a reader
+sets addr and samples rdata at the next REF edge. Fields not listed read as 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 6 46 28
+
+   * - Addr
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0
+     - CTRL
+     - rw
+     - 0 enable, 1 clock output enable, 2 open loop, 3 band override, 4 fine override,
+       5 gain override, 6 hold, 7 recentring enable, 12:8 N
+     - 0x1682 (N 22, clock output and recentring enabled)
+   * - 1
+     - OVERRIDE
+     - rw
+     - 3:0 band, 14:8 fine
+     - 0x4008 (band 8, FINE 64)
+   * - 2
+     - KP
+     - rw
+     - kp used with gain override, Q16
+     - 4522 (0.069)
+   * - 3
+     - KI
+     - rw
+     - ki used with gain override, Q16
+     - 71
+   * - 4
+     - LOCK_LIMITS
+     - rw
+     - 6:0 lock limit on abs(e), 14:8 loss limit on abs(e)
+     - 0x3004 (4 and 48)
+   * - 5
+     - RECENTRE
+     - rw
+     - 6:0 low FINE threshold, 14:8 high FINE threshold
+     - 0x7708 (8 and 119)
+   * - 6
+     - GAIN_LIMITS
+     - rw
+     - 7:0 least and 15:8 largest plausible COUNT104 - COUNT24 (a least below 8 is taken as 8)
+     - 0x6010 (16 and 96)
+   * - 7
+     - COUNTING
+     - rw
+     - 3:0 settle cycles before a window (at least 2), 7:4 FLL tolerance in counts
+     - 0x0026 (6 cycles, 2 counts)
+   * - 8
+     - STATUS
+     - ro
+     - 3:0 state, 4 lock, 5 lol, 6 holdover, 7 cal_fail, 8 no band holds the target,
+       9 implausible gain, 10 FLL did not converge, 11 no lock within the PLL time-out
+     -
+   * - 9
+     - TUNING
+     - ro
+     - 3:0 band, 14:8 fine (as on the pins)
+     -
+   * - 10
+     - COUNT_BAND
+     - ro
+     - Count at FINE 64 in the chosen band
+     -
+   * - 11
+     - COUNT_LOW
+     - ro
+     - Count at FINE 24
+     -
+   * - 12
+     - COUNT_HIGH
+     - ro
+     - Count at FINE 104
+     -
+   * - 13
+     - COUNT_LAST
+     - ro
+     - Last count (FLL, or the running count in OPEN_LOOP)
+     -
+   * - 14
+     - GAIN
+     - ro
+     - kp in use, Q16
+     -
+   * - 15
+     - BAND_STEPS
+     - ro
+     - 7:0 step in FINE codes to the band above, 15:8 to the band below
+     -
+
+STATUS reads lol and holdover through two REF flops from the pins.
+
+Cold start
+----------
+
+Setting CTRL bit 0 starts the sequence below. The state codes are the ones in STATUS. A count
+window takes 40 REF cycles at the reset settings: 6 cycles with cnt_clr high while the DAC, LDO
+and band settle, one cycle with both low, 32 cycles with win high and one cycle before COUNT is
+read. The target count is N x 32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 56 22
+
+   * - Code
+     - State
+     - What happens
+     - REF cycles
+   * - 0
+     - RESET
+     - Everything off, clock gate reset and closed, pfd_clr high, N taken from CTRL
+     - until enable
+   * - 1
+     - BIAS
+     - en and fast high
+     - 50 (1 us)
+   * - 2
+     - SOFT_START
+     - dco_en high, ss steps from 0 to 7 every 14 cycles
+     - 100 (2 us)
+   * - 3
+     - BAND_SEARCH
+     - Five counts at FINE 64 (four binary steps, then the other band of the pair)
+     - 212 (4.2 us)
+   * - 4
+     - GAIN_TRIM
+     - Counts at FINE 24 and 104, two divisions, first FINE and first band step
+     - 130 (2.6 us)
+   * - 5
+     - FLL
+     - Counts until the count is within the tolerance, at most four
+     - 42 for each count
+   * - 6
+     - PLL
+     - SYNC with the PFD cleared, then the PI filter until LOCK (time-out 512)
+     - 160 in the bench
+   * - 7
+     - LOCKED
+     - Output clock gate open, recentring active
+     -
+   * - 8
+     - HOLDOVER
+     - FINE and BAND frozen until REF has run 64 cycles, then FLL
+     -
+   * - 9
+     - CAL_FAIL
+     - Shutdown order, cal_fail high, left by clearing enable
+     -
+   * - 10
+     - SHUTDOWN
+     - Gate closed and ACK low, then DCO, then bias and LDO, then RESET
+     -
+   * - 11
+     - OPEN_LOOP
+     - After soft start with CTRL bit 2: BAND and FINE from OVERRIDE, counts back to back
+     -
+
+In the loop bench at N 22 lock came 13.95 us after the enable write (12.95 us at N 18), against
+the 30 us limit. Band search and gain trim take longer than the 3 us and 2 us planned for them,
+and FLL and PLL take less.
+
+Band search
+~~~~~~~~~~~
+
+Bands rise in frequency with the band code. The first four counts are a binary search for the
+highest band whose count is at or below the target. The last of them tested an odd band t. If t
+was kept, the fifth count is at t + 1 (t - 1 for band 15), otherwise it is at t - 1, so both
+bands of the pair around the target have been counted and the one whose count is nearer the
+target wins (the lower one on a tie). For example, with bands at 1.045 and 1.106 GHz and
+N = 22 (target 704, counts 669 and 708) the search keeps 669 after four counts and then picks
+the upper band because it is 4 counts off rather than 35.
+
+Gain trim and FLL
+~~~~~~~~~~~~~~~~~
+
+With S = COUNT104 - COUNT24, the filter gains are kp = 0.128 N / S and ki = kp / 64, which gives
+a loop gain of 0.08 because the detector step is T_ref / 1600 by construction. A spread outside
+GAIN_LIMITS ends in CAL_FAIL. A first division gives r = 80 x 4096 / S, the FINE codes a count
+is worth in Q12. The FLL starts from FINE = 24 + r (N x 32 - COUNT24) / 4096 and corrects by
+r (N x 32 - COUNT) / 4096 after each count. A FINE outside 0 to 127 means no band holds the
+target and ends in CAL_FAIL, as do four counts without reaching the tolerance.
+
+PLL entry
+~~~~~~~~~
+
+pfd_clr stays high outside PLL, LOCKED and HOLDOVER, so the detector makes no conversions and
+EOC stays at its last value. The sequencer asserts SYNC for one REF cycle. pfd_clr is driven by
+a flop on the falling REF edge, so it falls half a cycle after SYNC, between edges. The divider
+restarts on the CKV edge after SYNC falls and its first DIV edge comes near the next REF edge,
+so the first conversion is of an aligned pair. The filter leaves load at that REF edge and
+samples its first code at the one after.
 
 PI filter
 ---------
 
-The filter takes the detector code, forms e = CODE - 64 and computes y = kp e + ki sum(e) with
-ki = kp / 64. The code of the event k-1 is sampled at REF edge k and FINE changes at edge k+1, so
-the loop sees two cycles of latency. FINE is 7 bits wide and saturates at 0 and 127. The rounding
-residue of each cycle is carried into the next one, so the 0.8 MHz fine step is noise-shaped
-instead of forming a limit cycle. With K_dco near 0.8 MHz per FINE step, f_ref = 50 MHz,
-T_dco = 0.91 ns and t_res = 12.5 ps, a loop gain G = kp (K_dco / f_ref)(T_dco / t_res) of 0.08 a
-cycle needs kp near 0.069.
+The filter forms e = CODE - 64 and FINE = preset + kp e + ki sum(e). The code of event k-1 is
+sampled at REF edge k and FINE changes at edge k+1, so the loop sees two cycles of latency. kp
+and ki are Q16. FINE is 7 bits and saturates at 0 and 127, and the fraction below one code is
+carried to the next cycle (first-order error feedback), so a fractional setting dithers instead
+of forming a limit cycle. The integrator is clamped to the code range. While the filter is not
+running it is held in load, so FINE follows the sequencer's preset one cycle late. A preload adds
+a whole number of codes to the integrator and to FINE at the same edge. Note that a sample is
+taken whenever EOC is high at the edge, so the detector must convert every cycle while the
+filter runs.
 
-Sequencer (planned)
--------------------
+Lock detection
+--------------
 
-The states are RESET, BIAS (FAST high for 1 us), SOFT_START (SS ramps over 2 us), BAND_SEARCH
-(binary search on four counts at FINE 64), GAIN_TRIM (counts at FINE 24 and 104 give K_dco of the
-chosen band, and kp follows from it because t_res = T_ref / 1600 by construction), FLL, PLL (SYNC,
-then the PI filter), LOCKED, HOLDOVER and CAL_FAIL.
+LOCK is asserted after 32 codes in a row with abs(e) <= 4. Loss of lock is flagged after 4 codes
+in a row with abs(e) >= 48, and LOCK falls with it. A cycle without EOC breaks both runs. Both
+limits are in LOCK_LIMITS. A loss in LOCKED sets the LOL flag and sends the sequencer back
+through FLL (from the present FINE and band) and PLL.
 
-While LOCKED, a slow recentring keeps FINE away from its ends. When the filter's integral holds
-FINE outside 32 to 96 for a whole count window, the DAC's window is moved by one trim step toward
-the centre, and when the trim reaches its end the band is stepped by one, with the integrator
-preloaded by the counted band step so that the phase error stays inside the detector's span. Each
-step is small enough for the loop to absorb within its own settling, and the recentring is
-monotonic within one temperature excursion, so it cannot hunt. VREF(127) stays at or below 1.40 V.
-Without it, a loop locked cold loses lock when warmed to 125 C: the ring alone moves by about 27 %
-over the temperature range at a fixed VREG (see the design review).
+Recentring
+----------
 
-Watchdog (planned)
-------------------
+The ring drifts by about 27 % over temperature at a fixed VREG, far more than the fine range, so
+in LOCKED the band is stepped when FINE has stayed above 119 (or below 8) for 32 cycles. For a
+step up, the integrator and FINE are preloaded by minus the step for that band pair at one REF
+edge and BAND moves up at the next, which matches the 24 ns or so that the DAC and LDO need.
+The step is only taken if the average FINE minus the step lands between the two thresholds, so
+the band cannot hunt. Loss of lock is masked for 100 cycles (2 us) from the preload. The FINE
+average over the last 32 of those cycles, against the average before the step, gives the
+learned step for that pair. It also replaces the estimate of every pair not crossed yet.
 
-The watchdog is clocked by DIV and armed only in PLL, LOCKED and HOLDOVER, where DIV runs at the
-REF rate. A REF toggle flop is sampled on DIV's falling edge; no toggle for 8 DIV cycles sets
-REF_LOST, which drives the LOL and HOLDOVER pins from DIV-clocked flops. FINE and BAND hold because
-their clock has stopped. Re-acquisition goes through FLL once REF has run for 64 cycles.
+The first estimate comes from the band search's pair of counts, r (C_high - C_low) / 4096. A
+count is worth about two codes, so this estimate can be a few codes off. In the loop bench a
+3-code error on the first step gave a peak detector error of 38 codes that decayed with the
+integrator (about 64 cycles), and the next step, on the learned value, peaked at 18. Recentring
+is off when BAND or FINE is overridden, in hold, or with CTRL bit 7 clear.
+
+Watchdog and holdover
+---------------------
+
+A toggle flop on REF is sampled on DIV's falling edge through two flops, half a cycle away from
+the aligned edges. The watchdog is armed only in PLL, LOCKED and HOLDOVER, where DIV runs at the
+REF rate. With no change for 8 DIV cycles ref_lost is set, and the LOL and HOLDOVER pins, which
+are DIV-domain flops, rise with it. In the loop bench LOL rose 200 ns after REF stopped, whether
+high or low. FINE and BAND hold because their clock has stopped, and LOCK is forced low by
+HOLDOVER. ref_lost clears after 4 REF toggles. It reaches the sequencer through two REF flops,
+which moves the sequencer to HOLDOVER once REF is back. After 64 REF cycles without ref_lost
+the sequencer re-acquires through FLL and PLL, and LOL stays high until LOCKED.
+
+The DIV domain is held in reset while the sequencer is in RESET, so LOL and HOLDOVER are low
+even when DIV is not running.
+
+Shutdown and failures
+---------------------
+
+Clearing enable in any state leads to SHUTDOWN. clk_en falls first. When the synchronised ACK is
+low (at the earliest 4 cycles later), dco_en falls, and 4 cycles after that en falls and ss
+returns to 0. If ACK never falls, the ring has no clock to close the gate with, and analog_top
+keeps the ring enabled from ACK anyway, so the sequencer carries on after 255 cycles rather than
+hang. CAL_FAIL runs the same order and then waits with cal_fail high until enable is cleared.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Signal
+     - Crossing
+   * - REF toggle into DIV
+     - Two flops on DIV's falling edge
+   * - ref_lost, lol, holdover into REF
+     - Two flops each
+   * - Arm, LOL and holdover flags into DIV
+     - Two flops each (levels that are static whenever REF has stopped)
+   * - clk_ack into REF
+     - Two flops
+   * - COUNT
+     - Read one REF cycle after win falls, and cleared only while win is low
+   * - CODE
+     - Sampled at the REF edge after its EOC; the SAR holds it until the next EOC
+
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Run
+     - Result
+   * - make synth (Yosys, read_slang, synth)
+     - No latch, every flop with an asynchronous reset, no Yosys or front-end warning;
+       7997 generic cells with 765 flops. A mapping onto sky130_fd_sc_hd (tt) outside the make
+       target gave 6899 cells and 57469 um2, well above the 2k cells of the power estimate.
+   * - python3 -m namsan.logic_reset
+     - reset_unknowns = 0
+   * - tests/test_rtl_units.py
+     - Lock and loss thresholds at both signs, watchdog delay with REF stuck high and low, band
+       search choices, gain trim arithmetic
+   * - tests/test_rtl_loop.py
+     - The logic around an event-level stand-in of the analog blocks (tests/logic/analog_model.sv):
+       cold start at N 18 and 22, REF stopped high and low, shutdown and restart, three
+       calibration failures, and a 10 % drift of the ring over 300 us with two band steps and
+       no LOL
+
+The stand-in is not the fitted loop model. Its bands, gain and delays are round numbers, so these
+runs check the sequencing and the arithmetic, not the loop's bandwidth or the cold-start row.
+The self-checking bench around the Python model is separate.

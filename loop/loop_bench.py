@@ -1,23 +1,15 @@
 """Closed-loop bench: DCO and divider fit, settling run, and ten transistor cycles in lock."""
 
 import argparse
-import os
-import re
 import subprocess
 import sys
-import time
-from pathlib import Path
 from string import Template
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-from kit_cells import write_kit_cells  # noqa: E402
+from namsan import measure
+from namsan.harness import ROOT, BenchError, Harness
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
-
-ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "loop"
 
 F_REF = 50e6
@@ -68,21 +60,6 @@ ain [REF RSTNs ENABLEs LOADs EOC CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0]
 afilter [dref drstn denable dload deoc dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 + [df6 df5 df4 df3 df2 df1 df0] filter
 aout [df6 df5 df4 df3 df2 df1 df0] [FINE6s FINE5s FINE4s FINE3s FINE2s FINE1s FINE0s] toanalog"""
-# bring-up: the detector model shares the PI filter's Icarus run, as ngspice hosts one
-FILTER_AND_MODEL = """.model filter d_cosim simulation="ivlng" delay=1p
-+ sim_args=["$vvp" "+kp=$kp" "+ki=$ki" "+preset=$preset"]
-ain [REF RSTNs ENABLEs LOADs DIV] [dref drstn denable dload ddiv] tologic
-afilter [dref drstn denable dload ddiv]
-+ [dc6 dc5 dc4 dc3 dc2 dc1 dc0 deoc df6 df5 df4 df3 df2 df1 df0] filter
-acode [dc6 dc5 dc4 dc3 dc2 dc1 dc0 deoc] [CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EOC] toanalog
-aout [df6 df5 df4 df3 df2 df1 df0] [FINE6s FINE5s FINE4s FINE3s FINE2s FINE1s FINE0s] toanalog"""
-# Behavioural stand-ins for blocks that are not yet working, for bring-up only
-STAND_INS = {
-    "tdc": "",
-    "cpbias": "xcpbias VDD 0 EN REF IB_BIAS_CP IB_CP cpbias_standin",
-    "refdac": "xrefdac 0 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 VREG dac_ldo",
-    "ldo": "",
-}
 TRANSISTOR_LINES = {
     "cpbias": "xcpbias VDD 0 EN REF IB_BIAS_CP IB_CP cpbias",
     "refdac": "xrefdac VDD 0 IB_DAC FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS2 SS1 SS0 VREF refdac",
@@ -90,80 +67,25 @@ TRANSISTOR_LINES = {
 }
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-class Bench:
-    def __init__(self, stand_ins=()):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set") from missing
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.stand_ins = set(stand_ins)
-        self.minutes = {}
+class Bench(Harness):
+    def __init__(self):
+        super().__init__(TEMPLATES, KIT_CELLS, "loop_cells.spice")
         self.reversals = {}
 
-    # decks and runs
-
-    def cells(self):
-        """Kit cells that the decks use beyond those the leaf netlist pulls in."""
-        try:
-            return write_kit_cells(self.netlist, self.folder / "loop_cells.spice", KIT_CELLS)
-        except RuntimeError as error:
-            raise BenchError(str(error)) from error
-
-    def deck(self, name, template, **values):
-        text = Template((TEMPLATES / template).read_text())
-        common = dict(header=self.header, netlist=self.netlist, cells=self.cell_file,
-                      root=str(ROOT), vdd=f"{self.vdd:g}")
-        path = self.folder / f"{name}.sp"
-        path.write_text(text.substitute(common, **values))
-        return path
-
-    def start(self, name, deck):
-        log = open(self.folder / f"{name}.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        return name, process, log, time.time()
-
-    def finish(self, *jobs):
-        """Wait for started runs and fail on any ngspice error."""
-        failures = {}
-        for name, process, log, started in jobs:
-            process.wait()
-            log.close()
-            self.minutes[name] = (time.time() - started) / 60
-            text = Path(log.name).read_text(errors="replace")
-            # The Icarus shim reports a time reversal when ngspice rejects a step that the
-            # logic had already passed; it is counted in the notes, not taken as a failure.
-            self.reversals[name] = text.count("time reversal")
-            fatal = re.search(r"^(Error(?!: time reversal)|ERROR|.*[Ff]atal|"
-                              r".*simulation\(s\) aborted|.*[Tt]imestep too small).*$",
-                              text, re.M)
-            if process.returncode != 0 or fatal:
-                reason = fatal.group(0) if fatal else f"exit {process.returncode}"
-                failures[name] = f"run {name} failed: {reason} (see {log.name})"
+    def simulate(self, *jobs):
+        # The Icarus shim reports a time reversal when ngspice rejects a step that the logic
+        # had already passed; it is counted in the notes, not taken as a failure.
+        failures = self.run(jobs, parallel=2, allowed=": time reversal")
+        for name in [job[0] for job in jobs]:
+            self.reversals[name] = self.logs.get(name, "").count("time reversal")
         return failures
 
-    def run(self, *jobs):
-        """Run decks, two at a time at most."""
-        failures = {}
-        for first in range(0, len(jobs), 2):
-            failures.update(self.finish(*[self.start(*job) for job in jobs[first:first + 2]]))
-        return failures
-
-    def run_all(self, *jobs):
-        failures = self.run(*jobs)
+    def simulate_all(self, *jobs):
+        failures = self.simulate(*jobs)
         if failures:
             raise BenchError("; ".join(failures.values()))
 
@@ -172,22 +94,15 @@ class Bench:
 
     # a. fit of the tuning chain and divider at this corner
 
-    def fit(self, assume_dco=False):
-        if assume_dco:
-            self.assume_dco()
-            self.run_all(self.dac_deck(), self.cpbias_deck())
-            self.dac_result()
-            self.cpbias_result()
-            self.preset_from_dac()
-            return
+    def fit(self):
         self.search_band()
-        self.run_all(self.dac_deck())
+        self.simulate_all(self.dac_deck())
         self.dac_result()
         self.fit_chain()
 
     def cpbias_deck(self):
         nodes = " ".join(f"xcpbias.{node}" for node in CPBIAS_NODES)
-        return "fit_cpbias", self.deck("fit_cpbias", "fit_cpbias.sp", nodes=nodes,
+        return self.deck("fit_cpbias", "fit_cpbias.sp", nodes=nodes,
                                        stop=f"{CPBIAS_CYCLES * T_REF + 9e-9:.4e}")
 
     def cpbias_result(self):
@@ -212,7 +127,7 @@ class Bench:
         for band in range(16):
             lines += self.ring_step(band, VREG_MID, f"fit_band{band}")
         bands = self.deck("fit_bands", "fit_dco.sp", runs="\n".join(lines), stages=LIGHT_STAGES)
-        self.run_all(("fit_bands", bands), self.cpbias_deck())
+        self.simulate_all(bands, self.cpbias_deck())
         self.cpbias_result()
         results = np.array([self.ring_result(f"fit_band{band}") for band in range(16)])
         self.band_freq, self.band_current = results[:, 0], results[:, 1]
@@ -231,7 +146,7 @@ class Bench:
             load = self.band_current[self.band]
         else:
             load = float(np.polyval(self.i_of_v, self.vreg_target))
-        return "fit_dac", self.deck("fit_dac", "fit_dac.sp", fine="\n".join(sources),
+        return self.deck("fit_dac", "fit_dac.sp", fine="\n".join(sources),
                                     load=f"{load:.4e}")
 
     def dac_result(self):
@@ -241,14 +156,6 @@ class Bench:
         if np.any(np.diff(self.vreg_codes) <= 0):
             raise BenchError(f"VREG not monotonic in FINE: {self.vreg_codes}")
         self.dac = np.polyfit(DAC_CODES, self.vreg_codes, 2)
-
-    def preset_from_dac(self):
-        fine = np.arange(128)
-        self.preset = int(np.argmin(np.abs(np.polyval(self.dac, fine) - self.vreg_target)))
-        self.check_preset()
-        self.k_dco = float(np.polyval(np.polyder(self.f_of_v), self.vreg_target)
-                           * np.polyval(np.polyder(self.dac), self.preset))
-        self.set_gain()
 
     def check_preset(self):
         if not 8 <= self.preset <= 119:
@@ -270,7 +177,7 @@ class Bench:
         One band step is tried when the target falls outside the FINE range.
         """
         for attempt in range(2):
-            self.run_all(*[self.chain_deck(code) for code in CHAIN_CODES])
+            self.simulate_all(*[self.chain_deck(code) for code in CHAIN_CODES])
             rows = np.array([self.chain_point(code) for code in CHAIN_CODES])
             freq = rows[:, 0]
             if np.any(np.diff(freq) <= 0):
@@ -299,12 +206,11 @@ class Bench:
         fine = "\n".join(f"vfine{6 - k} FINE{6 - k}s 0 {values[k] * self.vdd:g}"
                          for k in range(7))
         fine_ic = " ".join(f"v(FINE{6 - k})={values[k] * self.vdd:g}" for k in range(7))
-        deck = self.deck(
+        return self.deck(
             name, "fit_chain.sp", run=name, fine=fine, fine_ic=fine_ic,
             vreg=f"{np.polyval(self.dac, code):.6f}",
             band=self.logic(bits(self.band, 4), "band"), count=self.logic(bits(N_DIV, 5), "n"),
             sync_fall=f"{SYNC_FALL:.4e}", step=f"{TRANSISTOR_STEP:.4e}", stop=f"{CHAIN_STOP:.4e}")
-        return name, deck
 
     def chain_point(self, code):
         """Frequency, mean VREG, ring current, first DIV edge and CKV-to-DIV delay."""
@@ -323,15 +229,6 @@ class Bench:
         current = measure.mean_between(t, w["pass"], late[0], late[-1])
         before = ckv[np.searchsorted(ckv, div[-1]) - 1]
         return freq, vreg, abs(current), div[0], div[-1] - before
-
-    def assume_dco(self):
-        """Nominal ring for bring-up: 1.1 GHz at code 64, 0.8 MHz a code, 5 mA."""
-        slope = 0.1 / 127
-        self.band = 0
-        self.vreg_target = VREG_MID
-        self.f_of_v = np.array([0, 0.8e6 / slope, F_TARGET - 0.8e6 / slope * VREG_MID])
-        self.i_of_v = np.array([0, 5e-3])
-        self.divider_delay = 150e-12
 
     def ring_step(self, band, vreg, name):
         values = bits(band, 4)
@@ -359,9 +256,8 @@ class Bench:
 
     def settle_deck(self, cycles):
         phase = 1 - F_REF * (REF_DELAY + INITIAL_ERROR) + F_REF * self.divider_delay
-        blocks = "\n".join(STAND_INS[b] if b in self.stand_ins else TRANSISTOR_LINES[b]
-                           for b in ("cpbias", "refdac", "ldo"))
-        deck = self.deck(
+        blocks = "\n".join(TRANSISTOR_LINES[b] for b in ("cpbias", "refdac", "ldo"))
+        return self.deck(
             "settle", "settle.sp", blocks=blocks,
             preset=self.preset, kp=self.kp, ki=self.ki,
             fc=f"{np.polyval(self.f_of_v, self.vreg_target):.6e}",
@@ -371,15 +267,10 @@ class Bench:
             gload=f"{self.i_of_v[0]:.6e}", delay=f"{self.divider_delay:.6e}",
             phase=f"{phase % 1:.6f}", ref_delay=f"{REF_DELAY:.4e}",
             fine_ic=self.fine_ic() + " " + self.cpbias_ics(""),
-            vreg_ic=f"v(VREG)={self.vreg_target:.6f}" if "ldo" in self.stand_ins else "",
             stop=f"{(cycles + 0.5) * T_REF:.6e}", step=f"{SETTLE_STEP:.4e}",
-            stand_ins=self.stand_in_files(),
-            detector="" if "tdc" in self.stand_ins else TDC_LINE,
-            logic=Template(FILTER_AND_MODEL if "tdc" in self.stand_ins else FILTER).substitute(
-                vvp=ROOT / "build/cosim" / ("bringup.vvp" if "tdc" in self.stand_ins
-                                            else "pi_filter.vvp"),
-                kp=self.kp, ki=self.ki, preset=self.preset))
-        return "settle", deck
+            detector=TDC_LINE,
+            logic=Template(FILTER).substitute(vvp=ROOT / "build/cosim/pi_filter.vvp",
+                                              kp=self.kp, ki=self.ki, preset=self.preset))
 
     def settle_result(self):
         names = ["ref", "div", "vreg"] + [f"fine{k}" for k in reversed(range(7))]
@@ -402,14 +293,6 @@ class Bench:
         return " ".join(f"v(FINE{6 - k})={level * self.vdd:g}"
                         for k, level in enumerate(bits(self.preset, 7)))
 
-    def stand_in_files(self):
-        files = []
-        if self.stand_ins & {"refdac", "ldo"}:
-            files.append(ROOT / "benches/behavioural/dac_ldo.spice")
-        if "cpbias" in self.stand_ins:
-            files.append(ROOT / "benches/behavioural/cpbias_standin.spice")
-        return "\n".join(f".include {path}" for path in files)
-
     def detector_errors(self, t, w):
         ref = measure.rising_edges(t, w["ref"], self.vdd / 2)
         div = measure.rising_edges(t, w["div"], self.vdd / 2)
@@ -424,7 +307,7 @@ class Bench:
         # SYNC, the ring's kick and the VREG start are those of the chain fit, so the first DIV
         # edge comes at the same time here and REF can be placed against it
         ref_delay = self.first_div - TRANSISTOR_OFFSET
-        deck = self.deck(
+        return self.deck(
             "transistor", "transistor.sp", vreg=f"{np.polyval(self.dac, self.preset):.6f}",
             fine_ic=self.fine_ic() + " " + self.cpbias_ics("xtop."),
             band=self.logic(bits(self.band, 4), "band"),
@@ -432,7 +315,6 @@ class Bench:
             sync_fall=f"{SYNC_FALL:.4e}", ref_delay=f"{ref_delay:.4e}",
             load_end=f"{ref_delay + 5e-9:.4e}", step=f"{TRANSISTOR_STEP:.4e}",
             stop=f"{ref_delay + (TRANSISTOR_CYCLES + 0.5) * T_REF:.6e}")
-        return "transistor", deck
 
     def transistor_result(self):
         names = ["ref", "div", "ckv", "supply", "vreg", "eoc"]
@@ -464,14 +346,8 @@ class Bench:
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--stand-in", action="append", default=[], choices=sorted(STAND_INS),
-                        help="bring-up only: behavioural stand-in for a block not yet drawn")
-    parser.add_argument("--assume-dco", action="store_true",
-                        help="bring-up only: nominal DCO and divider in place of their fit")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES,
                         help="reference cycles of the settling run")
-    parser.add_argument("--skip-transistor", action="store_true",
-                        help="bring-up only: leave out the ten transistor cycles")
     args = parser.parse_args()
 
     # the project Makefile includes mk/cosim.mk; the fragment alone serves a tree without it
@@ -481,22 +357,19 @@ def main():
     if built.returncode != 0:
         print("loop bench failed: make cosim", file=sys.stderr)
         return 1
-    bench = Bench(args.stand_in)
     try:
-        bench.cell_file = bench.cells()
-        bench.fit(assume_dco=args.assume_dco)
+        bench = Bench()
+        bench.fit()
         decks = [bench.settle_deck(args.cycles)]
-        if not args.skip_transistor and not args.assume_dco:
-            decks.append(bench.transistor_deck())
-        failures = bench.run(*decks)
+        decks.append(bench.transistor_deck())
+        failures = bench.simulate(*decks)
     except (BenchError, measure.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
     # each run's figures stand alone, so one failed run still leaves the other's
     figures, notes = {}, []
-    parts = [f"behavioural {b} (bring-up)" if b in bench.stand_ins else f"transistor {b}"
-             for b in ("tdc", "bias", "cpbias", "refdac", "ldo")]
+    parts = [f"transistor {b}" for b in ("tdc", "bias", "cpbias", "refdac", "ldo")]
     if hasattr(bench, "chain"):
         points = [f"FINE {code} {row[0] / 1e6:.2f} MHz at VREG {row[1]:.4f} V and "
                   f"{row[2] * 1e3:.3f} mA" for code, row in zip(CHAIN_CODES, bench.chain)]

@@ -4,8 +4,7 @@
 .include $netlist
 .include $cells
 .include $root/blocks/tdc.spice
-.include $root/benches/behavioural/dco_divider.spice
-$stand_ins
+.include $root/loop/dco_divider.spice
 .option method=trap klu
 
 vdd VDD 0 $vdd

@@ -8,12 +8,3 @@ cosim: $(COSIM_DIR)/pi_filter.vvp
 $(COSIM_DIR)/pi_filter.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(COSIM_DIR)
 	iverilog -g2012 -s cosim_top -o $@ $(COSIM_SOURCES)
-
-# bring-up only: detector model and PI filter in one Icarus run
-BRINGUP_SOURCES := benches/behavioural/bringup_top.sv benches/behavioural/tdc_model.sv $(COSIM_SOURCES)
-
-cosim: $(COSIM_DIR)/bringup.vvp
-
-$(COSIM_DIR)/bringup.vvp: $(BRINGUP_SOURCES)
-	@mkdir -p $(COSIM_DIR)
-	iverilog -g2012 -s bringup_top -o $@ $(BRINGUP_SOURCES)

@@ -19,7 +19,9 @@ module cosim_top (
         if ($value$plusargs("preset=%d", value)) preset = value[6:0];
     end
 
-    pi_filter filter (
+    // The loop decks may release LOAD before the first REF edge, so FINE resets to the preset
+    // here. That reset is an asynchronous load, which is why it is kept out of namsan_logic.
+    pi_filter #(.RESET_TO_PRESET(1'b1)) filter (
         .clk    (in[11]),
         .rst_n  (in[10]),
         .enable (in[9]),

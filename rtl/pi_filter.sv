@@ -5,9 +5,11 @@
 // loop sees two cycles of latency. FINE is the preset plus kp e + ki sum(e), truncated to
 // 7 bits with first-order error feedback so that a fractional setting dithers rather than
 // sitting in a limit cycle. The integrator is clamped to the code range to avoid windup,
-// and reset and load both return FINE to the preset.
+// load returns FINE to the preset (reset gives 64, or the preset with RESET_TO_PRESET), and
+// a preload adds a whole number of codes to the integrator and to FINE at the same edge.
 module pi_filter #(
-    parameter int FRAC = 16
+    parameter int FRAC = 16,
+    parameter bit RESET_TO_PRESET = 1'b0
 ) (
     input  logic            clk,
     input  logic            rst_n,
@@ -18,6 +20,8 @@ module pi_filter #(
     input  logic [FRAC-1:0] ki,
     input  logic [6:0]      code,
     input  logic            eoc,
+    input  logic            preload = 1'b0,
+    input  logic signed [8:0] preload_step = '0,
     output logic [6:0]      fine
 );
 
@@ -38,15 +42,21 @@ module pi_filter #(
     // stage 2: proportional and integral paths
     logic signed [W-1:0] integral_q, residue_q;
     logic signed [W-1:0] proportional, integral_next, integral_low, integral_high;
-    logic signed [W-1:0] preset_fx, target, fine_fx;
+    logic signed [W-1:0] preset_fx, target, fine_fx, preload_fx, integral_step;
+    logic signed [FRAC+8:0] kp_product, ki_product;
 
     assign preset_fx     = $signed({{(W-7-FRAC){1'b0}}, preset, {FRAC{1'b0}}});
-    assign proportional  = error_q * $signed({1'b0, kp});
+    assign kp_product    = error_q * $signed({1'b0, kp});
+    assign ki_product    = error_q * $signed({1'b0, ki});
+    assign proportional  = {{(W-FRAC-9){kp_product[FRAC+8]}}, kp_product};
+    assign integral_step = {{(W-FRAC-9){ki_product[FRAC+8]}}, ki_product};
     assign integral_low  = -preset_fx;
     assign integral_high = ($signed(W'(127)) <<< FRAC) - preset_fx;
+    assign preload_fx    = preload ? $signed({{(W-9-FRAC){preload_step[8]}}, preload_step, {FRAC{1'b0}}})
+                                   : '0;
 
     always_comb begin
-        integral_next = integral_q + error_q * $signed({1'b0, ki});
+        integral_next = integral_q + integral_step + preload_fx;
         if (integral_next < integral_low)
             integral_next = integral_low;
         else if (integral_next > integral_high)
@@ -68,7 +78,7 @@ module pi_filter #(
         if (!rst_n) begin
             integral_q <= '0;
             residue_q  <= '0;
-            fine       <= preset;
+            fine       <= RESET_TO_PRESET ? preset : 7'd64;
         end else if (load) begin
             integral_q <= '0;
             residue_q  <= '0;

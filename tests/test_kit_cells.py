@@ -1,10 +1,6 @@
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-from kit_cells import write_kit_cells  # noqa: E402
+from namsan.kit_cells import write_kit_cells
 
 
 def netlist(tmp_path, text):
@@ -45,3 +41,10 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         write_kit_cells(tmp_path / "absent.spice", tmp_path / "extra.spice", ["sky130_fd_sc_hd__buf_2"])
+
+
+def test_wrong_kit_root_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    source = netlist(tmp_path, "* empty\n")
+    with pytest.raises(FileNotFoundError):
+        write_kit_cells(source, tmp_path / "extra.spice", ["sky130_fd_sc_hd__buf_2"])

@@ -1,4 +1,4 @@
-"""Edge and time-error measurements on ngspice waveforms for the loop bench."""
+"""Edge, time-error and waveform measurements on ngspice output."""
 
 import numpy as np
 

@@ -1,13 +1,9 @@
 """Loop bench measurements on signals with known answers."""
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
-import measure  # noqa: E402
+from namsan import measure
 
 T_REF = 20e-9
 VDD = 1.8
@@ -28,6 +24,12 @@ def test_rising_edges_land_on_the_midpoint():
     time, value = clock(edges, 60e-9)
     found = measure.rising_edges(time, value, VDD / 2)
     assert found == pytest.approx(edges, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("time, value", [([0.0], [0.0]), ([0.0, 1e-9, 2e-9], [0.0, 1.8])])
+def test_rising_edges_reject_a_short_or_unequal_waveform(time, value):
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edges(time, value, VDD / 2)
 
 
 @pytest.mark.parametrize("error", [+137e-12, -137e-12])
@@ -69,11 +71,16 @@ def test_extra_div_edge_fails():
         measure.time_errors(ref, div, T_REF)
 
 
-def test_no_edges_fail():
+@pytest.mark.parametrize("ref, div", [([], [1e-9]), ([1e-9], [])])
+def test_no_edges_fail(ref, div):
     with pytest.raises(measure.MeasureError):
-        measure.time_errors([], [1e-9], T_REF)
+        measure.time_errors(ref, div, T_REF)
+
+
+@pytest.mark.parametrize("values, last", [([1e-12, 2e-12], 10), ([], None)])
+def test_peak_to_peak_rejects_too_few_values(values, last):
     with pytest.raises(measure.MeasureError):
-        measure.peak_to_peak([1e-12, 2e-12], last=10)
+        measure.peak_to_peak(values, last)
 
 
 def test_edges_between_counts_div_periods():
@@ -81,6 +88,11 @@ def test_edges_between_counts_div_periods():
     div = ckv[[3, 25, 47, 69]] + 10e-12
     assert list(measure.edges_between(ckv, div)) == [22, 22, 22]
     assert list(measure.edges_between(ckv, div[[0, 1, 3]])) == [22, 44]
+
+
+def test_edges_between_needs_two_marks():
+    with pytest.raises(measure.MeasureError):
+        measure.edges_between([1e-9, 2e-9, 3e-9], [1.5e-9])
 
 
 def test_bus_value_is_msb_first():
@@ -99,16 +111,36 @@ def test_read_wrdata(tmp_path):
     assert waves["b"] == pytest.approx(time * 3)
 
 
-def test_read_wrdata_rejects_garbled_files(tmp_path):
+@pytest.mark.parametrize("text", [
+    "0 1 0 2\n1e-9 nonsense 1e-9 3\n",
+    "0 1 0\n1e-9 1 1e-9\n",
+    "0 1 0 2\n",
+    "0 1 0 2\n1e-9 nan 1e-9 3\n",
+    "0 1 0 2\n2e-9 1 2e-9 3\n1e-9 1 1e-9 3\n",
+], ids=["unparsed", "columns", "one_row", "nan", "backwards"])
+def test_read_wrdata_rejects_garbled_files(tmp_path, text):
     path = tmp_path / "run.dat"
-    path.write_text("0 1 0 2\n1e-9 nonsense 1e-9 3\n")
+    path.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["a", "b"])
-    path.write_text("0 1 0\n1e-9 1 1e-9\n")
-    with pytest.raises(measure.MeasureError):
-        measure.read_wrdata(path, ["a", "b"])
+
+
+def test_read_wrdata_rejects_a_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "absent.dat", ["a"])
+
+
+def test_sample_at_reads_just_before_the_instant():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    value = np.array([10.0, 11.0, 12.0, 13.0, 14.0])
+    found = measure.sample_at(time, value, [1.5e-9, 3e-9, 4.5e-9])
+    assert list(found) == [11.0, 12.0, 14.0]
+
+
+@pytest.mark.parametrize("instant", [0.0, -1e-9])
+def test_sample_at_rejects_an_instant_before_the_waveform(instant):
+    with pytest.raises(measure.MeasureError):
+        measure.sample_at([0.0, 1e-9, 2e-9], [1.0, 2.0, 3.0], [1.5e-9, instant])
 
 
 def test_frequency_of_a_ring():
@@ -118,11 +150,10 @@ def test_frequency_of_a_ring():
     assert found == pytest.approx(1.1e9, rel=1e-5)
 
 
-def test_frequency_rejects_too_few_or_unordered_edges():
+@pytest.mark.parametrize("edges", [[1e-9, 2e-9], [1e-9, 3e-9, 2e-9, 4e-9]])
+def test_frequency_rejects_too_few_or_unordered_edges(edges):
     with pytest.raises(measure.MeasureError):
-        measure.frequency([1e-9, 2e-9])
-    with pytest.raises(measure.MeasureError):
-        measure.frequency([1e-9, 3e-9, 2e-9, 4e-9])
+        measure.frequency(edges)
 
 
 @pytest.mark.parametrize("slope", [+2e6, -2e6])
@@ -133,9 +164,8 @@ def test_mean_between_of_a_ramp(slope):
     assert found == pytest.approx(1.3 + slope * 20e-9, abs=1e-4)
 
 
-def test_mean_between_rejects_an_empty_window():
+@pytest.mark.parametrize("start, stop", [(5e-9, 5e-9), (20e-9, 30e-9)])
+def test_mean_between_rejects_an_empty_window(start, stop):
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(measure.MeasureError):
-        measure.mean_between(time, time, 5e-9, 5e-9)
-    with pytest.raises(measure.MeasureError):
-        measure.mean_between(time, time, 20e-9, 30e-9)
+        measure.mean_between(time, time, start, stop)

@@ -1,0 +1,27 @@
+# Logic: Yosys check and Icarus reset test
+LOGIC_DIR := build/rtl
+LOGIC_SOURCES := $(sort $(filter-out rtl/cosim_top.sv,$(wildcard rtl/*.sv)))
+
+# No latch, every flop with an asynchronous reset, no multiple or missing drivers
+SYNTH_SCRIPT := read_slang $(LOGIC_SOURCES); synth -top namsan_logic; check -assert; \
+	select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$_DFFSR* t:$$_ALDFF*; \
+	select -assert-none t:$$_DFF_?_ t:$$_DFFE_??_ t:$$_SDFF*; \
+	tee -q -o $(LOGIC_DIR)/synth_stat.txt stat
+
+.PHONY: synth logic-reset
+
+synth: $(LOGIC_SOURCES)
+	@mkdir -p $(LOGIC_DIR)
+	@rm -f $(LOGIC_DIR)/synth_stat.txt
+	@yosys -q -l $(LOGIC_DIR)/synth.log -p '$(SYNTH_SCRIPT)' > /dev/null 2>&1 \
+		|| { grep -m 3 -E 'ERROR|rror:' $(LOGIC_DIR)/synth.log; \
+		     echo "synth: failed (see $(LOGIC_DIR)/synth.log)"; exit 1; }
+	@grep -q 'Build succeeded: 0 errors, 0 warnings' $(LOGIC_DIR)/synth.log \
+		|| { echo "synth: the SystemVerilog front end reported warnings"; exit 1; }
+	@if grep -E '^Warning:' $(LOGIC_DIR)/synth.log; then \
+		echo "synth: Yosys warnings (see $(LOGIC_DIR)/synth.log)"; exit 1; fi
+	@echo "synth: no latch, every flop reset, $$(grep -m 1 -E '^ +[0-9]+ +cells$$' \
+		$(LOGIC_DIR)/synth_stat.txt | tr -s ' ')"
+
+logic-reset:
+	$(PYTHON) -m namsan.logic_reset

@@ -1,0 +1,86 @@
+"""Command-bench harness: signoff's environment, deck templates and ngspice runs."""
+
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+from string import Template
+
+from namsan.kit_cells import write_kit_cells
+
+ROOT = Path(__file__).resolve().parents[1]
+FATAL = (r"^(Error{allowed}|ERROR|.*[Ff]atal|.*simulation\(s\) aborted|.*[Tt]imestep too small)"
+         r".*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Harness:
+    """One command bench at one corner, as signoff starts it."""
+
+    def __init__(self, templates, kit_cells=(), cell_file="cells.spice"):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set") from missing
+        except ValueError as error:
+            raise BenchError(f"SIGNOFF_VDD is not a number: {error}") from error
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.templates = Path(templates)
+        self.minutes = {}
+        self.logs = {}
+        try:
+            self.cell_file = write_kit_cells(self.netlist, self.folder / cell_file, kit_cells)
+        except RuntimeError as error:
+            raise BenchError(str(error)) from error
+
+    def deck(self, name, template, **values):
+        """Write deck name.sp from a template and return (name, path)."""
+        text = Template((self.templates / template).read_text())
+        common = dict(header=self.header, netlist=self.netlist, cells=self.cell_file,
+                      root=str(ROOT), vdd=f"{self.vdd:g}")
+        path = self.folder / f"{name}.sp"
+        path.write_text(text.substitute(common, **values))
+        return name, path
+
+    def run(self, jobs, parallel=2, allowed=""):
+        """Run decks, at most `parallel` at a time; return {name: reason} for the failed ones.
+
+        `allowed` is a regular expression for ngspice lines that begin with "Error" and are
+        expected, such as a measure that a search lets fail.
+        """
+        waiting, running, failures = list(jobs), [], {}
+        fatal = re.compile(FATAL.format(allowed=f"(?!{allowed})" if allowed else ""), re.M)
+        while waiting or running:
+            while waiting and len(running) < parallel:
+                name, deck = waiting.pop(0)
+                log = open(self.folder / f"{name}.log", "w")
+                process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder,
+                                           stdout=log, stderr=subprocess.STDOUT)
+                running.append((name, process, log, time.time()))
+            time.sleep(0.2)
+            for job in [job for job in running if job[1].poll() is not None]:
+                name, process, log, started = job
+                log.close()
+                running.remove(job)
+                self.minutes[name] = (time.time() - started) / 60
+                text = Path(log.name).read_text(errors="replace")
+                self.logs[name] = text
+                found = fatal.search(text)
+                if process.returncode != 0 or found:
+                    reason = found.group(0) if found else f"exit {process.returncode}"
+                    failures[name] = f"run {name} failed: {reason} (see {log.name})"
+        return failures
+
+    def run_all(self, jobs, parallel=2, allowed=""):
+        failures = self.run(jobs, parallel, allowed)
+        if failures:
+            raise BenchError("; ".join(failures.values()))

@@ -1,0 +1,155 @@
+`timescale 1ns / 1ps
+
+// Recentring of FINE by band steps while locked. When FINE stays above high (or below low)
+// for a whole window, the integrator is preloaded by the step of that band pair at one edge and
+// BAND moves at the next, so the DAC and LDO have caught up when the ring changes. Loss of lock
+// is masked while the step settles, and the step is then learned from the FINE averages before
+// and after, since the ring drifts away from the counts taken at calibration. A learned step
+// also replaces the counted estimate of every pair not crossed yet, because the bands are close
+// to geometric and one count is worth about two codes.
+module recentre #(
+    parameter int WINDOW = 32,
+    parameter int MASK = 100
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        active,
+    input  logic        init,
+    input  logic [7:0]  init_step,
+    input  logic [6:0]  fine,
+    input  logic [3:0]  band,
+    input  logic [6:0]  low,
+    input  logic [6:0]  high,
+    input  logic        lock,
+    output logic        preload,
+    output logic signed [8:0] preload_step,
+    output logic        band_up,
+    output logic        band_down,
+    output logic        mask,
+    output logic [7:0]  step_up,
+    output logic [7:0]  step_down
+);
+
+    typedef enum logic [1:0] {WATCH, MOVE, SETTLING} phase_t;
+
+    phase_t      phase;
+    logic [7:0]  steps [15];
+    logic [14:0] learned;
+    logic [6:0]  run;
+    logic        upward;
+    logic [11:0] sum, sum_now, sum_before;
+    logic [3:0]  pair;
+    logic [6:0]  timer;
+
+    logic        above, below;
+    logic [6:0]  average;
+    logic [7:0]  step;
+    logic signed [9:0] landing;
+    logic        allowed;
+    logic signed [13:0] moved;
+    logic signed [13:0] moved_rounded;
+
+    assign step_up   = (band != 4'd15) ? steps[band] : 8'd0;
+    assign step_down = (band != 4'd0) ? steps[band - 1'b1] : 8'd0;
+
+    assign above   = fine > high;
+    assign below   = fine < low;
+    assign sum_now = sum + 12'(fine);
+    assign average = 7'((sum_now + 12'd16) >> 5);
+    assign step    = upward ? step_up : step_down;
+    assign landing = upward ? $signed({3'b0, average}) - $signed({2'b0, step})
+                            : $signed({3'b0, average}) + $signed({2'b0, step});
+    assign allowed = step != 0 && landing >= $signed({3'b0, low}) && landing <= $signed({3'b0, high});
+
+    // FINE moves the other way to the band, so a step up is learned from the fall of FINE
+    assign moved         = upward ? $signed({2'b0, sum_before}) - $signed({2'b0, sum_now})
+                                  : $signed({2'b0, sum_now}) - $signed({2'b0, sum_before});
+    assign moved_rounded = (moved + 14'sd16) >>> 5;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase        <= WATCH;
+            run          <= '0;
+            upward       <= 1'b0;
+            sum          <= '0;
+            sum_before   <= '0;
+            pair         <= '0;
+            timer        <= '0;
+            preload      <= 1'b0;
+            preload_step <= '0;
+            band_up      <= 1'b0;
+            band_down    <= 1'b0;
+            mask         <= 1'b0;
+            learned      <= '0;
+            for (int i = 0; i < 15; i++)
+                steps[i] <= '0;
+        end else begin
+            preload   <= 1'b0;
+            band_up   <= 1'b0;
+            band_down <= 1'b0;
+
+            if (init) begin
+                learned <= '0;
+                for (int i = 0; i < 15; i++)
+                    steps[i] <= init_step;
+            end
+
+            if (!active) begin
+                phase <= WATCH;
+                run   <= '0;
+                sum   <= '0;
+                mask  <= 1'b0;
+            end else begin
+                case (phase)
+                    WATCH:
+                        if (!(above || below) || (run != 0 && above != upward)) begin
+                            run    <= '0;
+                            sum    <= '0;
+                            upward <= above;
+                        end else if (run == 7'(WINDOW - 1)) begin
+                            run <= '0;
+                            sum <= '0;
+                            if (allowed) begin
+                                phase        <= MOVE;
+                                mask         <= 1'b1;
+                                preload      <= 1'b1;
+                                preload_step <= upward ? -$signed({1'b0, step}) : $signed({1'b0, step});
+                                pair         <= upward ? band : band - 1'b1;
+                                sum_before   <= sum_now;
+                            end
+                        end else begin
+                            run    <= run + 1'b1;
+                            sum    <= sum_now;
+                            upward <= above;
+                        end
+                    MOVE: begin
+                        phase     <= SETTLING;
+                        band_up   <= upward;
+                        band_down <= !upward;
+                        timer     <= 7'(MASK - 2);
+                        sum       <= '0;
+                    end
+                    SETTLING: begin
+                        if (timer < 7'(WINDOW))
+                            sum <= sum_now;
+                        if (timer == 0) begin
+                            phase <= WATCH;
+                            mask  <= 1'b0;
+                            sum   <= '0;
+                            if (lock && moved_rounded > 0) begin
+                                for (int i = 0; i < 15; i++)
+                                    if (i == pair || !learned[i])
+                                        steps[i] <= moved_rounded[7:0];
+                                learned[pair] <= 1'b1;
+                            end
+                        end else
+                            timer <= timer - 1'b1;
+                    end
+                    default:
+                        phase <= WATCH;
+                endcase
+            end
+        end
+    end
+
+endmodule
