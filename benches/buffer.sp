@@ -1,19 +1,13 @@
-* buffer: clock gate and output buffer through enable and disable at assorted CK phases
-* EN edges after the second are placed from CK edges measured in a first pass (see .control).
+* buffer: clock gate and output buffer through enable, disable, reset and shutdown at assorted CK phases
+* Edges after the first pass are placed from CK edges measured in that pass (see .control).
 .param e1=25n e2=40n e3=200n e4=210n e5=220n e6=230n e7=240n e8=250n e9=260n e10=270n
-+ e11=280n e12=290n e13=300n e14=310n
++ e11=280n e12=290n e13=300n e14=310n e15=320n e16=330n e17=340n e18=350n e19=360n
++ r0=4n r1=12n r2=16n r3=400n r4=410n r5=420n r6=430n r7=440n r8=450n
++ d1=2n d2=500n d3=510n d4=520n d5=530n
 
 * supplies: the clock gate and output buffer have their own so that their power can be read
 vdd VDD 0 {vdd}
 vgate VG 0 {vdd}
-
-* ring supply at the top of the fine window (VREF at FINE 127)
-* The bench stands in for the LDO here: a source with the small output resistance of the closed
-* LDO loop and its decoupling on VREG. The DAC string would make every step slow, and the DCO
-* bench covers that chain.
-vreg VREGS 0 1.36
-rreg VREGS VREG 1
-creg VREG 0 50p
 
 * enables and codes held through resistors: EN, BAND = 15, N = 22
 * Holdover entry leaves the DCO running with BAND and FINE frozen, so nothing changes at the clock
@@ -21,21 +15,40 @@ creg VREG 0 50p
 rhi VDD HI 1k
 rlo LO 0 1k
 
-* ring, started after the operating point
-vdcoen DCOENI 0 pulse(0 {vdd} 2n 100p 100p 1 2)
-xdcoen DCOENI 0 0 VDD VDD DCOEN sky130_fd_sc_hd__buf_1
-xdco VREG 0 HI HI HI HI DCOEN P1 P2 P3 dco
+* ring supply at the top of the fine window
+* VREF at FINE 127 and SS 7 from the operating point of the real bias, DAC and LDO at tt, ss and ff
+* (1360.3, 1352.1 and 1365.3 mV), taken through the corner's supply. The ring runs from a source
+* at that VREF with the small output resistance of the closed LDO loop and its decoupling, because
+* the DAC string and its decoder would more than double the transient time.
+.param u = {(vdd - 1.8)/0.09}
+vreg VREGS 0 {1.3603 + 0.0066*u - 0.0016*u*u}
+rreg VREGS VREG 1
+creg VREG 0 50p
+
+* ring, started after the operating point, enabled by DCO_EN or ACK as in the analog top
+vdcoen DCOENI 0 pwl(0 0 {d1} 0 {d1+100p} {vdd} {d2} {vdd} {d2+100p} 0 {d3} 0 {d3+100p} {vdd}
++ {d4} {vdd} {d4+100p} 0 {d5} 0 {d5+100p} {vdd})
+xdcoen DCOENI 0 0 VDD VDD DCO_EN sky130_fd_sc_hd__buf_1
+xringen DCO_EN ACK 0 0 VDD VDD RING_EN sky130_fd_sc_hd__or2_2
+xdco VREG 0 HI HI HI HI RING_EN P1 P2 P3 dco
 xls VREG VDD 0 P1 P2 CKV CKVB lvlshift
 
 * EN toggled asynchronously: enable at e1, then disable and enable in turn
 ven ENI 0 pwl(0 0 {e1} 0 {e1+100p} {vdd} {e2} {vdd} {e2+100p} 0 {e3} 0 {e3+100p} {vdd}
 + {e4} {vdd} {e4+100p} 0 {e5} 0 {e5+100p} {vdd} {e6} {vdd} {e6+100p} 0 {e7} 0 {e7+100p} {vdd}
 + {e8} {vdd} {e8+100p} 0 {e9} 0 {e9+100p} {vdd} {e10} {vdd} {e10+100p} 0 {e11} 0 {e11+100p} {vdd}
-+ {e12} {vdd} {e12+100p} 0 {e13} 0 {e13+100p} {vdd} {e14} {vdd} {e14+100p} 0)
++ {e12} {vdd} {e12+100p} 0 {e13} 0 {e13+100p} {vdd} {e14} {vdd} {e14+100p} 0 {e15} 0 {e15+100p} {vdd}
++ {e16} {vdd} {e16+100p} 0 {e17} 0 {e17+100p} {vdd} {e18} {vdd} {e18+100p} 0 {e19} 0 {e19+100p} {vdd})
 xben ENI 0 0 VDD VDD EN sky130_fd_sc_hd__buf_1
 
+* RSTB low through the operating point and the ring start, then pulsed low
+vrst RSTI 0 pwl(0 0 {r0} 0 {r0+100p} {vdd} {r1} {vdd} {r1+100p} 0 {r2} 0 {r2+100p} {vdd}
++ {r3} {vdd} {r3+100p} 0 {r4} 0 {r4+100p} {vdd} {r5} {vdd} {r5+100p} 0 {r6} 0 {r6+100p} {vdd}
++ {r7} {vdd} {r7+100p} 0 {r8} 0 {r8+100p} {vdd})
+xbrst RSTI 0 0 VDD VDD RSTB sky130_fd_sc_hd__buf_1
+
 * DUT
-xcg VG 0 CKV EN CKG clkgate
+xcg VG 0 CKV EN RSTB CKG ACK clkgate
 xob VG 0 CKG CLK_OUT outbuf
 
 * serializer input: clkbuf_16 behind 150 fF of wire
@@ -47,22 +60,33 @@ Cser SERO 0 100f
 * CKV reaches the counter only through its own clock gate, and the counter sits idle behind it
 * with WIN low. That gate alone stands in for fcount here, because the 300 devices of its kit
 * flops would triple the run time.
-xdiv VDD 0 CKV HI LO HI HI LO LO DIV divider
+* SYNC is high through the operating point, because the divider's TSPC stages float on a stopped
+* clock otherwise and the operating point then needs ngspice's transient fallback.
+vsync SYNCI 0 pwl(0 {vdd} 8n {vdd} 8.1n 0)
+xbsync SYNCI 0 0 VDD VDD SYNC sky130_fd_sc_hd__buf_1
+xdiv VDD 0 CKV HI LO HI HI LO SYNC DIV divider
 Cw_DIV DIV 0 45f
-xfcg VDD 0 CKV LO FCK clkgate
+Cw_SYNC SYNC 0 15f
+xfcg VDD 0 CKV LO VDD FCK FCK_ACK clkgate
 Cw_FCK FCK 0 2.25f
+Cw_FCK_ACK FCK_ACK 0 0.45f
 
 * wire load from the floor plan
 Cw_CKV CKV 0 45f
 Cw_CKG CKG 0 15f
 Cw_EN EN 0 15f
+Cw_RSTB RSTB 0 15f
+Cw_ACK ACK 0 15f
+Cw_DCO_EN DCO_EN 0 15f
+Cw_RING_EN RING_EN 0 15f
 
 .option method=trap
 .option klu
 .control
 set num_threads=1
 
-* first pass: CK period and phase, and the EN buffer delays at the first enable and disable
+
+* first pass: CK period, phase and high time, and the EN and RSTB buffer delays
 * Both passes take 9 ps steps (50 a cycle up to 2.2 GHz), so that CK keeps its phase from one
 * pass to the next.
 tran 9p 47n
@@ -70,21 +94,28 @@ let vsup = v(VDD)[0]
 let vh = vsup / 2
 let e1 = 25n
 let e2 = 40n
+let r1 = 12n
 let ca = -1
 let cb = -1
+let cfa = -1
 let ter = -1
 let tef = -1
+let trf = -1
 meas tran ca when v(CKV)=vh rise=1 from=15n
 meas tran cb when v(CKV)=vh rise=21 from=15n
+meas tran cfa when v(CKV)=vh fall=1 from=$&ca
 meas tran ter when v(EN)=vh rise=1 from=20n
 meas tran tef when v(EN)=vh fall=1 from=35n
-if ca lt 0 | cb lt 0 | ter lt 0 | tef lt 0
+meas tran trf when v(RSTB)=vh fall=1 from=11n
+if ca lt 0 | cb lt 0 | cfa lt 0 | ter lt 0 | tef lt 0 | trf lt 0
   echo "error: first pass measures failed"
   quit 1
 end
 let tper = (cb - ca) / 20
+let thigh = cfa - ca
 let tbufr = ter - e1 - 50p
 let tbuff = tef - e2 - 50p
+let trbf = trf - r1 - 50p
 
 * EN edges at these offsets from CK rising edges, eight CK cycles apart
 * Offsets of a few ps put the synchroniser's first flop into its aperture.
@@ -114,21 +145,66 @@ while k lt 12
   if k - 2 * floor(k / 2) gt 0.5
     let ek = ek + tbufr - tbuff
   end
+  let ek = floor(ek / 1p + 0.5) * 1p
   let kk = k + 3
   alterparam e$&kk = $&ek
   let k = k + 1
 end
-let tend = cref + 8 * 13 * tper
+
+* reset while running: RSTB arrives 100 ps into a high phase, then 100 ps into a low phase
+let e15 = cref + 96 * tper + tper / 3 - tbufr - 50p
+let r3 = cref + 104 * tper + 100p - trbf - 50p
+let r4 = r3 + 10 * tper + tper / 5
+let r5 = cref + 126 * tper + thigh + 100p - trbf - 50p
+let r6 = r5 + 10 * tper + tper / 5
+
+* logic reset 100 ps before a CK rising edge: RSTB, EN and DCO_EN fall together, and ACK holds
+* the ring until the gate has closed; then the start sequence
+let r7 = cref + 150 * tper - 100p - trbf - 50p
+let e16 = r7 + trbf - tbuff
+let d2 = r7
+let r8 = r7 + 24n
+let d3 = r7 + 25n
+let e17 = d3 + 6n
+
+* SHUTDOWN: EN falls, a fixed wait for ACK, DCO_EN falls and the ring stops, then the restart
+* Once its enable falls, the ring winds down with a growing period for over 12 ns at tt and still
+* ticks 22 ns on at ss, so it is held stopped for 25 ns and its last edge is logged.
+let e18 = e17 + 12n
+let d4 = e18 + 8n
+let d5 = d4 + 25n
+let e19 = d5 + 6n
+let tend = e19 + 10n
+
+* Placed edges are rounded to whole picoseconds. Unrounded, ngspice stopped at EN edge 4 at tt with
+* "timestep too small", a step of 1e-23 s left between the edge's breakpoint and a time point.
+foreach name e15 e16 e17 e18 e19 r3 r4 r5 r6 r7 r8 d2 d3 d4 d5
+  let value = floor($name / 1p + 0.5) * 1p
+  alterparam $name = $&value
+end
 reset
 
 * second pass
 tran 9p $&tend
 let vsup = v(VDD)[0]
 let vh = vsup / 2
+let vlo = 0.1 * vsup
+let vhi = 0.9 * vsup
 let tper = tran1.tper
 let e1 = tran1.e1
+let r3 = tran1.r3
+let r4 = tran1.r4
+let r5 = tran1.r5
+let r6 = tran1.r6
+let r7 = tran1.r7
+let d3 = tran1.d3
+let e17 = tran1.e17
+let d4 = tran1.d4
+let d5 = tran1.d5
+let e19 = tran1.e19
+let tend = tran1.tend
 
-* EN offsets reached, for the log
+* EN and RSTB offsets reached, for the log
 let k = 3
 while k lt 15
   let tk = -1
@@ -140,6 +216,21 @@ while k lt 15
     if cn gt 0
       let off = (tk - cn) * 1e12
       echo "EN edge $&k at $&off ps from a CK rising edge"
+    end
+  end
+  let k = k + 1
+end
+let k = 1
+while k lt 4
+  let tk = -1
+  let cn = -1
+  meas tran tk when v(RSTB)=vh fall=$&k from=20n
+  if tk gt 0
+    let tfrom = tk - tper
+    meas tran cn when v(CKV)=vh rise=1 from=$&tfrom
+    if cn gt 0
+      let off = (tk - cn) * 1e12
+      echo "RSTB fall $&k at $&off ps after a CK rising edge"
     end
   end
   let k = k + 1
@@ -157,11 +248,11 @@ let wmin = 1
 let twmin = 0
 let npulse = 0
 let k = 2
-while k lt 2000
+while k lt 3000
   let tx = -1
   meas tran tx when v(CLK_OUT)=vh cross=$&k from=$&tstart
   if tx lt 0
-    let k = 2000
+    let k = 3000
   else
     let width = tx - tprev
     if width lt wmin
@@ -173,13 +264,125 @@ while k lt 2000
     let k = k + 1
   end
 end
-if npulse lt 60
+if npulse lt 150
   echo "error: too few CLK_OUT pulses"
   quit 1
 end
 let min_pulse_pct = wmin / tper * 100
 let twmin_ns = twmin * 1e9
 echo "narrowest pulse ends at $&twmin_ns ns"
+
+* CLK_OUT stops while RSTB is held low and runs again after each release
+* A window runs if CLK_OUT reaches both rails in it, and is stopped if it stays below mid-supply.
+let stopped = vector(4)
+let stopped[0] = r3 + 5 * tper
+let stopped[1] = r4
+let stopped[2] = r5 + 5 * tper
+let stopped[3] = r6
+let running = vector(8)
+let running[0] = r4 + 5 * tper
+let running[1] = r5 - tper
+let running[2] = r6 + 5 * tper
+let running[3] = r7 - tper
+let running[4] = e17 + 5 * tper
+let running[5] = e17 + 10n
+let running[6] = e19 + 5 * tper
+let running[7] = tend
+let k = 0
+while k lt 2
+  let ta = stopped[2 * k]
+  let tb = stopped[2 * k + 1]
+  meas tran omax max v(CLK_OUT) from=$&ta to=$&tb
+  if omax gt vh
+    echo "error: CLK_OUT runs while RSTB is low"
+    quit 1
+  end
+  let k = k + 1
+end
+let k = 0
+while k lt 4
+  let ta = running[2 * k]
+  let tb = running[2 * k + 1]
+  meas tran omax max v(CLK_OUT) from=$&ta to=$&tb
+  meas tran omin min v(CLK_OUT) from=$&ta to=$&tb
+  if omax lt vhi | omin gt vlo
+    echo "error: CLK_OUT missing after a release or restart"
+    quit 1
+  end
+  let k = k + 1
+end
+
+* logic reset: the ring runs on ACK after DCO_EN falls and stops once the gate has closed
+let tdr = -1
+let tar = -1
+meas tran tdr when v(DCO_EN)=vh fall=1 from=$&r7
+meas tran tar when v(ACK)=vh fall=1 from=$&r7
+if tdr lt 0 | tar lt 0 | tar lt tdr
+  echo "error: ACK did not hold the ring through the logic reset"
+  quit 1
+end
+meas tran ckvmax max v(CKV) from=$&tdr to=$&tar
+meas tran ckvmin min v(CKV) from=$&tdr to=$&tar
+if ckvmax lt vhi | ckvmin gt vlo
+  echo "error: ring stopped before the gate closed in the logic reset"
+  quit 1
+end
+let hold_ns = (tar - tdr) * 1e9
+echo "ACK held the ring for $&hold_ns ns after DCO_EN fell"
+let tfrom = tar
+let tstop = d3
+let tlast = tfrom
+let k = 1
+while k lt 200
+  let tx = -1
+  meas tran tx when v(CKV)=vh rise=$&k from=$&tfrom
+  if tx lt 0 | tx gt tstop
+    let k = 200
+  else
+    let tlast = tx
+    let k = k + 1
+  end
+end
+let wind_ns = (tlast - tfrom) * 1e9
+let quiet_ns = (tstop - tlast) * 1e9
+echo "ring's last CKV rising edge $&wind_ns ns after its enable fell, $&quiet_ns ns before the restart"
+
+* SHUTDOWN: ACK must be low when DCO_EN falls, and the ring must run again after DCO_EN rises
+let tds = -1
+meas tran tds when v(DCO_EN)=vh fall=1 from=$&d4
+if tds lt 0
+  echo "error: DCO_EN fall not found"
+  quit 1
+end
+meas tran ackstop find v(ACK) at=$&tds
+if ackstop gt vh
+  echo "error: ACK still high when DCO_EN fell"
+  quit 1
+end
+let tfrom = tds
+let tstop = d5
+let tlast = tfrom
+let k = 1
+while k lt 200
+  let tx = -1
+  meas tran tx when v(CKV)=vh rise=$&k from=$&tfrom
+  if tx lt 0 | tx gt tstop
+    let k = 200
+  else
+    let tlast = tx
+    let k = k + 1
+  end
+end
+let wind_ns = (tlast - tfrom) * 1e9
+let quiet_ns = (tstop - tlast) * 1e9
+echo "ring's last CKV rising edge $&wind_ns ns after its enable fell, $&quiet_ns ns before the restart"
+let ta = d5 + 3n
+meas tran ckvmax max v(CKV) from=$&ta to=$&e19
+meas tran ckvmin min v(CKV) from=$&ta to=$&e19
+if ckvmax lt vhi | ckvmin gt vlo
+  echo "error: ring did not restart"
+  quit 1
+end
 
 * edges and power while enabled after the first enable
 let t0 = e1 + 5n
@@ -190,8 +393,6 @@ let r90 = -1
 let f90 = -1
 let f10 = -1
 let p = 1
-let vlo = 0.1 * vsup
-let vhi = 0.9 * vsup
 meas tran r10 when v(CLK_OUT)=$&vlo rise=1 from=$&t0
 meas tran f90 when v(CLK_OUT)=$&vhi fall=1 from=$&t0
 if r10 lt 0 | f90 lt 0

@@ -6,20 +6,15 @@ import numpy as np
 
 from namsan.harness import ROOT, BenchError, Harness
 from namsan.measure import MeasureError
-from namsan.tuning import (CODES, DAC_CODE_TIME, DAC_START, PERIODS, SETTLE, dac_levels,
-                           farthest, fine_steps, frequency_span, interpolate, overlap_min,
-                           point_figures, preset, reaches, read_points)
+from namsan.tuning import (CODES, PERIODS, SETTLE, farthest, fine_steps, frequency_span,
+                           interpolate, overlap_min, point_figures, preset, reaches, read_levels,
+                           read_points)
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_4"]
 
 BANDS = 16
 ENDS = (0, CODES - 1)
 INNER = (32, 64, 96)
-
-DAC_EDGE = 1e-9
-DAC_STEP = 5e-9
-# largest drift over a code's last half, in LSB
-DAC_SETTLED = 0.05
 
 STEPS_PER_PERIOD = 50
 PASSES = 3
@@ -45,32 +40,22 @@ class Bench(Harness):
     # DAC transfer
 
     def dac_deck(self):
-        sources = []
-        for bit in reversed(range(7)):
-            points = []
-            for code in range(CODES):
-                level = ((code >> bit) & 1) * self.vdd
-                begin = DAC_START + code * DAC_CODE_TIME if code else 0
-                points += [f"{begin + (DAC_EDGE if code else 0):.6e} {level:g}",
-                           f"{DAC_START + (code + 1) * DAC_CODE_TIME:.6e} {level:g}"]
-            sources.append(f"vfine{bit} FINE{bit}s 0 PWL({' '.join(points)})")
-        stop = DAC_START + CODES * DAC_CODE_TIME
-        return self.deck("dco_dac", "dco_dac.sp", fine="\n".join(sources),
-                         stop=f"{stop:.6e}", step=f"{DAC_STEP:g}")
+        lines = []
+        for code in range(CODES):
+            lines += [f"alter vfine{bit} dc = {((code >> bit) & 1) * self.vdd:g}"
+                      for bit in range(7)]
+            lines += ["op", f"let code = {code}", "print code v(vref) >> dco_dac.txt",
+                      "destroy all"]
+        result = self.folder / "dco_dac.txt"
+        if result.exists():
+            result.unlink()
+        return self.deck("dco_dac", "dco_dac.sp", points="\n".join(lines))
 
     def dac(self):
         self.simulate([self.dac_deck()])
-        data = np.loadtxt(self.folder / "dco_dac.dat", ndmin=2)
-        if data.shape[1] < 2:
-            raise BenchError("dco_dac.dat has no VREF column")
-        self.vref, drift = dac_levels(data[:, 0], data[:, 1])
-        lsb = (self.vref[-1] - self.vref[0]) / (CODES - 1)
-        if lsb <= 0:
+        self.vref = read_levels(self.folder / "dco_dac.txt")
+        if self.vref[-1] <= self.vref[0]:
             raise BenchError("VREF does not rise from FINE 0 to 127")
-        worst = int(np.argmax(np.abs(drift)))
-        if abs(drift[worst]) > DAC_SETTLED * lsb:
-            raise BenchError(f"VREF still moves at the end of code {worst}: "
-                             f"{drift[worst] * 1e3:.3f} mV")
         self.dac_steps = np.diff(self.vref)
 
     # chain

@@ -22,8 +22,14 @@ Cw_IB_DAC IB_DAC 0 15f
 Cw_IB_LDO IB_LDO 0 15f
 Cw_IB_CP IB_CP 0 15f
 
-* FINE counts up one code a step, SS held at 7
-$fine
+* FINE set code by code, SS held at 7
+vfine6 FINE6s 0 0
+vfine5 FINE5s 0 0
+vfine4 FINE4s 0 0
+vfine3 FINE3s 0 0
+vfine2 FINE2s 0 0
+vfine1 FINE1s 0 0
+vfine0 FINE0s 0 0
 vss SSs 0 $vdd
 xf6 FINE6s 0 0 VDDL VDDL FINE6 sky130_fd_sc_hd__buf_1
 xf5 FINE5s 0 0 VDDL VDDL FINE5 sky130_fd_sc_hd__buf_1
@@ -38,10 +44,13 @@ xss SSs 0 0 VDDL VDDL SS sky130_fd_sc_hd__buf_1
 xrefdac VDDA 0 IB_DAC FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS SS SS VREF refdac
 Cw_VREF VREF 0 15f
 
+* We take one operating point a code. A transient at 300 ns a code read the levels before the
+* string had settled, because the switches' charge kicks TOP and TOP settles with its 100 pF
+* against the 3.2 kOhm string (0.25 to 0.35 us). The steps at segment boundaries came out 6 %
+* wide, and still 1 % apart with 2 us a code.
 .control
 set num_threads=1
-save v(vref)
-tran 1n $stop 0 $step
-wrdata dco_dac.dat v(vref)
+set numdgt=12
+$points
 .endc
 .end

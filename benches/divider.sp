@@ -5,22 +5,25 @@
 vdd VDD 0 {vdd}
 vdiv VDIV 0 {vdd}
 
-* ring supply at the top of the fine window (VREF at FINE 127)
-* The bench stands in for the LDO here: a source with the small output resistance of the closed
-* LDO loop and its decoupling on VREG. The DAC string would make every step slow, and the DCO
-* bench covers that chain.
-vreg VREGS 0 1.36
-rreg VREGS VREG 1
-creg VREG 0 50p
-
 * enables and codes held through resistors: EN, BAND = 15
 rhi VDD HI 1k
 rlo LO 0 1k
 
-* ring, started after the operating point
+* ring supply at the top of the fine window
+* VREF at FINE 127 and SS 7 from the operating point of the real bias, DAC and LDO at tt, ss and ff
+* (1360.3, 1352.1 and 1365.3 mV), taken through the corner's supply. The ring runs from a source
+* at that VREF with the small output resistance of the closed LDO loop and its decoupling, because
+* the DAC string and its decoder would more than double the transient time.
+.param u = {(vdd - 1.8)/0.09}
+vreg VREGS 0 {1.3603 + 0.0066*u - 0.0016*u*u}
+rreg VREGS VREG 1
+creg VREG 0 50p
+
+* ring, started after the operating point, enabled by DCO_EN or ACK as in the analog top
 vdcoen DCOENI 0 pulse(0 {vdd} 2n 100p 100p 1 2)
-xdcoen DCOENI 0 0 VDD VDD DCOEN sky130_fd_sc_hd__buf_1
-xdco VREG 0 HI HI HI HI DCOEN P1 P2 P3 dco
+xdcoen DCOENI 0 0 VDD VDD DCO_EN sky130_fd_sc_hd__buf_1
+xringen DCO_EN ACK 0 0 VDD VDD RING_EN sky130_fd_sc_hd__or2_2
+xdco VREG 0 HI HI HI HI RING_EN P1 P2 P3 dco
 xls VREG VDD 0 P1 P2 CKV CKVB lvlshift
 
 * DUT
@@ -48,11 +51,13 @@ xbsync SYNCI 0 0 VDD VDD SYNC sky130_fd_sc_hd__buf_1
 * the rest of CKV's load: the frequency counter and the output clock gate
 * CKV reaches the counter only through its own clock gate, and the counter sits idle behind it
 * with WIN low. That gate alone stands in for fcount here, because the 300 devices of its kit
-* flops would triple the run time. The output gate is held disabled as well. CKV sees the
-* same input pins either way.
-xfcg VDD 0 CKV LO FCK clkgate
+* flops would triple the run time. The output gate is held disabled and in reset as well. CKV
+* sees the same input pins either way.
+xfcg VDD 0 CKV LO VDD FCK FCK_ACK clkgate
 Cw_FCK FCK 0 2.25f
-xcg VDD 0 CKV LO CKG clkgate
+Cw_FCK_ACK FCK_ACK 0 0.45f
+xcg VDD 0 CKV LO LO CKG ACK clkgate
+Cw_ACK ACK 0 15f
 xob VDD 0 CKG CLK_OUT outbuf
 Cw_CKG CKG 0 15f
 Cw_CLK_OUT CLK_OUT 0 150f
@@ -61,17 +66,20 @@ xser CLK_OUT 0 0 VDD VDD SERO sky130_fd_sc_hd__clkbuf_16
 * DIV's load: the PFD, with the reference running
 vref REFI 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 xbref REFI 0 0 VDD VDD REF sky130_fd_sc_hd__buf_1
-xpfd VDD 0 REF DIV UP UPB DN DNB START pfd
+xpfd VDD 0 REF DIV LO UP UPB DN DNB START pfd
 
 * wire load from the floor plan
 Cw_CKV CKV 0 45f
 Cw_DIV DIV 0 45f
 Cw_SYNC SYNC 0 15f
+Cw_DCO_EN DCO_EN 0 15f
+Cw_RING_EN RING_EN 0 15f
 
 .option method=trap
 .option klu
 .control
 set num_threads=1
+
 
 * first pass: the CKV period sets the time step (50 a cycle) and the segment length, which holds
 * one DIV period at N = 22 after SYNC with a margin of six CKV cycles

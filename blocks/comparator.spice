@@ -1,58 +1,121 @@
-* comparator: StrongARM latch with an SR output latch
+* comparator: PMOS-input StrongARM latch with return-to-zero outputs and a decision timer
 .subckt comparator VDD VSS CLK INP INN OUTP OUTN RDY
 
+* The winning output and RDY rise one gate after the latch-node buffers, and all three return
+* low in precharge. A decision that has not come when the timer runs out goes to OUTP high.
+
+* clock
+xckn CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* releases the resets and turns the tail on about 50 ps after CLK at ss
+xckp CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * tail and input pair
-xm0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* about 0.5 mA peak: integration phase near 80 ps at tt
-xm1 DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* lvt for a 0.6 V common mode at ss cold; 2.8 um2 for 2.5 mV sigma
-xm2 DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* matches xm1
+xtail TAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* A compromise. At 0.45 V of common mode the narrow switch limits the pair's current, which
+* raises its gm/I and halves the latch PMOS offset referred to the input. At 0.9 V every
+* millivolt dropped here is lost overdrive, and 32 um was about 30 ps faster at ss.
+xinp DN INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* 7.2 um2 for 3.1 mV of offset sigma on the pair (Avt 5.86 mV um). L=0.15 because only the
+* shortest length still conducts at 0.9 V of common mode at ss.
+xinn DP INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* matches xinp
+xwell VSS TAIL sky130_fd_pr__model__parasitic__diode_pd2nw area=152 perim=54
+* The pair sits in its own n-well tied to TAIL, which removes its body effect. This diode is
+* that well's junction to the substrate (about 8 x 19 um).
 
-* cross-coupled latch
-xm3 XP XN DP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* regeneration tau near 25 ps at tt
-xm4 XN XP DN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* matches xm3
-xm5 XP XN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* same drive as the NMOS half at the crossing
-xm6 XN XP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* matches xm5
+* latch
+xlpp XP XN DP VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+* Sized for offset. At low common mode the pair leaves saturation during integration, so a
+* threshold step here reaches the input at up to 0.4 times its size (6 um: about 1). Longer L
+* was far slower.
+xlpn XN XP DN VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+* matches xlpp
+xlnp XP XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* Low threshold, so regeneration starts about 25 ps earlier at ss. Wider NMOS clamp the
+* common-mode rise and slow the decision.
+xlnn XN XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* matches xlnp
 
-* precharge
-xm7 XP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* resets XP in about 60 ps against the output latch load
-xm8 XN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* matches xm7
-xm9 DP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* clears the input pair drains, removes memory of the last decision
-xm10 DN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* matches xm9
+* reset
+xrxp XP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* clears a latch node in about 20 ps
+xrxn XN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrdp DP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* DP and DN are cleared as well, so the last decision leaves no charge behind
+xrdn DN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* ready. XP and XN first fall together before the latch splits them (to about
-* 0.85 V at 0.2 mV input), so they are read through inverters skewed low: only the losing side crosses.
-xip XPB XP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-* strong NMOS holds the threshold near Vtn
-xipp XPB XP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* twice minimum: a 0.42 um pull-up cost 60 ps on the rising edge
-xin XNB XN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-* matches xip
-xinp XNB XN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* matches xipp
-* The output latch reads XP and XN directly, so OUTP is valid before RDY rises: through the
-* skewed inverters it came 150 ps after RDY and the decision latches missed it.
-xsp XP OUTN VSS VSS VDD VDD OUTP sky130_fd_sc_hd__nand2_2
-* _2: OUTP drives the seven decision latches
-xsn XN OUTP VSS VSS VDD VDD OUTN sky130_fd_sc_hd__nand2_2
-* matches xsp, equal loads on XP and XN
-xrdy XPB XNB VSS VSS VDD VDD RDY sky130_fd_sc_hd__or2_2
+* forced decision
+xfp XP FORCEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A pull-up rather than a pull-down on XN, so that it also decides when the pair is off and
+* both latch nodes sit at 0 V. It lifts a settled low XP by about 0.13 V against xlnp.
+xfn XN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dummy, keeps XP and XN loaded alike
+
+* buffers
+xbpn XPB XP VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* The losing node rises to about 0.75 V before it falls back. With equal widths the threshold
+* still sits above that, and the losing buffer dips by less than 0.1 V.
+xbpp XPB XP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbnn XNB XN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbnp XNB XN VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* outputs
+xopn OUTP XPB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xopp OUTP XPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Stronger than the RDY pull-ups for their load, so the output leads RDY by 12 to 15 ps on the
+* same edge of XPB. The loads are the SAR's input inverters and 9 fF of wire.
+xonn OUTN XNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xonp OUTN XNB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ready
+xrpa RDY XPB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrpb RDY XNB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrna RDY XPB RA VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Two mirrored stacks, so XPB and XNB each see one top and one bottom device. Only precharge
+* uses the pull-down.
+xrnb RA XNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrnc RDY XNB RB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrnd RB XPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* timer clock
+* A separate small buffer keeps the timer's six inputs off the CLK pin.
+xtbn CLKTB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtbp CLKTB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtn CLKT CLKTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp CLKT CLKTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* timer
+* Each stage ANDs its delayed copy with CLKT, so the whole chain clears within one s15 delay
+* of CLK falling. FORCEB falls about 1.2 ns after CLK at ss and 0.66 ns at ff, and CLK must
+* stay low for at least 0.3 ns (ss) or the next timeout comes early.
+xd1 CLKT VSS VSS VDD VDD D1 sky130_fd_sc_hd__clkdlybuf4s15_1
+xa1 D1 CLKT VSS VSS VDD VDD A1 sky130_fd_sc_hd__and2_1
+xd2 A1 VSS VSS VDD VDD D2 sky130_fd_sc_hd__clkdlybuf4s15_1
+xa2 D2 CLKT VSS VSS VDD VDD A2 sky130_fd_sc_hd__and2_1
+xd3 A2 VSS VSS VDD VDD D3 sky130_fd_sc_hd__clkdlybuf4s15_1
+xa3 D3 CLKT VSS VSS VDD VDD A3 sky130_fd_sc_hd__and2_1
+xd4 A3 VSS VSS VDD VDD D4 sky130_fd_sc_hd__clkdlybuf4s15_1
+xa4 D4 CLKT VSS VSS VDD VDD FORCEB sky130_fd_sc_hd__nand2_1
 
 * wire load
-Cw_TAIL TAIL VSS 1.5f
+Cw_CLKB CLKB VSS 3f
+Cw_TAIL TAIL VSS 3f
 Cw_DP DP VSS 1.5f
 Cw_DN DN VSS 1.5f
-Cw_XP XP VSS 2f
-Cw_XN XN VSS 2f
-Cw_XPB XPB VSS 2f
-Cw_XNB XNB VSS 2f
+Cw_XP XP VSS 1.5f
+Cw_XN XN VSS 1.5f
+Cw_XPB XPB VSS 1.5f
+Cw_XNB XNB VSS 1.5f
+Cw_RA RA VSS 0.3f
+Cw_RB RB VSS 0.3f
+Cw_FORCEB FORCEB VSS 1.5f
+Cw_CLKTB CLKTB VSS 0.3f
+Cw_CLKT CLKT VSS 1.5f
+Cw_D1 D1 VSS 0.75f
+Cw_A1 A1 VSS 0.75f
+Cw_D2 D2 VSS 0.75f
+Cw_A2 A2 VSS 0.75f
+Cw_D3 D3 VSS 0.75f
+Cw_A3 A3 VSS 0.75f
+Cw_D4 D4 VSS 0.75f
 .ends comparator

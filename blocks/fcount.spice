@@ -5,7 +5,7 @@
 * the first stage is reset with its clock low and the second with its clock high.
 
 * gate
-xgate VDD VSS CKV WIN ckg clkgate
+xgate VDD VSS CKV WIN VDD ckg gate_ack clkgate
 xclrb CLR VSS VSS VDD VDD clrb sky130_fd_sc_hd__inv_4 ; ten RESET_B pins and the TSPC resets, about 45 fF
 
 * bit 0, full rate
@@ -50,6 +50,7 @@ xb11 qn10 qn11 clrb VSS VSS VDD VDD COUNT11 qn11 sky130_fd_sc_hd__dfrbp_1 ; at m
 
 * wire load
 Cw_ckg ckg VSS 2.25f ; wire load
+Cw_gate_ack gate_ack VSS 0.45f ; wire load
 Cw_clrb clrb VSS 12f ; wire load
 Cw_qb0 qb0 VSS 0.9f ; wire load
 Cw_qb1 qb1 VSS 0.9f ; wire load

@@ -53,6 +53,31 @@ Detector
   current source into triode, so the plate slope fell by 40 % across the span. The switches are lvt
   devices, and VCM is VDD/4 so the plates stay lower.
 
+- The first comparator's regular PMOS pair at L 0.35 to 0.5 um barely conducted at a 0.9 V common
+  mode (the kit's threshold is 0.94 to 0.98 V at those lengths), so nothing was decided there. The
+  pair is L 0.15 um and W 48 um.
+- Latch devices at L 0.3 um regenerated with a time constant near 120 ps and decisions took over
+  1 ns at tt. They are minimum length.
+- The kit's nand2 and o22ai (hvt PMOS) took about 100 ps a level in the output latch. They were
+  replaced by transistor gates, which helped little because the fixed loads dominate.
+- The comparator bench's plate switches at W 10/20 um left 1.1 mV of a 1.5 mV step at 0.9 V. They are
+  W 30/60 um, driven by kit buf_4 and inv_4.
+- Four gate levels from the latch to RDY (buffer, two SR levels and the RDY gate) took about
+  0.3 ns of a 0.97 ns decision at ss. The outputs now return to zero in precharge and RDY is a NAND
+  of the latch-node buffers, two levels.
+- A weak pull-down on XN could not force a decision with the pair off, because both latch nodes
+  then sit at 0 V. The timer lifts XP through a 2 um PMOS instead.
+- Body effect on the PMOS pair slowed decisions at 0.9 V. The pair sits in its own n-well tied to
+  the tail.
+- A small, fast latch (6 um PMOS) gave about 7 mV of offset at 0.45 V, where the pair leaves
+  saturation and the latch PMOS threshold reaches the input almost one for one. The latch PMOS is
+  12 um and the tail 20 um, which costs about 45 ps at ss.
+- The kit's nfet_01v8 at w=6 nf=4 stops with a negative u0 at ss 125 C. The device uses nf=2.
+- With TMAX 100 ps the comparator's threshold moved by up to 1.5 mV (a quarter LSB) against a
+  resolved run, although a quarter-LSB input still decided right. Decks that make a detector code
+  use TMAX 50 ps with trtol 1 and chgtol 3e-15, which agrees with TMAX 5 ps and trtol 0.1 to within
+  0.16 mV at tt, ss and ff.
+
 Tuning path
 -----------
 
@@ -69,8 +94,12 @@ Tuning path
 - At ff 125 C 1.71 V the lvt pass device at L 0.35 um needed only 0.12 V of gate drive for 1.4 mA,
   the OTA ran out of swing and regulation was 2.6 % off. The pass device is L 0.6 um (0.35 %).
 - The DAC's first window (98 mV) with the ring's gain of 12 to 14 % per 100 mV gave about 1.1 MHz a
-  code at 1.1 GHz. A fifth shunt in each segment brings the window to 80 mV, placed at 1.28 to
+  code at 1.1 GHz. A fifth shunt in each segment brings the window to 80 mV at tt, placed at 1.28 to
   1.36 V.
+- That window is 77.9 mV at ss and 82.5 mV at ff, because each segment's shunt is about half head
+  resistance while the resistors that set the string current are body resistance, and the kit moves
+  head and body differently with corner and temperature. Twenty longer shunts a segment held it
+  within 1.5 % over the corners in a trial; the block does not carry that change yet.
 
 Divider and output
 ------------------
@@ -88,6 +117,16 @@ Divider and output
 - The kit and2_4 skewed duty by -2.8 % at ss and +2.7 % at ff. The gate is a sized NAND and
   inverter.
 - A bench first put the 150 fF wire load in series with the clkbuf_16 input instead of to ground.
+- With a direct clear on both synchroniser flops, a clock-gate reset arriving 0.12 ns into a low
+  phase at 1.1 GHz (tt) cleared the second flop just before CK rose, and the open latch passed the
+  late fall as a 36.8 % pulse (an 11-point sweep at 10 ps steps found it). The second flop now clears
+  only through the first while CK runs, and a delayed clear (7.6 ns at tt) empties it once CK has
+  stopped. The same sweep gives 47.5 % at every offset.
+- The buffer bench tied the divider's SYNC low, so the divider's dynamic nodes floated on a stopped
+  clock and the operating point converged only by ngspice's transient fallback. SYNC is high
+  through the operating point and falls at 8 ns.
+- A placed EN edge whose breakpoint fell 1e-23 s from a time point stopped the buffer bench with
+  "timestep too small". Placed edges are rounded to whole picoseconds.
 
 Oscillator
 ----------
@@ -102,6 +141,13 @@ Oscillator
 - The full-chain oscillator bench took about 2.5 minutes for each frequency point, because the
   string DAC's 500 devices slow every time step. The bench now takes the DAC's transfer from its own
   run and feeds the LDO with those voltages for the frequency points.
+- The fine step at ff read 1.022 MHz because the oscillator bench took the DAC's transfer from a
+  transient at 300 ns a code. The switches' charge kicks the string's top node, which settles with
+  its 100 pF against the 3.2 kohm string in 0.25 to 0.35 us, so the levels were read early and the
+  segment-boundary steps came out 6 % wide (0.617 to 0.693 mV at ff against 0.650 mV at every code
+  at the operating points). The drift check passed, because with a time constant near the window the
+  drift over its second half is a third of what is left. The bench now takes one operating point a
+  code, and the fine step is 0.961 MHz at ff.
 
 Closed loop
 -----------
@@ -123,10 +169,30 @@ Closed loop
 - The ring on the transistor LDO ran 1.3 % slower than the fit made on an ideal VREG, so the ten
   transistor cycles saturated the detector. The fit is made through the real DAC and LDO.
 
+Logic
+-----
+
+- The PI filter reset FINE to the preset register, a value that is not constant, which synthesises
+  to a flop with an asynchronous load. Only the co-simulation wrapper keeps that reset (a
+  parameter); the logic resets FINE to 64.
+- The gain trim first formed kp as N r 839 with a multiplier, about 1400 cells. A second pass through
+  the serial divider does it in 587.
+- A band step taken from the counts can be 2 to 3 codes off, because one count is worth about two
+  codes, and the first step gave a 36 to 38 LSB phase error. The step learned from the settled
+  integrator replaces the counted one for every pair already crossed.
+- Under read_slang an incomplete always_comb becomes a combinational loop rather than a latch, so
+  `make synth` runs Yosys's `check -assert` as well as the latch check.
+
 Benches and tools
 -----------------
 
 - In ngspice's .control language `>` inside an `if` is taken as output redirection. Use gt and lt.
+- `compose v values -1 1 1 -1` reads a minus sign as an operator and merges neighbours into
+  expressions, so the comparator bench's list of 17 cases came out as 8. The cases are coded 0, 1
+  and 2.
+- `.if` with alterparam makes ngspice evaluate every model of the kit, and the unused resistor and
+  capacitor models name parameters that are never defined (rrdl, cp1f), so the run stops. Benches
+  choose their circuits without `.if`.
 - `vector(1)` in ngspice is a scalar and cannot be indexed, and a plain `let` inside an analysis plot
   makes a shadow copy, so only indexed assignments reach the constants plot.
 
@@ -157,6 +223,7 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
      - Met at tt and ff after attempt 3; the ss run aborts because the conversion overruns the
        reference cycle.
    * - fine_step
-     - 0.988 MHz at tt, 1.022 MHz at ff
-     - 1: DAC window narrowed from 98 to 80 mV; ff still misses by 2 % at one of the DAC's widest
-       steps in band 3.
+     - 0.932 MHz at tt, 0.961 MHz at ff (met)
+     - 1: DAC window narrowed from 98 to 80 mV; ff still missed by 2 % at the DAC's widest steps in
+       band 3. 2: those wide steps were the bench's reading of an unsettled DAC transient; one
+       operating point a code gives 0.650 mV at every code, and the row is met at every corner.

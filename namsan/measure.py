@@ -115,3 +115,24 @@ def mean_between(time, value, start, stop):
     if np.count_nonzero(span) < 2:
         raise MeasureError("fewer than two points in the averaging window")
     return float(np.trapezoid(value[span], time[span]) / (time[span][-1] - time[span][0]))
+
+
+def trace_mismatch_pct(measured, model, cycles):
+    """Largest difference of two time-error traces over their first `cycles` values, in % of
+    the model's initial step.
+
+    Both traces are one value a reference cycle from the same start, so they are compared as
+    phase traces and never code by code.
+    """
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if cycles < 2:
+        raise MeasureError("a trace comparison needs two or more cycles")
+    if measured.size < cycles or model.size < cycles:
+        raise MeasureError(f"traces of {measured.size} and {model.size} values, {cycles} needed")
+    measured, model = measured[:cycles], model[:cycles]
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
+        raise MeasureError("a trace value is not a number")
+    if model[0] == 0:
+        raise MeasureError("the model trace starts without a step")
+    return float(100 * np.max(np.abs(measured - model)) / abs(model[0]))

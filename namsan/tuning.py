@@ -11,36 +11,37 @@ CODES = 128
 F_LOW = 0.9e9
 F_HIGH = 1.1e9
 
-# DAC run: bias settles in the first microsecond, then one code every 300 ns
-DAC_START = 1e-6
-DAC_CODE_TIME = 300e-9
-
 # chain runs: 20 periods timed from 45 ns, once the LDO has recovered from the ring's start
 SETTLE = 45e-9
 PERIODS = 20
 
 
-def dac_levels(time_points, vref, start=DAC_START, code_time=DAC_CODE_TIME, codes=CODES):
-    """VREF at the end of every code window, and its drift over the window's second half.
-
-    Both come from averages over a fifth of the window, because trap rings by a fraction of an
-    LSB from one time step to the next at the DAC's long steps.
-    """
-    time_points = np.asarray(time_points, float)
-    vref = np.asarray(vref, float)
-    if time_points.size < 2 or time_points.size != vref.size or not np.all(np.isfinite(vref)):
-        raise MeasureError("DAC waveform is empty or garbled")
-    begins = start + code_time * np.arange(codes)
-    if begins[-1] + code_time > time_points[-1] * (1 + 1e-9):
-        raise MeasureError("DAC run stopped before the last code")
-    share = np.linspace(0, 0.2, 101)
-
-    def average(offset):
-        grid = begins[:, None] + (offset + share[None, :]) * code_time
-        return np.interp(grid, time_points, vref).mean(axis=1)
-
-    levels = average(0.78)
-    return levels, levels - average(0.48)
+def read_levels(path, codes=CODES):
+    """VREF of every code from the DAC's operating points, printed as 'code = n', 'v(vref) = x'."""
+    levels, code = {}, None
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        name, _, text = line.partition("=")
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise MeasureError(f"{path}: garbled line '{line}'") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: garbled line '{line}'")
+        name = name.strip().lower()
+        if name == "code" and code is None:
+            code = int(value)
+            if code != value or not 0 <= code < codes or code in levels:
+                raise MeasureError(f"{path}: code {value:g} is out of range or repeated")
+        elif name == "v(vref)" and code is not None:
+            levels[code], code = value, None
+        else:
+            raise MeasureError(f"{path}: line out of order '{line}'")
+    missing = [index for index in range(codes) if index not in levels]
+    if missing:
+        raise MeasureError(f"{path}: no VREF for codes {missing}")
+    return np.array([levels[index] for index in range(codes)])
 
 
 def interpolate(vref_points, f_points, vref_codes):

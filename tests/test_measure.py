@@ -169,3 +169,53 @@ def test_mean_between_rejects_an_empty_window(start, stop):
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(measure.MeasureError):
         measure.mean_between(time, time, start, stop)
+
+
+def settling(step, cycles=40):
+    """A damped time-error trace from a phase step, one value a reference cycle."""
+    k = np.arange(cycles)
+    return step * np.exp(-k / 8) * np.cos(k / 6)
+
+
+@pytest.mark.parametrize("step", [+200e-12, -200e-12])
+def test_trace_mismatch_of_a_known_offset(step):
+    model = settling(step)
+    measured = model.copy()
+    measured[17] += 0.3 * step
+    measured[25] -= 0.1 * step
+    assert measure.trace_mismatch_pct(measured, model, 40) == pytest.approx(30, abs=1e-9)
+
+
+@pytest.mark.parametrize("step", [+200e-12, -200e-12])
+def test_trace_mismatch_catches_a_loop_twice_as_slow(step):
+    model = settling(step)
+    slow = step * np.exp(-np.arange(40) / 16) * np.cos(np.arange(40) / 12)
+    assert measure.trace_mismatch_pct(slow, model, 40) > 20
+    assert measure.trace_mismatch_pct(model, model, 40) == 0
+
+
+def test_trace_mismatch_catches_a_doubled_or_inverted_trace():
+    model = settling(200e-12)
+    assert measure.trace_mismatch_pct(2 * model, model, 40) == pytest.approx(100)
+    assert measure.trace_mismatch_pct(-model, model, 40) == pytest.approx(200)
+
+
+def test_trace_mismatch_looks_only_at_the_cycles_asked():
+    model = settling(200e-12, 50)
+    measured = model.copy()
+    measured[45] += 100e-12
+    assert measure.trace_mismatch_pct(measured, model, 40) == 0
+    assert measure.trace_mismatch_pct(measured, model, 50) == pytest.approx(50)
+
+
+@pytest.mark.parametrize("measured, model, cycles", [
+    (settling(200e-12, 30), settling(200e-12), 40),
+    (settling(200e-12), settling(200e-12, 30), 40),
+    ([], settling(200e-12), 40),
+    (settling(200e-12), settling(200e-12), 1),
+    (np.append(settling(200e-12, 39), np.nan), settling(200e-12), 40),
+    (settling(200e-12), np.zeros(40), 40),
+])
+def test_trace_mismatch_rejects_a_short_missing_or_garbled_trace(measured, model, cycles):
+    with pytest.raises(measure.MeasureError):
+        measure.trace_mismatch_pct(measured, model, cycles)

@@ -135,8 +135,7 @@ def test_steps_take_the_worst_of_every_band():
     rough[20] -= 0.2e6
     lsb = 0.1e9 / 127
     for curves in ([smooth, rough], [rough, smooth]):
-        used = [0, 1]
-        step_max, step_min = tuning.fine_steps(curves, used)
+        step_max, step_min = tuning.fine_steps(curves, [0, 1])
         assert step_max == pytest.approx(lsb + 0.3e6)
         assert step_min == pytest.approx(lsb - 0.3e6)
 
@@ -170,41 +169,48 @@ def test_preset_refuses_a_missing_target():
 
 # DAC levels and run results
 
-def test_dac_levels_sample_each_code():
-    start, code_time = 1e-6, 300e-9
-    time = np.linspace(0, start + CODES * code_time, 200001)
-    codes = np.clip(np.floor((time - start) / code_time), 0, CODES - 1)
-    levels, drift = tuning.dac_levels(time, 1.28 + 0.6e-3 * codes, start, code_time)
-    assert levels == pytest.approx(dac())
-    assert np.abs(drift).max() == pytest.approx(0, abs=1e-12)
+def level_lines(levels):
+    return "".join(f"code = {code:.12e}\nv(vref) = {level:.12e}\n"
+                   for code, level in enumerate(levels))
 
 
-def test_dac_levels_measure_the_drift_of_a_slow_code():
-    start, code_time = 1e-6, 300e-9
-    time = np.linspace(0, start + CODES * code_time, 200001)
-    codes = np.clip(np.floor((time - start) / code_time), 0, CODES - 1)
-    slope = 0.1e-3 / (0.3 * code_time)
-    since = np.clip(time - start - codes * code_time, 0, None)
-    levels, drift = tuning.dac_levels(time, 1.28 + 0.6e-3 * codes + slope * since,
-                                      start, code_time)
-    assert drift == pytest.approx(np.full(CODES, 0.1e-3), abs=2e-7)
-    assert levels == pytest.approx(dac() + 0.88 * 0.1e-3 / 0.3, abs=2e-7)
+def test_levels_come_in_code_order(tmp_path):
+    path = tmp_path / "dac.txt"
+    lines = level_lines(dac()).splitlines(keepends=True)
+    pairs = ["".join(lines[index:index + 2]) for index in range(0, len(lines), 2)]
+    path.write_text("".join(reversed(pairs)) + "\n")
+    levels = tuning.read_levels(path)
+    assert levels == pytest.approx(dac(), abs=1e-12)
+    assert np.diff(levels) == pytest.approx(np.full(CODES - 1, 0.6e-3), abs=1e-12)
 
 
-def test_dac_levels_refuse_a_short_run():
-    time = np.linspace(0, 10e-6, 100)
+CODE_5 = "code = 5.000000000000e+00\nv(vref) = 1.300000000000e+00\n"
+
+
+@pytest.mark.parametrize("old, new", [
+    (CODE_5, "code = 5\nv(vref) = volts\n"),
+    (CODE_5, "code = 5\nv(vref) 1.3\n"),
+    (CODE_5, "code = 5\nv(vref) = nan\n"),
+    (CODE_5, "code = 5.5\nv(vref) = 1.3\n"),
+    (CODE_5, CODE_5 + "code = 128\nv(vref) = 1.3\n"),
+    (CODE_5, CODE_5 + "code = -1\nv(vref) = 1.3\n"),
+    (CODE_5, CODE_5 + "code = 4\nv(vref) = 1.31\n"),
+    (CODE_5, "code = 5\ncode = 5\nv(vref) = 1.3\n"),
+    (CODE_5, ""),
+], ids=["unparsed", "no_equals", "nan", "fraction", "too_high", "negative", "repeated",
+        "code_twice", "missing"])
+def test_levels_refuse_a_garbled_file(tmp_path, old, new):
+    text = level_lines(np.full(CODES, 1.3))
+    assert text.count(old) == 1
+    path = tmp_path / "dac.txt"
+    path.write_text(text.replace(old, new))
     with pytest.raises(MeasureError):
-        tuning.dac_levels(time, np.ones_like(time))
+        tuning.read_levels(path)
 
 
-@pytest.mark.parametrize("time, vref", [
-    ([50e-6], [1.3]),
-    (np.linspace(0, 50e-6, 1000), np.full(999, 1.3)),
-    (np.linspace(0, 50e-6, 1000), np.append(np.full(999, 1.3), np.nan)),
-])
-def test_dac_levels_refuse_a_garbled_waveform(time, vref):
-    with pytest.raises(MeasureError):
-        tuning.dac_levels(time, vref)
+def test_levels_refuse_a_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        tuning.read_levels(tmp_path / "absent.txt")
 
 
 def test_read_points(tmp_path):
