@@ -31,9 +31,9 @@ test: cosim
 	signoff run $(SIGNOFF_CONFIG); status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
-# detector bench with its mismatch samples at one corner (too long for CI so far)
+# detector bench with its 20 mismatch samples at one corner
 tdc: cosim
-	signoff sim benches/tdc_sweep.toml tdc --corner $(CORNER) --samples 20
+	signoff sim $(SIGNOFF_CONFIG) tdc --corner $(CORNER) --samples 20
 
 pending:
 	@cat signoff/pending

@@ -16,9 +16,11 @@ xcgd GD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=8 ad=2.9 as=2.9 pd=20
 * matches xcgu
 
 * current sources, 1:10
-xsu SU GU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* ten diode units, 100 um2 each side for 0.5 % sigma of the pair
-xsd SD GD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsu SU GU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+* ten fingers of the diode's size, 100 um2 each side for 0.5 % sigma of the pair. Written as one
+* 100 um device: with m=10 the kit draws one mismatch for all ten units, and the gain mismatch
+* came out three times too wide.
+xsd SD GD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 * matches xsu
 
 * switch drive; RST steers both sources away while the CDAC is reset
@@ -41,7 +43,7 @@ xvu KU HSU SU VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.
 xvd KD HSD SD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * matches xvu
 xku KU KU VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.5 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* 9 uA/um at Vgs 0.8 V: the dump sits inside the plates' 0.6 to 1.0 V
+* 9 uA/um at Vgs 0.8 V: the dump sits inside the plates' 0.55 to 1.2 V
 xkd KD KD VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.5 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * matches xku
 xdu OUTP HSU OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58

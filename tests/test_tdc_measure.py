@@ -1,0 +1,155 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import tdc_measure as tm  # noqa: E402
+
+LSB = 0.0061
+
+
+def test_crossings_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert np.allclose(tm.crossings(time, value, 0.25, True), [0.25, 2.25])
+    assert np.allclose(tm.crossings(time, value, 0.25, False), [1.75, 3.75])
+
+
+def test_sample_interpolates_and_refuses_outside():
+    time = np.array([0.0, 1.0])
+    assert tm.sample(time, np.array([0.0, 2.0]), 0.25) == pytest.approx(0.5)
+    with pytest.raises(tm.MeasureError):
+        tm.sample(time, np.array([0.0, 2.0]), 1.5)
+
+
+@pytest.mark.parametrize("difference", [5.3, -5.3, 0.4, -0.4, 40.7, -63.2])
+def test_refined_recovers_the_plate_difference(difference):
+    # run the monotonic search on an ideal DAC
+    left = difference
+    code = 0
+    for bit in range(6, -1, -1):
+        decision = left > 0
+        code |= decision << bit
+        if bit:
+            left += -(2 ** (bit - 1)) if decision else 2 ** (bit - 1)
+    record = {"code": code, "residue_v": left * LSB}
+    assert code - 64 == np.floor(difference)
+    assert tm.refined(record, LSB) == pytest.approx(difference)
+
+
+def make_records(gain_pos, gain_neg, offset=0.7):
+    out = []
+    for dt in (0.03, -0.95, 0.66, -0.04, 0.95, -0.67, 0.33, -0.34):
+        gain = gain_pos if dt > 0 else gain_neg
+        value = min(max(offset + gain * dt, -64.0), 63.99)
+        code = int(np.floor(value)) + 64
+        if code in (0, 127):
+            residue = 0.0
+        else:
+            residue = value - (code - (code & 1) - 63)
+        out.append({"dt_ns": dt, "code": code, "residue_v": residue * LSB,
+                    "msb_step_v": 32 * LSB * (1 if dt > 0 else -1),
+                    "conv_ns": 6.0 + abs(dt), "release_ns": 8.0 + abs(dt),
+                    "reset_v": (0.480, 0.485 if dt > 0.9 else 0.482)})
+    return out
+
+
+def test_figures_known_gains_and_order():
+    result = tm.figures(make_records(80.0, 80.0))
+    assert result["step_ps"] == pytest.approx(12.5, rel=1e-3)
+    assert result["gain_mismatch_pct"] == pytest.approx(0.0, abs=0.05)
+    assert result["span_ns"] == pytest.approx(1.33, abs=1e-6)
+    assert result["lsb_mv"] == pytest.approx(6.1)
+    assert result["conv_ns"] == pytest.approx(6.95)
+    assert result["release_ns"] == pytest.approx(8.95)
+    assert result["reset_spread_mv"] == pytest.approx(5.0)
+    high = tm.figures(make_records(88.0, 80.0))["gain_mismatch_pct"]
+    low = tm.figures(make_records(80.0, 88.0))["gain_mismatch_pct"]
+    assert high == pytest.approx(10.0, abs=0.1)
+    assert low == pytest.approx(-9.09, abs=0.1)
+
+
+def test_step_follows_gain():
+    assert tm.figures(make_records(40.0, 40.0))["step_ps"] == pytest.approx(25.0, rel=1e-3)
+
+
+def test_saturated_points_stay_out_of_the_fit():
+    records = make_records(80.0, 80.0)
+    codes = {r["dt_ns"]: r["code"] for r in records}
+    assert codes[0.95] == 127 and codes[-0.95] == 0
+    # a wrapped code beyond the span would pull the fit if it were used
+    records[4]["code"] = 1
+    with pytest.raises(tm.MeasureError):
+        tm.check_saturation(records)
+
+
+def test_span_stops_at_a_point_off_the_line():
+    dt = np.array([-0.67, -0.34, -0.04, 0.03, 0.33, 0.66])
+    value = 80.0 * dt
+    linear = np.ones(6, dtype=bool)
+    assert tm.linear_span(dt, value, 80.0, 0.0, linear) == pytest.approx(1.33)
+    value[0] += 5.0
+    assert tm.linear_span(dt, value, 80.0, 0.0, linear) == pytest.approx(1.0)
+    linear[5] = False
+    assert tm.linear_span(dt, value, 80.0, 0.0, linear) == pytest.approx(0.67)
+
+
+def test_one_sided_data_fails():
+    records = [r for r in make_records(80.0, 80.0) if r["dt_ns"] > 0]
+    with pytest.raises(tm.MeasureError):
+        tm.figures(records)
+
+
+def wave_for(codes, eoc_delay=8.0, free_delay=10.0):
+    """A sampled bench waveform with the given code after each REF edge."""
+    step = 0.01e-9
+    time = np.arange(0, (20 + 20 * len(codes) + 1) * 1e-9, step)
+    vdd = 1.8
+    phase = np.mod(time, 20e-9)
+    wave = {"time": time, "v(ref)": np.where(phase < 10e-9, vdd, 0.0)}
+    wave["v(ref)"][time < 10e-9] = vdd
+    wave["v(ref)"][(time >= 10e-9) & (time < 20e-9)] = 0.0
+    wave["v(div)"] = np.roll(wave["v(ref)"], 3)
+    eoc = np.zeros_like(time)
+    rst = np.zeros_like(time)
+    clkc = np.zeros_like(time)
+    bits = np.zeros((7, time.size))
+    for k, code in enumerate(codes):
+        edge = (20 + 20 * k) * 1e-9
+        for n in range(7):
+            start = edge + (1.5 + 0.8 * n) * 1e-9
+            clkc[(time >= start) & (time < start + 0.3e-9)] = vdd
+        eoc[(time >= edge + eoc_delay * 1e-9) & (time < edge + 21e-9)] = vdd
+        rst[(time >= edge + eoc_delay * 1e-9) & (time < edge + free_delay * 1e-9)] = vdd
+        after = time >= edge + eoc_delay * 1e-9
+        for n in range(7):
+            bits[n, after] = vdd * ((code >> n) & 1)
+    wave.update({"v(eoc)": eoc, "v(xtdc.rst)": rst, "v(xtdc.clkc)": clkc,
+                 "v(xtdc.topp)": np.full_like(time, 0.5), "v(xtdc.topn)": np.full_like(time, 0.5)})
+    for n in range(7):
+        wave[f"v(c{n})"] = bits[n]
+    return wave
+
+
+def test_conversions_read_code_at_the_next_edge():
+    records = tm.conversions(wave_for([69, 58, 100]), 1.8, 3)
+    assert [r["code"] for r in records] == [69, 58, 100]
+    assert records[0]["conv_ns"] == pytest.approx(8.0, abs=0.02)
+    assert records[0]["release_ns"] == pytest.approx(10.0, abs=0.02)
+
+
+def test_conversions_catch_missing_eoc_and_late_reset():
+    with pytest.raises(tm.MeasureError):
+        tm.conversions(wave_for([69, 58]), 1.8, 3)
+    with pytest.raises(tm.MeasureError):
+        tm.conversions(wave_for([69, 58, 100], free_delay=20.5), 1.8, 3)
+
+
+def test_garbled_raw_and_missing_file(tmp_path):
+    bad = tmp_path / "tdc.raw"
+    bad.write_bytes(b"Title: x\nNo. Variables: 3\nNo. Points: 10\nBinary:\n" + b"\0" * 16)
+    with pytest.raises(tm.MeasureError):
+        tm.read_raw(str(bad))
+    assert tm.main(["tdc_measure.py", str(tmp_path / "none")]) == 1
