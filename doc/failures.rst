@@ -78,6 +78,28 @@ Detector
   use TMAX 50 ps with trtol 1 and chgtol 3e-15, which agrees with TMAX 5 ps and trtol 0.1 to within
   0.16 mV at tt, ss and ff.
 
+- In the sign-first SAR's decision slices, OUTP's and OUTN's stacks shared a node, so when the
+  outputs flipped the decided rail shared charge with the other and set it too, and one bit switched
+  both plates (a 16 LSB jump). Each rail has its own stack, with the enable device on top.
+- Latches clocked straight from RDY were open together with the capture stack during RDY's slow
+  edge, and one decision landed in two slices. The latch clock is NOR(RDY, RDYS), which opens only
+  once the stacks are off.
+- The CODE register was written through a transmission gate against an always-on weak feedback
+  inverter and stalled at 0.8 V. The feedback inverter is clocked.
+- Node names reused between the SAR's slices and its control shorted unrelated nets. They carry
+  distinct prefixes.
+- An odd number of inverters on the CDAC's delayed reset raised the bottom plates during reset and
+  drove the top plates to -0.44 V. The path has two stages.
+- Reset pull-downs of 0.42 to 1 um left bottom plates part way up at ss when RST ended, so the lift
+  depended on the code (78 mV spread, a 16 ps step and -17 % mismatch). They are half the switching
+  device, with a 6/3 um driver for the delayed reset.
+- A 77-unit lift put decisions after the sign at 0.40 V at ff. The lift is 88 units (0.53 V).
+- With ngspice's default tolerances one comparator race was crossed in a single 70 ps step and a
+  -18 mV input was decided the wrong way, and points moved by up to 1.7 LSB.
+- The pump's current sources were written with m=10, and the kit draws one mismatch for all ten
+  copies, so the pair's mismatch sigma was 2.37 %. Each source is one 100 um device of ten fingers
+  (0.85 % sigma on five samples).
+
 Tuning path
 -----------
 
@@ -209,19 +231,22 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
      - Best figure
      - Attempts
    * - tdc_span
-     - 1.18 ns (1.36 at ff)
+     - 1.33 ns at tt, ss and ff (met at nominal)
      - 1: token and decision-latch fixes, plates reset fully, 0.95 ns. 2: faster bit-6 path and
        wider drivers, lvt pump switches, VCM at VDD/4, 0.80 ns (monotonic but the negative side at
-       half gain). 3: steered pump currents remove the gate kick, 1.18 ns. The cause left is the
-       comparator, which decides wrongly with its inputs near 1 V.
+       half gain). 3: steered pump currents remove the gate kick, 1.18 ns; the cause left was the
+       comparator deciding at the higher plate's level near 1 V. 4: sign-first CDAC lifted from
+       ground, PMOS-pair comparator, resolved time step, 1.33 ns (the outermost linear points at
+       +-0.66 ns; the bench's +-0.95 ns points saturate as they should).
    * - tdc_mismatch
-     - 15.7 % nominal (-5.5 % with the longer lead-in)
-     - The same three attempts gave 9.2 %, 35.7 % and 15.7 % at nominal; no 20-sample figure yet,
-       and one tt sample in three aborts on a 28 ns conversion.
+     - 0.66 % at tt, 0.68 % at ss, 0.52 % at ff nominal; five tt samples give -1.44 to +3.68 %
+     - The first three attempts gave 9.2 %, 35.7 % and 15.7 % at nominal, from unresolved
+       decisions. Attempt 4 (as for tdc_span, and single-device pump sources) meets it at nominal;
+       the 20 samples a corner are the configuration's own run.
    * - tdc_step
-     - 12.70 ps at tt, 12.60 ps at ff
-     - Met at tt and ff after attempt 3; the ss run aborts because the conversion overruns the
-       reference cycle.
+     - 12.39 ps at tt, 12.85 at ss, 12.10 at ff (met)
+     - Met at tt and ff after attempt 3, the ss run aborted on a conversion that overran the cycle.
+       Attempt 4 converts at every corner (EOC 12.1 ns after REF at ss).
    * - fine_step
      - 0.932 MHz at tt, 0.961 MHz at ff (met)
      - 1: DAC window narrowed from 98 to 80 mV; ff still missed by 2 % at the DAC's widest steps in

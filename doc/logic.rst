@@ -232,7 +232,8 @@ sets addr and samples rdata at the next REF edge. Fields not listed read as 0.
    * - 15
      - BAND_STEPS
      - ro
-     - 7:0 step in FINE codes to the band above, 15:8 to the band below
+     - 7:0 step in FINE codes to the band above, 15:8 to the band below, both with the upper
+       band's FINE at 64
      -
 
 STATUS reads lol and holdover through two REF flops from the pins.
@@ -302,9 +303,9 @@ read. The target count is N x 32.
      - After soft start with CTRL bit 2: BAND and FINE from OVERRIDE, counts back to back
      -
 
-In the loop bench at N 22 lock came 13.95 us after the enable write (12.95 us at N 18), against
-the 30 us limit. Band search and gain trim take longer than the 3 us and 2 us planned for them,
-and FLL and PLL take less.
+In the logic bench lock came 11.4 to 13.6 us after the enable write over N 18 to 22 and targets
+across a whole band step, against the 30 us limit. Band search and gain trim take longer than the
+3 us and 2 us planned for them, and FLL and PLL take less.
 
 Band search
 ~~~~~~~~~~~
@@ -366,15 +367,43 @@ in LOCKED the band is stepped when FINE has stayed above 119 (or below 8) for 32
 step up, the integrator and FINE are preloaded by minus the step for that band pair at one REF
 edge and BAND moves up at the next, which matches the 24 ns or so that the DAC and LDO need.
 The step is only taken if the average FINE minus the step lands between the two thresholds, so
-the band cannot hunt. Loss of lock is masked for 100 cycles (2 us) from the preload. The FINE
-average over the last 32 of those cycles, against the average before the step, gives the
-learned step for that pair. It also replaces the estimate of every pair not crossed yet.
+the band cannot hunt. Loss of lock is masked for 100 cycles (2 us) from the preload.
 
-The first estimate comes from the band search's pair of counts, r (C_high - C_low) / 4096. A
-count is worth about two codes, so this estimate can be a few codes off. In the loop bench a
-3-code error on the first step gave a peak detector error of 38 codes that decayed with the
-integrator (about 64 cycles), and the next step, on the learned value, peaked at 18. Recentring
-is off when BAND or FINE is overridden, in hold, or with CTRL bit 7 clear.
+A step in codes is not a constant of the pair. With the ring's gain proportional to its
+frequency, the FINE codes of equal frequency in bands k and k+1 obey x - 64 = r (y - 64) + s,
+where r is the band ratio, y the upper band's FINE and s the step at y = 64. So the step grows by
+r - 1 codes for each code that y sits above 64, and r - 1 is s over the 1296 codes from zero
+frequency that a 9.8 % fine range gives (FINE_SPAN in recentre). At ss a step up from FINE 120
+is 75.4 codes and a step down to FINE 7 is 73.2, and a table of plain steps would be 2 codes
+off on every reversal. The table therefore holds each pair's s. A step up from x is taken as
+s + (r - 1)(x - s - 64) and a step down from y as s + (r - 1)(y - 64).
+
+A step is learned from the FINE average over cycles 128 to 160 after the preload, against the
+average over the 32 cycles before it, and referred back to y = 64. Learning any earlier leaves
+part of the integrator's settling (time constant about 64 cycles) in the table. The learned value
+for a pair also replaces the estimate of every pair not crossed yet. The first estimate comes
+from the band search's pair of counts, C_high - C_low times the codes a count is worth (from gain
+trim). When the band that was trimmed is the upper one of the pair, its gain is r times the lower
+band's, so the estimate is scaled up by r. Recentring is off when BAND or FINE is overridden, in
+hold, or with CTRL bit 7 clear.
+
+The first estimate can be a few codes off, because a 32-cycle count is worth about two codes and
+both the pair difference and the gain-trim spread carry a count of error. A step that is off by
+one code leaves a frequency error that the proportional path holds at about 15 LSB of phase, and
+at the normal gains only the integrator drains it (time constant about 64 cycles), so it takes
+1.5 to 2 us to get back within 4 LSB. Counts fine enough for a quarter of a code would need
+windows eight times longer and add about 18 us to the cold start. We therefore run the filter
+with kp doubled and ki quadrupled while loss of lock is masked after a step (boost in pi_filter,
+driven by the mask). That doubles the bandwidth at a phase margin of 45 degrees instead of 62 in
+the sampled loop model, and the integrator drains the error four times faster. Every step gets
+the boost, learned or not.
+
+We also looked at putting a fifth of the preload one REF cycle earlier. That cancels, to first
+order, the phase offset left by the 20 ns between preload and band step against the 24 ns of the
+DAC and LDO poles. In a Python stand-in of the loop around the Plant it raised the peak at the
+step from about 21 to 33 LSB, because that part of the FINE change runs a whole cycle against the
+old band, and it does nothing for a wrong step size, so it was not kept. The offset it would
+cancel decays with the loop bandwidth in well under 0.5 us.
 
 Watchdog and holdover
 ---------------------
@@ -382,8 +411,8 @@ Watchdog and holdover
 A toggle flop on REF is sampled on DIV's falling edge through two flops, half a cycle away from
 the aligned edges. The watchdog is armed only in PLL, LOCKED and HOLDOVER, where DIV runs at the
 REF rate. With no change for 8 DIV cycles ref_lost is set, and the LOL and HOLDOVER pins, which
-are DIV-domain flops, rise with it. In the loop bench LOL rose 200 ns after REF stopped, whether
-high or low. FINE and BAND hold because their clock has stopped, and LOCK is forced low by
+are DIV-domain flops, rise with it. In the logic bench LOL rose 200 ns after REF stopped high and
+190 ns after it stopped low. FINE and BAND hold because their clock has stopped, and LOCK is forced low by
 HOLDOVER. ref_lost clears after 4 REF toggles. It reaches the sequencer through two REF flops,
 which moves the sequencer to HOLDOVER once REF is back. After 64 REF cycles without ref_lost
 the sequencer re-acquires through FLL and PLL, and LOL stays high until LOCKED.
@@ -399,6 +428,8 @@ low (at the earliest 4 cycles later), dco_en falls, and 4 cycles after that en f
 returns to 0. If ACK never falls, the ring has no clock to close the gate with, and analog_top
 keeps the ring enabled from ACK anyway, so the sequencer carries on after 255 cycles rather than
 hang. CAL_FAIL runs the same order and then waits with cal_fail high until enable is cleared.
+The sequencer then returns to RESET, and cal_fail and the reason in STATUS stay until the next
+enable, so the failure can still be read after the block has been switched off.
 
 Crossings
 ---------
@@ -433,19 +464,104 @@ Verification
      - Result
    * - make synth (Yosys, read_slang, synth)
      - No latch, every flop with an asynchronous reset, no Yosys or front-end warning;
-       7997 generic cells with 765 flops. A mapping onto sky130_fd_sc_hd (tt) outside the make
-       target gave 6899 cells and 57469 um2, well above the 2k cells of the power estimate.
+       10616 generic cells with 767 flops. The three small multipliers of the recentring step
+       model added about 2.5k generic cells and the filter boost 23.
    * - python3 -m namsan.logic_reset
      - reset_unknowns = 0
    * - tests/test_rtl_units.py
      - Lock and loss thresholds at both signs, watchdog delay with REF stuck high and low, band
-       search choices, gain trim arithmetic
-   * - tests/test_rtl_loop.py
-     - The logic around an event-level stand-in of the analog blocks (tests/logic/analog_model.sv):
-       cold start at N 18 and 22, REF stopped high and low, shutdown and restart, three
-       calibration failures, and a 10 % drift of the ring over 300 us with two band steps and
-       no LOL
+       search choices, gain trim arithmetic, filter boost at both signs and after it ends
+   * - python3 -m namsan.logic_bench
+     - The logic bench below, then the reset test
 
-The stand-in is not the fitted loop model. Its bands, gain and delays are round numbers, so these
-runs check the sequencing and the arithmetic, not the loop's bandwidth or the cold-start row.
-The self-checking bench around the Python model is separate.
+Logic bench
+-----------
+
+The bench closes namsan_logic around the Plant of the loop model (namsan.model) in Icarus
+through cocotb. tests/logic/logic_harness.sv puts REF on a fixed 20 ns grid that can be held high
+or low, and the bench (tests/logic/logic_cases.py) wakes once per REF cycle. It reads the pins,
+applies them to the Plant from that REF edge, advances the Plant to the next edge and writes the
+DIV, CODE, EOC and ACK edges of that interval into the harness as delays. The rest of the analog
+side is modelled around the Plant as follows:
+
+* The PFD pairs REF and DIV edges by its own state, and CLR holds both flops clear.
+* A conversion takes EOC low 0.4 ns after the later edge of a pair and brings CODE and EOC back
+  6 ns after it, and CODE is held to the next EOC.
+* The divider is held while SYNC is high and restarts as it falls.
+* COUNT counts the ring's cycles while win is high and is cleared by cnt_clr.
+* ACK follows clk_en and clk_rstb 2.5 ring cycles later (0.5 when clk_rstb falls), moving only
+  while the ring runs, and the ring's enable is dco_en or ACK as in analog_top.
+
+A second set of monitors runs in every case: no unknown pin, dco_en never falls and SS never
+drops while ACK is high, en falls only after dco_en, clk_en rises only with clk_rstb high,
+clk_rstb falls only with the gate closed, and the ring never stops with ACK high. Each monitor
+is one check a case. The bench prints one line a case, then failures (failed checks) and
+reset_unknowns. python3 -m namsan.logic_run runs the cold start and the REF stops on one
+parameter file for the model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Case
+     - What is run and checked
+     - Result
+   * - reset_to_lock
+     - Cold start at N 18 to 22 with the tt bands scaled so that N f_ref sits 0, 0.2, 0.4, 0.6
+       and 0.8 of the way from one band centre to the next. Lock within 30 us, the band with the
+       nearest count, counts, kp and the locked frequency.
+     - 25 of 25 runs locked, 11.42 to 13.60 us after enable
+   * - cal_fail
+     - Every band below the target, every band above it, and a ring gain of a tenth. CAL_FAIL
+       within 30 us with the right reason, everything off, and RESET once enable is cleared.
+     - CAL_FAIL 9.00 to 9.86 us after enable
+   * - gain_trim
+     - N 18 and 22 with the ring gain scaled by 0.85, 1 and 1.2. kp within 5 % of
+       G N f_ref / (1600 K_dco) for the Plant's K_dco at the locked FINE, equal to the value from
+       the counts, and no conversion before SYNC.
+     - kp 2.5 % off at worst
+   * - ref_stop
+     - REF held high and then low while locked at N 22. LOL within 2 us and within 12 DIV cycles
+       (the watchdog's own delay), HOLDOVER high and LOCK low, FINE and BAND held, the output
+       within 1 % for 100 us, then lock again with LOL and HOLDOVER low.
+     - LOL after 200 ns (high) and 190 ns (low), drift 0.002 %
+   * - soft_start
+     - Bands with band 8 at 0.55 GHz through the top of soft start, so DIV runs at half the REF
+       rate at N 22 (design review R8). No LOL or HOLDOVER, and lock.
+     - DIV at 0.49 of REF for 74 cycles, no LOL
+   * - sync_pfd
+     - The PFD forced into its UP and then its DN state as SYNC rises (L2). CLR high at SYNC,
+       the PFD idle when CLR falls, CLR 2 ns or more from any edge, and the first 20 pairs
+       after it within 5 ns of each other and read right.
+     - First pair -29.5 LSB apart in both runs, CLR 9.6 ns from any edge
+   * - code_hold
+     - The same cold start with CODE 6 ns and 0.4 ns after the later edge (L3). FINE must be the
+       same in every one of 1200 cycles.
+     - Identical
+   * - temperature_ramp
+     - Lock at -40 C, then a ramp to 125 C and back without a restart, with the ss parameters
+       at N 22 and the ff parameters at N 18 (L1, P1, P2). No LOL, LOCK high, steps both ways,
+       and after every band step the phase error back within 4 LSB of its level before the step
+       within 2 us. The ramp is compressed to 0.0012 K a REF cycle (2.75 ms each way), which
+       leaves a standing error of about 3 LSB (limit 4).
+     - First steps back in 0.34 us (ss) and 0.54 us (ff), learned steps in 0.22 to 0.42 us,
+       standing error 3.2 LSB at worst
+   * - disable_reset
+     - Enable cleared while locked and during band search, and rst_n while locked with the gate
+       open. RESET within 10 us, everything off, and lock again after each.
+     - Shutdown 0.22 us, relock after rst_n 12.78 us
+
+The ramp uses Parameters.nominal("ss") and ("ff") until fitted parameters for those corners are
+kept under tests/cases. It crossed 6 band steps at ss and 10 at ff with no LOL and LOCK high
+throughout. Every step peaks at 17 to 30 LSB. Most of that peak comes from the REF cycle between
+preload and band step against the 24 ns of the DAC and LDO poles, and it settles with the loop
+bandwidth. The first step of each ramp, on the counted estimate, is the slowest. In the runs
+made at this rate it came back in 0.34 to 0.62 us at ss and 0.52 to 0.54 us at ff, since the
+temperature updates fall differently against the REF cycles from one run to the next. On a faster
+ramp (0.0014 K a cycle) we also ran it with the counted estimate pushed 3 codes high and 3 codes
+low before it is stored. The first step was then back within 4 LSB in 0.74 and 1.54 us at ss
+(peak 50 LSB on the low side, inside the mask) and in 1.06 and 1.18 us at ff. On that ramp
+without the boost, the first steps took 2.06 us (ss) and 2.02 us (ff) on the counted estimates,
+and learned steps up to 1.4 us.
+
+The whole bench, with the reset test, takes about 3 minutes on one core.

@@ -48,7 +48,7 @@ module namsan_logic (
     logic [3:0]  state, fail_reason, sequencer_band;
     logic [6:0]  preset, filter_fine;
     logic        filter_load, filter_enable, detect_enable;
-    logic        recentre_active, recentre_init;
+    logic        recentre_active, recentre_init, recentre_upper;
     logic [7:0]  recentre_step;
     logic [15:0] kp_trim, ki_trim;
     logic        watchdog_arm, watchdog_reset, lol_flag, holdover_flag;
@@ -167,6 +167,7 @@ module namsan_logic (
         .recentre_active (recentre_active),
         .recentre_init   (recentre_init),
         .recentre_step   (recentre_step),
+        .recentre_upper  (recentre_upper),
         .kp              (kp_trim),
         .ki              (ki_trim),
         .watchdog_arm    (watchdog_arm),
@@ -182,6 +183,7 @@ module namsan_logic (
         .count_last      (count_last)
     );
 
+    // The filter runs boosted for as long as a band step masks loss of lock.
     pi_filter filter (
         .clk          (clk_ref),
         .rst_n        (ref_rst_n),
@@ -194,6 +196,7 @@ module namsan_logic (
         .eoc          (eoc),
         .preload      (preload),
         .preload_step (preload_step),
+        .boost        (mask),
         .fine         (filter_fine)
     );
 
@@ -216,6 +219,7 @@ module namsan_logic (
         .active       (recentre_active && recentre_enable && !band_override && !fine_override),
         .init         (recentre_init),
         .init_step    (recentre_step),
+        .init_upper   (recentre_upper),
         .fine         (filter_fine),
         .band         (sequencer_band),
         .low          (recentre_low),

@@ -7,6 +7,8 @@
 // sitting in a limit cycle. The integrator is clamped to the code range to avoid windup,
 // load returns FINE to the preset (reset gives 64, or the preset with RESET_TO_PRESET), and
 // a preload adds a whole number of codes to the integrator and to FINE at the same edge.
+// boost doubles kp and quadruples ki, so the bandwidth doubles and the integrator's zero keeps
+// its place relative to it.
 module pi_filter #(
     parameter int FRAC = 16,
     parameter bit RESET_TO_PRESET = 1'b0
@@ -22,6 +24,7 @@ module pi_filter #(
     input  logic            eoc,
     input  logic            preload = 1'b0,
     input  logic signed [8:0] preload_step = '0,
+    input  logic            boost = 1'b0,
     output logic [6:0]      fine
 );
 
@@ -48,8 +51,8 @@ module pi_filter #(
     assign preset_fx     = $signed({{(W-7-FRAC){1'b0}}, preset, {FRAC{1'b0}}});
     assign kp_product    = error_q * $signed({1'b0, kp});
     assign ki_product    = error_q * $signed({1'b0, ki});
-    assign proportional  = {{(W-FRAC-9){kp_product[FRAC+8]}}, kp_product};
-    assign integral_step = {{(W-FRAC-9){ki_product[FRAC+8]}}, ki_product};
+    assign proportional  = {{(W-FRAC-9){kp_product[FRAC+8]}}, kp_product} <<< boost;
+    assign integral_step = {{(W-FRAC-9){ki_product[FRAC+8]}}, ki_product} <<< {boost, 1'b0};
     assign integral_low  = -preset_fx;
     assign integral_high = ($signed(W'(127)) <<< FRAC) - preset_fx;
     assign preload_fx    = preload ? $signed({{(W-9-FRAC){preload_step[8]}}, preload_step, {FRAC{1'b0}}})

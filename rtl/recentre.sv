@@ -7,15 +7,23 @@
 // and after, since the ring drifts away from the counts taken at calibration. A learned step
 // also replaces the counted estimate of every pair not crossed yet, because the bands are close
 // to geometric and one count is worth about two codes.
+//
+// The step of a pair depends on where it is taken: with the ring's gain proportional to its
+// frequency, it grows by (r - 1) codes for each code that the upper band's FINE sits above 64,
+// where r is the band ratio and r - 1 is the step over the codes from zero frequency
+// (FINE_SPAN). The table therefore holds each step referred to the upper band at FINE 64.
 module recentre #(
     parameter int WINDOW = 32,
-    parameter int MASK = 100
+    parameter int MASK = 100,
+    parameter int LEARN = 160,
+    parameter int FINE_SPAN = 1296
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        active,
     input  logic        init,
     input  logic [7:0]  init_step,
+    input  logic        init_upper,
     input  logic [6:0]  fine,
     input  logic [3:0]  band,
     input  logic [6:0]  low,
@@ -32,6 +40,9 @@ module recentre #(
 
     typedef enum logic [1:0] {WATCH, MOVE, SETTLING} phase_t;
 
+    // 2^20 / FINE_SPAN, for the step's slope against FINE
+    localparam int SLOPE = (2 ** 20 + FINE_SPAN / 2) / FINE_SPAN;
+
     phase_t      phase;
     logic [7:0]  steps [15];
     logic [14:0] learned;
@@ -39,15 +50,27 @@ module recentre #(
     logic        upward;
     logic [11:0] sum, sum_now, sum_before;
     logic [3:0]  pair;
-    logic [6:0]  timer;
+    logic [7:0]  timer;
 
     logic        above, below;
-    logic [6:0]  average;
-    logic [7:0]  step;
-    logic signed [9:0] landing;
+    logic [6:0]  average, average_before;
+    logic [7:0]  reference, step;
+    logic signed [9:0] landing, offset;
     logic        allowed;
     logic signed [13:0] moved;
     logic signed [13:0] moved_rounded;
+    logic signed [9:0]  learned_step;
+
+    // s (offset) / FINE_SPAN codes, rounded
+    function automatic logic signed [9:0] slope(input logic [7:0] s, input logic signed [9:0] offset);
+        logic signed [28:0] product;
+        product = $signed({1'b0, s}) * offset * $signed(11'(SLOPE));
+        return 10'((product + 29'sd524288) >>> 20);
+    endfunction
+
+    function automatic logic [7:0] clip(input logic signed [9:0] value);
+        return (value < 0) ? 8'd0 : (value > 255) ? 8'd255 : value[7:0];
+    endfunction
 
     assign step_up   = (band != 4'd15) ? steps[band] : 8'd0;
     assign step_down = (band != 4'd0) ? steps[band - 1'b1] : 8'd0;
@@ -56,15 +79,24 @@ module recentre #(
     assign below   = fine < low;
     assign sum_now = sum + 12'(fine);
     assign average = 7'((sum_now + 12'd16) >> 5);
-    assign step    = upward ? step_up : step_down;
-    assign landing = upward ? $signed({3'b0, average}) - $signed({2'b0, step})
-                            : $signed({3'b0, average}) + $signed({2'b0, step});
-    assign allowed = step != 0 && landing >= $signed({3'b0, low}) && landing <= $signed({3'b0, high});
+
+    // step from here: the upper band's FINE is the landing going up and the start going down
+    assign reference = upward ? step_up : step_down;
+    assign offset    = upward ? $signed({3'b0, average}) - $signed({2'b0, reference}) - 10'sd64
+                              : $signed({3'b0, average}) - 10'sd64;
+    assign step      = (reference == 0) ? 8'd0 : clip($signed({2'b0, reference}) + slope(reference, offset));
+    assign landing   = upward ? $signed({3'b0, average}) - $signed({2'b0, step})
+                              : $signed({3'b0, average}) + $signed({2'b0, step});
+    assign allowed   = step != 0 && landing >= $signed({3'b0, low}) && landing <= $signed({3'b0, high});
 
     // FINE moves the other way to the band, so a step up is learned from the fall of FINE
-    assign moved         = upward ? $signed({2'b0, sum_before}) - $signed({2'b0, sum_now})
-                                  : $signed({2'b0, sum_now}) - $signed({2'b0, sum_before});
-    assign moved_rounded = (moved + 14'sd16) >>> 5;
+    assign moved          = upward ? $signed({2'b0, sum_before}) - $signed({2'b0, sum_now})
+                                   : $signed({2'b0, sum_now}) - $signed({2'b0, sum_before});
+    assign moved_rounded  = (moved + 14'sd16) >>> 5;
+    assign average_before = 7'((sum_before + 12'd16) >> 5);
+    assign learned_step   = $signed(moved_rounded[9:0])
+                            - slope(clip(moved_rounded[9:0]),
+                                    $signed({3'b0, upward ? average : average_before}) - 10'sd64);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -88,10 +120,13 @@ module recentre #(
             band_up   <= 1'b0;
             band_down <= 1'b0;
 
+            // A step counted with the upper band's gain is short by the band ratio.
             if (init) begin
                 learned <= '0;
                 for (int i = 0; i < 15; i++)
-                    steps[i] <= init_step;
+                    steps[i] <= init_upper ? clip($signed({2'b0, init_step})
+                                                  + slope(init_step, $signed({2'b0, init_step})))
+                                           : init_step;
             end
 
             if (!active) begin
@@ -126,20 +161,21 @@ module recentre #(
                         phase     <= SETTLING;
                         band_up   <= upward;
                         band_down <= !upward;
-                        timer     <= 7'(MASK - 2);
+                        timer     <= 8'(LEARN - 2);
                         sum       <= '0;
                     end
                     SETTLING: begin
-                        if (timer < 7'(WINDOW))
+                        if (timer == 8'(LEARN - MASK))
+                            mask <= 1'b0;
+                        if (timer < 8'(WINDOW))
                             sum <= sum_now;
                         if (timer == 0) begin
                             phase <= WATCH;
-                            mask  <= 1'b0;
                             sum   <= '0;
-                            if (lock && moved_rounded > 0) begin
+                            if (lock && moved_rounded > 0 && learned_step > 0) begin
                                 for (int i = 0; i < 15; i++)
                                     if (i == pair || !learned[i])
-                                        steps[i] <= moved_rounded[7:0];
+                                        steps[i] <= clip(learned_step);
                                 learned[pair] <= 1'b1;
                             end
                         end else

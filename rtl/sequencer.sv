@@ -62,6 +62,7 @@ module sequencer #(
     output logic        recentre_active,
     output logic        recentre_init,
     output logic [7:0]  recentre_step,
+    output logic        recentre_upper,
     output logic [15:0] kp,
     output logic [15:0] ki,
     output logic        watchdog_arm,
@@ -224,6 +225,7 @@ module sequencer #(
             delta            <= '0;
             recentre_init    <= 1'b0;
             recentre_step    <= '0;
+            recentre_upper   <= 1'b0;
             watchdog_arm     <= 1'b0;
             watchdog_reset   <= 1'b1;
             lol_flag         <= 1'b0;
@@ -360,6 +362,7 @@ module sequencer #(
                         default: begin
                             recentre_init    <= !band_override;
                             recentre_step    <= (correction < 0) ? 8'd0 : (correction > 255) ? 8'd255 : correction[7:0];
+                            recentre_upper   <= band != pair_low;
                             state            <= FLL;
                             phase            <= '0;
                             tries            <= '0;

@@ -189,3 +189,33 @@ def test_kp_from_counts(tmp_path, low, high, n):
 def test_implausible_spread(tmp_path, low, high, limits):
     result = run_trim(tmp_path, low, high, 22, *limits)
     assert result["implausible"] == 1 and result["kp"] == 0
+
+
+# ---- filter gain boost ----
+
+def run_boost(tmp_path, codes, boosted, kp=1 << 15, ki=1 << 13):
+    lines = [f"{(0x80 if k in boosted else 0) | c:02x}" for k, c in enumerate(codes)]
+    out = simulate(tmp_path, "pi_boost_bench", f"+cycles={len(codes)}", f"+kp={kp}",
+                   f"+ki={ki}", files={"codes.txt": "\n".join(lines) + "\n"})
+    rows = [int(f) for f in re.findall(r"cycle \d+ fine (\d+)", out)]
+    assert len(rows) == len(codes)
+    return rows
+
+
+@pytest.mark.parametrize("error", [8, -8])
+def test_boost_doubles_kp_and_quadruples_ki(tmp_path, error):
+    # kp e = 4 and ki e = 1 a cycle are whole codes; code k reaches FINE at line k + 2
+    codes = [64] * 4 + [64 + error] * 12
+    plain = run_boost(tmp_path, codes, ())
+    boosted = run_boost(tmp_path, codes, range(len(codes)))
+    sign = 1 if error > 0 else -1
+    assert [f - 64 for f in plain[6:10]] == [sign * (4 + k) for k in range(1, 5)]
+    assert [f - 64 for f in boosted[6:10]] == [sign * (8 + 4 * k) for k in range(1, 5)]
+    assert plain[:6] == boosted[:6] == [64] * 6
+
+
+def test_boost_ends_with_the_integral_kept(tmp_path):
+    # boost acts on the registered error, so lines 5 to 8 boost the first four updates
+    codes = [64] * 4 + [72] * 12
+    fine = run_boost(tmp_path, codes, range(5, 9))
+    assert [f - 64 for f in fine[6:14]] == [12, 16, 20, 24, 21, 22, 23, 24]

@@ -1,0 +1,269 @@
+"""Self-checking bench of the logic around the Plant: prints failures = N and reset_unknowns = N."""
+
+import argparse
+import json
+import math
+import os
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from namsan import logic_reset
+
+ROOT = Path(__file__).resolve().parents[1]
+HARNESS = ROOT / "tests" / "logic" / "logic_harness.sv"
+CASES_MODULE = "tests.logic.logic_cases"
+TOP = "logic_harness"
+DEFAULT_FOLDER = ROOT / "build" / "logicbench"
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+
+# bench cases in the order they run and print
+CASES = ("reset_to_lock", "cal_fail", "gain_trim", "ref_stop", "soft_start", "sync_pfd",
+         "code_hold", "temperature_ramp", "disable_reset")
+
+# detector timing after the later edge of a pair: EOC falls as the SAR starts and rises with
+# CODE a few ns later. The early setting is the PFD's shortest reset pulse with the conversion
+# taken as instantaneous, earlier than any real SAR can be.
+START_DELAY = 0.4e-9
+CONVERSION_TIME = 6e-9
+EARLY_START = 0.2e-9
+EARLY_CONVERSION = 0.4e-9
+
+LOCK_LIMIT_LSB = 4
+SETTLE_LIMIT = 2e-6
+STANDING_SPAN = 1e-6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# phase detector
+
+class PhaseDetector:
+    """PFD with CLR in front of the TDC.
+
+    Each flop is set by the first edge of its input and both reset once both are set, so the
+    detector pairs edges by its own state, as the circuit does. CLR high holds both flops clear.
+    """
+
+    def __init__(self, clear=True):
+        self.clear = clear
+        self.up = None
+        self.down = None
+
+    @property
+    def state(self):
+        if self.up is not None and self.down is None:
+            return "up"
+        if self.down is not None and self.up is None:
+            return "down"
+        return "idle"
+
+    def set_clear(self, level):
+        self.clear = bool(level)
+        if self.clear:
+            self.up = self.down = None
+
+    def force(self, state, t):
+        """Put the flops in a state as a stray edge at t would, then apply CLR as it stands."""
+        if state == "up":
+            self.up, self.down = t, None
+        elif state == "down":
+            self.up, self.down = None, t
+        else:
+            raise BenchError(f"no PFD state {state!r}")
+        self.set_clear(self.clear)
+
+    def ref_edge(self, t):
+        if not self.clear and self.up is None:
+            self.up = t
+        return self._pair()
+
+    def div_edge(self, t):
+        if not self.clear and self.down is None:
+            self.down = t
+        return self._pair()
+
+    def _pair(self):
+        if self.up is None or self.down is None:
+            return None
+        pair = (self.up, self.down)
+        self.up = self.down = None
+        return pair
+
+
+# measurements
+
+def lol_delay(stop_time, rise_time):
+    """Time from REF's last transition to LOL rising (s); a missing or early rise is an error."""
+    if rise_time is None:
+        raise BenchError("LOL did not rise")
+    if not (math.isfinite(stop_time) and math.isfinite(rise_time)):
+        raise BenchError("LOL delay from a time that is not a number")
+    if rise_time < stop_time:
+        raise BenchError(f"LOL rose {(stop_time - rise_time) * 1e9:.1f} ns before REF stopped")
+    return rise_time - stop_time
+
+
+def locked_frequency(frequencies):
+    """Mean of the ring frequency over the samples before REF stops (FINE dithers)."""
+    values = [float(f) for f in frequencies]
+    if not values or any(not math.isfinite(f) or f <= 0 for f in values):
+        raise BenchError("no locked frequency to hold over")
+    return sum(values) / len(values)
+
+
+def holdover_drift(frequencies, locked):
+    """Largest output frequency error in holdover, as a percentage of the locked frequency."""
+    values = [float(f) for f in frequencies]
+    if not values:
+        raise BenchError("no holdover samples")
+    if not (math.isfinite(locked) and locked > 0):
+        raise BenchError(f"locked frequency {locked!r} is not usable")
+    if any(not math.isfinite(f) for f in values):
+        raise BenchError("holdover sample that is not a number")
+    return 100 * max(abs(f - locked) for f in values) / locked
+
+
+def step_response(samples, step_time, end_time, limit=LOCK_LIMIT_LSB, before=STANDING_SPAN):
+    """Phase excursion and recovery time after a band step.
+
+    samples are (time, error in LSB) of the conversions. The error is taken against its mean
+    over `before` ahead of the step, which is the standing error that a compressed temperature
+    ramp leaves. The recovery time runs from the step to the last sample more than `limit` from
+    that mean before end_time, and the excursion is the largest distance in that span. Returns
+    (excursion, recovery, standing); a step without samples on both sides is an error.
+    """
+    ahead = [e for t, e in samples if step_time - before <= t < step_time]
+    after = [(t, e) for t, e in samples if step_time <= t < end_time]
+    if not ahead or not after:
+        raise BenchError(f"no detector samples around the band step at {step_time * 1e6:.3f} us")
+    standing = sum(ahead) / len(ahead)
+    excursion = max(abs(e - standing) for _, e in after)
+    outside = [t for t, e in after if abs(e - standing) > limit]
+    recovery = (outside[-1] - step_time) if outside else 0.0
+    return excursion, recovery, standing
+
+
+def transition_margin(t, edges):
+    """Distance from t to the nearest edge (s); infinite with no edges."""
+    return min((abs(t - edge) for edge in edges), default=math.inf)
+
+
+# results
+
+def read_results(path, names):
+    """Case results written by the simulation; a missing, partial or garbled file is an error."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"no readable results in {path}: {error}") from error
+    if not isinstance(data, dict) or data.get("complete") is not True:
+        raise BenchError(f"results in {path} are incomplete")
+    cases = data.get("cases")
+    if not isinstance(cases, list):
+        raise BenchError(f"results in {path} hold no case list")
+    found = [case.get("name") if isinstance(case, dict) else None for case in cases]
+    if found != list(names):
+        raise BenchError(f"results list cases {found}, expected {list(names)}")
+    for case in cases:
+        checks, failed = case.get("checks"), case.get("failed")
+        if not isinstance(checks, int) or isinstance(checks, bool) or checks < 1:
+            raise BenchError(f"case {case['name']} made no checks")
+        if not isinstance(failed, list) or len(failed) > checks:
+            raise BenchError(f"case {case['name']} has a garbled failure list")
+        if not isinstance(case.get("figure"), str) or not isinstance(case.get("values"), dict):
+            raise BenchError(f"case {case['name']} has no figure")
+        if case.get("error") is not None:
+            raise BenchError(f"case {case['name']} did not run: {case['error']}")
+    return cases
+
+
+def case_line(case):
+    verdict = "FAIL" if case["failed"] else "PASS"
+    return f"{case['name']:<17} {verdict}  {case['figure']}"
+
+
+# simulation
+
+def rtl_sources(rtl):
+    return logic_reset.sources(rtl)
+
+
+def simulate(names, folder, rtl=ROOT / "rtl", settings=None, log=None):
+    """Build the harness with rtl and run the named cases; returns their results."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+    results = folder / "results.json"
+    results.unlink(missing_ok=True)
+    log = folder / "simulation.log" if log is None else Path(log)
+    build = folder / "sim_build"
+
+    environment = {"NAMSAN_LOGIC_CASES": ",".join(names),
+                   "NAMSAN_LOGIC_RESULTS": str(results),
+                   "NAMSAN_LOGIC_SETTINGS": json.dumps(settings or {})}
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[HARNESS] + rtl_sources(rtl), hdl_toplevel=TOP, build_dir=build,
+                     always=True, timescale=("1ns", "1ps"), log_file=folder / "build.log")
+    except (RuntimeError, SystemExit) as error:
+        raise BenchError(f"the harness did not build (see {folder / 'build.log'}): {error}")
+    except logic_reset.ResetTestError as error:
+        raise BenchError(str(error)) from error
+    try:
+        runner.test(test_module=CASES_MODULE, hdl_toplevel=TOP, build_dir=build,
+                    test_dir=folder, extra_env=environment, log_file=log,
+                    results_xml=str(folder / "cocotb.xml"))
+    except (RuntimeError, SystemExit) as error:
+        raise BenchError(f"the simulation did not run (see {log}): {error}")
+    return read_results(results, names)
+
+
+def run_folder():
+    return Path(os.environ.get("SIGNOFF_DIR", DEFAULT_FOLDER))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cases", default=",".join(CASES),
+                        help="comma-separated subset of " + ", ".join(CASES))
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl")
+    parser.add_argument("--folder", type=Path, default=None)
+    options = parser.parse_args(argv)
+    names = [name for name in options.cases.split(",") if name]
+    unknown = [name for name in names if name not in CASES]
+    if unknown or not names:
+        parser.error(f"unknown cases {unknown}")
+    folder = (options.folder or run_folder()).resolve()
+
+    started = time.time()
+    try:
+        cases = simulate(names, folder / "cases", options.rtl)
+        unknowns = logic_reset.run(options.rtl, folder / "reset")
+    except (BenchError, logic_reset.ResetTestError, OSError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for case in cases:
+        print(case_line(case))
+        for message in case["failed"]:
+            print(f"    miss: {message}")
+    failures = sum(len(case["failed"]) for case in cases)
+    checks = sum(case["checks"] for case in cases)
+    print(f"{checks} checks in {len(cases)} cases, {(time.time() - started) / 60:.1f} minutes")
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
