@@ -150,6 +150,11 @@ Divider and output
 - A placed EN edge whose breakpoint fell 1e-23 s from a time point stopped the buffer bench with
   "timestep too small". Placed edges are rounded to whole picoseconds.
 
+- The fcount bench released CLR at 6 ns, but at ss -40 C the ring's first edge came 3.5 ns after its
+  enable and the counter's gate came out of the operating point open, so one pulse was counted after
+  the clear. CLR is held to 10 ns and the bench fails if the gate is still open when CLR falls.
+- The fcount bench marked a missing COUNT bit with -1 and tested for "< 0", so a low bit 80 nV below
+  ground read as missing. The marker is -9 V.
 Oscillator
 ----------
 
@@ -202,8 +207,33 @@ Logic
 - A band step taken from the counts can be 2 to 3 codes off, because one count is worth about two
   codes, and the first step gave a 36 to 38 LSB phase error. The step learned from the settled
   integrator replaces the counted one for every pair already crossed.
+- The first band step of a temperature ramp, preloaded with the counted step (one count is worth
+  about two codes), came back within 4 LSB only after 2.06 us at ss and 2.02 us at ff. While a band
+  step is masked (100 cycles) the PI filter now runs with kp doubled and ki quadrupled, and first
+  steps settle in 0.34 to 0.74 us. Moving a fifth of the preload one cycle early did not help: it
+  raised the peak from about 21 to 33 LSB and left the size error.
+- The band-step preload went in a whole REF cycle ahead of BAND, sized for the planned 24 ns of DAC
+  and LDO delay. The fitted poles give 8.4 ns at ss and 5.3 ns at ff, so the ring ran 11.6 to 14.7 ns
+  a step in the old band at the lowered FINE and every step peaked at 47 to 83 LSB, past the
+  detector's span. A quarter of the step now goes in one edge ahead and the rest with BAND
+  (COUNTING[11:8]); known or learned steps peak at 15 to 21 LSB.
+- The model fit gave each unfitted band the gain ratio and temperature coefficient of its nearest
+  fitted band, which put the whole difference between bands 12 and 15 on the 13/14 step at ss (89.8
+  codes at -40 C against 73 for its neighbours), and the ramp's steps up peaked at 56 and 64 LSB. The
+  unfitted bands now take a blend of the two fitted bands around them.
 - Under read_slang an incomplete always_comb becomes a combinational loop rather than a latch, so
   `make synth` runs Yosys's `check -assert` as well as the latch check.
+
+Loop model
+----------
+
+- At the operating point the LDO holds VREG at 1.300 V with the ring parked, overshoots to 1.323 V
+  30 to 40 ns after the ring starts and settles by 50 ns, so a frequency read from 30 ns ran 0.19 %
+  fast. The model fit waits 45 ns for its fitted points and corrects its quick band pass by the
+  error seen on the fitted bands.
+- The DAC's output impedance steps down near 0.5 MHz, where the 100 pF at the string top starts to
+  shunt the current sources, so a pole read against the low-frequency level came out at 0.6 MHz. The
+  fit reads it against the flat level at 10 MHz (about 136 MHz).
 
 Benches and tools
 -----------------

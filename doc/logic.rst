@@ -191,8 +191,9 @@ sets addr and samples rdata at the next REF edge. Fields not listed read as 0.
    * - 7
      - COUNTING
      - rw
-     - 3:0 settle cycles before a window (at least 2), 7:4 FLL tolerance in counts
-     - 0x0026 (6 cycles, 2 counts)
+     - 3:0 settle cycles before a window (at least 2), 7:4 FLL tolerance in counts,
+       11:8 band-step lead in eighths of the step (above 8 taken as 8)
+     - 0x0226 (6 cycles, 2 counts, lead 2)
    * - 8
      - STATUS
      - ro
@@ -364,10 +365,23 @@ Recentring
 
 The ring drifts by about 27 % over temperature at a fixed VREG, far more than the fine range, so
 in LOCKED the band is stepped when FINE has stayed above 119 (or below 8) for 32 cycles. For a
-step up, the integrator and FINE are preloaded by minus the step for that band pair at one REF
-edge and BAND moves up at the next, which matches the 24 ns or so that the DAC and LDO need.
-The step is only taken if the average FINE minus the step lands between the two thresholds, so
-the band cannot hunt. Loss of lock is masked for 100 cycles (2 us) from the preload.
+step up, the integrator and FINE are preloaded by minus the step for that band pair, in two
+parts. The lead share (COUNTING bits 11:8, in eighths, a quarter at reset) goes in one REF edge
+before BAND moves up, and the rest goes in at the same edge as BAND. The step is only taken if
+the average FINE minus the step lands between the two thresholds, so the band cannot hunt. Loss
+of lock is masked for 100 cycles (2 us) from the first preload.
+
+The split is there because BAND changes the ring at once, while FINE reaches it only through the
+DAC and LDO poles, a delay of tau = 1 / (2 pi f_dac) + 1 / (2 pi f_ldo). If a share a of the step
+goes in a cycle ahead, the ring's phase after the step is off by s (tau - a T_ref) in code-seconds,
+and it also drifts by a s (T_ref - tau) during the lead cycle before coming back. The fitted poles
+give tau = 8.4 ns at ss and 5.3 ns at ff, and a quarter keeps both terms at 3.7 ns or less, which
+is 15 to 18 LSB for a step of 5 to 6 % of the frequency. The first design put the whole step a
+cycle ahead to match the 24 ns of the planned poles, which left 11.6 ns (ss) and 14.7 ns (ff) of
+phase uncorrected on the fitted parameters, so every step peaked at 47 to 83 LSB. In a Python
+stand-in of the loop around the Plant, a quarter keeps the peak of an exactly known step under 30
+LSB for tau from 3 to 11 ns, and for a larger tau the lead register must be raised (8/8 is the old
+timing).
 
 A step in codes is not a constant of the pair. With the ring's gain proportional to its
 frequency, the FINE codes of equal frequency in bands k and k+1 obey x - 64 = r (y - 64) + s,
@@ -394,16 +408,17 @@ at the normal gains only the integrator drains it (time constant about 64 cycles
 1.5 to 2 us to get back within 4 LSB. Counts fine enough for a quarter of a code would need
 windows eight times longer and add about 18 us to the cold start. We therefore run the filter
 with kp doubled and ki quadrupled while loss of lock is masked after a step (boost in pi_filter,
-driven by the mask). That doubles the bandwidth at a phase margin of 45 degrees instead of 62 in
-the sampled loop model, and the integrator drains the error four times faster. Every step gets
+driven by the mask). That doubles the bandwidth at a phase margin of 52 degrees instead of 66 in
+the sampled loop model on the fitted ss and ff parameters, and the integrator drains the error
+four times faster. Every step gets
 the boost, learned or not.
 
-We also looked at putting a fifth of the preload one REF cycle earlier. That cancels, to first
-order, the phase offset left by the 20 ns between preload and band step against the 24 ns of the
-DAC and LDO poles. In a Python stand-in of the loop around the Plant it raised the peak at the
-step from about 21 to 33 LSB, because that part of the FINE change runs a whole cycle against the
-old band, and it does nothing for a wrong step size, so it was not kept. The offset it would
-cancel decays with the loop bandwidth in well under 0.5 us.
+A step that is off by d codes is the other part of the peak. The phase error grows by about
+1.1 d LSB a cycle (G / kp) for the three cycles or so that the filter needs to respond, and the
+boosted filter then needs a few more cycles to catch it. In the stand-in each code of error adds
+4 to 5 LSB to the peak, so a step must be within about 6 codes of the truth to stay under the
+48 LSB loss threshold. A larger boost does not buy much, because kp x 4 and ki x 16 leave only
+23 to 26 degrees of phase margin in the sampled model at ss and ff.
 
 Watchdog and holdover
 ---------------------
@@ -412,8 +427,8 @@ A toggle flop on REF is sampled on DIV's falling edge through two flops, half a 
 the aligned edges. The watchdog is armed only in PLL, LOCKED and HOLDOVER, where DIV runs at the
 REF rate. With no change for 8 DIV cycles ref_lost is set, and the LOL and HOLDOVER pins, which
 are DIV-domain flops, rise with it. In the logic bench LOL rose 200 ns after REF stopped high and
-190 ns after it stopped low. FINE and BAND hold because their clock has stopped, and LOCK is forced low by
-HOLDOVER. ref_lost clears after 4 REF toggles. It reaches the sequencer through two REF flops,
+190 ns after it stopped low. FINE and BAND hold because their clock has stopped, and LOCK is
+forced low by HOLDOVER. ref_lost clears after 4 REF toggles. It reaches the sequencer through two REF flops,
 which moves the sequencer to HOLDOVER once REF is back. After 64 REF cycles without ref_lost
 the sequencer re-acquires through FLL and PLL, and LOL stays high until LOCKED.
 
@@ -464,13 +479,14 @@ Verification
      - Result
    * - make synth (Yosys, read_slang, synth)
      - No latch, every flop with an asynchronous reset, no Yosys or front-end warning;
-       10616 generic cells with 767 flops. The three small multipliers of the recentring step
-       model added about 2.5k generic cells and the filter boost 23.
+       10862 generic cells. The three small multipliers of the recentring step model added
+       about 2.5k generic cells, the filter boost 23 and the split preload about 250.
    * - python3 -m namsan.logic_reset
      - reset_unknowns = 0
    * - tests/test_rtl_units.py
      - Lock and loss thresholds at both signs, watchdog delay with REF stuck high and low, band
-       search choices, gain trim arithmetic, filter boost at both signs and after it ends
+       search choices, gain trim arithmetic, filter boost at both signs and after it ends, the
+       band-step preload split around the band edge both ways and at four lead settings
    * - python3 -m namsan.logic_bench
      - The logic bench below, then the reset test
 
@@ -539,29 +555,39 @@ parameter file for the model bench.
        same in every one of 1200 cycles.
      - Identical
    * - temperature_ramp
-     - Lock at -40 C, then a ramp to 125 C and back without a restart, with the ss parameters
-       at N 22 and the ff parameters at N 18 (L1, P1, P2). No LOL, LOCK high, steps both ways,
-       and after every band step the phase error back within 4 LSB of its level before the step
-       within 2 us. The ramp is compressed to 0.0012 K a REF cycle (2.75 ms each way), which
-       leaves a standing error of about 3 LSB (limit 4).
-     - First steps back in 0.34 us (ss) and 0.54 us (ff), learned steps in 0.22 to 0.42 us,
-       standing error 3.2 LSB at worst
+     - Lock at -40 C, then a ramp to 125 C and back without a restart, with the fitted ss
+       parameters at N 22 and the fitted ff parameters at N 18 (L1, P1, P2). No LOL, LOCK high,
+       steps both ways, after every band step an error of at most 48 LSB and a return within
+       4 LSB of the level before the step within 2 us, and a standing error of at most 4 LSB.
+       The ramp is compressed to 0.0009 K a REF cycle (3.67 ms each way).
+     - ff: peak 37.8 LSB, back in 1.18 us, standing 3.4 LSB. ss: peaks of 56.0 and 63.8 LSB on
+       the two steps up (fail), 14.5 and 25.4 LSB on the steps down
    * - disable_reset
      - Enable cleared while locked and during band search, and rst_n while locked with the gate
        open. RESET within 10 us, everything off, and lock again after each.
      - Shutdown 0.22 us, relock after rst_n 12.78 us
 
-The ramp uses Parameters.nominal("ss") and ("ff") until fitted parameters for those corners are
-kept under tests/cases. It crossed 6 band steps at ss and 10 at ff with no LOL and LOCK high
-throughout. Every step peaks at 17 to 30 LSB. Most of that peak comes from the REF cycle between
-preload and band step against the 24 ns of the DAC and LDO poles, and it settles with the loop
-bandwidth. The first step of each ramp, on the counted estimate, is the slowest. In the runs
-made at this rate it came back in 0.34 to 0.62 us at ss and 0.52 to 0.54 us at ff, since the
-temperature updates fall differently against the REF cycles from one run to the next. On a faster
-ramp (0.0014 K a cycle) we also ran it with the counted estimate pushed 3 codes high and 3 codes
-low before it is stored. The first step was then back within 4 LSB in 0.74 and 1.54 us at ss
-(peak 50 LSB on the low side, inside the mask) and in 1.06 and 1.18 us at ff. On that ramp
-without the boost, the first steps took 2.06 us (ss) and 2.02 us (ff) on the counted estimates,
-and learned steps up to 1.4 us.
+The ramp runs on the parameters that the model bench fitted at ss and ff (tests/cases). At ff it
+crossed 10 band steps with no LOL and LOCK high throughout. Nine of them peaked at 19 to 21 LSB,
+which is the timing part of the preload, and the step from band 3 to 4 at 98 C peaked at
+37.8 LSB because its pair is 5 codes smaller than the pair learned below it. The ff file
+interpolates the unfitted bands geometrically between measured band centres, so pairs 0/1 to
+2/3 are 70.4 to 70.9 codes and pairs 3/4 to 5/6 are 65.9.
 
-The whole bench, with the reset test, takes about 3 minutes on one core.
+At ss the two steps up peak past 48 LSB. The step from band 13 to 14 at 25 C was taken as
+75 codes (the counted estimate of pair 12/13) against 82.7 at that FINE, and the step from 14 to
+15 at 82 C as 83 codes (learned on pair 13/14) against 73.5. Both come from pair 13/14 of the ss
+file, which runs from 89.8 codes at -40 C to 73.2 at 125 C while pairs 12/13 and 14/15 hold at
+73.2 and 74.4 at every temperature. Bands 13 and 14 were not fitted and copy the temperature
+coefficient and gain of their nearest fitted band, 12 (-0.000989 /K) and 15 (-0.001066 /K), so
+the whole difference between those two bands lands on one pair. Interpolated linearly between
+bands 12 and 15 the pairs stay within 1 code of each other, and on such a copy of the file the
+ss ramp peaked at 33.8, 12.4, 16.7 and 17.4 LSB. The steps down at ss, on learned values, peaked
+at 14.5 and 25.4 LSB.
+
+The ramp ran at 0.0012 K a cycle until the fitted parameters came in. On the ff file that left a
+standing error of 4.0 to 4.2 LSB near 125 C, where the ring's gain has fallen by a quarter, so it
+was slowed to 0.0009 K a cycle. A real ramp is thousands of times slower, and the standing error
+of the type-2 loop scales with the rate.
+
+The whole bench, with the reset test, takes about 4 minutes on one core.

@@ -546,13 +546,30 @@ class BlockFit(Harness):
         measured = {band: f * pass_error for band, f in self.passed.items()}
         measured.update({band: bands[band].frequency for band in self.fitted_bands})
         centres = band_centres(measured)
+        # Bands between two fitted ones take a blend of their relative gain, curvature and
+        # temperature coefficient; copying the nearest one put the whole difference of two
+        # fitted bands on a single band step.
         for band in range(BANDS):
             if bands[band] is None:
-                nearest = min(self.fitted_bands, key=lambda fitted: abs(fitted - band))
-                model = bands[nearest]
-                scale = centres[band] / model.frequency
-                bands[band] = Band(centres[band], model.gain * scale, model.curvature * scale,
-                                   model.temperature_coefficient, False)
+                below = [fitted for fitted in self.fitted_bands if fitted < band]
+                above = [fitted for fitted in self.fitted_bands if fitted > band]
+                if below and above:
+                    lower, upper = bands[max(below)], bands[min(above)]
+                    share = (band - max(below)) / (min(above) - max(below))
+                else:
+                    lower = upper = bands[max(below) if below else min(above)]
+                    share = 0.0
+
+                def blend(low_value, high_value):
+                    return (1 - share) * low_value + share * high_value
+
+                bands[band] = Band(
+                    centres[band],
+                    centres[band] * blend(lower.gain / lower.frequency,
+                                          upper.gain / upper.frequency),
+                    centres[band] * blend(lower.curvature / lower.frequency,
+                                          upper.curvature / upper.frequency),
+                    blend(lower.temperature_coefficient, upper.temperature_coefficient), False)
         notes = {
             "band_pass_hz": {str(band): round(f, 1) for band, f in self.passed.items()},
             "band_pass_error": float(pass_error),

@@ -149,6 +149,16 @@ def step_response(samples, step_time, end_time, limit=LOCK_LIMIT_LSB, before=STA
     return excursion, recovery, standing
 
 
+def peak_error(samples, start, end):
+    """Largest phase error (LSB, either sign) among the conversions from start to before end."""
+    span = [e for t, e in samples if start <= t < end]
+    if not span:
+        raise BenchError(f"no detector samples from {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    if any(not math.isfinite(e) for e in span):
+        raise BenchError("phase error that is not a number")
+    return max(abs(e) for e in span)
+
+
 def transition_margin(t, edges):
     """Distance from t to the nearest edge (s); infinite with no edges."""
     return min((abs(t - edge) for edge in edges), default=math.inf)

@@ -1,12 +1,13 @@
 `timescale 1ns / 1ps
 
 // Recentring of FINE by band steps while locked. When FINE stays above high (or below low)
-// for a whole window, the integrator is preloaded by the step of that band pair at one edge and
-// BAND moves at the next, so the DAC and LDO have caught up when the ring changes. Loss of lock
-// is masked while the step settles, and the step is then learned from the FINE averages before
-// and after, since the ring drifts away from the counts taken at calibration. A learned step
-// also replaces the counted estimate of every pair not crossed yet, because the bands are close
-// to geometric and one count is worth about two codes.
+// for a whole window, the integrator is preloaded by the step of that band pair, lead eighths of
+// it one edge before BAND moves and the rest with it, so that the phase the ring gains through
+// the DAC and LDO delay cancels the phase it loses while FINE runs ahead. Loss of lock is masked
+// while the step settles, and the step is then learned from the FINE averages before and after,
+// since the ring drifts away from the counts taken at calibration. A learned step also replaces
+// the counted estimate of every pair not crossed yet, because the bands are close to geometric
+// and one count is worth about two codes.
 //
 // The step of a pair depends on where it is taken: with the ring's gain proportional to its
 // frequency, it grows by (r - 1) codes for each code that the upper band's FINE sits above 64,
@@ -28,6 +29,7 @@ module recentre #(
     input  logic [3:0]  band,
     input  logic [6:0]  low,
     input  logic [6:0]  high,
+    input  logic [3:0]  lead,
     input  logic        lock,
     output logic        preload,
     output logic signed [8:0] preload_step,
@@ -51,6 +53,7 @@ module recentre #(
     logic [11:0] sum, sum_now, sum_before;
     logic [3:0]  pair;
     logic [7:0]  timer;
+    logic [7:0]  rest;
 
     logic        above, below;
     logic [6:0]  average, average_before;
@@ -60,6 +63,9 @@ module recentre #(
     logic signed [13:0] moved;
     logic signed [13:0] moved_rounded;
     logic signed [9:0]  learned_step;
+    logic [3:0]  lead_eighths;
+    logic [11:0] lead_product;
+    logic [7:0]  ahead;
 
     // s (offset) / FINE_SPAN codes, rounded
     function automatic logic signed [9:0] slope(input logic [7:0] s, input logic signed [9:0] offset);
@@ -89,6 +95,11 @@ module recentre #(
                               : $signed({3'b0, average}) + $signed({2'b0, step});
     assign allowed   = step != 0 && landing >= $signed({3'b0, low}) && landing <= $signed({3'b0, high});
 
+    // share of the step taken one edge ahead of BAND
+    assign lead_eighths = (lead > 4'd8) ? 4'd8 : lead;
+    assign lead_product = step * lead_eighths + 12'd4;
+    assign ahead        = lead_product[10:3];
+
     // FINE moves the other way to the band, so a step up is learned from the fall of FINE
     assign moved          = upward ? $signed({2'b0, sum_before}) - $signed({2'b0, sum_now})
                                    : $signed({2'b0, sum_now}) - $signed({2'b0, sum_before});
@@ -107,6 +118,7 @@ module recentre #(
             sum_before   <= '0;
             pair         <= '0;
             timer        <= '0;
+            rest         <= '0;
             preload      <= 1'b0;
             preload_step <= '0;
             band_up      <= 1'b0;
@@ -148,7 +160,8 @@ module recentre #(
                                 phase        <= MOVE;
                                 mask         <= 1'b1;
                                 preload      <= 1'b1;
-                                preload_step <= upward ? -$signed({1'b0, step}) : $signed({1'b0, step});
+                                preload_step <= upward ? -$signed({1'b0, ahead}) : $signed({1'b0, ahead});
+                                rest         <= step - ahead;
                                 pair         <= upward ? band : band - 1'b1;
                                 sum_before   <= sum_now;
                             end
@@ -158,9 +171,11 @@ module recentre #(
                             upward <= above;
                         end
                     MOVE: begin
-                        phase     <= SETTLING;
-                        band_up   <= upward;
-                        band_down <= !upward;
+                        phase        <= SETTLING;
+                        band_up      <= upward;
+                        band_down    <= !upward;
+                        preload      <= 1'b1;
+                        preload_step <= upward ? -$signed({1'b0, rest}) : $signed({1'b0, rest});
                         timer     <= 8'(LEARN - 2);
                         sum       <= '0;
                     end

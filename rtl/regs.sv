@@ -32,6 +32,7 @@ module regs (
     output logic [7:0]  spread_max,
     output logic [3:0]  settle,
     output logic [3:0]  fll_tolerance,
+    output logic [3:0]  step_lead,
 
     // status
     input  logic [3:0]  state,
@@ -80,7 +81,7 @@ module regs (
             lock_limits     <= 16'h3004;
             recentre_limits <= 16'h7708;
             gain_limits     <= 16'h6010;
-            counting        <= 16'h0026;
+            counting        <= 16'h0226;
         end else if (we) begin
             case (addr)
                 CTRL:        ctrl            <= wdata & 16'h1FFF;
@@ -90,7 +91,7 @@ module regs (
                 LOCK_LIMITS: lock_limits     <= wdata & 16'h7F7F;
                 RECENTRE:    recentre_limits <= wdata & 16'h7F7F;
                 GAIN_LIMITS: gain_limits     <= wdata;
-                COUNTING:    counting        <= wdata & 16'h00FF;
+                COUNTING:    counting        <= wdata & 16'h0FFF;
                 default:     ;
             endcase
         end
@@ -115,6 +116,7 @@ module regs (
     assign spread_max      = gain_limits[15:8];
     assign settle          = counting[3:0];
     assign fll_tolerance   = counting[7:4];
+    assign step_lead       = counting[11:8];
 
     // read-back
     always_comb begin

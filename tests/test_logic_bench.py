@@ -135,6 +135,26 @@ def test_step_response_without_excursion_recovers_at_once():
     assert logic_bench.step_response(decay(3, 1.0), 10e-6, 16e-6)[1] == 0.0
 
 
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_peak_error_is_the_largest_magnitude(sign):
+    # 20 LSB on a standing 3 LSB peaks at 23 on the standing side and 17 on the other
+    assert logic_bench.peak_error(decay(20, 3.0, sign=sign), 10e-6, 16e-6) == \
+        pytest.approx(23 if sign > 0 else 17, abs=0.01)
+
+
+def test_peak_error_keeps_to_its_span():
+    samples = decay(20, 0.0) + [(17e-6, -60.0)]
+    assert logic_bench.peak_error(samples, 10e-6, 16e-6) == pytest.approx(20, abs=0.01)
+    assert logic_bench.peak_error(samples, 10e-6, 18e-6) == pytest.approx(60)
+
+
+def test_peak_error_refuses_an_empty_span_or_a_bad_sample():
+    with pytest.raises(BenchError):
+        logic_bench.peak_error(decay(20, 0.0), 40e-6, 50e-6)
+    with pytest.raises(BenchError):
+        logic_bench.peak_error(decay(20, 0.0) + [(11e-6, math.nan)], 10e-6, 16e-6)
+
+
 def test_step_response_needs_samples_on_both_sides():
     samples = decay(20, 0.0)
     with pytest.raises(BenchError):

@@ -719,3 +719,30 @@ def test_measured_notes_of_a_fit_that_stopped(block_fit):
     assert "# DAC at 125 C, FINE 0 24 64 104 127: 1.2800 1.2950 1.3200 1.3450 1.3600 V" in notes
     assert "# detector codes: 66 at +0.040 ns, 31 at -0.410 ns" in notes
     assert all(line.startswith("# ") for line in notes)
+
+
+def test_bands_between_fitted_ones_blend_their_temperature_coefficients(block_fit):
+    # bands 12 and 15 fitted with unequal coefficients; 13 and 14 must lie a third and two
+    # thirds of the way between them, not copy the nearer one
+    ratio = 1.06
+    centre = {band: 0.6e9 * ratio ** band for band in range(16)}
+    block_fit.passed = {band: centre[band] for band in (0, 3, 6, 9, 12, 15)}
+    block_fit.fitted_bands = [12, 15]
+    block_fit.points = {}
+    for band, coefficient in ((12, -0.0009), (15, -0.0012)):
+        for code in fit.RING_CODES:
+            f = centre[band] * (1 + 0.1 * (code - 64) / 127)
+            block_fit.points[(band, code, 125.0)] = dict(f=f, current=1e-3, vreg=1.3)
+        hot = block_fit.points[(band, fit.RING_CODES[-1], 125.0)]["f"]
+        block_fit.points[(band, fit.RING_CODES[-1], 85.0)] = dict(
+            f=hot * (1 + coefficient * (85.0 - 125.0)), current=1e-3, vreg=1.3)
+    block_fit.dac_pole, block_fit.ldo_pole, block_fit.t_res = 1.3e8, 2.5e7, 12.5e-12
+    block_fit.gain_mismatch, block_fit.offset = 0.0, 0.0
+    block_fit.detector_errors, block_fit.detector_codes = [], []
+    block_fit.ldo_load, block_fit.load_band = 1e-3, 15
+    bands = block_fit.parameters().bands
+    low, high = bands[12].temperature_coefficient, bands[15].temperature_coefficient
+    assert low != pytest.approx(high)
+    assert bands[13].temperature_coefficient == pytest.approx(low + (high - low) / 3, rel=1e-6)
+    assert bands[14].temperature_coefficient == pytest.approx(low + 2 * (high - low) / 3, rel=1e-6)
+    assert bands[16 - 1].fitted and not bands[13].fitted

@@ -1,4 +1,5 @@
-"""Unit tests of the logic in Icarus: lock detection, watchdog, band search and gain trim."""
+"""Unit tests of the logic in Icarus: lock detection, watchdog, band search, gain trim, filter
+boost and the band-step preload."""
 
 import re
 import shutil
@@ -219,3 +220,40 @@ def test_boost_ends_with_the_integral_kept(tmp_path):
     codes = [64] * 4 + [72] * 12
     fine = run_boost(tmp_path, codes, range(5, 9))
     assert [f - 64 for f in fine[6:14]] == [12, 16, 20, 24, 21, 22, 23, 24]
+
+
+# ---- band-step preload ----
+
+def run_recentre(tmp_path, fine, lead, step=80):
+    out = simulate(tmp_path, "recentre_bench", f"+fine={fine}", f"+lead={lead}", f"+step={step}")
+    rows = [tuple(int(v) for v in row) for row in
+            re.findall(r"cycle \d+ preload (\d) step (-?\d+) up (\d) down (\d)", out)]
+    assert len(rows) == 48
+    return rows
+
+
+def expected_step(step, offset):
+    # the table's step plus (r - 1) codes for each code of offset, r - 1 = step / 1296
+    return step + (step * offset * 809 + (1 << 19) >> 20)
+
+
+@pytest.mark.parametrize("fine, lead, split", [
+    (122, 2, (20, 59)),             # up: step 79 from FINE 122, a quarter ahead
+    (122, 0, (0, 79)),
+    (122, 8, (79, 0)),
+    (122, 15, (79, 0)),             # more than a cycle is taken as one
+    (5, 2, (19, 57)),               # down: step 76 to a start of FINE 5
+    (5, 5, (48, 28)),
+])
+def test_preload_is_split_around_the_band_step(tmp_path, fine, lead, split):
+    rows = run_recentre(tmp_path, fine, lead)
+    upward = fine > 119
+    moves = [k for k, row in enumerate(rows) if row[2] or row[3]]
+    assert len(moves) == 1
+    k = moves[0]
+    assert rows[k][2:] == ((1, 0) if upward else (0, 1))
+    sign = -1 if upward else 1
+    assert rows[k - 1][:2] == (1, sign * split[0]) and rows[k][:2] == (1, sign * split[1])
+    assert not any(row[0] for j, row in enumerate(rows) if j not in (k - 1, k))
+    offset = fine - 80 - 64 if upward else fine - 64
+    assert sum(split) == expected_step(80, offset)

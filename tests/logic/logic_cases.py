@@ -44,14 +44,19 @@ SHUTDOWN_LIMIT = 10e-6
 WATCHDOG_DIV_CYCLES = 12
 
 # Temperature ramp, compressed: the integrator follows a ramp of r codes a cycle with a standing
-# error of r / ki (ki is about 0.001), and FINE moves about 2.1 codes a kelvin when cold and more
-# when hot, so 0.0012 K a cycle leaves 2 to 3.5 LSB, inside the lock limit. The steps are judged
-# against that level.
+# error of r / ki (ki is about 0.001), and FINE moves about 2.1 codes a kelvin when cold and up to
+# a third more when hot, where the ring's gain has fallen. 0.0009 K a cycle leaves up to about
+# 3.3 LSB with the detector's offset on the fitted ff parameters, inside the lock limit. The
+# steps are judged against that level.
 RAMP_LOW, RAMP_HIGH = -40.0, 125.0
-RAMP_RATE = 1.2e-3              # K a REF cycle
+RAMP_RATE = 0.9e-3              # K a REF cycle
 TEMPERATURE_STEP_CYCLES = 16
 CLR_MARGIN = 2e-9
 STANDING_LIMIT = 4.0
+
+# The phase error at a band step must stay inside the detector's span of +-64 LSB, where its
+# code clips. We hold it to the loss-of-lock threshold, so a step would not trip LOL unmasked.
+EXCURSION_LIMIT = 48.0
 
 CASES_FOLDER = Path(__file__).resolve().parents[1] / "cases"
 
@@ -962,16 +967,21 @@ async def ramp(loop, case, corner, n):
     up = [s for s in steps if s[0] - start < leg * T_REF]
     case.check(len(up) >= 1 and len(steps) > len(up),
                f"{label}: {len(up)} band steps up the ramp and {len(steps) - len(up)} down")
-    worst, slowest, standing = 0.0, 0.0, 0.0
+    worst, slowest, standing, highest = 0.0, 0.0, 0.0, 0.0
     for k, (when, old, new) in enumerate(steps):
         following = steps[k + 1][0] if k + 1 < len(steps) else end
-        excursion, recovery, level = bench.step_response(samples, when,
-                                                         min(following, when + 4e-6))
+        closing = min(following, when + 4e-6)
+        excursion, recovery, level = bench.step_response(samples, when, closing)
+        peak = bench.peak_error(samples, when, closing)
         worst, slowest = max(worst, excursion), max(slowest, recovery)
         standing = max(standing, abs(level))
-        loop.dut._log.info("%s: band %d to %d at %.2f us, %.1f C, %.1f LSB, %.2f us, standing %.1f",
-                           label, old, new, (when - start) * 1e6, temperature(when), excursion,
-                           recovery * 1e6, level)
+        highest = max(highest, peak)
+        loop.dut._log.info("%s: band %d to %d at %.2f us, %.1f C, %.1f LSB, peak %.1f LSB, "
+                           "%.2f us, standing %.1f", label, old, new, (when - start) * 1e6,
+                           temperature(when), excursion, peak, recovery * 1e6, level)
+        case.check(peak <= EXCURSION_LIMIT,
+                   f"{label}: band {old} to {new} at {microseconds(when - start)}: phase error "
+                   f"{peak:.1f} LSB, past the {EXCURSION_LIMIT:g} LSB loss threshold")
         case.check(recovery <= bench.SETTLE_LIMIT,
                    f"{label}: band {old} to {new} at {microseconds(when - start)}: error "
                    f"{excursion:.1f} LSB from its standing {level:+.1f}, back within 4 LSB after "
@@ -979,7 +989,7 @@ async def ramp(loop, case, corner, n):
     case.check(standing <= STANDING_LIMIT,
                f"{label}: standing phase error {standing:.1f} LSB in the ramp")
     return dict(origin=origin, steps=len(steps), worst=worst, slowest=slowest, standing=standing,
-                ms=leg * T_REF * 1e3)
+                peak=highest, ms=leg * T_REF * 1e3)
 
 
 async def case_temperature_ramp(loop, case):
@@ -993,11 +1003,14 @@ async def case_temperature_ramp(loop, case):
         return
     parts = [f"{found[c]['worst']:.1f} LSB at {c} ({found[c]['steps']} steps)" for c in found]
     first = next(iter(found.values()))
-    case.figure = (f"worst excursion at a band step {' and '.join(parts)}, back within 4 LSB in "
-                   f"{max(f['slowest'] for f in found.values()) * 1e6:.2f} us at worst; "
+    case.figure = (f"worst excursion at a band step {' and '.join(parts)}, peak error "
+                   f"{max(f['peak'] for f in found.values()):.1f} LSB, back within 4 LSB in "
+                   f"{max(f['slowest'] for f in found.values()) * 1e6:.2f} us at worst, standing "
+                   f"{max(f['standing'] for f in found.values()):.1f} LSB; "
                    f"{RAMP_LOW:g} to {RAMP_HIGH:g} C in {first['ms']:.2f} ms each way "
                    f"({first['origin']} parameters)")
     case.values.update(worst_excursion_lsb=max(f["worst"] for f in found.values()),
+                       peak_error_lsb=max(f["peak"] for f in found.values()),
                        standing_error_lsb=max(f["standing"] for f in found.values()),
                        ramp_ms=first["ms"])
 
