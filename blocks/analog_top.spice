@@ -1,10 +1,11 @@
 * analog_top: every analog block of namsan-tick, wired as in the block diagram
 * Level file: decks include it after blocks/tdc.spice and the leaf netlist.
-.subckt analog_top VDD VSS EN FAST DCO_EN CLK_EN REF FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0
-+ SS2 SS1 SS0 BAND3 BAND2 BAND1 BAND0 N4 N3 N2 N1 N0 SYNC WIN CLR
+.subckt analog_top VDD VSS EN FAST DCO_EN CLK_EN CLK_RSTB REF PFD_CLR
++ FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS2 SS1 SS0 BAND3 BAND2 BAND1 BAND0
++ N4 N3 N2 N1 N0 SYNC WIN CLR
 + CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EOC
 + COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
-+ DIV CLK_OUT
++ DIV CLK_OUT CLK_ACK
 
 * bias and detector current
 xbias VDD VSS EN FAST IB_DAC IB_LDO IB_BIAS_CP bias
@@ -15,17 +16,20 @@ xrefdac VDD VSS IB_DAC FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS2 SS1 SS0 VRE
 xldo VDD VSS EN IB_LDO VREF VREG ldo
 
 * oscillator
-xdco VREG VSS BAND3 BAND2 BAND1 BAND0 DCO_EN P1 P2 P3 dco
+* The ring runs while DCO_EN or the clock gate's ACK is high, so a disable or a gate reset
+* cannot stop it before the gate has closed.
+xdcoen DCO_EN CLK_ACK VSS VSS VDD VDD DCO_RUN sky130_fd_sc_hd__or2_1
+xdco VREG VSS BAND3 BAND2 BAND1 BAND0 DCO_RUN P1 P2 P3 dco
 xlvlshift VREG VDD VSS P1 P2 CKV CKVB lvlshift
 
 * feedback and counting
 xdivider VDD VSS CKV N4 N3 N2 N1 N0 SYNC DIV divider
-xtdc VDD VSS REF DIV IB_CP CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EOC tdc
+xtdc VDD VSS REF DIV PFD_CLR IB_CP CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EOC tdc
 xfcount VDD VSS CKV WIN CLR COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3
 + COUNT2 COUNT1 COUNT0 fcount
 
 * output
-xclkgate VDD VSS CKV CLK_EN CKG clkgate
+xclkgate VDD VSS CKV CLK_EN CLK_RSTB CKG CLK_ACK clkgate
 xoutbuf VDD VSS CKG CLK_OUT outbuf
 
 * wire load, 0.15 fF/um over the planned routes
@@ -44,4 +48,8 @@ Cw_IB_CP IB_CP VSS 15f
 Cw_P1 P1 VSS 3f
 Cw_P2 P2 VSS 3f
 Cw_P3 P3 VSS 3f
+Cw_PFD_CLR PFD_CLR VSS 15f
+Cw_CLK_RSTB CLK_RSTB VSS 15f
+Cw_CLK_ACK CLK_ACK VSS 15f
+Cw_DCO_RUN DCO_RUN VSS 3f
 .ends analog_top

@@ -195,6 +195,20 @@ Closed loop
 - XSPICE cuts trtol to 1 for every device, which slowed the runs badly. The decks set xtrtol to 7.
 - The ring on the transistor LDO ran 1.3 % slower than the fit made on an ideal VREG, so the ten
   transistor cycles saturated the detector. The fit is made through the real DAC and LDO.
+- The ring points of the fit load CKV with three inv_4, while on analog_top the divider, counter
+  and clock gate load it more: the ring runs 1.25 % (tt), 0.94 % (ff) and 1.45 % (ss) slower at the
+  same VREG, and the first tt transistor run drifted 250 ps a cycle. The fit is scaled by an
+  analog_top run at the preset.
+- The settling run's oscillator was anchored to an interpolated VREG, but the LDO under its DC load
+  sits 0.39 mV lower, so the ring ran 0.6 MHz slow and the run still read 63 ps at its end. The
+  oscillator takes its reference from the deck's own operating point.
+- An .ic on VREG saturated the LDO's amplifier in the operating point, and VREG overshot to 1.64 V
+  at ss. VREG is a .nodeset, the ring is held at its switching point, and SYNC falls at 15 ns.
+- The REF path from the source to the detector's receiver is 378 ps at tt (240 ps of buffer and
+  138 ps of receiver) against 120 ps for DIV's receiver, which is why the ten transistor cycles
+  started 97 ps off. REF is placed from both measured delays.
+- ngspice's `option bypass=1` broke the behavioural phase integrator (DIV drifted 200 ps a cycle).
+  It is not used.
 
 Logic
 -----

@@ -1,5 +1,4 @@
-* loop fit: frequency, VREG and ring current at one FINE code through the whole tuning chain,
-* analog_top on transistors with the detector idle
+* loop fit: first DIV edge after SYNC, divider delay and receiver delays at the preset FINE, analog_top with the detector cleared
 .include $header
 .include $netlist
 .include $cells
@@ -10,15 +9,17 @@
 vdd VDD 0 $vdd
 vlogic VDDL 0 $vdd
 
-* reference held low, so the detector only loads DIV
-vref REFs 0 0
+* reference through a logic buffer: high from the start, first rising edge at 20 ns
+vref REFs 0 PULSE($vdd 0 $ref_fall 50p 50p 9.95n 20n)
 xref REFs 0 0 VDDL VDDL REF sky130_fd_sc_hd__buf_2
 
-* static controls and codes
+* static controls and codes; PFD_CLR stays high, so REF and DIV reach the PFD's receivers only
 ven ENs 0 $vdd
 vfast FASTs 0 0
 vdcoen DCO_ENs 0 $vdd
 vclken CLK_ENs 0 $vdd
+vclkrst CLK_RSTBs 0 $vdd
+vpfdclr PFD_CLRs 0 $vdd
 vss SSs 0 $vdd
 vwin WINs 0 0
 vclr CLRs 0 $vdd
@@ -30,6 +31,8 @@ xen ENs 0 0 VDDL VDDL EN sky130_fd_sc_hd__buf_2
 xfast FASTs 0 0 VDDL VDDL FAST sky130_fd_sc_hd__buf_2
 xdcoen DCO_ENs 0 0 VDDL VDDL DCO_EN sky130_fd_sc_hd__buf_2
 xclken CLK_ENs 0 0 VDDL VDDL CLK_EN sky130_fd_sc_hd__buf_2
+xclkrst CLK_RSTBs 0 0 VDDL VDDL CLK_RSTB sky130_fd_sc_hd__buf_2
+xpfdclr PFD_CLRs 0 0 VDDL VDDL PFD_CLR sky130_fd_sc_hd__buf_2
 xss SSs 0 0 VDDL VDDL SS sky130_fd_sc_hd__buf_2
 xwin WINs 0 0 VDDL VDDL WIN sky130_fd_sc_hd__buf_2
 xclr CLRs 0 0 VDDL VDDL CLR sky130_fd_sc_hd__buf_2
@@ -52,11 +55,12 @@ xf1 FINE1s 0 0 VDDL VDDL FINE1 sky130_fd_sc_hd__buf_2
 xf0 FINE0s 0 0 VDDL VDDL FINE0 sky130_fd_sc_hd__buf_2
 
 * the IP, loaded as in the transistor run
-xtop VDD 0 EN FAST DCO_EN CLK_EN REF FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS SS SS
-+ BAND3 BAND2 BAND1 BAND0 N4 N3 N2 N1 N0 SYNC WIN CLR
+xtop VDD 0 EN FAST DCO_EN CLK_EN CLK_RSTB REF PFD_CLR
++ FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS SS SS BAND3 BAND2 BAND1 BAND0
++ N4 N3 N2 N1 N0 SYNC WIN CLR
 + CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EOC
 + COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
-+ DIV CLK_OUT analog_top
++ DIV CLK_OUT CLK_ACK analog_top
 Cw_CLK_OUT CLK_OUT 0 150f
 xload CLK_OUT 0 0 VDDL VDDL SERIAL sky130_fd_sc_hd__clkbuf_16
 Cl_CODE6 CODE6 0 2f
@@ -68,15 +72,18 @@ Cl_CODE1 CODE1 0 2f
 Cl_CODE0 CODE0 0 2f
 Cl_EOC EOC 0 2f
 Cl_DIV DIV 0 2f
+Cl_CLK_ACK CLK_ACK 0 2f
 
-* same start as the transistor run: VREG near regulation, ring kicked off balance
-.ic $fine_ic v(xtop.VREG)=$vreg v(xtop.P1)=0 v(xtop.P2)=$vreg v(xtop.P3)=0
+* same start as the transistor run: references preset, ring at its switching point
+.nodeset v(xtop.VREG)=$vreg
+.ic $ic
 
 .control
 set num_threads=1
-save xtop.ckv div xtop.vreg @m.xtop.xldo.xmpass.msky130_fd_pr__pfet_01v8_lvt[id]
-tran $step $stop 0 $step
+option trtol=$trtol chgtol=$chgtol
+save xtop.ckv div xtop.vreg ref xtop.xtdc.xpfd.refc xtop.xtdc.xpfd.divc
+tran 1p $stop 0 $step
 rusage all
-wrdata $run.dat v(xtop.ckv) v(div) v(xtop.vreg) @m.xtop.xldo.xmpass.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata $run.dat v(xtop.ckv) v(div) v(xtop.vreg) v(ref) v(xtop.xtdc.xpfd.refc) v(xtop.xtdc.xpfd.divc)
 .endc
 .end

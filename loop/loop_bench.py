@@ -1,58 +1,85 @@
-"""Closed-loop bench: DCO and divider fit, settling run, and ten transistor cycles in lock."""
+"""Closed-loop bench: block fit, settling run, and ten transistor cycles in lock."""
 
 import argparse
 import subprocess
 import sys
+import threading
+from dataclasses import replace
 from string import Template
 
 import numpy as np
 
 from namsan import measure
+from namsan.fit import PASS_SETTLE, BlockFit, ring_fit, ring_threshold
 from namsan.harness import ROOT, BenchError, Harness
+from namsan.measure import MeasureError
+from namsan.model import (BANDS, CODES, COUNT_CYCLES, FINE_MID, GAIN_BITS, SS_FULL,
+                          STEPS_PER_REF, TRIM_CODES, Band, Loop, ModelError, ParameterError,
+                          Parameters, band_search, gain_trim)
 
 TEMPLATES = ROOT / "loop"
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__or2_1"]
 
 F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 22
 F_TARGET = N_DIV * F_REF
-LOOP_GAIN = 0.08
-SETTLE_CYCLES = 80
-TRANSISTOR_CYCLES = 10
+T_RES = T_REF / STEPS_PER_REF
 INITIAL_ERROR = 200e-12
-REF_DELAY = 9e-9
-VREG_MID = 1.30
-# FINE codes of the tuning-chain fit, and the part of each run after the LDO has recovered
-# from the ring's start. Frequency is linear in FINE to well under a code over the range.
-CHAIN_CODES = np.array([32, 96])
-CHAIN_STOP = 36e-9
-CHAIN_FROM = 26e-9
-# Detector step near zero at tt, from the tdc bench. The gain trim takes it in place of the
-# nominal t_res because the detector's code, not the design value, drives the filter.
-DETECTOR_STEP = 10.5e-12
-SYNC_FALL = 3e-9
-# bias settles in the first microsecond of the DAC fit, then a code every 0.5 us
-DAC_CODES = np.array([0, 32, 64, 96, 127])
-DAC_BOUNDS = [0, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6]
-# Time step limits: that of the tdc bench in the settling run (its ring is an integrator with
-# no GHz waveform), 50 a DCO cycle in the transistor run and the chain fit
-SETTLE_STEP = 400e-12
-TRANSISTOR_STEP = 1 / F_TARGET / 50
-TRANSISTOR_OFFSET = 150e-12
-# The switched-capacitor reference takes microseconds to reach its periodic state, so it is
-# run once alone and the loop runs start from its node voltages
-CPBIAS_NODES = ["X", "VH", "G", "GZ", "GF", "D1", "TAIL"]
-CPBIAS_CYCLES = 250
-KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_LEAD = 150e-12
+FINE_MARGIN = 8
 
-# Next stages of the ring in the band search, lighter than in analog_top
-LIGHT_STAGES = """* next stages, light: band search only
-xl1 CKV 0 0 VDD VDD L1 sky130_fd_sc_hd__buf_2
-xl2 CKVB 0 0 VDD VDD L2 sky130_fd_sc_hd__buf_2
-Cw_CKV CKV 0 45f"""
+# Settling run length from the model's trace: the last LOCK_WINDOW cycles must hold within
+# SETTLED_PP, then SETTLE_MARGIN more cycles are run.
+LOCK_WINDOW = 10
+SETTLED_PP = 10e-12
+SETTLE_MARGIN = 10
+SETTLE_MOST = 150
 
-# detector and PI filter of the settling run
-TDC_LINE = "xtdc VDD 0 REF DIV IB_CP CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EOC tdc"
+# Every run that yields a detector code uses the comparator bench's step setting: trtol 1 with
+# chgtol 3e-15 and at most 50 ps gave the same decision sign and time as trtol 0.25 and 25 ps
+# at +-1/4 LSB. The truncation control, not the step limit, shortens the step through the race.
+DETECTOR_OPTIONS = dict(trtol=1, chgtol=3e-15, step=50e-12)
+# The chain fit makes no code (the detector is held clear), so it keeps the simulator's own
+# truncation control. The ring needs 50 points a cycle in the all-transistor runs.
+CHAIN_OPTIONS = dict(trtol=7, chgtol=1e-14)
+RING_STEP = 1 / F_TARGET / 50
+
+# SYNC falls once VREG has settled from the ring's start, so the first DIV edge comes in lock
+SYNC_FALL = 15e-9
+CLEAR_FALL = 5e-9
+CHAIN_REF_FALL = 10e-9
+# The chain fit runs CHAIN_EXTRA_CYCLES CKV cycles past the first DIV edge and reads the ring's
+# frequency from CHAIN_SETTLE after that edge, once VREG has recovered from the ring's start.
+CHAIN_EXTRA_CYCLES = 16
+CHAIN_SETTLE = 2e-9
+# the ring on analog_top may differ from the fit's ring points by at most this share
+LOAD_SHARE = 0.05
+SETTLE_REF_FALL = 10e-9
+# a REF source edge of 50 ps starts ramping at its corner, so its midpoint is 25 ps later
+SOURCE_MIDPOINT = 10e-9 + 25e-12
+LOAD_HOLD = 5e-9
+
+# The detector's current reference and the bias start from their settled state, quadratic in
+# the supply through the values settled at tt, ss and ff (those of the detector bench), taken
+# with REF high. The drift of the pump diode over a run is checked against DRIFT_LIMIT.
+PRESETS = {
+    "xcpbias.gf": (1.1837, -0.1683, 0.0254),
+    "xcpbias.g": (1.1884, -0.1688, 0.0254),
+    "xcpbias.gz": (1.1839, -0.1682, 0.0254),
+    "xcpbias.x": (0.9192, 0.0380, 0.0012),
+    "xcpbias.vh": (0.8988, 0.0445, 0.0001),
+    "ib_cp": (0.9205, 0.1195, 0.0132),
+    "xbias.pbf": (0.6042, -0.0039, 0.0182),
+    "xbias.pb": (0.6042, -0.0039, 0.0182),
+    "xbias.pgf": (0.6042, -0.0276, 0.0253),
+    "xbias.pg": (0.6042, -0.0276, 0.0253),
+    "xbias.nb": (0.6763, 0.0221, -0.0024),
+}
+DRIFT_LIMIT = 1e-3
+DRIFT_SPAN = 3
+
 FILTER = """.model filter d_cosim simulation="ivlng" delay=1p
 + sim_args=["$vvp" "+kp=$kp" "+ki=$ki" "+preset=$preset"]
 ain [REF RSTNs ENABLEs LOADs EOC CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0]
@@ -60,294 +87,488 @@ ain [REF RSTNs ENABLEs LOADs EOC CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0]
 afilter [dref drstn denable dload deoc dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 + [df6 df5 df4 df3 df2 df1 df0] filter
 aout [df6 df5 df4 df3 df2 df1 df0] [FINE6s FINE5s FINE4s FINE3s FINE2s FINE1s FINE0s] toanalog"""
-TRANSISTOR_LINES = {
-    "cpbias": "xcpbias VDD 0 EN REF IB_BIAS_CP IB_CP cpbias",
-    "refdac": "xrefdac VDD 0 IB_DAC FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS2 SS1 SS0 VREF refdac",
-    "ldo": "xldo VDD 0 EN IB_LDO VREF VREG ldo",
-}
 
 
 def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
+# figures of the runs
+
+def nearest_count_band(centres, n=N_DIV, f_ref=F_REF):
+    """Band whose count at FINE 64 is nearest the target, the lower one on a tie.
+
+    centres maps a band to its frequency at FINE 64; the count is that of the logic's
+    frequency counter, whole DCO cycles in COUNT_CYCLES reference cycles.
+    """
+    if not centres:
+        raise MeasureError("band search without bands")
+    bands = sorted(centres)
+    f = np.array([centres[band] for band in bands], float)
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise MeasureError("band frequencies must be positive numbers")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError(f"band frequencies do not rise with the band: {np.round(f / 1e6, 1)}")
+    counts = np.floor(f * COUNT_CYCLES / f_ref)
+    return bands[int(np.argmin(np.abs(counts - n * COUNT_CYCLES)))]
+
+
+def model_trace(loop, initial_error, drift, cycles):
+    """Time error of the sampled loop from a phase step plus a constant frequency offset.
+
+    drift is the time error that the preset's own frequency adds each reference cycle
+    (N / f_preset - T_ref; the settling run's DCO starts at f_preset). It is a ramp at the
+    loop's input, so it adds the running sum of the step response, one cycle late.
+    """
+    trace = loop.phase_trace(initial_error, cycles)
+    if drift:
+        ramp = np.cumsum(loop.phase_trace(drift, cycles))
+        trace = trace + np.concatenate([[0.0], ramp[:-1]])
+    return trace
+
+
+def settle_cycles(trace, window=LOCK_WINDOW, settled=SETTLED_PP, margin=SETTLE_MARGIN):
+    """Cycles to run: the first point where the last `window` values hold within `settled`,
+    plus `margin`."""
+    trace = np.asarray(trace, float)
+    if trace.size < window or not np.all(np.isfinite(trace)):
+        raise MeasureError("model trace too short or not a number")
+    for end in range(window, trace.size + 1):
+        if np.ptp(trace[end - window:end]) <= settled:
+            return end + margin
+    raise MeasureError(f"model trace does not settle within {trace.size} cycles")
+
+
+def count_ok(counts, n=N_DIV, cycles=TRANSISTOR_CYCLES):
+    """1 when there are exactly `cycles` DIV cycles and every one holds n CKV periods."""
+    counts = np.asarray(counts)
+    return int(counts.size == cycles and bool(np.all(counts == n)))
+
+
+def correction_sign_ok(first_error, codes, fine, preset, latency=2):
+    """1 when the detector reads the side of the first error and FINE moves to undo it.
+
+    codes[k] and fine[k] are read at REF edge k + 1, so codes[0] is the first conversion. The
+    first `latency` + 1 conversions come before FINE can act, and each must read the error's
+    side. FINE must never step to the wrong side of the preset and must end on the right one
+    (a DIV edge late, positive, calls for a faster ring).
+    """
+    codes = np.asarray(codes, float)
+    fine = np.asarray(fine, float)
+    side = np.sign(first_error)
+    if side == 0 or codes.size < latency + 1 or fine.size < latency + 2:
+        return 0
+    reads = np.all(side * (codes[:latency + 1] - CODES // 2) > 0)
+    moves = np.all(side * (fine - preset) >= 0) and side * (fine[-1] - preset) > 0
+    return int(bool(reads and moves))
+
+
+def preset_value(coefficients, vdd):
+    u = (vdd - 1.8) / 0.09
+    return coefficients[0] + coefficients[1] * u + coefficients[2] * u * u
+
+
 class Bench(Harness):
     def __init__(self):
         super().__init__(TEMPLATES, KIT_CELLS, "loop_cells.spice")
+        self.blocks = BlockFit(parallel=2)
         self.reversals = {}
+        self.notes = []
 
-    def simulate(self, *jobs):
+    def simulate(self, jobs, slots=1):
         # The Icarus shim reports a time reversal when ngspice rejects a step that the logic
         # had already passed; it is counted in the notes, not taken as a failure.
-        failures = self.run(jobs, parallel=2, allowed=": time reversal")
-        for name in [job[0] for job in jobs]:
+        failures = self.run(jobs, parallel=slots, allowed=": time reversal")
+        for name, _ in jobs:
             self.reversals[name] = self.logs.get(name, "").count("time reversal")
         return failures
-
-    def simulate_all(self, *jobs):
-        failures = self.simulate(*jobs)
-        if failures:
-            raise BenchError("; ".join(failures.values()))
 
     def waves(self, name, names):
         return measure.read_wrdata(self.folder / f"{name}.dat", names)
 
-    # a. fit of the tuning chain and divider at this corner
+    def ic(self, prefix):
+        return " ".join(f"v({prefix}{node})={preset_value(value, self.vdd):.4f}"
+                        for node, value in PRESETS.items())
+
+    # a. block fit at this corner
 
     def fit(self):
-        self.search_band()
-        self.simulate_all(self.dac_deck())
-        self.dac_result()
-        self.fit_chain()
+        """DAC, band search and ring points through the model fit's runs, then the trim.
 
-    def cpbias_deck(self):
-        nodes = " ".join(f"xcpbias.{node}" for node in CPBIAS_NODES)
-        return self.deck("fit_cpbias", "fit_cpbias.sp", nodes=nodes,
-                                       stop=f"{CPBIAS_CYCLES * T_REF + 9e-9:.4e}")
-
-    def cpbias_result(self):
-        """Node voltages of the settled current reference, taken at a REF edge."""
-        t, w = self.waves("fit_cpbias", CPBIAS_NODES)
-        end = (CPBIAS_CYCLES - 1) * T_REF + 9e-9
-        early = end - 20 * T_REF
-        self.cpbias_ic = {}
-        for node in CPBIAS_NODES:
-            value, before = (measure.sample_at(t, w[node], [moment])[0] for moment in (end, early))
-            if abs(value - before) > 5e-3:
-                raise BenchError(f"cpbias node {node} still moves: {before:.4f} to {value:.4f} V")
-            self.cpbias_ic[node] = value
-
-    def cpbias_ics(self, prefix):
-        return " ".join(f"v({prefix}xcpbias.{node})={value:.5f}"
-                        for node, value in self.cpbias_ic.items())
-
-    def search_band(self):
-        """Band nearest the target on an ideal VREG at mid range, as a start for the chain fit."""
-        lines = []
-        for band in range(16):
-            lines += self.ring_step(band, VREG_MID, f"fit_band{band}")
-        bands = self.deck("fit_bands", "fit_dco.sp", runs="\n".join(lines), stages=LIGHT_STAGES)
-        self.simulate_all(bands, self.cpbias_deck())
-        self.cpbias_result()
-        results = np.array([self.ring_result(f"fit_band{band}") for band in range(16)])
-        self.band_freq, self.band_current = results[:, 0], results[:, 1]
-        self.band = int(np.argmin(np.abs(self.band_freq - F_TARGET)))
-
-    def dac_deck(self):
-        sources = []
-        for k in range(7):
-            points = []
-            for step, code in enumerate(DAC_CODES):
-                level = ((code >> (6 - k)) & 1) * self.vdd
-                points += [f"{DAC_BOUNDS[step] + 1e-9:.4e} {level:g}",
-                           f"{DAC_BOUNDS[step + 1]:.4e} {level:g}"]
-            sources.append(f"vfine{6 - k} FINE{6 - k}s 0 PWL({' '.join(points)})")
-        if hasattr(self, "band_current"):
-            load = self.band_current[self.band]
-        else:
-            load = float(np.polyval(self.i_of_v, self.vreg_target))
-        return self.deck("fit_dac", "fit_dac.sp", fine="\n".join(sources),
-                                    load=f"{load:.4e}")
-
-    def dac_result(self):
-        t, w = self.waves("fit_dac", ["vref", "vreg"])
-        self.vreg_codes = np.array([measure.sample_at(t, w["vreg"], [end - 0.05e-6])[0]
-                                    for end in DAC_BOUNDS[1:]])
-        if np.any(np.diff(self.vreg_codes) <= 0):
-            raise BenchError(f"VREG not monotonic in FINE: {self.vreg_codes}")
-        self.dac = np.polyfit(DAC_CODES, self.vreg_codes, 2)
-
-    def check_preset(self):
-        if not 8 <= self.preset <= 119:
-            raise BenchError(f"preset FINE {self.preset} is at the edge of the range")
-
-    def set_gain(self):
-        # gain trim: G = kp (K_dco / f_ref) (T_dco / t_step), ki = kp / 64
-        kp = LOOP_GAIN / (self.k_dco / F_REF * (1 / F_TARGET) / DETECTOR_STEP)
-        self.kp = int(round(kp * 65536))
-        self.ki = int(round(kp * 65536 / 64))
-        if not 0 < self.kp < 65536:
-            raise BenchError(f"kp {kp:.4f} out of range for K_dco {self.k_dco:.4g} Hz")
-
-    def fit_chain(self):
-        """Frequency against FINE through refdac, LDO, ring and level shifter as in analog_top.
-
-        The ring on the transistor LDO runs about 1 % slower than on an ideal VREG of the same
-        mean, so the preset, K_dco and the settling run's DCO model all come from these runs.
-        One band step is tried when the target falls outside the FINE range.
+        Only what the loop needs is run: the bands around the target at FINE 64, the chosen
+        band at FINE 24 and 104, and the LDO's response. The detector is taken from the design
+        (t_res = T_ref / 1600, no mismatch or offset), because the gain trim assumes exactly
+        that; its conversions are the model bench's to measure.
         """
-        for attempt in range(2):
-            self.simulate_all(*[self.chain_deck(code) for code in CHAIN_CODES])
-            rows = np.array([self.chain_point(code) for code in CHAIN_CODES])
-            freq = rows[:, 0]
-            if np.any(np.diff(freq) <= 0):
-                raise BenchError(f"band {self.band}: frequency falls with FINE: {freq}")
-            fine = np.arange(128)
-            f_of_code = np.polyfit(CHAIN_CODES, freq, 1)
-            self.preset = int(np.argmin(np.abs(np.polyval(f_of_code, fine) - F_TARGET)))
-            if 8 <= self.preset <= 119 or attempt:
-                break
-            self.band += 1 if self.preset > 119 else -1
-            if not 0 <= self.band <= 15:
-                break
-        self.check_preset()
-        self.chain = rows
-        self.k_dco = float(np.polyval(np.polyder(f_of_code), self.preset))
-        at_preset = [float(np.polyval(np.polyfit(CHAIN_CODES, column, 1), self.preset))
-                     for column in rows.T]
-        self.vreg_target, self.first_div, self.divider_delay = (at_preset[k] for k in (1, 3, 4))
-        self.f_of_v = np.concatenate([[0], np.polyfit(rows[:, 1], freq, 1)])
-        self.i_of_v = np.polyfit(rows[:, 1], rows[:, 2], 1)
-        self.set_gain()
+        blocks = self.blocks
+        blocks.simulate([blocks.dac_deck()])
+        blocks.dac_result()
+        self.search_bands()
+        pass_point = self.pass_points[self.band]
+        points = [(self.band, code, blocks.temperature) for code in TRIM_CODES]
+        errors = []
 
-    def chain_deck(self, code):
-        name = f"fit_chain{code}"
-        values = bits(code, 7)
+        def ldo():
+            try:
+                blocks.simulate([blocks.ldo_deck(pass_point["current"], self.band)])
+                blocks.ldo_result()
+            except (BenchError, MeasureError) as error:
+                errors.append(error)
+
+        thread = threading.Thread(target=ldo)
+        thread.start()
+        try:
+            blocks.measure_points(points, "bands")
+        finally:
+            thread.join()
+        if errors:
+            raise BenchError(str(errors[0]))
+        self.points = [blocks.points[point] for point in points]
+        self.fit_params = self.params = self.parameters()
+        self.ring_ratio = 1.0
+        self.trim()
+
+    def search_bands(self):
+        """Band whose count at FINE 64 is nearest the target, from a window of bands.
+
+        Frequency rises with the band, so only the bands around the target can win. The window
+        starts around the nominal choice and grows until it holds the target or an end band.
+        """
+        blocks, temperature = self.blocks, self.blocks.temperature
+        guess = band_search(blocks.nominal, N_DIV)
+        window = range(max(guess - 1, 0), min(guess + 3, BANDS))
+        self.pass_points = {}
+        for round_ in range(BANDS):
+            todo = [(band, FINE_MID, temperature) for band in window
+                    if band not in self.pass_points]
+            if todo:
+                blocks.measure_points(todo, f"pass{round_}_", PASS_SETTLE)
+                for point in todo:
+                    self.pass_points[point[0]] = blocks.points.pop(point)
+            low, high = min(self.pass_points), max(self.pass_points)
+            if self.pass_points[low]["f"] > F_TARGET and low > 0:
+                window = range(max(low - 2, 0), high + 1)
+            elif self.pass_points[high]["f"] < F_TARGET and high < BANDS - 1:
+                window = range(low, min(high + 3, BANDS))
+            else:
+                break
+        self.centres = {band: point["f"] for band, point in sorted(self.pass_points.items())}
+        self.band = nearest_count_band(self.centres)
+
+    def parameters(self):
+        """Model parameters: the chosen band fitted, the other measured bands scaled from it.
+
+        Bands outside the window were not run; they take the nominal spread about the chosen
+        band and are marked as not fitted.
+        """
+        blocks = self.blocks
+        v_mid = float(np.polyval(blocks.dac[::-1], FINE_MID))
+        v_points = [float(np.polyval(blocks.dac[::-1], code)) for code in TRIM_CODES]
+        frequency, gain, curvature = ring_fit(v_points, [p["f"] for p in self.points], v_mid)
+        pass_error = frequency / self.centres[self.band]
+        nominal = blocks.nominal.bands
+        bands = []
+        for band in range(BANDS):
+            if band in self.centres:
+                centre = self.centres[band] * pass_error
+            else:
+                centre = frequency * nominal[band].frequency / nominal[self.band].frequency
+            scale = centre / frequency
+            bands.append(Band(centre, gain * scale, curvature * scale, 0.0, band == self.band))
+        notes = {"measured_bands": sorted(self.centres), "band_pass_error": pass_error,
+                 "detector": "design step T_ref/1600, no mismatch or offset",
+                 "temperature_coefficient": "not measured by the loop bench"}
+        try:
+            return Parameters(
+                corner=blocks.corner, temperature=blocks.temperature, bands=bands,
+                dac=blocks.dac, dac_pole=blocks.dac_pole, ldo_pole=blocks.ldo_pole, t_res=T_RES,
+                span=CODES * T_RES, gain_mismatch=0.0, offset=0.0,
+                ring_threshold=ring_threshold(bands, v_mid),
+                soft_start=[k / SS_FULL for k in range(SS_FULL + 1)],
+                divider_delay=blocks.nominal.divider_delay, f_ref=F_REF, notes=notes)
+        except ParameterError as error:
+            raise BenchError(f"fitted parameters are implausible: {error}") from error
+
+    def load_correction(self):
+        """Scale the ring to its frequency on analog_top at the preset, and trim again.
+
+        The fit's ring points load CKV with inverters, while on analog_top it drives the
+        divider, the counter and the clock gate, and the ring runs about 1 % slower there.
+        Every band, the counts and the settling run's DCO take the measured ratio.
+        """
+        expected = float(self.fit_params.frequency(self.band, self.preset))
+        ratio = self.chain_frequency / expected
+        if abs(ratio - 1) > LOAD_SHARE:
+            raise BenchError(f"ring on analog_top at {self.chain_frequency / 1e6:.1f} MHz, "
+                             f"the fit gives {expected / 1e6:.1f} MHz")
+        bands = [Band(band.frequency * ratio, band.gain * ratio, band.curvature * ratio,
+                      band.temperature_coefficient, band.fitted)
+                 for band in self.fit_params.bands]
+        try:
+            self.params = replace(self.fit_params, bands=bands)
+        except ParameterError as error:
+            raise BenchError(f"scaled parameters are implausible: {error}") from error
+        self.ring_ratio, self.first_preset = ratio, self.preset
+        self.trim()
+
+    def trim(self):
+        """Preset FINE, kp and ki as the logic sets them, and the settling run's DCO."""
+        params = self.params
+        self.counts = [params.count(self.band, code) for code in TRIM_CODES]
+        try:
+            self.kp, self.ki = gain_trim(self.counts[0], self.counts[1], N_DIV)
+        except ModelError as error:
+            raise BenchError(f"gain trim: {error}") from error
+        fine = params.fine_for(self.band, F_TARGET)
+        if fine is None:
+            raise BenchError(f"band {self.band} does not reach {F_TARGET / 1e9:g} GHz")
+        self.preset = int(round(fine))
+        if not FINE_MARGIN <= self.preset <= CODES - 1 - FINE_MARGIN:
+            raise BenchError(f"preset FINE {self.preset} in band {self.band} is at the edge "
+                             "of the range")
+        try:
+            self.loop = Loop(params, self.kp / 2 ** GAIN_BITS, self.ki / 2 ** GAIN_BITS, N_DIV,
+                             band=self.band, fine=self.preset)
+            self.bandwidth = self.loop.bandwidth_hz()
+        except ModelError as error:
+            raise BenchError(f"model loop: {error}") from error
+        self.k_dco = self.loop.k_dco
+        self.f_preset = float(params.frequency(self.band, self.preset))
+        self.drift = N_DIV / self.f_preset - T_REF
+
+        # VREG, ring current and frequency near the preset, for the settling run's DCO
+        vreg = np.array([point["vreg"] for point in self.points])
+        freq = np.array([point["f"] for point in self.points])
+        current = np.array([point["current"] for point in self.points])
+        if np.any(np.diff(vreg) <= 0) or np.any(np.diff(freq) <= 0):
+            raise BenchError(f"band {self.band}: VREG or frequency does not rise with FINE")
+        self.vreg = float(np.polyval(np.polyfit(TRIM_CODES, vreg, 1), self.preset))
+        self.f_of_v = np.polyfit(vreg - self.vreg, freq * self.ring_ratio, 1)
+        self.i_of_v = np.polyfit(vreg - self.vreg, current, 1)
+
+    # b. analog_top at the preset: first DIV edge and the receivers' delays
+
+    def chain_deck(self, name):
+        values = bits(self.preset, 7)
         fine = "\n".join(f"vfine{6 - k} FINE{6 - k}s 0 {values[k] * self.vdd:g}"
                          for k in range(7))
-        fine_ic = " ".join(f"v(FINE{6 - k})={values[k] * self.vdd:g}" for k in range(7))
         return self.deck(
-            name, "fit_chain.sp", run=name, fine=fine, fine_ic=fine_ic,
-            vreg=f"{np.polyval(self.dac, code):.6f}",
+            name, "fit_chain.sp", run=name, fine=fine, **self.top_ic(),
             band=self.logic(bits(self.band, 4), "band"), count=self.logic(bits(N_DIV, 5), "n"),
-            sync_fall=f"{SYNC_FALL:.4e}", step=f"{TRANSISTOR_STEP:.4e}", stop=f"{CHAIN_STOP:.4e}")
+            ref_fall=f"{CHAIN_REF_FALL:.4e}", sync_fall=f"{SYNC_FALL:.4e}",
+            stop=f"{SYNC_FALL + (N_DIV + CHAIN_EXTRA_CYCLES) / self.f_preset:.4e}",
+            trtol=f"{CHAIN_OPTIONS['trtol']:g}", chgtol=f"{CHAIN_OPTIONS['chgtol']:g}",
+            step=f"{RING_STEP:.4e}")
 
-    def chain_point(self, code):
-        """Frequency, mean VREG, ring current, first DIV edge and CKV-to-DIV delay."""
-        name = f"fit_chain{code}"
-        t, w = self.waves(name, ["ckv", "div", "vreg", "pass"])
-        ckv = measure.rising_edges(t, w["ckv"], self.vdd / 2)
-        div = measure.rising_edges(t, w["div"], self.vdd / 2)
+    def top_ic(self):
+        """Start of the analog_top runs: codes, references and the ring at its switching point.
+
+        VREG is only a node set. Held at a given VREG, the LDO's amplifier saturates in the
+        operating point and VREG overshoots on release (to 1.64 V at ss). With the ring held at
+        its switching point the LDO starts loaded and near regulation, and P1 a little high
+        starts the ring at once.
+        """
+        fine = " ".join(f"v(FINE{6 - k})={level * self.vdd:g}"
+                        for k, level in enumerate(bits(self.preset, 7)))
+        switch = self.vreg / 2
+        ring = f"v(xtop.P1)={switch + 0.2:.4f} v(xtop.P2)={switch:.4f} v(xtop.P3)={switch:.4f}"
+        return dict(ic=f"{fine} {ring} {self.ic('xtop.')}", vreg=f"{self.vreg:.4f}")
+
+    def transistor_step(self):
+        return min(RING_STEP, DETECTOR_OPTIONS["step"])
+
+    def step_setting(self, step):
+        return dict(trtol=f"{DETECTOR_OPTIONS['trtol']:g}",
+                    chgtol=f"{DETECTOR_OPTIONS['chgtol']:g}", step=f"{step:.4e}")
+
+    def chain_result(self, name):
+        t, w = self.waves(name, ["ckv", "div", "vreg", "ref", "refc", "divc"])
+        half = self.vdd / 2
+        ckv = measure.rising_edges(t, w["ckv"], half)
+        div = measure.rising_edges(t, w["div"], half)
         div = div[div > SYNC_FALL]
-        if div.size < 1:
-            raise BenchError(f"{name}: no DIV edge after SYNC")
-        late = ckv[ckv > CHAIN_FROM]
-        if late.size < 8:
-            raise BenchError(f"{name}: the ring did not oscillate")
-        freq = measure.frequency(late)
-        vreg = measure.mean_between(t, w["vreg"], late[0], late[-1])
-        current = measure.mean_between(t, w["pass"], late[0], late[-1])
-        before = ckv[np.searchsorted(ckv, div[-1]) - 1]
-        return freq, vreg, abs(current), div[0], div[-1] - before
+        divc = measure.rising_edges(t, w["divc"], half)
+        refc = measure.rising_edges(t, w["refc"], half)
+        ref = measure.rising_edges(t, w["ref"], half)
+        source = CHAIN_REF_FALL + SOURCE_MIDPOINT
+        if div.size < 1 or ref.size < 1 or refc.size < 1:
+            raise BenchError(f"{name}: no DIV or REF edge")
+        self.first_div = float(div[0])
+        late = ckv[ckv > self.first_div + CHAIN_SETTLE]
+        if late.size < 6:
+            raise BenchError(f"{name}: the ring stopped after the first DIV edge")
+        divc = divc[divc > self.first_div]
+        if divc.size < 1:
+            raise BenchError(f"{name}: DIV did not reach the PFD's receiver")
+        self.div_receiver = float(divc[0] - self.first_div)
+        self.ref_path = float(refc[refc > source][0] - source)
+        self.ref_buffer = float(ref[ref > source][0] - source)
+        self.first_divc = float(divc[0])
+        before = ckv[ckv < div[0]]
+        self.divider_delay = float(div[0] - before[-1])
+        self.chain_frequency = measure.frequency(late)
 
-    def ring_step(self, band, vreg, name):
-        values = bits(band, 4)
-        lines = [f"alter vband{3 - k} dc={values[k] * self.vdd:g}" for k in range(4)]
-        lines += [f"alter vreg dc={vreg:.6f}",
-                  f"tran {1 / F_TARGET / 50:.4e} 16n",
-                  f"wrdata {name}.dat v(ckv) i(vreg)"]
-        return lines
-
-    def ring_result(self, name):
-        t, w = self.waves(name, ["ckv", "current"])
-        edges = measure.rising_edges(t, w["ckv"], self.vdd / 2)
-        edges = edges[edges > 6e-9]
-        if edges.size < 4:
-            raise BenchError(f"{name}: the ring did not oscillate")
-        span = (edges[0] <= t) & (t <= edges[-1])
-        current = -np.trapezoid(w["current"][span], t[span]) / (edges[-1] - edges[0])
-        return (edges.size - 1) / (edges[-1] - edges[0]), current
-
-    def logic(self, values, name):
-        return "\n".join(f"v{name}{len(values) - 1 - k} {name.upper()}{len(values) - 1 - k}s 0 "
-                         f"{values[k] * self.vdd:g}" for k in range(len(values)))
-
-    # b. settling run with the fitted DCO and divider
+    # c. settling run with the fitted DCO and divider
 
     def settle_deck(self, cycles):
-        phase = 1 - F_REF * (REF_DELAY + INITIAL_ERROR) + F_REF * self.divider_delay
-        blocks = "\n".join(TRANSISTOR_LINES[b] for b in ("cpbias", "refdac", "ldo"))
+        ref_source = SETTLE_REF_FALL + SOURCE_MIDPOINT
+        # DIV leaves the phase integrator through a buffer like REF's, so the source times
+        # place the first error
+        phase = 2 - F_REF * (ref_source + INITIAL_ERROR)
+        kv = self.f_of_v[0]
         return self.deck(
-            "settle", "settle.sp", blocks=blocks,
-            preset=self.preset, kp=self.kp, ki=self.ki,
-            fc=f"{np.polyval(self.f_of_v, self.vreg_target):.6e}",
-            kv=f"{np.polyval(np.polyder(self.f_of_v), self.vreg_target):.6e}",
-            kq=f"{self.f_of_v[0]:.6e}", vc=f"{self.vreg_target:.6f}",
-            iload=f"{np.polyval(self.i_of_v, self.vreg_target):.6e}",
-            gload=f"{self.i_of_v[0]:.6e}", delay=f"{self.divider_delay:.6e}",
-            phase=f"{phase % 1:.6f}", ref_delay=f"{REF_DELAY:.4e}",
-            fine_ic=self.fine_ic() + " " + self.cpbias_ics(""),
-            stop=f"{(cycles + 0.5) * T_REF:.6e}", step=f"{SETTLE_STEP:.4e}",
-            detector=TDC_LINE,
-            logic=Template(FILTER).substitute(vvp=ROOT / "build/cosim/pi_filter.vvp",
-                                              kp=self.kp, ki=self.ki, preset=self.preset))
+            "settle", "settle.sp", preset=self.preset, n=N_DIV, fref=f"{F_REF:g}",
+            fc=f"{self.f_preset:.6e}", kv=f"{kv:.6e}", kq="0",
+            iload=f"{self.i_of_v[1]:.6e}", gload=f"{self.i_of_v[0]:.6e}",
+            ref_fall=f"{SETTLE_REF_FALL:.4e}", clear_fall=f"{CLEAR_FALL:.4e}",
+            load_end=f"{ref_source + LOAD_HOLD:.4e}",
+            ic=f"{self.fine_ic()} v(xdco.PHASE)={phase % 1:.6f} {self.ic('')}",
+            stop=f"{ref_source + (cycles - 0.5) * T_REF:.6e}",
+            logic=self.filter_lines(), **self.step_setting(DETECTOR_OPTIONS["step"]))
 
-    def settle_result(self):
-        names = ["ref", "div", "vreg"] + [f"fine{k}" for k in reversed(range(7))]
-        names += ["eoc"] + [f"code{k}" for k in reversed(range(7))]
-        t, w = self.waves("settle", names)
-        errors, ref = self.detector_errors(t, w)
-        fine = measure.bus_value([measure.sample_at(t, w[f"fine{k}"], ref + 1e-9)
-                                  for k in reversed(range(7))], self.vdd)
-        code = measure.bus_value([measure.sample_at(t, w[f"code{k}"], ref)
-                                  for k in reversed(range(7))], self.vdd)
-        np.savetxt(self.folder / "settle_cycles.txt",
-                   np.column_stack([ref, errors, fine, code]), header="t_ref_s error_s fine code")
-        # the code read at a REF edge is the conversion of the edge before
-        near = np.abs(errors[:-1]) < 0.3e-9
-        if np.ptp(errors[:-1][near]) > 50e-12:
-            self.detector_step = 1 / np.polyfit(errors[:-1][near], code[1:][near], 1)[0]
-        return measure.peak_to_peak(errors, last=10)
+    def filter_lines(self):
+        return Template(FILTER).substitute(vvp=ROOT / "build/cosim/pi_filter.vvp", kp=self.kp,
+                                           ki=self.ki, preset=self.preset)
 
     def fine_ic(self):
         return " ".join(f"v(FINE{6 - k})={level * self.vdd:g}"
                         for k, level in enumerate(bits(self.preset, 7)))
 
+    def settle_result(self):
+        names = ["ref", "div", "vreg", "ib_cp"] + [f"fine{k}" for k in reversed(range(7))]
+        names += ["eoc"] + [f"code{k}" for k in reversed(range(7))]
+        t, w = self.waves("settle", names)
+        errors, ref = self.detector_errors(t, w)
+        fine = self.bus(t, w, "fine", ref + 1e-9)
+        code = self.bus(t, w, "code", ref)
+        np.savetxt(self.folder / "settle_cycles.txt",
+                   np.column_stack([ref, errors, fine, code]), header="t_ref_s error_s fine code")
+        self.settle_errors = errors
+        self.settle_drift = self.reference_drift(t, w["ib_cp"], ref)
+        return measure.peak_to_peak(errors, last=LOCK_WINDOW)
+
+    def reference_drift(self, t, diode, ref):
+        """Change of the pump diode's mean from the first to the last few cycles."""
+        if ref.size < 2 * DRIFT_SPAN + 1:
+            raise MeasureError("too few cycles for the reference drift")
+        early = measure.mean_between(t, diode, ref[0], ref[DRIFT_SPAN])
+        late = measure.mean_between(t, diode, ref[-1 - DRIFT_SPAN], ref[-1])
+        return late - early
+
+    def bus(self, t, w, name, instants):
+        return measure.bus_value([measure.sample_at(t, w[f"{name}{k}"], instants)
+                                  for k in reversed(range(7))], self.vdd)
+
     def detector_errors(self, t, w):
         ref = measure.rising_edges(t, w["ref"], self.vdd / 2)
         div = measure.rising_edges(t, w["div"], self.vdd / 2)
+        div = div[div > CLEAR_FALL]
         if ref.size < 3 or div.size < 3:
-            raise BenchError("too few REF or DIV edges")
+            raise MeasureError("too few REF or DIV edges")
         ref = ref[(ref > div[0] - T_REF / 2) & (ref < div[-1] + T_REF / 2)]
         return measure.time_errors(ref, div, T_REF), ref
 
-    # c. ten cycles with every analog block as transistors
+    # d. ten cycles with every analog block as transistors
 
     def transistor_deck(self):
-        # SYNC, the ring's kick and the VREG start are those of the chain fit, so the first DIV
-        # edge comes at the same time here and REF can be placed against it
-        ref_delay = self.first_div - TRANSISTOR_OFFSET
+        # The chain fit starts exactly as this run does, so the first DIV edge comes at the
+        # same time here. REF is placed so that its edge reaches the PFD's receiver output
+        # TRANSISTOR_LEAD before DIV's does.
+        source = self.first_divc - TRANSISTOR_LEAD - self.ref_path
+        ref_fall = source - SOURCE_MIDPOINT
+        if ref_fall < 0 or source < SYNC_FALL + 1e-9:
+            raise BenchError(f"first DIV edge at {self.first_div * 1e9:.2f} ns is too early")
+        self.transistor_source = source
         return self.deck(
-            "transistor", "transistor.sp", vreg=f"{np.polyval(self.dac, self.preset):.6f}",
-            fine_ic=self.fine_ic() + " " + self.cpbias_ics("xtop."),
-            band=self.logic(bits(self.band, 4), "band"),
-            count=self.logic(bits(N_DIV, 5), "n"), preset=self.preset, kp=self.kp, ki=self.ki,
-            sync_fall=f"{SYNC_FALL:.4e}", ref_delay=f"{ref_delay:.4e}",
-            load_end=f"{ref_delay + 5e-9:.4e}", step=f"{TRANSISTOR_STEP:.4e}",
-            stop=f"{ref_delay + (TRANSISTOR_CYCLES + 0.5) * T_REF:.6e}")
+            "transistor", "transistor.sp", **self.top_ic(),
+            band=self.logic(bits(self.band, 4), "band"), count=self.logic(bits(N_DIV, 5), "n"),
+            ref_fall=f"{ref_fall:.5e}", sync_fall=f"{SYNC_FALL:.4e}",
+            load_end=f"{source + LOAD_HOLD:.5e}", logic=self.filter_lines(),
+            stop=f"{source + (TRANSISTOR_CYCLES + 0.5) * T_REF:.6e}",
+            **self.step_setting(self.transistor_step()))
+
+    def logic(self, values, name):
+        return "\n".join(f"v{name}{len(values) - 1 - k} {name.upper()}{len(values) - 1 - k}s 0 "
+                         f"{values[k] * self.vdd:g}" for k in range(len(values)))
 
     def transistor_result(self):
-        names = ["ref", "div", "ckv", "supply", "vreg", "eoc"]
+        names = ["ref", "div", "ckv", "supply", "vreg", "ib_cp", "eoc"]
         names += [f"code{k}" for k in reversed(range(7))]
         names += [f"fine{k}" for k in reversed(range(7))]
+        names += ["refc", "divc"]
         t, w = self.waves("transistor", names)
-        errors, ref = self.detector_errors(t, w)
-        div = measure.rising_edges(t, w["div"], self.vdd / 2)
-        ckv = measure.rising_edges(t, w["ckv"], self.vdd / 2)
-        counts = measure.edges_between(ckv, div)
-        code = measure.bus_value([measure.sample_at(t, w[f"code{k}"], ref)
-                                  for k in reversed(range(7))], self.vdd)
-        fine = measure.bus_value([measure.sample_at(t, w[f"fine{k}"], ref + 1e-9)
-                                  for k in reversed(range(7))], self.vdd)
+        half = self.vdd / 2
+        ref = measure.rising_edges(t, w["ref"], half)
+        ref = ref[ref > self.transistor_source - 1e-9][:TRANSISTOR_CYCLES + 1]
+        div = measure.rising_edges(t, w["div"], half)
+        ckv = measure.rising_edges(t, w["ckv"], half)
+        refc = measure.rising_edges(t, w["refc"], half)
+        divc = measure.rising_edges(t, w["divc"], half)
+        result = dict(count_ok=0, correction_sign_ok=0)
+        try:
+            errors = measure.time_errors(ref, div, T_REF)
+        except MeasureError as error:
+            # a missing or extra DIV edge is itself a wrong count
+            result["note"] = str(error)
+            return result
+        paired = np.array([div[np.argmin(np.abs(div - edge))] for edge in ref])
+        counts = measure.edges_between(ckv, paired)
+        lead = measure.time_errors(refc[refc > ref[0] - 1e-9][:1], divc, T_REF)[0]
+        codes = self.bus(t, w, "code", ref[1:])
+        fine = self.bus(t, w, "fine", ref[1:] + 1e-9)
         span = (t >= ref[0]) & (t <= ref[-1])
         power = -self.vdd * np.trapezoid(w["supply"][span], t[span]) / (ref[-1] - ref[0])
         np.savetxt(self.folder / "transistor_cycles.txt",
-                   np.column_stack([ref, errors, code, fine]),
+                   np.column_stack([ref[1:], errors[1:], codes, fine]),
                    header="t_ref_s error_s code fine")
-        # The detector must read on the side of the first error, and FINE must move to undo
-        # it (up when DIV is late). code[0] is sampled before the first conversion.
-        side = np.sign(errors[0])
-        sign_ok = int(side * (np.median(code[1:]) - 64) > 0
-                      and side * (np.mean(fine[1:]) - self.preset) > 0)
-        return dict(count_ok=int(np.all(counts == N_DIV)), correction_sign_ok=sign_ok,
-                    transistor_error_ps=measure.peak_to_peak(errors) * 1e12,
-                    power_mw=power * 1e3, counts=counts, code=code, fine=fine)
+        result.update(
+            count_ok=count_ok(counts), correction_sign_ok=correction_sign_ok(
+                errors[0], codes, fine, self.preset),
+            transistor_error_ps=measure.peak_to_peak(errors) * 1e12, power_mw=power * 1e3,
+            counts=counts, codes=codes, fine=fine, first_error=errors[0], pfd_lead=lead,
+            drift=self.reference_drift(t, w["ib_cp"], ref))
+        return result
+
+
+def settle_figures(bench, cycles, figures, failures):
+    if "settle" in failures:
+        raise BenchError(failures["settle"])
+    figures["lock_error_ps"] = bench.settle_result() * 1e12
+    measured = bench.settle_errors
+    model = model_trace(bench.loop, measured[0], bench.drift, measured.size)
+    figures["step_mismatch_pct"] = measure.trace_mismatch_pct(measured, model, cycles)
+    np.savetxt(bench.folder / "model_trace.txt", np.column_stack([measured, model]),
+               header="settle_error_s model_error_s")
+    bench.notes.append(
+        f"# settle run: first error {measured[0] * 1e12:.1f} ps, {measured.size} cycles, "
+        f"pump diode drift {bench.settle_drift * 1e3:.2f} mV; the model starts from the same "
+        f"error and the preset's own drift of {bench.drift * 1e12:.2f} ps a cycle")
+    if abs(bench.settle_drift) > DRIFT_LIMIT:
+        raise BenchError(f"settle run: the detector's current reference drifted "
+                         f"{bench.settle_drift * 1e3:.2f} mV")
+
+
+def transistor_figures(bench, figures, failures):
+    if "transistor" in failures:
+        raise BenchError(failures["transistor"])
+    result = bench.transistor_result()
+    for name in ("count_ok", "correction_sign_ok", "transistor_error_ps", "power_mw"):
+        if name in result:
+            figures[name] = result[name]
+    if "note" in result:
+        raise BenchError(f"transistor run: {result['note']}")
+    bench.notes.append(
+        f"# transistor run: REF led DIV by {result['pfd_lead'] * 1e12:.0f} ps at the PFD's "
+        f"receivers and by {result['first_error'] * 1e12:.0f} ps at the pins; "
+        f"DIV counts {[int(v) for v in result['counts']]}, "
+        f"CODE {[int(v) for v in result['codes']]}, FINE {[int(v) for v in result['fine']]}, "
+        f"pump diode drift {result['drift'] * 1e3:.2f} mV")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES,
-                        help="reference cycles of the settling run")
+    parser.add_argument("--cycles", type=int, default=0,
+                        help="reference cycles of the settling run (default: from the model)")
     args = parser.parse_args()
 
     # the project Makefile includes mk/cosim.mk; the fragment alone serves a tree without it
@@ -357,62 +578,102 @@ def main():
     if built.returncode != 0:
         print("loop bench failed: make cosim", file=sys.stderr)
         return 1
+
     try:
         bench = Bench()
         bench.fit()
-        decks = [bench.settle_deck(args.cycles)]
-        decks.append(bench.transistor_deck())
-        failures = bench.simulate(*decks)
-    except (BenchError, measure.MeasureError) as error:
+        failures = bench.simulate([bench.chain_deck("fit_chain")])
+        if failures:
+            raise BenchError(failures["fit_chain"])
+        bench.chain_result("fit_chain")
+        bench.first_chain_frequency = bench.chain_frequency
+        bench.load_correction()
+        trace = model_trace(bench.loop, INITIAL_ERROR, bench.drift, SETTLE_MOST)
+        cycles = args.cycles or settle_cycles(trace)
+    except (BenchError, MeasureError, ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
-    # each run's figures stand alone, so one failed run still leaves the other's
-    figures, notes = {}, []
-    parts = [f"transistor {b}" for b in ("tdc", "bias", "cpbias", "refdac", "ldo")]
-    if hasattr(bench, "chain"):
-        points = [f"FINE {code} {row[0] / 1e6:.2f} MHz at VREG {row[1]:.4f} V and "
-                  f"{row[2] * 1e3:.3f} mA" for code, row in zip(CHAIN_CODES, bench.chain)]
-        notes.append(f"# tuning chain at {bench.corner} (refdac, LDO, ring, level shifter and "
-                     f"divider as transistors), band {bench.band}: {', '.join(points)}")
-    notes.append(f"# fit at {bench.corner}: band {bench.band}, preset FINE {bench.preset}, "
-                 f"VREG {bench.vreg_target:.4f} V, K_dco {bench.k_dco / 1e6:.3f} MHz a code, "
-                 f"kp {bench.kp / 65536:.4f}, divider delay {bench.divider_delay * 1e12:.0f} ps")
-    notes.append("# lock_error_ps: run settle, behavioural DCO and divider fitted at this "
-                 f"corner, {', '.join(parts)}, {args.cycles} reference cycles from "
-                 f"{INITIAL_ERROR * 1e12:.0f} ps")
+    # The settling run needs only the fit, so it starts at once in one slot, while the chain
+    # runs again at the corrected preset to place REF, and then the transistor run takes the
+    # other slot.
+    failures = {}
+    settle = threading.Thread(target=lambda: failures.update(
+        bench.simulate([bench.settle_deck(cycles)])))
+    settle.start()
+    problems = []
     try:
-        if "settle" in failures:
-            raise BenchError(failures["settle"])
-        figures["lock_error_ps"] = bench.settle_result() * 1e12
-        if hasattr(bench, "detector_step"):
-            notes.append(f"# settle run: detector step {bench.detector_step * 1e12:.1f} ps within "
-                         f"+-0.3 ns, gain trim taken with {DETECTOR_STEP * 1e12:.1f} ps")
-    except (BenchError, measure.MeasureError) as error:
-        print(f"loop bench: settle run failed: {error}", file=sys.stderr)
-    if len(decks) > 1:
-        notes.append("# count_ok, correction_sign_ok, transistor_error_ps, power_mw: run "
-                     "transistor, every analog block as transistors, started in lock with REF "
-                     f"leading by {TRANSISTOR_OFFSET * 1e12:.0f} ps")
+        failures.update(bench.simulate([bench.chain_deck("fit_chain2")]))
+        if "fit_chain2" in failures:
+            raise BenchError(failures["fit_chain2"])
+        bench.chain_result("fit_chain2")
+        failures.update(bench.simulate([bench.transistor_deck()]))
+    except (BenchError, MeasureError) as error:
+        problems.append(f"transistor run: {error}")
+    settle.join()
+
+    figures = {}
+    fit = bench.blocks
+    counts = {band: int(f * COUNT_CYCLES / F_REF) for band, f in bench.centres.items()}
+    bench.notes[:0] = [
+        f"# fit at {bench.corner} (transistor bias, refdac, LDO, ring and level shifter): "
+        f"counts at FINE 64 {counts} for the target {N_DIV * COUNT_CYCLES}, band {bench.band}; "
+        "FINE 24 and 104 at " + " and ".join(
+            f"{point['f'] / 1e6:.2f} MHz (VREG {point['vreg']:.4f} V)" for point in bench.points),
+        f"# chain fit on analog_top at the fit's preset FINE {bench.first_preset}: "
+        f"{bench.first_chain_frequency / 1e6:.2f} MHz, ring scaled by {bench.ring_ratio:.4f}",
+        f"# fit at {bench.corner}: preset FINE {bench.preset} ({bench.f_preset / 1e6:.2f} MHz), "
+        f"K_dco {bench.k_dco / 1e6:.3f} MHz a code, counts {bench.counts} at FINE 24 and 104, "
+        f"kp {bench.kp}/2^{GAIN_BITS}, ki {bench.ki}/2^{GAIN_BITS}, LDO pole "
+        f"{fit.ldo_pole / 1e6:.1f} MHz, DAC pole {fit.dac_pole / 1e6:.1f} MHz, detector step "
+        f"{T_RES * 1e12:.1f} ps (T_ref/1600); model bandwidth {bench.bandwidth / 1e6:.2f} MHz, "
+        f"{cycles} settling cycles",
+        f"# step setting of the settling and transistor runs: trtol {DETECTOR_OPTIONS['trtol']}, "
+        f"chgtol {DETECTOR_OPTIONS['chgtol']:g}, at most {DETECTOR_OPTIONS['step'] * 1e12:.0f} ps "
+        f"(transistor run {bench.transistor_step() * 1e12:.1f} ps for the ring)",
+    ]
+    if hasattr(bench, "first_div"):
+        bench.notes.append(
+            f"# chain fit at FINE {bench.preset}: {bench.chain_frequency / 1e6:.2f} MHz after the "
+            f"first DIV edge at {bench.first_div * 1e9:.3f} ns, divider delay "
+            f"{bench.divider_delay * 1e12:.0f} ps, REF source to the pin "
+            f"{bench.ref_buffer * 1e12:.0f} ps and to the PFD's receiver "
+            f"{bench.ref_path * 1e12:.0f} ps, DIV receiver {bench.div_receiver * 1e12:.0f} ps")
+    bench.notes.append(
+        "# lock_error_ps, step_mismatch_pct: run settle, behavioural DCO and divider fitted at "
+        "this corner, transistor bias, cpbias, refdac, LDO and TDC, PI filter in Icarus, "
+        f"{cycles} reference cycles from {INITIAL_ERROR * 1e12:.0f} ps")
+    try:
+        settle_figures(bench, cycles, figures, failures)
+    except (BenchError, MeasureError) as error:
+        problems.append(f"settle run: {error}")
+    bench.notes.append(
+        "# count_ok, correction_sign_ok, transistor_error_ps, power_mw: run transistor, every "
+        "analog block as transistors, started in lock with REF leading by "
+        f"{TRANSISTOR_LEAD * 1e12:.0f} ps")
+    if not any(problem.startswith("transistor") for problem in problems):
         try:
-            if "transistor" in failures:
-                raise BenchError(failures["transistor"])
-            result = bench.transistor_result()
-            notes.append("# transistor run: " + ", ".join(
-                f"{label} {[int(value) for value in result[key]]}"
-                for label, key in (("DIV counts", "counts"), ("CODE", "code"), ("FINE", "fine"))))
-            for name in ("count_ok", "correction_sign_ok", "transistor_error_ps", "power_mw"):
-                figures[name] = result[name]
-        except (BenchError, measure.MeasureError) as error:
-            print(f"loop bench: transistor run failed: {error}", file=sys.stderr)
-    notes.append("# run minutes: " + ", ".join(f"{k} {v:.1f}" for k, v in bench.minutes.items()))
-    notes.append("# Icarus shim time reversals: " + ", ".join(
+            transistor_figures(bench, figures, failures)
+        except (BenchError, MeasureError) as error:
+            problems.append(f"transistor run: {error}")
+    bench.notes.append("# run minutes: " + ", ".join(
+        f"{k} {v:.1f}" for k, v in {**bench.blocks.minutes, **bench.minutes}.items()))
+    bench.notes.append("# Icarus shim time reversals: " + ", ".join(
         f"{k} {v}" for k, v in bench.reversals.items() if k in ("settle", "transistor")))
 
-    print("\n".join(notes))
+    print("\n".join(bench.notes))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    return 0 if len(figures) == 1 + 4 * (len(decks) > 1) else 1
+    for problem in problems:
+        print(f"loop bench: {problem}", file=sys.stderr)
+    expected = ("lock_error_ps", "step_mismatch_pct", "count_ok", "correction_sign_ok",
+                "transistor_error_ps", "power_mw")
+    if problems or any(name not in figures for name in expected):
+        return 1
+    if not (figures["count_ok"] and figures["correction_sign_ok"]):
+        print("loop bench: the transistor cycles miss their count or sign", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -9,25 +9,30 @@
 vdd VDD 0 $vdd
 vlogic VDDL 0 $vdd
 
-* reference through a logic buffer, leading the first DIV edge by the chosen offset
-vref REFs 0 PULSE(0 $vdd $ref_delay 50p 50p 9.95n 20n)
+* reference through a logic buffer, high from the start; its first rising edge leads the
+* first DIV edge at the PFD's receivers by the chosen offset
+vref REFs 0 PULSE($vdd 0 $ref_fall 50p 50p 9.95n 20n)
 xref REFs 0 0 VDDL VDDL REF sky130_fd_sc_hd__buf_2
 
-* static controls and codes
+* static controls and codes; PFD_CLR is asserted with SYNC and released long before the first edge
 ven ENs 0 $vdd
 vfast FASTs 0 0
 vdcoen DCO_ENs 0 $vdd
 vclken CLK_ENs 0 $vdd
+vclkrst CLK_RSTBs 0 $vdd
 vss SSs 0 $vdd
 vwin WINs 0 0
 vclr CLRs 0 $vdd
 $band
 $count
 vsync SYNCs 0 PWL(0 $vdd $sync_fall $vdd {$sync_fall + 100p} 0)
+vpfdclr PFD_CLRs 0 PWL(0 $vdd $sync_fall $vdd {$sync_fall + 100p} 0)
 xen ENs 0 0 VDDL VDDL EN sky130_fd_sc_hd__buf_2
 xfast FASTs 0 0 VDDL VDDL FAST sky130_fd_sc_hd__buf_2
 xdcoen DCO_ENs 0 0 VDDL VDDL DCO_EN sky130_fd_sc_hd__buf_2
 xclken CLK_ENs 0 0 VDDL VDDL CLK_EN sky130_fd_sc_hd__buf_2
+xclkrst CLK_RSTBs 0 0 VDDL VDDL CLK_RSTB sky130_fd_sc_hd__buf_2
+xpfdclr PFD_CLRs 0 0 VDDL VDDL PFD_CLR sky130_fd_sc_hd__buf_2
 xss SSs 0 0 VDDL VDDL SS sky130_fd_sc_hd__buf_2
 xwin WINs 0 0 VDDL VDDL WIN sky130_fd_sc_hd__buf_2
 xclr CLRs 0 0 VDDL VDDL CLR sky130_fd_sc_hd__buf_2
@@ -43,16 +48,17 @@ xn0 N0s 0 0 VDDL VDDL N0 sky130_fd_sc_hd__buf_2
 xsync SYNCs 0 0 VDDL VDDL SYNC sky130_fd_sc_hd__buf_2
 
 * the IP
-xtop VDD 0 EN FAST DCO_EN CLK_EN REF FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS SS SS
-+ BAND3 BAND2 BAND1 BAND0 N4 N3 N2 N1 N0 SYNC WIN CLR
+xtop VDD 0 EN FAST DCO_EN CLK_EN CLK_RSTB REF PFD_CLR
++ FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS SS SS BAND3 BAND2 BAND1 BAND0
++ N4 N3 N2 N1 N0 SYNC WIN CLR
 + CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EOC
 + COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
-+ DIV CLK_OUT analog_top
++ DIV CLK_OUT CLK_ACK analog_top
 
 * serializer input behind its wire
 Cw_CLK_OUT CLK_OUT 0 150f
 xload CLK_OUT 0 0 VDDL VDDL SERIAL sky130_fd_sc_hd__clkbuf_16
-* logic inputs on CODE, EOC, DIV and COUNT
+* logic inputs on CODE, EOC, DIV and CLK_ACK
 Cl_CODE6 CODE6 0 2f
 Cl_CODE5 CODE5 0 2f
 Cl_CODE4 CODE4 0 2f
@@ -62,6 +68,7 @@ Cl_CODE1 CODE1 0 2f
 Cl_CODE0 CODE0 0 2f
 Cl_EOC EOC 0 2f
 Cl_DIV DIV 0 2f
+Cl_CLK_ACK CLK_ACK 0 2f
 
 * PI filter: reset to the preset, held in load over the first REF edge
 vrstn RSTNs 0 PWL(0 $vdd 0.1n $vdd 0.15n 0 0.5n 0 0.55n $vdd)
@@ -70,13 +77,7 @@ venable ENABLEs 0 $vdd
 .model tologic adc_bridge in_low={$vdd/2} in_high={$vdd/2} rise_delay=1p fall_delay=1p
 .model toanalog dac_bridge out_low=0 out_high=$vdd out_undef={$vdd/2} input_load=1f
 + t_rise=50p t_fall=50p
-.model filter d_cosim simulation="ivlng" delay=1p
-+ sim_args=["$root/build/cosim/pi_filter.vvp" "+kp=$kp" "+ki=$ki" "+preset=$preset"]
-ain [REF RSTNs ENABLEs LOADs EOC CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0]
-+ [dref drstn denable dload deoc dc6 dc5 dc4 dc3 dc2 dc1 dc0] tologic
-afilter [dref drstn denable dload deoc dc6 dc5 dc4 dc3 dc2 dc1 dc0]
-+ [df6 df5 df4 df3 df2 df1 df0] filter
-aout [df6 df5 df4 df3 df2 df1 df0] [FINE6s FINE5s FINE4s FINE3s FINE2s FINE1s FINE0s] toanalog
+$logic
 xf6 FINE6s 0 0 VDDL VDDL FINE6 sky130_fd_sc_hd__buf_2
 xf5 FINE5s 0 0 VDDL VDDL FINE5 sky130_fd_sc_hd__buf_2
 xf4 FINE4s 0 0 VDDL VDDL FINE4 sky130_fd_sc_hd__buf_2
@@ -85,17 +86,19 @@ xf2 FINE2s 0 0 VDDL VDDL FINE2 sky130_fd_sc_hd__buf_2
 xf1 FINE1s 0 0 VDDL VDDL FINE1 sky130_fd_sc_hd__buf_2
 xf0 FINE0s 0 0 VDDL VDDL FINE0 sky130_fd_sc_hd__buf_2
 
-* in lock at the operating point: preset codes, regulated VREG, ring kicked off balance
-.ic $fine_ic v(xtop.VREG)=$vreg v(xtop.P1)=0 v(xtop.P2)=$vreg v(xtop.P3)=0
+* references preset, preset codes, ring at its switching point; SYNC falls once VREG has
+* settled, so the loop starts in lock
+.nodeset v(xtop.VREG)=$vreg
+.ic $ic
 
 .control
 set num_threads=1
-* XSPICE would cut trtol to 1 for every device; the bridges only pass REF, EOC and static
-* codes, so we keep the default of the all-transistor benches and let TMAX set the steps.
-set xtrtol=7
-save ref div xtop.ckv vdd#branch xtop.vreg eoc code6 code5 code4 code3 code2 code1 code0 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-tran $step $stop 0 $step
+* XSPICE sets trtol to 1 with a code model in the deck; it is set here as well, because the
+* detector's codes are only trusted with this truncation control and step limit.
+option trtol=$trtol chgtol=$chgtol
+save ref div xtop.ckv vdd#branch xtop.vreg xtop.ib_cp eoc code6 code5 code4 code3 code2 code1 code0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 xtop.xtdc.xpfd.refc xtop.xtdc.xpfd.divc
+tran 1p $stop 0 $step
 rusage all
-wrdata transistor.dat v(ref) v(div) v(xtop.ckv) i(vdd) v(xtop.vreg) v(eoc) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0)
+wrdata transistor.dat v(ref) v(div) v(xtop.ckv) i(vdd) v(xtop.vreg) v(xtop.ib_cp) v(eoc) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0) v(xtop.xtdc.xpfd.refc) v(xtop.xtdc.xpfd.divc)
 .endc
 .end

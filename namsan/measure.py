@@ -136,3 +136,44 @@ def trace_mismatch_pct(measured, model, cycles):
     if model[0] == 0:
         raise MeasureError("the model trace starts without a step")
     return float(100 * np.max(np.abs(measured - model)) / abs(model[0]))
+
+
+def falling_edges(time, value, level):
+    """Times where value falls through level, by linear interpolation."""
+    return rising_edges(time, -np.asarray(value, dtype=float), -level)
+
+
+def read_raw(path):
+    """Vectors of a real ngspice binary raw file, by lower-case name (the first is time)."""
+    try:
+        with open(path, "rb") as handle:
+            blob = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no binary section")
+    header = blob[:marker].decode("latin1").splitlines()
+    count = points = None
+    names = []
+    for index, line in enumerate(header):
+        if line.startswith("Flags:") and "complex" in line:
+            raise MeasureError(f"{path}: complex data")
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Variables:") and count:
+            names = [row.split()[1].lower() for row in header[index + 1:index + 1 + count]
+                     if len(row.split()) > 1]
+    if not count or not points or len(names) != count:
+        raise MeasureError(f"{path}: header incomplete")
+    data = np.frombuffer(blob[marker + 8:], dtype=np.float64)
+    if data.size < count * points:
+        raise MeasureError(f"{path}: {data.size} values for {count} x {points}")
+    data = data[:count * points].reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, column] for column, name in enumerate(names)}

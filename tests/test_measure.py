@@ -219,3 +219,52 @@ def test_trace_mismatch_looks_only_at_the_cycles_asked():
 def test_trace_mismatch_rejects_a_short_missing_or_garbled_trace(measured, model, cycles):
     with pytest.raises(measure.MeasureError):
         measure.trace_mismatch_pct(measured, model, cycles)
+
+
+def test_falling_edges_land_on_the_midpoint():
+    edges = np.array([3.0e-9, 23.0173e-9])
+    time, value = clock(edges, 40e-9)
+    found = measure.falling_edges(time, value, VDD / 2)
+    assert found == pytest.approx(edges + 10e-9, abs=0.1e-12)
+    assert measure.rising_edges(time, value, VDD / 2) == pytest.approx(edges, abs=0.1e-12)
+
+
+def write_raw(path, names, rows, points=None, flags="real"):
+    lines = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}",
+             "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    blob = ("\n".join(lines) + "\nBinary:\n").encode() + np.asarray(rows, dtype=np.float64).tobytes()
+    path.write_bytes(blob)
+
+
+def test_read_raw_returns_vectors_by_name(tmp_path):
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "V(ref)", "v(eoc)"], [[0.0, 0.1, 1.8], [1e-9, 0.9, 0.0], [2e-9, 1.7, 0.4]])
+    wave = measure.read_raw(str(path))
+    assert sorted(wave) == ["time", "v(eoc)", "v(ref)"]
+    assert wave["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    assert wave["v(ref)"] == pytest.approx([0.1, 0.9, 1.7])
+    assert wave["v(eoc)"] == pytest.approx([1.8, 0.0, 0.4])
+
+
+@pytest.mark.parametrize("rows, points, flags", [
+    ([[0.0, 1.0], [1e-9, 2.0]], 3, "real"),
+    ([[0.0, 1.0], [1e-9, np.nan]], None, "real"),
+    ([[1e-9, 1.0], [0.0, 2.0]], None, "real"),
+    ([[0.0, 1.0], [1e-9, 2.0]], None, "complex"),
+])
+def test_read_raw_rejects_short_garbled_or_complex_data(tmp_path, rows, points, flags):
+    path = tmp_path / "b.raw"
+    write_raw(path, ["time", "v(a)"], rows, points, flags)
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(path))
+
+
+def test_read_raw_rejects_text_and_missing_files(tmp_path):
+    path = tmp_path / "c.raw"
+    path.write_text("Title: test\nNo. Variables: 2\nValues:\n0 0.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(path))
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(tmp_path / "none.raw"))
