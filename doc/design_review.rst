@@ -5,7 +5,7 @@ The plan was reviewed once before any circuit was designed. The reviewers worked
 through it (headroom, range, stability and start-up at the worst corner, the logic's sequences and
 the budgets) and reported only faults they could show with a failing case. Each finding below is
 kept with its fix and with the test or run that covers it. A second reading of the plan added the
-case listed under "Later cases".
+cases listed under "Later cases", and a reading of the first closed loop added the second round.
 
 Findings
 --------
@@ -75,8 +75,10 @@ Findings
      - 3.5 fF units (0.45 pF binary array) plus 0.55 pF fixed on each top plate, reset to
        VCM <= 0.7 V.
      - tdc_step and tdc_span rows (bench tdc)
-     - open: the CDAC step gives t_res = 10.51 ps at tt (tdc_step met), but the detector's span and
-       gain mismatch rows are not met yet (bench tdc, schematic)
+     - met: each plate carries a 63-unit switched array of 3.49 fF units, a lift array and fixed
+       capacitance to about 1 pF. The plates are reset to ground and lifted to 0.53 V, inside the
+       pump's compliance (top plates peak at 1.20 V at ss). t_res is 12.39, 12.85 and 12.10 ps at
+       tt, ss and ff and the span 1.33 ns (bench tdc, schematic)
    * - R7
      - Mirror-gate filters below 100 kHz take about 8 us to settle to 5 %, against 2 us for
        bias_startup, so soft start would begin with IB_DAC 15 to 55 % low.
@@ -102,11 +104,13 @@ Findings
      - minor
      - Band step <= 0.9 r, jitter budget recomputed (7.2 ps), tuning path allowed 8 nV/sqrt(Hz).
      - band_overlap and fine_step rows (bench dco); jitter row
-     - open: the oscillator bench is being restructured to run within the time budget, so the
-       band_overlap and fine_step rows have no figure yet
+     - met for the rows that exist: band overlap 36.2, 23.3 and 43.5 % and fine step 0.932, 0.737
+       and 0.961 MHz at tt, ss and ff (bench dco, schematic). The jitter budget is not built yet.
 
 Later cases
 -----------
+
+These cases came from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -128,11 +132,160 @@ Later cases
      - A slow, monotonic recentring of FINE while LOCKED: a DAC window trim in steps small enough
        for the loop to track, and band steps with a preloaded integrator once the trim runs out,
        within VREF(127) <= 1.40 V. Ramps in both directions are to be tested.
-     - temperature ramp case of the logic bench around the model (planned)
-     - not built yet: the rule is written into the sequencer's description and the trim is on the
-       pending list (vref_recentre).
-       The case holds, and is worse than stated: with VREG held at 1.36 V in the top band, the
-       ring runs at 1.748 GHz at -40 C and 1.333 GHz at 125 C (bench divider at tt with the
-       temperature swept, schematic), a change of 27 % against a fine range of about 10 %. A
-       VREF trim within 1.40 V cannot absorb that, so the recentring must also step the band
-       while locked, one band at a time with the integrator preloaded by the band step.
+     - temperature_ramp case of the logic bench around the model fitted at ss and ff
+     - met: the logic recentres by band steps with the integrator preloaded (a quarter of the
+       step one REF edge ahead, the rest with BAND) and the step learned from the settled
+       integrator. Ramps of -40 to 125 C and back at ss (4 steps) and ff (10 steps) raise no LOL;
+       the worst error at a step is 38.8 LSB and every step is back within 4 LSB in 1.24 us at
+       worst (logic bench, RTL around the model fitted at ss and ff). The ring moves 27 % over the
+       range at a fixed VREG (bench divider at tt, temperature swept), so the band steps, not the
+       fine range, carry the drift.
+   * - L2
+     - The frequency loop ends with DIV lagging REF by 12 ns. REF at 40 ns sets UP, SYNC drops the
+       DIV edge due at 52 ns, and the PFD then reports a 19.8 ns lag every cycle and drives the loop
+       the wrong way.
+     - serious
+     - The PFD has a CLR input, asserted with SYNC and released between edges, so the first aligned
+       pair starts from the idle state. CLR never launches a conversion or changes CODE.
+     - sync_pfd case of the logic bench; CLR run of the detector
+     - met: the first pair after SYNC reads -29.5 LSB whether the PFD held UP or DN, and pfd_clr
+       falls 9.6 ns or more from any edge (logic bench); CLR with UP set and mid-conversion gives no
+       START and no EOC and keeps CODE (detector deck, schematic)
+   * - L3
+     - CODE was held only until START, about 0.5 ns after REF, while the logic's clock tree may
+       delay its REF edge by as much, so the sample could catch the next conversion.
+     - serious
+     - CODE is registered at EOC and held to the next EOC; EOC falls at the first decision of the
+       next conversion, at least 1 ns after REF.
+     - code_hold case of the logic bench; the flow's hold check with CODE's window (not built)
+     - met in the logic bench: FINE is identical over 1200 cycles with CODE changing 0.4 ns and 6 ns
+       after the later edge. The flow is not built yet.
+   * - L4
+     - A binary band search keeps a band whose centre lies below the target although the next band
+       is nearer, and that band cannot reach the target.
+     - serious
+     - The search ends with a count of the neighbouring band and the nearer count wins.
+     - reset_to_lock case of the logic bench (five targets across a band step at N = 18 to 22)
+     - met: 25 of 25 runs lock in 11.42 to 13.60 us (logic bench)
+   * - L5
+     - Clearing the enable drops the DCO, LDO and clock gate together, so the gate's last pulse is
+       cut and the next start leaks start-up clocks.
+     - serious
+     - A SHUTDOWN state closes the gate and waits for its ACK before the DCO, LDO and bias stop.
+       The DCO's enable is DCO_EN or ACK, and the gate is reset closed.
+     - disable_reset case of the logic bench; buffer bench shutdown sequence
+     - met: shutdown takes 0.22 us and the ring never stops with ACK high (logic bench); the buffer
+       bench's shutdown and restart keep glitch_free at 45.4, 46.0 and 44.3 % at tt, ss and ff
+       (schematic)
+
+Second round: after the first transistor loop
+---------------------------------------------
+
+The first closed loop was read as a designer reads it at a review: the detector's netlists and
+waveforms at tt and ss, the loop bench's code and the measurements' tests. These cases follow from
+that reading and from a review of the changes made for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - D1
+     - The detector's decisions were not resolved. With 400 ps steps allowed, ngspice crossed the
+       comparator's 25 ps race in 2 to 19 time points, and one netlist gave code 14 or 7 for the
+       same input depending on the step sequence.
+     - serious
+     - The comparator bench fixes the step setting that resolves a decision (the same sign and
+       decision time for a quarter LSB at step h and h/2, at three common modes), and every deck
+       that makes a detector code uses it.
+     - comparator bench (rows comparator_sign, comparator_step, comparator_step_time); tdc rows
+     - met at tt, ss and ff: no sign differs and decision times agree within 1.7 ps at h and h/2
+       with trtol 1, chgtol 3e-15 and TMAX 50 ps (comparator bench, schematic). TMAX 100 ps moved
+       the threshold by up to 1.5 mV.
+   * - D2
+     - Decisions were taken at the higher plate's level, 0.82 to 0.99 V for negative errors, where
+       the comparator's tail is in triode; at ss the NMOS pair had 0.22 V of gate drive and took up
+       to 13.5 ns. Wrong decisions repeated the previous one, because the output latch loaded the
+       latch nodes by its state.
+     - serious
+     - Sign first, then only the higher plate switches down; a PMOS pair for 0.45 to 0.9 V; equal
+       buffers between the latch and its outputs (return-to-zero); a timer that forces a late
+       decision.
+     - tdc_span and tdc_mismatch at every corner; comparator bench
+     - met at tt, ss and ff nominal: span 1.33 ns, mismatch 0.66, 0.68 and 0.52 % (bench tdc,
+       schematic); plates' common mode at each decision after the sign 0.46 to 0.86 V. At ss
+       1.71 V -40 C the 0.9 V cases are decided by the timer (doc/crossings.rst), which is open.
+   * - D3
+     - Conversion ended 13.2 ns after REF at tt and 18.5 ns at ss, so at ss the plates were still in
+       reset at the next edge.
+     - serious
+     - A custom self-timed SAR sequencer (301 MOSFETs against 588) and a faster comparator.
+     - tdc_step at ss; loop at ss
+     - partly met: every corner converts within the cycle (EOC 9.3, 12.1 and 7.3 ns after REF at
+       tt, ss and ff), but EOC at ss misses its 8 ns budget and the plates are free only 5 ns
+       before the next edge (bench tdc, schematic)
+   * - D4
+     - The detector bench's offsets stopped at +-0.68 ns, so it could not report a span above
+       1.36 ns.
+     - major
+     - Offsets at +-0.03 to 0.04 ns and beyond the design span at +-0.95 ns.
+     - tdc_span
+     - met: the +-0.95 ns points saturate at codes 0 and 127 as they should, and the linear span
+       is 1.33 ns (bench tdc)
+   * - D5
+     - The ten transistor cycles' count and correction sign were printed with no row, and the bench
+       passed when they were 0.
+     - serious
+     - Locked rows transistor_count and transistor_correction, and the bench exits non-zero when
+       either figure is 0.
+     - those rows at every corner
+     - met at tt and ff in hand runs of the loop bench; ss cannot reach 1.1 GHz on analog_top yet
+   * - P1
+     - At ss a band step is about 98 codes. BAND moved at once while the preload reached the ring
+       through the DAC and LDO poles, giving 1.2 to 1.8 ns of phase error and a loss of lock on
+       every step.
+     - serious
+     - The preload goes in ahead of BAND. With the fitted poles (8.4 ns at ss, 5.3 ns at ff rather
+       than the planned 24 ns) a whole cycle ahead was too early, so a quarter of the step leads by
+       one REF edge and the rest goes in with BAND.
+     - temperature_ramp case of the logic bench
+     - met: see L1
+   * - P2
+     - The counted band step carries a count or two of error on each of two counts, up to 6.9 MHz,
+       and later pairs are counted at the calibration temperature.
+     - serious
+     - Each step is learned from the settled integrator; loss of lock is masked for 100 cycles
+       after a step, while the filter runs with kp doubled and ki quadrupled; the model's ring has
+       its gain and temperature coefficient per band.
+     - temperature_ramp case of the logic bench at ss and ff
+     - met: see L1; the first step of a ramp, on the counted estimate, settles in 0.34 to 0.74 us
+   * - P3
+     - CI's budget of 360 core-minutes does not close with 20 detector samples of 2 minutes at three
+       corners, the loop at 25 minutes and the model at 10.
+     - serious
+     - A core-minute table kept from the last whole run; a detector sample of at most 1 minute.
+     - CI wall time in the README
+     - open: the loop bench takes about 70 minutes a corner and a detector sample 2.5 to 4 minutes
+       (hand runs), so CI is over its 45 minutes; listed as loop_cpu_time and ci_time
+   * - P4
+     - Halving the step fails on correct circuits: a code whose input lies within the two runs'
+       numerical difference of a threshold flips, and every later code of a closed loop follows.
+     - major
+     - Convergence is shown on the comparator alone, and closed-loop runs are compared as phase
+       traces against the model, never code by code.
+     - comparator bench; model_agreement
+     - met at tt and ff in hand runs: the settling run's time errors stay within 7.3 % (tt) and
+       12.9 % (ff) of the step from the model's trace (loop bench)
+   * - P5
+     - A clock-gate reset 0.1 ns into a 0.45 ns high phase at 1.1 GHz gave an 11 % pulse.
+     - serious
+     - RSTB clears only the synchroniser, and its second flop clears through the first while CK
+       runs (a delayed clear empties it once CK has stopped); the DCO's enable is held by ACK.
+     - buffer bench reset while running
+     - met: 45.4, 46.0 and 44.3 % at tt, ss and ff through resets in a high and a low phase (bench
+       buffer, schematic)

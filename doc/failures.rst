@@ -107,7 +107,7 @@ Tuning path
   filter resistor VREF carried 1 uV/sqrt(Hz) at 100 kHz. The DAC's mirror gate is RC-filtered (the
   filter is bypassed while SS is below 7), and soft start steers slices of the current instead of
   switching them, so the filtered gate is never disturbed.
-- The OTA's PMOS loads at |Vth| near 1 V put its mirror node below the input pair's source at
+- The OTA's PMOS loads with a threshold near 1 V put its mirror node below the input pair's source at
   VREF 1.35 V. The loads are lvt devices.
 - A pfet_01v8 pass device gave only 0.18 mA at 0.9 V of gate drive at ss -40 C. The pass device
   is an lvt PMOS.
@@ -149,12 +149,12 @@ Divider and output
   through the operating point and falls at 8 ns.
 - A placed EN edge whose breakpoint fell 1e-23 s from a time point stopped the buffer bench with
   "timestep too small". Placed edges are rounded to whole picoseconds.
-
 - The fcount bench released CLR at 6 ns, but at ss -40 C the ring's first edge came 3.5 ns after its
   enable and the counter's gate came out of the operating point open, so one pulse was counted after
   the clear. CLR is held to 10 ns and the bench fails if the gate is still open when CLR falls.
 - The fcount bench marked a missing COUNT bit with -1 and tested for "< 0", so a low bit 80 nV below
   ground read as missing. The marker is -9 V.
+
 Oscillator
 ----------
 
