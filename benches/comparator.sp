@@ -5,15 +5,16 @@ vdd vdd 0 {vdd}
 
 * comparator clock, 4 ns a case
 * The delay cell keeps the source's breakpoints well ahead of the race, as in the converter where
-* CLK comes from logic. The last stage copies the SAR's own CLKC driver (two 6 um PMOS in series,
-* 2 um NMOS and the drain of its second NMOS), so the CLK edge at the pin is the real one.
+* CLK comes from logic. The last stage copies the SAR's own CLKC driver with its enable on (two
+* 8 um PMOS in series, 3 um NMOS and the drain of its 1.5 um NMOS), so the CLK edge at the pin is
+* the real one.
 vclk clks 0 pulse({vdd} 0 1.2n 100p 100p 1.9n 4n)
 xclkd clks 0 0 vdd vdd clkd sky130_fd_sc_hd__clkdlybuf4s50_1
 xclkb clkd 0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_2
-xdrp1 drp clki vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdrp2 clk clki drp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdrn1 clk clki 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrn2 clk 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrp1 drp 0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrp2 clk clki drp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrn1 clk clki 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrn2 clk 0 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * plates
 * 1 pF each, set through transmission gates that open about 0.5 ns before CLK rises, so the
@@ -46,13 +47,18 @@ vn platen 0 pwl(0 {lo+q} 4n {lo+q} 4.05n {lo-q} 8n {lo-q} 8.05n {lo-q} 12n {lo-q
 
 xdut vdd 0 clk inp inn outp outn rdy comparator
 
-* load: the SAR's input inverters on OUTP, OUTN and RDY, and their wires
+* load: the SAR's input inverters on OUTP and OUTN, and on RDY its inverter, latch clock and
+* clock driver gates
 xlpp opb outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xlpn opb outp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlnp onb outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xlnn onb outn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlrp rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58
-xlrn rdyb rdy 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xlrp rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlrn rdyb rdy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xllp ltl rdy vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlln ltl rdy 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xlcp ckl rdy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlcn ckl rdy 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Cw_clk clk 0 4.5f
 Cw_drp drp 0 0.3f
 Cw_inp inp 0 15f
@@ -63,13 +69,16 @@ Cw_rdy rdy 0 9f
 Cw_opb opb 0 1f
 Cw_onb onb 0 1f
 Cw_rdyb rdyb 0 3f
+Cw_ltl ltl 0 6f
+* the copied clock driver's output carries a comparator clock pin and its wire
+Cckl ckl 0 30f
 
-* Step setting shown to resolve the race at tt, ss and ff: trap, trtol 1, chgtol 3e-15 and
-* TMAX 50 ps. With TMAX 100 ps the decision threshold found by bisection moved by up to 1.5 mV
-* at tt, while 50 ps agreed with trtol 0.1 and TMAX 5 ps within the 0.16 mV bisection step at
-* all three corners. The second pass repeats the 1/4 LSB cases with trtol 0.25 and TMAX 25 ps,
-* and every one must keep its sign and its time within 3 ps.
-.option method=trap
+* Step setting: the first pass (h) runs exactly the setting of every deck that makes a detector code,
+* trap with trtol 0.5, chgtol 3e-15 and TMAX 200 ps. The second pass (h/2) divides trtol by 4,
+* which halves a trapezoidal step wherever truncation sets it, and halves TMAX. Every 1/4 LSB
+* case must keep its sign and its time within 3 ps. With trtol 1 and TMAX 50 ps the times moved
+* by 4 to 5 ps at ss.
+.option method=trap klu
 .control
 set num_threads=1
 save vdd clk rdy outp outn
@@ -84,12 +93,12 @@ let period = 4n
 let pass = 0
 while pass lt 2
   if pass eq 0
-    option trtol=1 chgtol=3e-15
-    tran 1p 64n 0 50p
+    option trtol=0.5 chgtol=3e-15
+    tran 1p 64n 0 200p
     let m = n
   else
-    option trtol=0.25 chgtol=3e-15
-    tran 1p 32n 0 25p
+    option trtol=0.125 chgtol=3e-15
+    tran 1p 32n 0 100p
     let m = nq
   end
   let half = v(vdd)[0]/2

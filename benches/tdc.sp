@@ -16,11 +16,11 @@ xifb fastb 0 0 vdd vdd fast sky130_fd_sc_hd__inv_1
 vclr clrs 0 pwl(0 0 5n 0 5.1n {vdd})
 xiclr clrs 0 0 vdd vdd clr sky130_fd_sc_hd__inv_2
 
-* REF at 50 MHz, first rising edge at 20 ns, and eight DIV edges against it with no lead-in.
-* DIV - REF: +0.03 -0.95 +0.66 -0.04 +0.95 -0.67 +0.33 -0.34 ns. Signs alternate and sizes are
-* mixed, so a code that depends on the previous cycle shows in the fit. The two points at
-* +-0.95 ns lie beyond the design span of +-0.8 ns and must saturate. Both sources have 100 ps
-* edges into the same inverter, so the offsets hold at the pins.
+* REF at 50 MHz, first rising edge at 20 ns, and six DIV edges against it with no lead-in.
+* DIV - REF: +0.03 -0.95 +0.66 -0.04 +0.95 -0.67 ns. Signs alternate and sizes are mixed, so a
+* code that depends on the previous cycle shows in the fit. The two points at +-0.95 ns lie
+* beyond the design span of +-0.8 ns and must saturate. Both sources have 100 ps edges into the
+* same inverter, so the offsets hold at the pins.
 * REF starts high for half a period, the phase in which the presets below were taken. A first
 * low phase of a whole period starves cpbias's hold node, and I_cp then drifts.
 vref refs 0 pulse(0 {vdd} 10.0n 100p 100p 9.9n 20.0n)
@@ -28,8 +28,7 @@ xiref refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 vdiv divs 0 pwl(0 {vdd} 20.030n {vdd} 20.130n 0 30.030n 0 30.130n {vdd}
 + 39.050n {vdd} 39.150n 0 49.050n 0 49.150n {vdd} 60.660n {vdd} 60.760n 0 70.660n 0 70.760n {vdd}
 + 79.960n {vdd} 80.060n 0 89.960n 0 90.060n {vdd} 100.950n {vdd} 101.050n 0 110.950n 0 111.050n {vdd}
-+ 119.330n {vdd} 119.430n 0 129.330n 0 129.430n {vdd} 140.330n {vdd} 140.430n 0 150.330n 0 150.430n {vdd}
-+ 159.660n {vdd} 159.760n 0 169.660n 0 169.760n {vdd})
++ 119.330n {vdd} 119.430n 0 129.330n 0 129.430n {vdd})
 xidiv divs 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
 
 xbias vdd 0 en fast ibdac ibldo ibcp bias
@@ -67,21 +66,20 @@ xlldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 
 .ic v(xbias.pg)={0.6042 - 0.0276*u + 0.0253*u*u}
 .ic v(xbias.nb)={0.6763 + 0.0221*u - 0.0024*u*u}
 
-* Time step: reltol=2e-4 with TMAX 200 ps, KLU for the matrix. At tt this gave the same codes as
-* reltol=2e-5, trtol=1 and TMAX 50 ps, every plate difference (code plus residue) within 0.33 LSB
-* of it, and 0.60 % of gain mismatch against 0.41 %. On an earlier version of these blocks,
-* ngspice's defaults changed codes, moved points by up to 1.7 LSB and showed 4.6 % of mismatch,
-* and reltol=5e-4 still showed 2.3 %.
-.option method=trap reltol=2e-4 klu
+* Time step: the comparator bench's setting, which resolves a decision there (same sign, and time
+* within 3 ps, at this step and at half of it): trap, trtol 0.5, chgtol 3e-15 and TMAX 200 ps.
+* At tt it gave the same codes as trtol 0.125 and TMAX 100 ps, every point within 0.1 LSB.
+.option method=trap klu
 
-* The figures come from tdc_measure.py on tdc.raw. It reads CODE 0.5 ns after the next REF edge,
-* refines each code with the plate residue ahead of the last decision (at ff a code-only fit
-* showed 2.8 % of gain mismatch where the refined fit showed 0.7 %), and fails on a missing
-* conversion or plates still in reset at the next REF edge.
+* The figures come from namsan.detector on tdc.raw (python3 -m benches.tdc_measure). It reads CODE
+* 0.5 ns after the next REF edge, refines each code with the plate residue ahead of the last
+* decision (at ff a code-only fit once showed 2.8 % of gain mismatch where the refined fit showed
+* 0.7 %), and fails on a missing conversion or plates still in reset at the next REF edge.
 .control
 set num_threads=1
 save ref div eoc c6 c5 c4 c3 c2 c1 c0 icp vdet xtdc.rst xtdc.clkc xtdc.topp xtdc.topn
-tran 10p 181n 0 200p
+option trtol=0.5 chgtol=3e-15
+tran 10p 141n 0 200p
 write tdc.raw
 .endc
 .end

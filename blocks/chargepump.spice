@@ -24,12 +24,25 @@ xsd SD GD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd
 * matches xsu
 
 * switch drive; RST steers both sources away while the CDAC is reset
-xinr RST VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_1
-xgu UP RSTB VSS VSS VDD VDD GSU sky130_fd_sc_hd__nand2_2
-xgd DN RSTB VSS VSS VDD VDD GSD sky130_fd_sc_hd__nand2_2
-xhu UPB RST VSS VSS VDD VDD HSU sky130_fd_sc_hd__nor2_2
-* _2: HSU drives the dump switch and the dummy
-xhd DNB RST VSS VSS VDD VDD HSD sky130_fd_sc_hd__nor2_2
+* Hand-written gates of the kit's inv_1, nand2_2 and nor2_2 sizes, one device a function.
+xrbn RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xrbp RSTB RST VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgu1 GSU UP GU1 VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xgu2 GU1 RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xgu3 GSU UP VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgu4 GSU RSTB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgd1 GSD DN GD1 VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xgd2 GD1 RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xgd3 GSD DN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgd4 GSD RSTB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhu1 HSU UPB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xhu2 HSU RST VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xhu3 HU1 UPB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhu4 HSU RST HU1 VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhd1 HSD DNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xhd2 HSD RST VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xhd3 HD1 DNB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhd4 HSD RST HD1 VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Steering pairs. Each source conducts all the time, into its plate or into its own dump
 * diode. A source that was switched off sat in triode with its drain at VDD, and closing the
@@ -63,4 +76,8 @@ Cw_GSU GSU VSS 3f
 Cw_GSD GSD VSS 3f
 Cw_HSU HSU VSS 6f
 Cw_HSD HSD VSS 6f
+Cw_GU1 GU1 VSS 0.3f
+Cw_GD1 GD1 VSS 0.3f
+Cw_HU1 HU1 VSS 0.3f
+Cw_HD1 HD1 VSS 0.3f
 .ends chargepump

@@ -37,12 +37,14 @@ xlnn XN XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 
 * matches xlnp
 
 * reset
-xrxp XP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* clears a latch node in about 20 ps
-xrxn XN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrdp DP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrxp XP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The winning node drains DP and the tail through the latch PMOS and the pair, so its reset
+* moves far more than its own 40 fF. 2 um here and 1.5 um on DP and DN take the reset from
+* 0.64 to 0.40 ns at ss and cost about 7 ps of decision.
+xrxn XN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdp DP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58
 * DP and DN are cleared as well, so the last decision leaves no charge behind
-xrdn DN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrdn DN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58
 
 * forced decision
 xfp XP FORCEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,11 +54,11 @@ xfn XN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * dummy, keeps XP and XN loaded alike
 
 * buffers
-xbpn XPB XP VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* The losing node rises to about 0.75 V before it falls back. With equal widths the threshold
-* still sits above that, and the losing buffer dips by less than 0.1 V.
+xbpn XPB XP VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58
+* The losing node rises to about 0.75 V before it falls back. The threshold still sits above
+* that, and the losing buffer dips by less than 0.1 V. 3.5 um for the RDY pull-up below.
 xbpp XPB XP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xbnn XNB XN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbnn XNB XN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58
 xbnp XNB XN VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * outputs
@@ -68,34 +70,36 @@ xonn OUTN XNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.
 xonp OUTN XNB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ready
-xrpa RDY XPB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrpb RDY XNB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrna RDY XPB RA VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Two mirrored stacks, so XPB and XNB each see one top and one bottom device. Only precharge
-* uses the pull-down.
-xrnb RA XNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrnc RDY XNB RB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrnd RB XPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* timer clock
-* A separate small buffer keeps the timer's six inputs off the CLK pin.
-xtbn CLKTB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtbp CLKTB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xtn CLKT CLKTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp CLKT CLKTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpa RDY XPB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* RDY carries the SAR's inverter, latch clock and clock driver, about 40 fF
+xrpb RDY XNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrna RDY XPB RA VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58
+* Two mirrored stacks, so XPB and XNB each see one top and one bottom device. Only the reset
+* uses the pull-down, and the SAR starts its next bit from that edge.
+xrnb RA XNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58
+xrnc RDY XNB RB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58
+xrnd RB XPB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58
 
 * timer
-* Each stage ANDs its delayed copy with CLKT, so the whole chain clears within one s15 delay
-* of CLK falling. FORCEB falls about 1.2 ns after CLK at ss and 0.66 ns at ff, and CLK must
-* stay low for at least 0.3 ns (ss) or the next timeout comes early.
-xd1 CLKT VSS VSS VDD VDD D1 sky130_fd_sc_hd__clkdlybuf4s15_1
-xa1 D1 CLKT VSS VSS VDD VDD A1 sky130_fd_sc_hd__and2_1
-xd2 A1 VSS VSS VDD VDD D2 sky130_fd_sc_hd__clkdlybuf4s15_1
-xa2 D2 CLKT VSS VSS VDD VDD A2 sky130_fd_sc_hd__and2_1
-xd3 A2 VSS VSS VDD VDD D3 sky130_fd_sc_hd__clkdlybuf4s15_1
-xa3 D3 CLKT VSS VSS VDD VDD A3 sky130_fd_sc_hd__and2_1
-xd4 A3 VSS VSS VDD VDD D4 sky130_fd_sc_hd__clkdlybuf4s15_1
-xa4 D4 CLKT VSS VSS VDD VDD FORCEB sky130_fd_sc_hd__nand2_1
+* R is held low while CLK is low and charged by a weak PMOS while it is high. FORCEB falls when R
+* passes the first inverter's threshold, about 1.1 ns after CLK at ss and 0.6 ns at ff, and R is
+* cleared within two gates of CLK falling.
+xtbn CLKTB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* its own small clock inverter keeps the ramp off CLKB and the decision
+xtbp CLKTB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtr R CLKTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* clears R in about 30 ps
+xtc R CLKTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the ramp current; L sets the timeout
+xtk VSS R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate capacitance of the ramp, about 9 fF
+xf1n F1 R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* three minimum inverters square the ramp
+xf1p F1 R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xf2n F2 F1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf2p F2 F1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xf3n FORCEB F2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf3p FORCEB F2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * wire load
 Cw_CLKB CLKB VSS 3f
@@ -109,13 +113,8 @@ Cw_XNB XNB VSS 1.5f
 Cw_RA RA VSS 0.3f
 Cw_RB RB VSS 0.3f
 Cw_FORCEB FORCEB VSS 1.5f
-Cw_CLKTB CLKTB VSS 0.3f
-Cw_CLKT CLKT VSS 1.5f
-Cw_D1 D1 VSS 0.75f
-Cw_A1 A1 VSS 0.75f
-Cw_D2 D2 VSS 0.75f
-Cw_A2 A2 VSS 0.75f
-Cw_D3 D3 VSS 0.75f
-Cw_A3 A3 VSS 0.75f
-Cw_D4 D4 VSS 0.75f
+Cw_CLKTB CLKTB VSS 0.75f
+Cw_R R VSS 0.75f
+Cw_F1 F1 VSS 0.75f
+Cw_F2 F2 VSS 0.75f
 .ends comparator

@@ -11,7 +11,8 @@ import numpy as np
 
 from namsan import measure
 from namsan.fit import PASS_SETTLE, BlockFit, ring_fit, ring_threshold
-from namsan.harness import ROOT, BenchError, Harness
+from namsan.harness import (DETECTOR_CHGTOL, DETECTOR_TMAX, DETECTOR_TRTOL, ROOT, BenchError,
+                            Harness)
 from namsan.measure import MeasureError
 from namsan.model import (BANDS, CODES, COUNT_CYCLES, FINE_MID, GAIN_BITS, SS_FULL,
                           STEPS_PER_REF, TRIM_CODES, Band, Loop, ModelError, ParameterError,
@@ -37,10 +38,8 @@ SETTLED_PP = 10e-12
 SETTLE_MARGIN = 10
 SETTLE_MOST = 150
 
-# Every run that yields a detector code uses the comparator bench's step setting: trtol 1 with
-# chgtol 3e-15 and at most 50 ps gave the same decision sign and time as trtol 0.25 and 25 ps
-# at +-1/4 LSB. The truncation control, not the step limit, shortens the step through the race.
-DETECTOR_OPTIONS = dict(trtol=1, chgtol=3e-15, step=50e-12)
+# Every run that yields a detector code uses the comparator bench's step setting
+DETECTOR_OPTIONS = dict(trtol=DETECTOR_TRTOL, chgtol=DETECTOR_CHGTOL, step=DETECTOR_TMAX)
 # The chain fit makes no code (the detector is held clear), so it keeps the simulator's own
 # truncation control. The ring needs 50 points a cycle in the all-transistor runs.
 CHAIN_OPTIONS = dict(trtol=7, chgtol=1e-14)

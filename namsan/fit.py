@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from namsan import measure
-from namsan.harness import ROOT, BenchError, Harness
+from namsan.harness import (DETECTOR_CHGTOL, DETECTOR_TMAX, DETECTOR_TRTOL, ROOT, BenchError,
+                            Harness)
 from namsan.measure import MeasureError
 from namsan.model import (BANDS, CODES, FINE_MID, HALF_POWER_DB, SS_FULL, TRIM_CODES, Band,
                           ParameterError, Parameters)
@@ -67,9 +68,6 @@ PLATEAU_FLAT = 0.05
 DETECTOR_LEAD = 1
 DETECTOR_OFFSETS = (0.05e-9, -0.4e-9, 0.4e-9, -0.05e-9)
 DETECTOR_FIRST_EDGE = 20e-9
-# The comparator bench's step setting (trtol 1, chgtol 3e-15, steps of at most 50 ps), which
-# that bench checks against half of each for the decision's sign and time at +-1/4 LSB
-DETECTOR_STEP = 50e-12
 DETECTOR_READ = 19.5e-9
 DETECTOR_NODES = ["ref", "div", "eoc"] + [f"c{bit}" for bit in reversed(range(7))]
 TDC_PORTS = "VDD VSS REF_IN DIV CLR IB_CP CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EOC"
@@ -424,7 +422,8 @@ class BlockFit(Harness):
         stop = DETECTOR_FIRST_EDGE + len(offsets) * T_REF + 1e-9
         self.clear(f"{name}.dat")
         return self.deck(name, "detector.sp", tdc=str(self.tdc_include()), run=name,
-                         div=" ".join(points), stop=f"{stop:.5e}", step=f"{DETECTOR_STEP:.3e}",
+                         div=" ".join(points), stop=f"{stop:.5e}", step=f"{DETECTOR_TMAX:.3e}",
+                         trtol=f"{DETECTOR_TRTOL:g}", chgtol=f"{DETECTOR_CHGTOL:g}",
                          nodes=" ".join(DETECTOR_NODES))
 
     def read_conversions(self, name, count):

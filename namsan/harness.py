@@ -14,6 +14,14 @@ FATAL = (r"^(Error{allowed}|ERROR|.*[Ff]atal|.*simulation\(s\) aborted|.*[Tt]ime
          r".*$")
 
 
+# Time step of every run that makes a detector code. The comparator bench shows that these give
+# the same decision sign, and a decision time within 3 ps, as a quarter of trtol and half the step
+# at +-1/4 LSB; the truncation control, not the step limit, shortens the step through the race.
+DETECTOR_TRTOL = 0.5
+DETECTOR_CHGTOL = 3e-15
+DETECTOR_TMAX = 200e-12
+
+
 class BenchError(RuntimeError):
     pass
 

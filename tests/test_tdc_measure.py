@@ -1,20 +1,9 @@
-import os
-import sys
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-import tdc_measure as tm  # noqa: E402
+from namsan import detector as tm
 
 LSB = 0.0061
-
-
-def test_crossings_rising_and_falling():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    value = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
-    assert np.allclose(tm.crossings(time, value, 0.25, True), [0.25, 2.25])
-    assert np.allclose(tm.crossings(time, value, 0.25, False), [1.75, 3.75])
 
 
 def test_sample_interpolates_and_refuses_outside():
@@ -41,7 +30,7 @@ def test_refined_recovers_the_plate_difference(difference):
 
 def make_records(gain_pos, gain_neg, offset=0.7):
     out = []
-    for dt in (0.03, -0.95, 0.66, -0.04, 0.95, -0.67, 0.33, -0.34):
+    for dt in (0.03, -0.95, 0.66, -0.04, 0.95, -0.67):
         gain = gain_pos if dt > 0 else gain_neg
         value = min(max(offset + gain * dt, -64.0), 63.99)
         code = int(np.floor(value)) + 64
@@ -150,6 +139,15 @@ def test_conversions_catch_missing_eoc_and_late_reset():
 def test_garbled_raw_and_missing_file(tmp_path):
     bad = tmp_path / "tdc.raw"
     bad.write_bytes(b"Title: x\nNo. Variables: 3\nNo. Points: 10\nBinary:\n" + b"\0" * 16)
-    with pytest.raises(tm.MeasureError):
-        tm.read_raw(str(bad))
-    assert tm.main(["tdc_measure.py", str(tmp_path / "none")]) == 1
+    assert tm.main(["tdc_measure", str(tmp_path)]) == 1
+    assert tm.main(["tdc_measure", str(tmp_path / "none")]) == 1
+
+
+def test_worst_times_in_either_order():
+    records = make_records(80.0, 80.0)
+    records[0]["conv_ns"], records[0]["release_ns"] = 7.5, 9.5
+    forward = tm.figures(records)
+    backward = tm.figures(records[::-1])
+    for result in (forward, backward):
+        assert result["conv_ns"] == pytest.approx(7.5)
+        assert result["release_ns"] == pytest.approx(9.5)

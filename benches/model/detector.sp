@@ -46,10 +46,11 @@ xlldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 
 .ic v(xbias.pg)={0.6042 - 0.0276*u + 0.0253*u*u}
 .ic v(xbias.nb)={0.6763 + 0.0221*u - 0.0024*u*u}
 
-.option method=trap
+* the comparator bench's step setting
+.option method=trap klu
 .control
 set num_threads=1
-option trtol=1 chgtol=3e-15
+option trtol=$trtol chgtol=$chgtol
 save $nodes
 tran 1p $stop 0 $step
 wrdata $run.dat $nodes
