@@ -100,6 +100,34 @@ Detector
   copies, so the pair's mismatch sigma was 2.37 %. Each source is one 100 um device of ten fingers
   (0.85 % sigma on five samples).
 
+- The first hand-built PFD made its reset from START through a NOR, which took 316 ps at tt and
+  440 ps at ss. The reset is NAND(RN, CLRB) directly, with 0.6 um NAND NMOS setting the delay.
+- The comparator's ramp timer hung on its clock inverter added about 6 fF and 7 to 10 ps of
+  decision time. It has its own minimum clock inverter.
+- Both ramp capacitors were first written with the gate on VSS and the drain on the node, so they
+  did nothing. The gate is on the node.
+- With the long device below the switch in the plate-reset ramp, charge sharing pulled the ramp
+  node half way down at once, RST lasted 0.3 ns and the plates kept 20 mV of the last code. The long
+  device (L 3 um) sits above the switch, and RST lasts 1.2 ns at tt and 1.8 ns at ss.
+- Once the SAR's clock no longer waited for RDYS, its stop through DONE0 came too late and a runt
+  clock began; with the extra load on XP0 the precharge inside the short START pulse did not finish
+  and the second conversion hung. XP0 and XN0 now feed the GOB NAND, with a 0.84 um precharge on
+  bit 0.
+- The faster EOC shortened the code register's write window to about 0.1 ns and CODE stuck at 127
+  or 66. The GB NAND and the G driver are larger.
+- Without RDYS in the clock path the plates still moved 2 to 6 mV at the next clock and the LSB
+  read 8 % high. The RDYB and RDYS gates, the plate drivers and the stack devices are larger.
+- The comparator's reset was slow because the winning latch node drains DP and the tail through
+  the latch PMOS and the pair. Its resets are 2 um (XP, XN) and 1.5 um (DP, DN, RDY stacks), and the
+  reset takes 0.40 ns at ss instead of 0.645 ns for about 7 ps of decision time.
+- The comparator bench loaded RDY with one inverter instead of the SAR's inverter, latch clock and
+  clock driver, and read decisions about 40 ps fast. It copies the SAR's load.
+- trtol 1 had resolved decisions only because the kit delay cells' internal edges forced small
+  steps through the race. With the smooth ramp timer, trtol 0.5 is needed (TMAX 200 ps).
+- One ss mismatch sample lost a decision: it arrived before the next slice's enable (up to
+  0.58 ns through LT, LB and L), the late capture shifted the rest and an eighth clock followed.
+  The enable chain's devices are larger.
+
 Tuning path
 -----------
 
@@ -275,7 +303,7 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
      - Best figure
      - Attempts
    * - tdc_span
-     - 1.33 ns at tt, ss and ff (met at nominal)
+     - 1.33 ns at tt, ss and ff (met)
      - 1: token and decision-latch fixes, plates reset fully, 0.95 ns. 2: faster bit-6 path and
        wider drivers, lvt pump switches, VCM at VDD/4, 0.80 ns (monotonic but the negative side at
        half gain). 3: steered pump currents remove the gate kick, 1.18 ns; the cause left was the
@@ -283,14 +311,15 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
        ground, PMOS-pair comparator, resolved time step, 1.33 ns (the outermost linear points at
        +-0.66 ns; the bench's +-0.95 ns points saturate as they should).
    * - tdc_mismatch
-     - 0.66 % at tt, 0.68 % at ss, 0.52 % at ff nominal; five tt samples give -1.44 to +3.68 %
+     - 20 samples: -2.12 to +3.64 % at tt, -2.75 to +3.32 % at ss (mean +-3 sigma)
      - The first three attempts gave 9.2 %, 35.7 % and 15.7 % at nominal, from unresolved
-       decisions. Attempt 4 (as for tdc_span, and single-device pump sources) meets it at nominal;
-       the 20 samples a corner are the configuration's own run.
+       decisions. Attempt 4 (as for tdc_span, and single-device pump sources) meets it at nominal
+       and on 20 samples at tt and ss (hand runs of the bench); ff's 20 samples are the
+       configuration's own run.
    * - tdc_step
-     - 12.39 ps at tt, 12.85 at ss, 12.10 at ff (met)
+     - 11.88 ps at tt, 12.2 at ss, 11.81 at ff (met)
      - Met at tt and ff after attempt 3, the ss run aborted on a conversion that overran the cycle.
-       Attempt 4 converts at every corner (EOC 12.1 ns after REF at ss).
+       Attempt 4 converts at every corner, with EOC 7.83 ns after REF at ss.
    * - fine_step
      - 0.932 MHz at tt, 0.961 MHz at ff (met)
      - 1: DAC window narrowed from 98 to 80 mV; ff still missed by 2 % at the DAC's widest steps in
