@@ -25,11 +25,17 @@ SAMPLES ?= 0
 bench: cosim
 	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
-# pytest, then the whole sign-off; SIGNOFF OPEN passes, FAIL and ERROR fail
+# pytest beside the whole sign-off; a pytest failure fails, and so do SIGNOFF FAIL and ERROR,
+# while SIGNOFF OPEN passes. pytest takes one core for about three minutes, so it runs while the
+# sign-off's first benches do.
 test: cosim
-	$(PYTHON) -m pytest -q tests
+	mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run $(SIGNOFF_CONFIG); status=$$?; \
-	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+	wait $$tests; tested=$$?; \
+	echo "---- pytest ----"; cat build/pytest.log; \
+	echo "---- signoff/pending ----"; cat signoff/pending; \
+	if [ $$tested -ne 0 ]; then echo "pytest failed"; exit 1; fi; exit $$status
 
 # detector bench with its 20 mismatch samples at one corner
 tdc: cosim

@@ -1,9 +1,7 @@
 * buffer: clock gate and output buffer through enable, disable, reset and shutdown at assorted CK phases
-* Edges after the first pass are placed from CK edges measured in that pass (see .control).
-.param e1=25n e2=40n e3=200n e4=210n e5=220n e6=230n e7=240n e8=250n e9=260n e10=270n
-+ e11=280n e12=290n e13=300n e14=310n e15=320n e16=330n e17=340n e18=350n e19=360n
-+ r0=4n r1=12n r2=16n r3=400n r4=410n r5=420n r6=430n r7=440n r8=450n
-+ d1=2n d2=500n d3=510n d4=520n d5=530n
+* Edges after tplace are placed from CK edges measured before it, while the transient is stopped
+* (see .control). Until then the sources follow these values.
+.param e1=7n e2=22n d1=1n r0=3n r1=4n r2=5.5n
 
 * supplies: the clock gate and output buffer have their own so that their power can be read
 vdd VDD 0 {vdd}
@@ -26,25 +24,18 @@ rreg VREGS VREG 1
 creg VREG 0 50p
 
 * ring, started after the operating point, enabled by DCO_EN or ACK as in the analog top
-vdcoen DCOENI 0 pwl(0 0 {d1} 0 {d1+100p} {vdd} {d2} {vdd} {d2+100p} 0 {d3} 0 {d3+100p} {vdd}
-+ {d4} {vdd} {d4+100p} 0 {d5} 0 {d5+100p} {vdd})
+vdcoen DCOENI 0 pwl(0 0 {d1} 0 {d1+100p} {vdd})
 xdcoen DCOENI 0 0 VDD VDD DCO_EN sky130_fd_sc_hd__buf_1
 xringen DCO_EN ACK 0 0 VDD VDD RING_EN sky130_fd_sc_hd__or2_2
 xdco VREG 0 HI HI HI HI RING_EN P1 P2 P3 dco
 xls VREG VDD 0 P1 P2 CKV CKVB lvlshift
 
 * EN toggled asynchronously: enable at e1, then disable and enable in turn
-ven ENI 0 pwl(0 0 {e1} 0 {e1+100p} {vdd} {e2} {vdd} {e2+100p} 0 {e3} 0 {e3+100p} {vdd}
-+ {e4} {vdd} {e4+100p} 0 {e5} 0 {e5+100p} {vdd} {e6} {vdd} {e6+100p} 0 {e7} 0 {e7+100p} {vdd}
-+ {e8} {vdd} {e8+100p} 0 {e9} 0 {e9+100p} {vdd} {e10} {vdd} {e10+100p} 0 {e11} 0 {e11+100p} {vdd}
-+ {e12} {vdd} {e12+100p} 0 {e13} 0 {e13+100p} {vdd} {e14} {vdd} {e14+100p} 0 {e15} 0 {e15+100p} {vdd}
-+ {e16} {vdd} {e16+100p} 0 {e17} 0 {e17+100p} {vdd} {e18} {vdd} {e18+100p} 0 {e19} 0 {e19+100p} {vdd})
+ven ENI 0 pwl(0 0 {e1} 0 {e1+100p} {vdd} {e2} {vdd} {e2+100p} 0)
 xben ENI 0 0 VDD VDD EN sky130_fd_sc_hd__buf_1
 
 * RSTB low through the operating point and the ring start, then pulsed low
-vrst RSTI 0 pwl(0 0 {r0} 0 {r0+100p} {vdd} {r1} {vdd} {r1+100p} 0 {r2} 0 {r2+100p} {vdd}
-+ {r3} {vdd} {r3+100p} 0 {r4} 0 {r4+100p} {vdd} {r5} {vdd} {r5+100p} 0 {r6} 0 {r6+100p} {vdd}
-+ {r7} {vdd} {r7+100p} 0 {r8} 0 {r8+100p} {vdd})
+vrst RSTI 0 pwl(0 0 {r0} 0 {r0+100p} {vdd} {r1} {vdd} {r1+100p} 0 {r2} 0 {r2+100p} {vdd})
 xbrst RSTI 0 0 VDD VDD RSTB sky130_fd_sc_hd__buf_1
 
 * DUT
@@ -62,7 +53,7 @@ Cser SERO 0 100f
 * flops would triple the run time.
 * SYNC is high through the operating point, because the divider's TSPC stages float on a stopped
 * clock otherwise and the operating point then needs ngspice's transient fallback.
-vsync SYNCI 0 pwl(0 {vdd} 8n {vdd} 8.1n 0)
+vsync SYNCI 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
 xbsync SYNCI 0 0 VDD VDD SYNC sky130_fd_sc_hd__buf_1
 xdiv VDD 0 CKV HI LO HI HI LO SYNC DIV divider
 Cw_DIV DIV 0 45f
@@ -84,31 +75,39 @@ Cw_RING_EN RING_EN 0 15f
 .option klu
 .control
 set num_threads=1
+save v(VDD) v(CKV) v(EN) v(RSTB) v(CLK_OUT) v(DCO_EN) v(ACK) i(vgate)
 
-
-* first pass: CK period, phase and high time, and the EN and RSTB buffer delays
-* Both passes take 9 ps steps (50 a cycle up to 2.2 GHz), so that CK keeps its phase from one
-* pass to the next.
-tran 9p 47n
+* lead-in: CK period, phase and high time, and the EN and RSTB buffer delays
+* The run stops at tplace, the later edges are placed from what it has seen, and it resumes, so CK
+* keeps its phase exactly. Altered PWL corners get no breakpoints, which moves a buffered edge by
+* well under 1 ps at 9 ps steps.
+let tplace = 25n
+stop when time > $&tplace
+tran 9p 1u
 let vsup = v(VDD)[0]
 let vh = vsup / 2
-let e1 = 25n
-let e2 = 40n
-let r1 = 12n
+let vlo = 0.1 * vsup
+let vhi = 0.9 * vsup
+let e1 = 7n
+let e2 = 22n
+let r0 = 3n
+let r1 = 4n
+let r2 = 5.5n
+let d1 = 1n
 let ca = -1
 let cb = -1
 let cfa = -1
 let ter = -1
 let tef = -1
 let trf = -1
-meas tran ca when v(CKV)=vh rise=1 from=15n
-meas tran cb when v(CKV)=vh rise=21 from=15n
+meas tran ca when v(CKV)=vh rise=1 from=5.5n
+meas tran cb when v(CKV)=vh rise=21 from=5.5n
 meas tran cfa when v(CKV)=vh fall=1 from=$&ca
-meas tran ter when v(EN)=vh rise=1 from=20n
-meas tran tef when v(EN)=vh fall=1 from=35n
-meas tran trf when v(RSTB)=vh fall=1 from=11n
+meas tran ter when v(EN)=vh rise=1 from=5n
+meas tran tef when v(EN)=vh fall=1 from=19n
+meas tran trf when v(RSTB)=vh fall=1 from=3.5n
 if ca lt 0 | cb lt 0 | cfa lt 0 | ter lt 0 | tef lt 0 | trf lt 0
-  echo "error: first pass measures failed"
+  echo "error: lead-in measures failed"
   quit 1
 end
 let tper = (cb - ca) / 20
@@ -117,8 +116,9 @@ let tbufr = ter - e1 - 50p
 let tbuff = tef - e2 - 50p
 let trbf = trf - r1 - 50p
 
-* EN edges at these offsets from CK rising edges, eight CK cycles apart
-* Offsets of a few ps put the synchroniser's first flop into its aperture.
+* EN edges at these offsets from CK rising edges, five CK cycles apart
+* Offsets of a few ps put the synchroniser's first flop into its aperture. The gate has followed an
+* edge by the fourth CK edge, even with a metastable first flop, so five cycles apart is enough.
 let offset = vector(12)
 let offset[0] = 10p
 let offset[1] = -15p
@@ -133,83 +133,118 @@ let offset[9] = 18p
 let offset[10] = -18p
 let offset[11] = tper / 3
 
-* the first placed edge must come after the first disable, also at the fastest corner
-let cref = cb + 20 * tper
-let cmin = e2 + 5n
-if cref lt cmin
-  let cref = cb + (floor((cmin - cb) / tper) + 1) * tper
-end
+* the first placed edge comes on the first CK edge 4 ns after the first disable
+let cmin = e2 + 4n
+let cref = cb + (floor((cmin - cb) / tper) + 1) * tper
+let enedge = vector(20)
+let enedge[1] = e1
+let enedge[2] = e2
 let k = 0
 while k lt 12
-  let ek = cref + 8 * k * tper + offset[k] - tbufr - 50p
+  let ek = cref + 5 * k * tper + offset[k] - tbufr - 50p
   if k - 2 * floor(k / 2) gt 0.5
     let ek = ek + tbufr - tbuff
   end
-  let ek = floor(ek / 1p + 0.5) * 1p
-  let kk = k + 3
-  alterparam e$&kk = $&ek
+  let enedge[k + 3] = ek
   let k = k + 1
 end
 
 * reset while running: RSTB arrives 100 ps into a high phase, then 100 ps into a low phase
-let e15 = cref + 96 * tper + tper / 3 - tbufr - 50p
-let r3 = cref + 104 * tper + 100p - trbf - 50p
-let r4 = r3 + 10 * tper + tper / 5
-let r5 = cref + 126 * tper + thigh + 100p - trbf - 50p
-let r6 = r5 + 10 * tper + tper / 5
+let rstedge = vector(9)
+let rstedge[0] = r0
+let rstedge[1] = r1
+let rstedge[2] = r2
+let enedge[15] = cref + 60 * tper + tper / 3 - tbufr - 50p
+let rstedge[3] = cref + 66 * tper + 100p - trbf - 50p
+let rstedge[4] = rstedge[3] + 10 * tper + tper / 5
+let rstedge[5] = cref + 84 * tper + thigh + 100p - trbf - 50p
+let rstedge[6] = rstedge[5] + 10 * tper + tper / 5
 
 * logic reset 100 ps before a CK rising edge: RSTB, EN and DCO_EN fall together, and ACK holds
 * the ring until the gate has closed; then the start sequence
-let r7 = cref + 150 * tper - 100p - trbf - 50p
-let e16 = r7 + trbf - tbuff
-let d2 = r7
-let r8 = r7 + 24n
-let d3 = r7 + 25n
-let e17 = d3 + 6n
+let dcoedge = vector(6)
+let dcoedge[1] = d1
+let rstedge[7] = cref + 103 * tper - 100p - trbf - 50p
+let enedge[16] = rstedge[7] + trbf - tbuff
+let dcoedge[2] = rstedge[7]
+let rstedge[8] = rstedge[7] + 24n
+let dcoedge[3] = rstedge[7] + 25n
+let enedge[17] = dcoedge[3] + 6n
 
 * SHUTDOWN: EN falls, a fixed wait for ACK, DCO_EN falls and the ring stops, then the restart
 * Once its enable falls, the ring winds down with a growing period for over 12 ns at tt and still
 * ticks 22 ns on at ss, so it is held stopped for 25 ns and its last edge is logged.
-let e18 = e17 + 12n
-let d4 = e18 + 8n
-let d5 = d4 + 25n
-let e19 = d5 + 6n
-let tend = e19 + 10n
-
-* Placed edges are rounded to whole picoseconds. Unrounded, ngspice stopped at EN edge 4 at tt with
-* "timestep too small", a step of 1e-23 s left between the edge's breakpoint and a time point.
-foreach name e15 e16 e17 e18 e19 r3 r4 r5 r6 r7 r8 d2 d3 d4 d5
-  let value = floor($name / 1p + 0.5) * 1p
-  alterparam $name = $&value
+let enedge[18] = enedge[17] + 6n
+let dcoedge[4] = enedge[18] + 8n
+let dcoedge[5] = dcoedge[4] + 25n
+let enedge[19] = dcoedge[5] + 6n
+let tend = enedge[19] + 8 * tper + 1n
+if enedge[3] lt tplace + 100p
+  echo "error: first placed EN edge before the stop"
+  quit 1
 end
-reset
 
-* second pass
-tran 9p $&tend
-let vsup = v(VDD)[0]
-let vh = vsup / 2
-let vlo = 0.1 * vsup
-let vhi = 0.9 * vsup
-let tper = tran1.tper
-let e1 = tran1.e1
-let r3 = tran1.r3
-let r4 = tran1.r4
-let r5 = tran1.r5
-let r6 = tran1.r6
-let r7 = tran1.r7
-let d3 = tran1.d3
-let e17 = tran1.e17
-let d4 = tran1.d4
-let d5 = tran1.d5
-let e19 = tran1.e19
-let tend = tran1.tend
+* new PWL lists, edges on whole picoseconds, levels from the actual supply
+let pwen = vector(78)
+let k = 1
+while k lt 20
+  let tk = floor(enedge[k] / 1p + 0.5) * 1p
+  let high = vsup * (k - 2 * floor(k / 2))
+  let pwen[4 * k - 2] = tk
+  let pwen[4 * k - 1] = vsup - high
+  let pwen[4 * k] = tk + 100p
+  let pwen[4 * k + 1] = high
+  let enedge[k] = tk
+  let k = k + 1
+end
+let pwrst = vector(38)
+let k = 0
+while k lt 9
+  let tk = floor(rstedge[k] / 1p + 0.5) * 1p
+  let high = vsup * (1 - k + 2 * floor(k / 2))
+  let pwrst[4 * k + 2] = tk
+  let pwrst[4 * k + 3] = vsup - high
+  let pwrst[4 * k + 4] = tk + 100p
+  let pwrst[4 * k + 5] = high
+  let rstedge[k] = tk
+  let k = k + 1
+end
+let pwdco = vector(22)
+let k = 1
+while k lt 6
+  let tk = floor(dcoedge[k] / 1p + 0.5) * 1p
+  let high = vsup * (k - 2 * floor(k / 2))
+  let pwdco[4 * k - 2] = tk
+  let pwdco[4 * k - 1] = vsup - high
+  let pwdco[4 * k] = tk + 100p
+  let pwdco[4 * k + 1] = high
+  let dcoedge[k] = tk
+  let k = k + 1
+end
+alter @ven[pwl] = pwen
+alter @vrst[pwl] = pwrst
+alter @vdcoen[pwl] = pwdco
+delete all
+stop when time > $&tend
+resume
 
+let r3 = rstedge[3]
+let r4 = rstedge[4]
+let r5 = rstedge[5]
+let r6 = rstedge[6]
+let r7 = rstedge[7]
+let d3 = dcoedge[3]
+let d4 = dcoedge[4]
+let d5 = dcoedge[5]
+let e17 = enedge[17]
+let e19 = enedge[19]
+let tlead = e1 - 1n
 * EN and RSTB offsets reached, for the log
 let k = 3
 while k lt 15
   let tk = -1
   let cn = -1
-  meas tran tk when v(EN)=vh cross=$&k from=20n
+  meas tran tk when v(EN)=vh cross=$&k from=$&tlead
   if tk gt 0
     let tfrom = tk - tper / 2
     meas tran cn when v(CKV)=vh rise=1 from=$&tfrom
@@ -224,7 +259,7 @@ let k = 1
 while k lt 4
   let tk = -1
   let cn = -1
-  meas tran tk when v(RSTB)=vh fall=$&k from=20n
+  meas tran tk when v(RSTB)=vh fall=$&k from=$&tplace
   if tk gt 0
     let tfrom = tk - tper
     meas tran cn when v(CKV)=vh rise=1 from=$&tfrom
@@ -264,7 +299,16 @@ while k lt 3000
     let k = k + 1
   end
 end
-if npulse lt 150
+
+* at least three quarters of the crossings that the enabled spans hold
+let enabled = enedge[2] - enedge[1] + r7 - enedge[15] - r4 + r3 - r6 + r5 + enedge[18] - e17
+let enabled = enabled + tend - e19
+let k = 3
+while k lt 15
+  let enabled = enabled + enedge[k + 1] - enedge[k]
+  let k = k + 2
+end
+if npulse lt 1.5 * enabled / tper
   echo "error: too few CLK_OUT pulses"
   quit 1
 end
@@ -285,7 +329,7 @@ let running[1] = r5 - tper
 let running[2] = r6 + 5 * tper
 let running[3] = r7 - tper
 let running[4] = e17 + 5 * tper
-let running[5] = e17 + 10n
+let running[5] = enedge[18] + tper
 let running[6] = e19 + 5 * tper
 let running[7] = tend
 let k = 0

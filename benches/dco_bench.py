@@ -6,32 +6,62 @@ import numpy as np
 
 from namsan.harness import ROOT, BenchError, Harness
 from namsan.measure import MeasureError
-from namsan.tuning import (CODES, PERIODS, SETTLE, farthest, fine_steps, frequency_span,
-                           interpolate, overlap_min, point_figures, preset, reaches, read_levels,
-                           read_points)
+from namsan.tuning import (CODES, farthest, fine_steps, frequency_span, interpolate, overlap_min,
+                           point_figures, preset, reaches, read_levels, read_points)
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_4"]
 
 BANDS = 16
 ENDS = (0, CODES - 1)
 INNER = (32, 64, 96)
+EDGES = (0, BANDS - 1)
 
 STEPS_PER_PERIOD = 50
 PASSES = 3
-# First guess of each band's frequency, from tt with an ideal VREG. A point that runs faster than
-# its time step allows, or gives fewer than 21 CKV rises, is run again from a better guess.
-GUESS_BAND0 = 0.65e9
-GUESS_BAND15 = 1.47e9
-GUESS_CORNER = {"ss": 0.7, "ff": 1.35}
-FASTER = 1.2
-SLOWER = 0.8
+
+# Every point times 10 CKV periods from 25 ns after the ring starts, with the ring started so
+# that the LDO's load does not step (below). Over 10 periods the crossings scatter by about
+# 0.005 %, well under what the fine steps and the overlap need, and the drift figure compares
+# the two halves.
+PERIODS_TIMED = 10
+START = 25e-9
+
+# Margins on a guess: the step resolves 50 points a period up to `faster` times the guess, and
+# the stop leaves the timed rises down to `slower` times it.
+MARGINS = (1.03, 0.97)
+PROBE_MARGINS = (1.2, 0.8)
+
+# First guesses: FINE 0 of every band at tt (GHz), and FINE 127 about 10.6 % above. A point
+# that runs faster than its time step allows, or gives too few CKV rises, is run again.
+GUESS_TT = (0.6165, 0.6577, 0.7005, 0.7446, 0.7904, 0.8375, 0.8864, 0.9364, 0.9893, 1.0427,
+            1.0981, 1.1548, 1.2143, 1.2743, 1.3366, 1.3996)
+GUESS_FINE_SPAN = 0.106
+GUESS_CORNER = {"ss": 0.7, "ff": 1.38}
+
+# Start of the ring. P1 is held `kick` from the switching point in the operating point, and
+# the held ring draws about 16 % more for every 0.1 V that P1 sits lower. We want the LDO to supply
+# in the operating point what it supplies on average once the ring runs, since any difference
+# sets off the LDO's own ringing, which takes some 40 ns to fall under 0.01 %. The four probe
+# points start from the tt kicks of bands 0 and 15 and are run briefly, only to learn the kick
+# and the frequency of each corner of the band table. Every later kick follows from the LDO
+# currents of points already run.
+KICK_TT = {0: -0.19, CODES - 1: -0.07}
+KICK_SLOPE = 1.6
+PROBE_START = 15e-9
 
 
 # decks and runs
 
+def matched_kick(point):
+    """Kick at which the held ring would have drawn the LDO's running current."""
+    return point["kick"] - (point["ldo"] - point["ldo_start"]) / (KICK_SLOPE * point["ring_start"])
+
+
 class Bench(Harness):
     def __init__(self):
         super().__init__(ROOT / "benches", KIT_CELLS, "dco_cells.spice")
+        self.points = {band: {} for band in range(BANDS)}
+        self.probes = {band: {} for band in EDGES}
 
     def simulate(self, jobs):
         # A measurement that finds too few edges is judged by point_figures and run again.
@@ -58,79 +88,134 @@ class Bench(Harness):
             raise BenchError("VREF does not rise from FINE 0 to 127")
         self.dac_steps = np.diff(self.vref)
 
+    # guesses and starts
+
+    def table_guess(self, band, code):
+        return 1e9 * GUESS_TT[band] * (1 + GUESS_FINE_SPAN * code / (CODES - 1))
+
+    def guess(self, band, code):
+        """From the band's own ends, else from the table scaled by the probes."""
+        own = [self.points[band].get(end) for end in ENDS]
+        if None not in own:
+            return float(np.interp(self.vref[code], self.vref[list(ENDS)],
+                                   [point["f"] for point in own]))
+        probes = [self.probes[edge].get(code) for edge in EDGES]
+        if None in probes:
+            return GUESS_CORNER.get(self.corner[:2].lower(), 1.0) * self.table_guess(band, code)
+        ratios = [probe["f"] / self.table_guess(edge, code) for edge, probe in zip(EDGES, probes)]
+        return float(np.interp(band, EDGES, ratios)) * self.table_guess(band, code)
+
+    def kick(self, band, code):
+        """Kick from the band's own ends, else from the probes, else from tt."""
+        own = [self.points[band].get(end) for end in ENDS]
+        if None not in own:
+            return float(np.interp(self.vref[code], self.vref[list(ENDS)],
+                                   [matched_kick(point) for point in own]))
+        probes = [self.probes[edge].get(code) for edge in EDGES]
+        if None in probes:
+            return KICK_TT[code]
+        return float(np.interp(band, EDGES, [matched_kick(probe) for probe in probes]))
+
     # chain
 
-    def guess(self, band):
-        scale = GUESS_CORNER.get(self.corner[:2].lower(), 1.0)
-        return scale * GUESS_BAND0 * (GUESS_BAND15 / GUESS_BAND0) ** (band / (BANDS - 1))
-
-    def chain_deck(self, band, codes, guesses):
-        levels = {f"band{bit}": f"{((band >> bit) & 1) * self.vdd:g}" for bit in range(4)}
+    def chain_deck(self, name, points, start, periods):
+        """One deck for a list of (band, code, kick, guess, faster, slower) points."""
         half = self.vdd / 2
-        vreg = float(np.mean(self.vref[list(codes)]))
-        name = f"dco_band{band}"
-        lines = []
-        for index, (code, guess) in enumerate(zip(codes, guesses)):
-            step = 1 / (STEPS_PER_PERIOD * FASTER * guess)
-            stop = SETTLE + (PERIODS + 1.5) / (SLOWER * guess)
+        vreg = float(np.mean(self.vref[list(ENDS)]))
+        lines, kick = [], None
+        for index, (band, code, point_kick, guess, faster, slower) in enumerate(points):
+            step = 1 / (STEPS_PER_PERIOD * faster * guess)
+            stop = start + (periods + 1.5) / (slower * guess)
+            lines.append(f"* band {band}, FINE {code}")
+            # A new .ic needs reset, which rebuilds the circuit (about 0.5 s) and clears the
+            # save list.
+            if kick is not None:
+                lines += [f"alterparam kick = {point_kick:.4f}", "reset"]
+            kick = point_kick
+            lines.append("save v(ckv) v(vreg) i(vring) i(vldo)")
+            lines.append(f"alter vref dc = {self.vref[code]:.6f}")
+            lines += [f"alter vb{bit} dc = {((band >> bit) & 1) * self.vdd:g}" for bit in range(4)]
             lines += [
-                f"* FINE {code}",
-                f"alter vref dc = {self.vref[code]:.6f}",
                 f"tran 10p {stop:.4e} 0 {step:.4e}",
-                "let rise1 = -1", "let rise11 = -1", "let rise21 = -1", "let fall1 = -1",
-                "let iring = -1", "let vregavg = -1",
-                f"meas tran rise1 when v(ckv)={half:g} rise=1 td={SETTLE:g}",
-                f"meas tran rise11 when v(ckv)={half:g} rise=11 td={SETTLE:g}",
-                f"meas tran rise21 when v(ckv)={half:g} rise=21 td={SETTLE:g}",
-                f"meas tran fall1 when v(ckv)={half:g} fall=1 td=$&rise1",
-                "meas tran iring avg i(vring) from=$&rise1 to=$&rise21",
-                "meas tran vregavg avg v(vreg) from=$&rise1 to=$&rise21",
-                f"echo \"{index} $&rise1 $&rise11 $&rise21 $&fall1 $&iring $&vregavg\" >> {name}.txt",
+                "let first = -1", "let middle = -1", "let last = -1", "let fall = -1",
+                "let iring = -1", "let vregavg = -1", "let ildo = 1",
+                f"meas tran first when v(ckv)={half:g} rise=1 td={start:g}",
+                f"meas tran middle when v(ckv)={half:g} rise={periods // 2 + 1} td={start:g}",
+                f"meas tran last when v(ckv)={half:g} rise={periods + 1} td={start:g}",
+                f"meas tran fall when v(ckv)={half:g} fall=1 td=$&first",
+                "meas tran iring avg i(vring) from=$&first to=$&last",
+                "meas tran vregavg avg v(vreg) from=$&first to=$&last",
+                "meas tran ildo avg i(vldo) from=$&first to=$&last",
+                "let ringstart = i(vring)[0]",
+                "let ldostart = -i(vldo)[0]",
+                "let ldoavg = -ildo",
+                f"echo \"{index} $&first $&middle $&last $&fall $&iring $&vregavg $&ringstart "
+                f"$&ldostart $&ldoavg\" >> {name}.txt",
                 "destroy all",
             ]
         result = self.folder / f"{name}.txt"
         if result.exists():
             result.unlink()
-        deck = self.deck(name, "dco_chain.sp", band=band, vref=f"{self.vref[codes[0]]:.6f}",
-                         vreg=f"{vreg:.4f}", switch=f"{vreg / 2:.4f}", kick=f"{vreg / 2 + 0.2:.4f}",
-                         points="\n".join(lines), **levels)
-        return deck
+        return self.deck(name, "dco_chain.sp", vref=f"{self.vref[0]:.6f}", vreg=f"{vreg:.4f}",
+                         kick=f"{points[0][2]:.4f}", band3="0", band2="0", band1="0", band0="0",
+                         points="\n".join(lines))
 
-    def measure(self, plan):
-        """Run every band's points, again with a better guess where the first one missed."""
+    def split(self, plan, start, periods):
+        """Two decks of about equal time steps."""
+        def cost(point):
+            _, _, _, guess, faster, slower = point
+            return (start + (periods + 1.5) / (slower * guess)) * faster * guess
+        decks = [[], []]
+        for point in sorted(plan, key=cost, reverse=True):
+            min(decks, key=lambda deck: sum(map(cost, deck))).append(point)
+        return [deck for deck in decks if deck]
+
+    def measure(self, name, points, start, margins, store):
+        """Run (band, code) points into store, again with a better guess where one missed."""
+        faster, slower = margins
+        guesses = {point: self.guess(*point) for point in points}
+        kicks = {point: self.kick(*point) for point in points}
         for attempt in range(PASSES):
-            jobs = [self.chain_deck(band, codes, guesses) for band, (codes, guesses) in plan.items()]
+            plan = [(band, code, kicks[band, code], guesses[band, code], faster, slower)
+                    for band, code in points]
+            decks = self.split(plan, start, PERIODS_TIMED)
+            jobs = [self.chain_deck(f"{name}{attempt}_{index}", deck, start, PERIODS_TIMED)
+                    for index, deck in enumerate(decks)]
             self.simulate(jobs)
-            again = {}
-            for band, (codes, guesses) in plan.items():
-                rows = read_points(self.folder / f"dco_band{band}.txt", len(codes))
-                retry = []
-                for code, guess, row in zip(codes, guesses, rows):
-                    figures = point_figures(row)
-                    if figures and figures["f"] <= FASTER * guess:
-                        self.points[band][code] = figures
+            again = []
+            for (job, _), deck in zip(jobs, decks):
+                rows = read_points(self.folder / f"{job}.txt", len(deck), extra=3)
+                for (band, code, kick, guess, _, _), row in zip(deck, rows):
+                    # The first rise is interpolated inside the step that crosses td, so it can
+                    # read up to one step before the start.
+                    step = 1 / (STEPS_PER_PERIOD * faster * guess)
+                    figures = point_figures(row[:6], start - step, PERIODS_TIMED)
+                    if figures and figures["f"] <= faster * guess:
+                        if min(row[6:]) <= 0:
+                            raise BenchError(f"band {band} FINE {code}: a start current is not "
+                                             f"positive: {row[6:]}")
+                        figures.update(kick=kick, ring_start=row[6], ldo_start=row[7],
+                                       ldo=row[8])
+                        store[band][code] = figures
                     else:
-                        retry.append((code, figures["f"] if figures else SLOWER * guess / 2))
-                if retry:
-                    again[band] = ([code for code, _ in retry], [guess for _, guess in retry])
+                        again.append((band, code))
+                        guesses[band, code] = figures["f"] if figures else slower * guess / 2
             if not again:
                 return
-            plan = again
-        raise BenchError("no clean point for band(s) " + ", ".join(str(band) for band in plan))
+            points = again
+        raise BenchError("no clean point for " + ", ".join(
+            f"band {band} FINE {code}" for band, code in points))
 
     def chain(self):
-        self.points = {band: {} for band in range(BANDS)}
-        self.measure({band: (list(ENDS), [0.95 * self.guess(band), 1.05 * self.guess(band)])
-                      for band in range(BANDS)})
+        probes = [(band, code) for band in EDGES for code in ENDS]
+        self.measure("dco_probe", probes, PROBE_START, PROBE_MARGINS, self.probes)
+        ends = [(band, code) for band in range(BANDS) for code in ENDS]
+        self.measure("dco_ends", ends, START, MARGINS, self.points)
         ends = {band: [self.points[band][code]["f"] for code in ENDS] for band in range(BANDS)}
         self.used = [band for band in range(BANDS) if reaches(ends[band])]
-        plan = {}
-        for band in self.used:
-            guesses = [float(np.interp(self.vref[code], self.vref[list(ENDS)], ends[band]))
-                       for code in INNER]
-            plan[band] = (list(INNER), guesses)
-        if plan:
-            self.measure(plan)
+        inner = [(band, code) for band in self.used for code in INNER]
+        if inner:
+            self.measure("dco_inner", inner, START, MARGINS, self.points)
 
     # tuning table and figures
 

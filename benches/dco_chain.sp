@@ -1,4 +1,4 @@
-* dco bench: ldo, dco and lvlshift chain in band $band, VREF from a bench source
+* dco bench: ldo, dco and lvlshift chain, band, VREF and start set point by point
 .include $header
 .include $netlist
 .include $cells
@@ -63,14 +63,15 @@ Cw_LCK3 LCK3 0 1f
 Cw_LCKB LCKB 0 1f
 
 * start
-* The ring's nodes are held at its switching point in the operating point, so the LDO starts
-* loaded and near regulation. P1 sits a little high so the ring leaves the balance at once.
-.nodeset v(VREG)=$vreg
-.ic v(P1)=$kick v(P2)=$switch v(P3)=$switch
+* The ring's nodes are held near its switching point in the operating point, so the LDO starts
+* loaded and near regulation. P1 sits below the others, by as much as makes the held ring draw
+* its running current, because the LDO then has little to recover and rings far less.
+.param vreg=$vreg kick=$kick
+.nodeset v(VREG)={vreg}
+.ic v(P1)={vreg / 2 + kick} v(P2)={vreg / 2} v(P3)={vreg / 2}
 
 .control
 set num_threads=1
-save v(ckv) v(vreg) i(vring)
 $points
 .endc
 .end

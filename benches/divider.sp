@@ -1,5 +1,5 @@
 * divider: CKV cycles counted between DIV edges, DCO at its top setting, N = 18 to 22
-.param ts=20n tseg=60n tsync=3n
+.param ts=7n tsync=3n s1=60n s2=110n s3=160n s4=210n
 
 * supplies: the divider has its own so that its power can be read
 vdd VDD 0 {vdd}
@@ -20,7 +20,7 @@ rreg VREGS VREG 1
 creg VREG 0 50p
 
 * ring, started after the operating point, enabled by DCO_EN or ACK as in the analog top
-vdcoen DCOENI 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+vdcoen DCOENI 0 pulse(0 {vdd} 1n 100p 100p 1 2)
 xdcoen DCOENI 0 0 VDD VDD DCO_EN sky130_fd_sc_hd__buf_1
 xringen DCO_EN ACK 0 0 VDD VDD RING_EN sky130_fd_sc_hd__or2_2
 xdco VREG 0 HI HI HI HI RING_EN P1 P2 P3 dco
@@ -30,22 +30,23 @@ xls VREG VDD 0 P1 P2 CKV CKVB lvlshift
 xdut VDIV 0 CKV N4 N3 N2 N1 N0 SYNC DIV divider
 
 * modulus steps 18, 19, 20, 21, 22, changed while SYNC is high
-vn0 N0I 0 pwl(0 0 {ts+tseg} 0 {ts+tseg+100p} {vdd} {ts+2*tseg} {vdd} {ts+2*tseg+100p} 0
-+ {ts+3*tseg} 0 {ts+3*tseg+100p} {vdd} {ts+4*tseg} {vdd} {ts+4*tseg+100p} 0)
-vn1 N1I 0 pwl(0 {vdd} {ts+2*tseg} {vdd} {ts+2*tseg+100p} 0 {ts+4*tseg} 0 {ts+4*tseg+100p} {vdd})
-vn2 N2I 0 pwl(0 0 {ts+2*tseg} 0 {ts+2*tseg+100p} {vdd})
+* Segment k starts at sk, where SYNC rises for tsync. Segment 0 starts at ts, after the first fall.
+vn0 N0I 0 pwl(0 0 {s1} 0 {s1+100p} {vdd} {s2} {vdd} {s2+100p} 0
++ {s3} 0 {s3+100p} {vdd} {s4} {vdd} {s4+100p} 0)
+vn1 N1I 0 pwl(0 {vdd} {s2} {vdd} {s2+100p} 0 {s4} 0 {s4+100p} {vdd})
+vn2 N2I 0 pwl(0 0 {s2} 0 {s2+100p} {vdd})
 xbn0 N0I 0 0 VDD VDD N0 sky130_fd_sc_hd__buf_1
 xbn1 N1I 0 0 VDD VDD N1 sky130_fd_sc_hd__buf_1
 xbn2 N2I 0 0 VDD VDD N2 sky130_fd_sc_hd__buf_1
 rn3 N3 0 1k
 rn4 VDD N4 1k
 
-* SYNC from the reference side: high until ts, then high for tsync at the start of every segment
+* SYNC from the reference side: high until ts - tsync, then for tsync at the start of each segment
 vsync SYNCI 0 pwl(0 {vdd} {ts-tsync} {vdd} {ts-tsync+100p} 0
-+ {ts+tseg} 0 {ts+tseg+100p} {vdd} {ts+tseg+tsync} {vdd} {ts+tseg+tsync+100p} 0
-+ {ts+2*tseg} 0 {ts+2*tseg+100p} {vdd} {ts+2*tseg+tsync} {vdd} {ts+2*tseg+tsync+100p} 0
-+ {ts+3*tseg} 0 {ts+3*tseg+100p} {vdd} {ts+3*tseg+tsync} {vdd} {ts+3*tseg+tsync+100p} 0
-+ {ts+4*tseg} 0 {ts+4*tseg+100p} {vdd} {ts+4*tseg+tsync} {vdd} {ts+4*tseg+tsync+100p} 0)
++ {s1} 0 {s1+100p} {vdd} {s1+tsync} {vdd} {s1+tsync+100p} 0
++ {s2} 0 {s2+100p} {vdd} {s2+tsync} {vdd} {s2+tsync+100p} 0
++ {s3} 0 {s3+100p} {vdd} {s3+tsync} {vdd} {s3+tsync+100p} 0
++ {s4} 0 {s4+100p} {vdd} {s4+tsync} {vdd} {s4+tsync+100p} 0)
 xbsync SYNCI 0 0 VDD VDD SYNC sky130_fd_sc_hd__buf_1
 
 * the rest of CKV's load: the frequency counter and the output clock gate
@@ -80,30 +81,49 @@ Cw_RING_EN RING_EN 0 15f
 .control
 set num_threads=1
 
-
-* first pass: the CKV period sets the time step (50 a cycle) and the segment length, which holds
-* one DIV period at N = 22 after SYNC with a margin of six CKV cycles
-tran 10p 20n
+* first pass: the CKV period sets the time step (50 a cycle) and the segment lengths
+save v(CKV) v(VDD)
+tran 20p 9n
 let vh = v(VDD)[0] / 2
 let ka = -1
 let kb = -1
-meas tran ka when v(CKV)=vh rise=1 from=10n
-meas tran kb when v(CKV)=vh rise=11 from=10n
+meas tran ka when v(CKV)=vh rise=1 from=3.5n
+meas tran kb when v(CKV)=vh rise=4 from=3.5n
 if ka lt 0 | kb lt 0
   echo "error: CKV does not run in the first pass"
   quit 1
 end
-let tckv = (kb - ka) / 10
+let tckv = (kb - ka) / 3
 let tstep = tckv / 50
-let tseg = 3n + 1n + 56 * tckv
-alterparam tseg = $&tseg
-let tstop = 20n + 5 * tseg + 1n
+
+* Each segment holds one DIV period after the restart, and SYNC rises again 0.5 ns after the latest
+* time its second DIV edge can come. A segment's measure runs on to the end of the next SYNC pulse,
+* which holds DIV low, so that a stalled divider still shows N+1 CKV edges without a DIV edge.
+let ts = 7n
+let tsync = 3n
+let segment = vector(6)
+let segment[0] = ts
+let segment[1] = ts - tsync + 1n + 36 * tckv
+let k = 1
+while k lt 4
+  let segment[k + 1] = segment[k] + tsync + 1n + 2 * (18 + k) * tckv
+  let k = k + 1
+end
+let segment[5] = segment[4] + tsync + 1.7n + 45 * tckv
+let k = 1
+while k lt 5
+  let sk = floor(segment[k] / 1p + 0.5) * 1p
+  let segment[k] = sk
+  alterparam s$&k = $&sk
+  let k = k + 1
+end
+let tstop = segment[5]
 reset
 
 * second pass
+save v(CKV) v(DIV) v(VDD) i(vdiv)
 tran $&tstep $&tstop
-let ts = 20n
-let tseg = tran1.tseg
+let segment = tran1.segment
 let tsync = 3n
 let vsup = v(VDD)[0]
 let vh = vsup / 2
@@ -112,8 +132,11 @@ let periods = 0
 let nmod = 18
 let seg = 0
 while seg lt 5
-  let tstart = ts + seg * tseg + tsync + 1n
-  let tend = ts + (seg + 1) * tseg
+  let tstart = segment[seg] + tsync + 1n
+  let tend = segment[seg + 1] + tsync
+  if seg gt 3.5
+    let tend = segment[5]
+  end
   let ta = -1
   meas tran ta when v(DIV)=vh rise=1 from=$&tstart
   let done = 0
@@ -167,7 +190,7 @@ if periods lt 5
 end
 
 * CKV frequency and the CKV to DIV delay in the last segment
-let t0 = ts + 4 * tseg + tsync + 1n
+let t0 = segment[4] + tsync + 1n
 let c1 = -1
 let c2 = -1
 meas tran c1 when v(CKV)=vh rise=1 from=$&t0

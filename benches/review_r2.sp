@@ -1,5 +1,5 @@
 * review R2: VREF(127) and LDO regulation against temperature, real bias
-.param lload=20000
+.param lload=20000 ringon=0 vmid=0.68 kick=-0.05
 
 * supplies: DAC and LDO apart from bias and logic, so power_mw is the DAC string and OTA
 vdac VDDA 0 {vdd}
@@ -34,7 +34,7 @@ xbs2 S2 0 0 VLOG VLOG SS2 sky130_fd_sc_hd__buf_1
 xbs1 S1 0 0 VLOG VLOG SS1 sky130_fd_sc_hd__buf_1
 xbs0 S0 0 0 VLOG VLOG SS0 sky130_fd_sc_hd__buf_1
 
-* BAND = 1111; the ring is stopped for the operating points and starts at 2 ns in the transient
+* BAND = 1111; the ring is stopped for the operating point and runs from the start of the transient
 vb3 B3 0 {vdd}
 vb2 B2 0 {vdd}
 vb1 B1 0 {vdd}
@@ -43,7 +43,7 @@ xbb3 B3 0 0 VLOG VLOG BAND3 sky130_fd_sc_hd__buf_1
 xbb2 B2 0 0 VLOG VLOG BAND2 sky130_fd_sc_hd__buf_1
 xbb1 B1 0 0 VLOG VLOG BAND1 sky130_fd_sc_hd__buf_1
 xbb0 B0 0 0 VLOG VLOG BAND0 sky130_fd_sc_hd__buf_1
-vdcoen DCOENI 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+vdcoen DCOENI 0 {ringon}
 xdcoen DCOENI 0 0 VLOG VLOG DCOEN sky130_fd_sc_hd__buf_1
 
 * tuning path
@@ -76,6 +76,13 @@ cwckb CKVB 0 15f
 cwlck LCK 0 1f
 cwlckb LCKB 0 1f
 
+* ring start
+* The transient's operating point holds the ring near its switching point, P1 lower by as much as
+* makes the held ring draw about its running current at BAND 15. The LDO then starts loaded and
+* near regulation, and at tt it has settled by 46 ns. From a stopped ring, VREG fell 200 mV, and an
+* average over 60 to 120 ns still read 0.0385 % at tt against 0.0249 % once settled.
+.ic v(P1)={vmid + kick} v(P2)={vmid} v(P3)={vmid}
+
 .option method=trap
 
 .control
@@ -84,18 +91,66 @@ setplot const
 let dc = vector(2)
 op
 let dc[0] = v(VREF)
+let vmid = dc[0] / 2
+let vsup = v(VLOG)
+alterparam vmid = $&vmid
+alterparam ringon = $&vsup
+reset
 
-* regulation into the running ring, BAND = 1111 and FINE = 127
-tran 12p 120n
-let vreg_avg = -1
-let vref_avg = -1
-let iring = -1
-meas tran vreg_avg avg v(VREG) from=60n to=120n
-meas tran vref_avg avg v(VREF) from=60n to=120n
-meas tran iring avg i(vmring) from=60n to=120n
-if vreg_avg < 0 or vref_avg < 0 or iring < 0.1m
-  echo "error: the ring did not run through the averaging window"
-  quit 1
+* regulation into the running ring, BAND = 1111 and FINE = 127, averaged over whole CKV cycles
+save v(VREG) v(VREF) v(CKV) i(vmring)
+setplot const
+let tb = 66n
+stop when time > $&tb
+tran 12p 1u
+
+* Both halves of the window must agree, or the start has not settled. The run then goes on by
+* 20 ns and the window moves with it, three times at most.
+let settled = 0
+let tries = 0
+while settled < 1
+  let ta = tb - 20n
+  let t0 = -1
+  let t1 = -1
+  let t2 = -1
+  meas tran t0 when v(CKV)=0.9 rise=1 from=$&ta
+  meas tran t1 when v(CKV)=0.9 rise=2 from=$&ta
+  meas tran t2 when v(CKV)=0.9 rise=last from=$&ta
+  if t0 < 0 or t1 < t0 or t2 < t1
+    echo "error: the ring did not run through the averaging window"
+    quit 1
+  end
+  let cycles = floor((t2 - t0) / (t1 - t0) + 0.5)
+  let half = floor(cycles / 2) + 1
+  let tm = -1
+  meas tran tm when v(CKV)=0.9 rise=$&half from=$&ta
+  let vreg_avg = -1
+  let vref_avg = -1
+  let iring = -1
+  meas tran vreg_avg avg v(VREG) from=$&t0 to=$&t2
+  meas tran vref_avg avg v(VREF) from=$&t0 to=$&t2
+  meas tran iring avg i(vmring) from=$&t0 to=$&t2
+  if vreg_avg < 0 or vref_avg < 0 or iring < 0.1m or tm < t0
+    echo "error: the ring did not run through the averaging window"
+    quit 1
+  end
+  meas tran vreg_a avg v(VREG) from=$&t0 to=$&tm
+  meas tran vref_a avg v(VREF) from=$&t0 to=$&tm
+  meas tran vreg_b avg v(VREG) from=$&tm to=$&t2
+  meas tran vref_b avg v(VREF) from=$&tm to=$&t2
+  if abs(vreg_a - vref_a - vreg_b + vref_b) < 1e-4 * vref_avg
+    let settled = 1
+  else
+    let tries = tries + 1
+    if tries > 3
+      echo "error: VREG still settling in the averaging window"
+      quit 1
+    end
+    let tb = tb + 20n
+    delete all
+    stop when time > $&tb
+    resume
+  end
 end
 let vref127_v = dc[0]
 let reg_error_pct = 100 * abs(vreg_avg - vref_avg) / vref_avg

@@ -398,7 +398,7 @@ Not run
 -------
 
 The detector bench and the DCO bench were not run at the crossings. The detector is being rebuilt,
-and the DCO bench takes about 15 minutes a corner, so the tuning range, band overlap and fine-step
+and the DCO bench takes about 9 to 15 minutes a corner (sum of its runs, two at a time), so the tuning range, band overlap and fine-step
 rows are open at the crossings, including the lower VREF window at -40 C described above. The loop
 and model command benches were not run either. The comparator bench was run at the crossings on the
 netlist of the moment, as described above.

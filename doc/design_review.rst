@@ -28,7 +28,9 @@ Findings
      - LOL and HOLDOVER pins come straight from DIV-clocked flops. The REF domain sees ref_lost
        only for the sequencer.
      - lol_detect row read on the LOL pin; logic bench cases with REF stuck high and stuck low
-     - open: the watchdog and the logic bench are not written yet
+     - met in a hand run of the logic bench: LOL 200 ns (REF stuck high) and 190 ns (stuck low)
+       after REF stopped, holdover drift 0.002 % over 100 us (case ref_stop); lol_detect and
+       holdover met at tt, ss and ff (bench model)
    * - R2
      - VREF = IB_DAC R_string with IB_DAC from the beta multiplier rises 30 to 60 % from 27 to
        125 C, so the 1.2 to 1.4 V window moves above what the LDO can deliver at 1.71 V and fine
@@ -49,7 +51,9 @@ Findings
      - Gain trim counts K_dco only. K_tdc is known by construction (t_res = T_ref / 1600), so kp
        follows from the counted K_dco. FLL runs before PLL.
      - cold_start row (logic around the model at each corner); logic bench reset-to-lock case
-     - open: the sequencer, gain trim and model are not written yet
+     - met: lock 11.4 to 13.6 us after enable in 25 runs from N 18 to 22, and kp within 2.5 % of
+       G N f_ref / (1600 K_dco) with the ring's gain scaled by 0.85 to 1.2 (logic bench cases
+       reset_to_lock and gain_trim, hand run); cold_start met at tt, ss and ff (bench model)
    * - R4
      - The loop was sized for a 1 MHz crossover while the row limits the closed-loop -3 dB point.
        With ki = kp/32 no loop gain meets both the bandwidth and the peaking rows.
@@ -57,7 +61,8 @@ Findings
      - G = 0.08 per cycle and ki = kp/64 give a -3 dB point near 1.0 MHz with about 1.3 dB of
        peaking. The model reports the closed-loop -3 dB point.
      - bandwidth and peaking rows at every corner
-     - open: the PI filter uses ki = kp/64; the model is not written yet
+     - met: -3 dB point 1.06 MHz with 1.19 dB of peaking at tt after gain trim (bench model, fitted
+       model); bandwidth and peaking met at tt, ss and ff
    * - R5
      - With a pump current of the form 1/R the detector step moves with the kit's R and C by +48 and
        -33 % at the corners. At fast and hot the span falls under one DCO period.
@@ -97,7 +102,8 @@ Findings
        the REF toggle sampled on DIV's falling edge.
      - logic bench cases (soft start with slow DIV raises no REF_LOST; REF stopped while locked
        raises it within 2 us)
-     - open: the watchdog and logic bench are not written yet
+     - met in a hand run of the logic bench: DIV at 0.49 of the REF rate for 74 REF cycles at SS 5
+       to 7 raised no LOL, and the loop locked at 11.64 us (case soft_start)
    * - R9
      - Budget arithmetic: the band-overlap rule was written backwards, the jitter total was
        mis-added and the tuning-path noise limit was 2 pi too strict.
@@ -241,10 +247,13 @@ that reading and from a review of the changes made for them.
      - The ten transistor cycles' count and correction sign were printed with no row, and the bench
        passed when they were 0.
      - serious
-     - Locked rows transistor_count and transistor_correction, and the bench exits non-zero when
-       either figure is 0.
+     - Locked rows transistor_count and transistor_correction judge both figures at every corner.
+       The bench prints them whatever their value, so that a 0 fails its row and leaves the
+       settling run's figures standing.
      - those rows at every corner
-     - met at tt and ff in hand runs of the loop bench; ss cannot reach 1.1 GHz on analog_top yet
+     - count met at tt and ff in hand runs of the loop bench; the sign check missed at tt once
+       the preset's frequency offset carried the error across zero at cycle 7 (FINE went back to
+       the preset); ss cannot reach 1.1 GHz on analog_top yet
    * - P1
      - At ss a band step is about 98 codes. BAND moved at once while the preload reached the ring
        through the DAC and LDO poles, giving 1.2 to 1.8 ns of phase error and a loss of lock on

@@ -204,6 +204,21 @@ Oscillator
   drift over its second half is a third of what is left. The bench now takes one operating point a
   code, and the fine step is 0.961 MHz at ff.
 
+- The oscillator bench held P1 0.2 V above the ring's switching point at the start, so the held
+  ring drew about half its running current (0.33 against 0.64 mA in band 0 at tt). VREG dipped
+  about 30 mV when the ring started and the LDO rang for about 50 ns, and band 0 at FINE 0 still
+  drifted -0.14 % at 45 ns. P1 is now held below the switching point by a kick that makes the LDO
+  supply its running current already in the operating point.
+- Matching only the ring's current left the LDO's load about 1 % short, because the level
+  shifter's VREG-side inverters draw more when running than when held, and the upper bands still
+  read 0.03 % low at 20 ns. The kick matches the LDO's supply current instead. Holding P1 low and
+  P2 high drew only a third of the running current and dipped VREG 40 to 80 mV.
+- At ss a first CKV rise was interpolated 0.6 ps before the timing window opened, the point was
+  refused three times and the run failed. A first rise up to one step early is accepted.
+- A DC sweep of the DAC table fell into gmin stepping at about half the codes under signoff's
+  compatibility mode, and the default solver was slower than KLU at ss, so the table stays a
+  series of operating points.
+
 Closed loop
 -----------
 
@@ -237,6 +252,22 @@ Closed loop
   started 97 ps off. REF is placed from both measured delays.
 - ngspice's `option bypass=1` broke the behavioural phase integrator (DIV drifted 200 ps a cycle).
   It is not used.
+- Loading the fit's ring points as on analog_top (the divider's input gates, the counter's clock
+  gate and the output gate with its buffer) brought the fit within 0.1 % of analog_top, but made
+  the model bench's ring points two to three times slower (bands 9 to 10 minutes a corner under
+  CI's load), which cost more than the second analog_top run it saves. The fit keeps its three
+  inv_4 loads and the load correction.
+- At ff, FINE 79, the analog_top runs found no operating point under the ring's start (first node
+  0.2 V above its switching point, the others at it) and the references' presets: every gmin and
+  source stepping failed, and a 0.3 V kick failed as well. With the first node alone held, true
+  gmin stepping converges. The bench makes a failed start again in that way.
+- A 25 ns profile of the ten-cycle transistor run at ff put 30 % of the time in the refdac, 35 % in
+  the detector and 21 % in the frequency counter, which sits idle behind its closed gate: most of
+  the cost is device evaluation of blocks that do not switch.
+- `option bypass=1` made a detector sample 2.6 times faster (79 s against 204 s, the same time
+  points), but it moved the comparator's decisions by 5 to 8 ps at every step size and the
+  residue-refined codes by up to 1.5 LSB (conversion at +0.02 ns: 65 + 6.0 mV against 66 - 9.3 mV),
+  so it is not used. chgtol 1e-14 failed the comparator's step check in all eight cases.
 
 Logic
 -----
@@ -279,6 +310,17 @@ Loop model
 
 Benches and tools
 -----------------
+
+- The ldo and review_r2 benches started the ring from stopped, and its 1.25 mA step pulled VREG
+  down 200 mV, so the 60 to 120 ns average still held the recovery (0.0385 % against 0.0249 %
+  settled at tt). The ring starts held near its switching point, VREG and VREF are averaged over
+  whole CKV cycles from 46 to 66 ns, and the run goes on 20 ns at a time (three times at most)
+  while the window's halves differ by more than 0.01 % of VREF.
+- The buffer bench's lead-in was sized at tt, and at ss twenty CK periods ran past the stop and
+  the power window past the first disable. The run pauses at 25 ns and places the later enable,
+  reset and DCO_EN edges from the CK edges it has seen, and its windows are counted in CK periods.
+- A vector made with `let` after `op` lives in that op's plot and is not seen from a later
+  transient, so the ldo and review_r2 decks make it after `setplot const`.
 
 - In ngspice's .control language `>` inside an `if` is taken as output redirection. Use gt and lt.
 - `compose v values -1 1 1 -1` reads a minus sign as an operator and merges neighbours into

@@ -29,13 +29,18 @@ T_RES = T_REF / STEPS_PER_REF
 INITIAL_ERROR = 200e-12
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_LEAD = 150e-12
+# The run ends after the eleventh REF edge, once CODE (read at the edge) and FINE (read 1 ns
+# later) can be read and the eleventh DIV edge has come.
+TRANSISTOR_TAIL = 2e-9
 FINE_MARGIN = 8
 
 # Settling run length from the model's trace: the last LOCK_WINDOW cycles must hold within
-# SETTLED_PP, then SETTLE_MARGIN more cycles are run.
+# SETTLED_PP, then SETTLE_MARGIN more cycles are run. The lock row allows 50 ps over the window,
+# five times SETTLED_PP, so a few cycles of margin cover a loop that settles a little slower than
+# the model.
 LOCK_WINDOW = 10
 SETTLED_PP = 10e-12
-SETTLE_MARGIN = 10
+SETTLE_MARGIN = 4
 SETTLE_MOST = 150
 
 # Every run that yields a detector code uses the comparator bench's step setting
@@ -44,6 +49,16 @@ DETECTOR_OPTIONS = dict(trtol=DETECTOR_TRTOL, chgtol=DETECTOR_CHGTOL, step=DETEC
 # truncation control. The ring needs 50 points a cycle in the all-transistor runs.
 CHAIN_OPTIONS = dict(trtol=7, chgtol=1e-14)
 RING_STEP = 1 / F_TARGET / 50
+
+# The analog_top runs start the ring with its first node RING_KICK above its switching point,
+# and the other two at it. The operating point under these constraints and the references'
+# presets does not always converge (at ff, FINE 79, every stepping failed; it failed as well with
+# a 0.3 V kick, and converged with the first node alone held), so a run whose operating point
+# fails is made again holding the first node only. The chain fit and the transistor run start
+# alike, so that their first DIV edges agree.
+RING_KICK = 0.2
+RING_STARTS = ("balanced", "first node")
+OP_FAILURES = ("Transient op failed", "initial timepoint")
 
 # SYNC falls once VREG has settled from the ring's start, so the first DIV edge comes in lock
 SYNC_FALL = 15e-9
@@ -55,6 +70,14 @@ CHAIN_EXTRA_CYCLES = 16
 CHAIN_SETTLE = 2e-9
 # the ring on analog_top may differ from the fit's ring points by at most this share
 LOAD_SHARE = 0.05
+# The divider, counter and clock gate load CKV more than the fit's inverters, and the ring ran
+# 0.94 to 1.45 % slower on analog_top. A second chain run at the preset that this guess gives
+# goes beside the one at the fit's preset, and the first DIV edge at the corrected preset is
+# interpolated between the two in FINE (about 28 ps a code; at tt, FINE 83 taken five codes
+# beyond runs at 65 and 78 came 2.6 ps from its own run). A preset more than CHAIN_REACH codes
+# beyond both is run on its own.
+LOAD_GUESS = 0.987
+CHAIN_REACH = 8
 SETTLE_REF_FALL = 10e-9
 # a REF source edge of 50 ps starts ramping at its corner, so its midpoint is 25 ps later
 SOURCE_MIDPOINT = 10e-9 + 25e-12
@@ -173,6 +196,7 @@ class Bench(Harness):
         self.blocks = BlockFit(parallel=2)
         self.reversals = {}
         self.notes = []
+        self.start = RING_STARTS[0]
 
     def simulate(self, jobs, slots=1):
         # The Icarus shim reports a time reversal when ngspice rejects a step that the logic
@@ -341,25 +365,69 @@ class Bench(Harness):
         current = np.array([point["current"] for point in self.points])
         if np.any(np.diff(vreg) <= 0) or np.any(np.diff(freq) <= 0):
             raise BenchError(f"band {self.band}: VREG or frequency does not rise with FINE")
-        self.vreg = float(np.polyval(np.polyfit(TRIM_CODES, vreg, 1), self.preset))
+        self.vreg_fit = np.polyfit(TRIM_CODES, vreg, 1)
+        self.vreg = float(np.polyval(self.vreg_fit, self.preset))
         self.f_of_v = np.polyfit(vreg - self.vreg, freq * self.ring_ratio, 1)
         self.i_of_v = np.polyfit(vreg - self.vreg, current, 1)
 
     # b. analog_top at the preset: first DIV edge and the receivers' delays
 
-    def chain_deck(self, name):
-        values = bits(self.preset, 7)
+    def chain_deck(self, name, preset):
+        values = bits(preset, 7)
         fine = "\n".join(f"vfine{6 - k} FINE{6 - k}s 0 {values[k] * self.vdd:g}"
                          for k in range(7))
+        frequency = float(self.params.frequency(self.band, preset))
         return self.deck(
-            name, "fit_chain.sp", run=name, fine=fine, **self.top_ic(),
+            name, "fit_chain.sp", run=name, fine=fine, **self.top_ic(preset),
             band=self.logic(bits(self.band, 4), "band"), count=self.logic(bits(N_DIV, 5), "n"),
             ref_fall=f"{CHAIN_REF_FALL:.4e}", sync_fall=f"{SYNC_FALL:.4e}",
-            stop=f"{SYNC_FALL + (N_DIV + CHAIN_EXTRA_CYCLES) / self.f_preset:.4e}",
+            stop=f"{SYNC_FALL + (N_DIV + CHAIN_EXTRA_CYCLES) / frequency:.4e}",
             trtol=f"{CHAIN_OPTIONS['trtol']:g}", chgtol=f"{CHAIN_OPTIONS['chgtol']:g}",
             step=f"{RING_STEP:.4e}")
 
-    def top_ic(self):
+    def guessed_preset(self):
+        """The preset that the usual load correction would give, two codes off at least."""
+        fine = self.params.fine_for(self.band, F_TARGET / LOAD_GUESS)
+        guess = int(round(fine)) if fine is not None else CODES - 1
+        if abs(guess - self.preset) < 2:
+            guess = min(self.preset + 2, CODES - 1)
+        return guess
+
+    def run_chains(self, presets):
+        """analog_top from the same start at each {name: preset}, side by side."""
+        for start in RING_STARTS[RING_STARTS.index(self.start):]:
+            self.start = start
+            failures = self.simulate([self.chain_deck(name, preset)
+                                      for name, preset in presets.items()], slots=2)
+            stuck = [name for name in failures
+                     if any(text in self.logs.get(name, "") for text in OP_FAILURES)]
+            if not stuck:
+                break
+            self.notes.append(f"# {', '.join(stuck)}: no operating point with the ring "
+                              f"started {start}")
+        if failures:
+            raise BenchError("; ".join(failures.values()))
+        return {name: (preset, self.chain_result(name)) for name, preset in presets.items()}
+
+    def place(self, chains):
+        """First DIV edge and receiver delays at the preset, from the chain runs.
+
+        Exact where a chain ran at the preset, else linear in FINE through the two nearest.
+        """
+        runs = sorted(chains.values(), key=lambda run: abs(run[0] - self.preset))
+        (near_preset, near), (far_preset, far) = runs[0], runs[1]
+        if near_preset == self.preset:
+            share, self.placed_by = 0.0, f"the chain run at FINE {near_preset}"
+        else:
+            share = (self.preset - near_preset) / (far_preset - near_preset)
+            self.placed_by = (f"FINE {self.preset} between the chain runs at FINE "
+                              f"{near_preset} and {far_preset}")
+        for key in ("first_div", "first_divc", "div_receiver", "divider_delay", "frequency"):
+            setattr(self, key if key != "frequency" else "chain_frequency",
+                    near[key] + share * (far[key] - near[key]))
+        self.ref_path, self.ref_buffer = near["ref_path"], near["ref_buffer"]
+
+    def top_ic(self, preset=None):
         """Start of the analog_top runs: codes, references and the ring at its switching point.
 
         VREG is only a node set. Held at a given VREG, the LDO's amplifier saturates in the
@@ -367,11 +435,26 @@ class Bench(Harness):
         its switching point the LDO starts loaded and near regulation, and P1 a little high
         starts the ring at once.
         """
+        preset = self.preset if preset is None else preset
+        vreg = float(np.polyval(self.vreg_fit, preset))
         fine = " ".join(f"v(FINE{6 - k})={level * self.vdd:g}"
-                        for k, level in enumerate(bits(self.preset, 7)))
-        switch = self.vreg / 2
-        ring = f"v(xtop.P1)={switch + 0.2:.4f} v(xtop.P2)={switch:.4f} v(xtop.P3)={switch:.4f}"
-        return dict(ic=f"{fine} {ring} {self.ic('xtop.')}", vreg=f"{self.vreg:.4f}")
+                        for k, level in enumerate(bits(preset, 7)))
+        switch = vreg / 2
+        ring = f"v(xtop.P1)={switch + RING_KICK:.4f}"
+        if self.start == "balanced":
+            ring += f" v(xtop.P2)={switch:.4f} v(xtop.P3)={switch:.4f}"
+        return dict(ic=f"{fine} {ring} {self.ic('xtop.')}", vreg=f"{vreg:.4f}")
+
+    def simulate_started(self, make, name):
+        """Run an analog_top deck, with the next ring start where its operating point fails."""
+        for start in RING_STARTS[RING_STARTS.index(self.start):]:
+            self.start = start
+            failures = self.simulate([make()])
+            if name not in failures or not any(text in self.logs.get(name, "")
+                                               for text in OP_FAILURES):
+                return failures
+            self.notes.append(f"# {name}: no operating point with the ring started {start}")
+        return failures
 
     def transistor_step(self):
         return min(RING_STEP, DETECTOR_OPTIONS["step"])
@@ -392,20 +475,19 @@ class Bench(Harness):
         source = CHAIN_REF_FALL + SOURCE_MIDPOINT
         if div.size < 1 or ref.size < 1 or refc.size < 1:
             raise BenchError(f"{name}: no DIV or REF edge")
-        self.first_div = float(div[0])
-        late = ckv[ckv > self.first_div + CHAIN_SETTLE]
+        first_div = float(div[0])
+        late = ckv[ckv > first_div + CHAIN_SETTLE]
         if late.size < 6:
             raise BenchError(f"{name}: the ring stopped after the first DIV edge")
-        divc = divc[divc > self.first_div]
+        divc = divc[divc > first_div]
         if divc.size < 1:
             raise BenchError(f"{name}: DIV did not reach the PFD's receiver")
-        self.div_receiver = float(divc[0] - self.first_div)
-        self.ref_path = float(refc[refc > source][0] - source)
-        self.ref_buffer = float(ref[ref > source][0] - source)
-        self.first_divc = float(divc[0])
         before = ckv[ckv < div[0]]
-        self.divider_delay = float(div[0] - before[-1])
-        self.chain_frequency = measure.frequency(late)
+        return dict(first_div=first_div, first_divc=float(divc[0]),
+                    div_receiver=float(divc[0] - first_div),
+                    ref_path=float(refc[refc > source][0] - source),
+                    ref_buffer=float(ref[ref > source][0] - source),
+                    divider_delay=float(div[0] - before[-1]), frequency=measure.frequency(late))
 
     # c. settling run with the fitted DCO and divider
 
@@ -483,7 +565,7 @@ class Bench(Harness):
             band=self.logic(bits(self.band, 4), "band"), count=self.logic(bits(N_DIV, 5), "n"),
             ref_fall=f"{ref_fall:.5e}", sync_fall=f"{SYNC_FALL:.4e}",
             load_end=f"{source + LOAD_HOLD:.5e}", logic=self.filter_lines(),
-            stop=f"{source + (TRANSISTOR_CYCLES + 0.5) * T_REF:.6e}",
+            stop=f"{source + TRANSISTOR_CYCLES * T_REF + TRANSISTOR_TAIL:.6e}",
             **self.step_setting(self.transistor_step()))
 
     def logic(self, values, name):
@@ -581,32 +663,29 @@ def main():
     try:
         bench = Bench()
         bench.fit()
-        failures = bench.simulate([bench.chain_deck("fit_chain")])
-        if failures:
-            raise BenchError(failures["fit_chain"])
-        bench.chain_result("fit_chain")
+        chains = bench.run_chains({"fit_chain": bench.preset,
+                                   "fit_chain_guess": bench.guessed_preset()})
+        bench.chain_frequency = chains["fit_chain"][1]["frequency"]
         bench.first_chain_frequency = bench.chain_frequency
         bench.load_correction()
+        if min(abs(preset - bench.preset) for preset, _ in chains.values()) > CHAIN_REACH:
+            chains.update(bench.run_chains({"fit_chain_preset": bench.preset}))
+        bench.place(chains)
+        bench.chain_presets = sorted(preset for preset, _ in chains.values())
         trace = model_trace(bench.loop, INITIAL_ERROR, bench.drift, SETTLE_MOST)
         cycles = args.cycles or settle_cycles(trace)
     except (BenchError, MeasureError, ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
-    # The settling run needs only the fit, so it starts at once in one slot, while the chain
-    # runs again at the corrected preset to place REF, and then the transistor run takes the
-    # other slot.
+    # the settling run and the transistor run side by side
     failures = {}
     settle = threading.Thread(target=lambda: failures.update(
         bench.simulate([bench.settle_deck(cycles)])))
     settle.start()
     problems = []
     try:
-        failures.update(bench.simulate([bench.chain_deck("fit_chain2")]))
-        if "fit_chain2" in failures:
-            raise BenchError(failures["fit_chain2"])
-        bench.chain_result("fit_chain2")
-        failures.update(bench.simulate([bench.transistor_deck()]))
+        failures.update(bench.simulate_started(bench.transistor_deck, "transistor"))
     except (BenchError, MeasureError) as error:
         problems.append(f"transistor run: {error}")
     settle.join()
@@ -631,9 +710,12 @@ def main():
         f"chgtol {DETECTOR_OPTIONS['chgtol']:g}, at most {DETECTOR_OPTIONS['step'] * 1e12:.0f} ps "
         f"(transistor run {bench.transistor_step() * 1e12:.1f} ps for the ring)",
     ]
+    bench.notes.append(f"# analog_top runs: ring started {bench.start} "
+                       f"(first node {RING_KICK:g} V above its switching point)")
     if hasattr(bench, "first_div"):
         bench.notes.append(
-            f"# chain fit at FINE {bench.preset}: {bench.chain_frequency / 1e6:.2f} MHz after the "
+            f"# chain runs at FINE {bench.chain_presets}; at FINE {bench.preset} "
+            f"({bench.placed_by}): {bench.chain_frequency / 1e6:.2f} MHz after the "
             f"first DIV edge at {bench.first_div * 1e9:.3f} ns, divider delay "
             f"{bench.divider_delay * 1e12:.0f} ps, REF source to the pin "
             f"{bench.ref_buffer * 1e12:.0f} ps and to the PFD's receiver "
@@ -667,10 +749,9 @@ def main():
         print(f"loop bench: {problem}", file=sys.stderr)
     expected = ("lock_error_ps", "step_mismatch_pct", "count_ok", "correction_sign_ok",
                 "transistor_error_ps", "power_mw")
+    # count_ok and correction_sign_ok are judged by their own rows, so a 0 leaves the settling
+    # run's figures standing
     if problems or any(name not in figures for name in expected):
-        return 1
-    if not (figures["count_ok"] and figures["correction_sign_ok"]):
-        print("loop bench: the transistor cycles miss their count or sign", file=sys.stderr)
         return 1
     return 0
 

@@ -61,11 +61,11 @@ AC_POINTS = "dec 50 10k 1g"
 DAC_PLATEAU = 10e6
 PLATEAU_FLAT = 0.05
 
-# Detector: REF edges every 20 ns from 20 ns, a lead-in cycle at zero offset, then one
-# conversion an offset. Signs alternate and sizes are mixed, so that a code that depends on
-# the previous cycle shows as mismatch. With the settings below the run takes about 12000
-# time points for every three cycles, so it is kept to one deck of five cycles.
-DETECTOR_LEAD = 1
+# Detector: REF edges every 20 ns from 20 ns, one conversion an offset, started from the
+# references' presets with CLR held over the first 5 ns as in the detector bench. Signs alternate
+# and sizes are mixed, so that a code that depends on the previous cycle shows as mismatch. With
+# the settings below a conversion takes about 1700 time points, so the run is kept to four.
+DETECTOR_LEAD = 0
 DETECTOR_OFFSETS = (0.05e-9, -0.4e-9, 0.4e-9, -0.05e-9)
 DETECTOR_FIRST_EDGE = 20e-9
 DETECTOR_READ = 19.5e-9

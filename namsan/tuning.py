@@ -112,8 +112,9 @@ def preset(curves, target=F_HIGH):
     return pick, int(np.argmin(np.abs(curves[pick] - target)))
 
 
-def read_points(path, count):
-    """Rows of one chain run: index, CKV rises 1, 11 and 21, first fall, ring current, VREG."""
+def read_points(path, count, extra=0):
+    """Rows of one chain run: index, first, middle and last timed CKV rise, first fall, ring
+    current, VREG, then `extra` more values."""
     rows = {}
     for line in Path(path).read_text().splitlines():
         fields = line.split()
@@ -123,7 +124,7 @@ def read_points(path, count):
             values = [float(field) for field in fields]
         except ValueError as error:
             raise MeasureError(f"{path}: garbled line '{line}'") from error
-        if len(values) != 7 or not all(math.isfinite(value) for value in values):
+        if len(values) != 7 + extra or not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}: garbled line '{line}'")
         rows[int(values[0])] = values[1:]
     missing = [index for index in range(count) if index not in rows]
@@ -132,12 +133,16 @@ def read_points(path, count):
     return [rows[index] for index in range(count)]
 
 
-def point_figures(row, settle=SETTLE):
-    """Frequency, duty cycle, ring current, VREG and drift of one point, or None if it failed."""
-    rise1, rise11, rise21, fall1, current, vreg = row
-    if not (settle <= rise1 < fall1 < rise11 < rise21) or current <= 0 or vreg <= 0:
+def point_figures(row, settle=SETTLE, periods=PERIODS):
+    """Frequency, duty cycle, ring current, VREG and drift of one point, or None if it failed.
+
+    The row holds the first CKV rise, the rise halfway through the timed periods, the last rise,
+    the first fall, the ring current and VREG. Drift compares the two halves.
+    """
+    first, middle, last, fall, current, vreg = row
+    if not (settle <= first < fall < middle < last) or current <= 0 or vreg <= 0:
         return None
-    frequency = PERIODS / (rise21 - rise1)
-    duty = 100 * (fall1 - rise1) * frequency
-    drift = (rise11 - rise1) / (rise21 - rise11) - 1
+    frequency = periods / (last - first)
+    duty = 100 * (fall - first) * frequency
+    drift = (middle - first) / (last - middle) - 1
     return dict(f=frequency, duty=duty, current=current, vreg=vreg, drift=drift)

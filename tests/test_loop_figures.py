@@ -149,3 +149,33 @@ def test_correction_sign_ok_refuses_no_error_or_too_few_cycles(first_error, size
     codes, fine = correction(+1)
     assert loop_bench.correction_sign_ok(first_error, codes[:size], fine[:size], 60) == 0
 
+
+
+def _chain(first_divc, frequency):
+    return dict(first_div=first_divc - 90e-12, first_divc=first_divc, div_receiver=90e-12,
+                divider_delay=170e-12, frequency=frequency, ref_path=310e-12,
+                ref_buffer=230e-12)
+
+
+def _placed(preset, chains):
+    bench = object.__new__(loop_bench.Bench)
+    bench.preset = preset
+    bench.place(chains)
+    return bench
+
+
+def test_place_takes_the_chain_run_at_the_preset():
+    chains = {"a": (64, _chain(35.000e-9, 1.090e9)), "b": (75, _chain(34.900e-9, 1.100e9))}
+    bench = _placed(75, chains)
+    assert bench.first_divc == pytest.approx(34.900e-9)
+    assert bench.chain_frequency == pytest.approx(1.100e9)
+    assert bench.ref_path == pytest.approx(310e-12)
+
+
+def test_place_interpolates_in_fine_between_the_chain_runs():
+    chains = {"a": (64, _chain(35.000e-9, 1.090e9)), "b": (74, _chain(34.900e-9, 1.100e9))}
+    bench = _placed(66, chains)
+    assert bench.first_divc == pytest.approx(34.980e-9)
+    assert bench.chain_frequency == pytest.approx(1.092e9)
+    bench = _placed(76, chains)
+    assert bench.first_divc == pytest.approx(34.880e-9)

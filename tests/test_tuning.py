@@ -225,6 +225,17 @@ def test_read_points(tmp_path):
     assert figures["drift"] == pytest.approx(0)
 
 
+def test_read_points_with_an_extra_value(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("0 5.2e-08 6.2e-08 7.2e-08 5.25e-08 0.004 1.3 0.002\n")
+    assert tuning.read_points(path, 1, extra=1)[0][6] == pytest.approx(0.002)
+    with pytest.raises(MeasureError):
+        tuning.read_points(path, 1)
+    path.write_text("0 5.2e-08 6.2e-08 7.2e-08 5.25e-08 0.004 1.3\n")
+    with pytest.raises(MeasureError):
+        tuning.read_points(path, 1, extra=1)
+
+
 @pytest.mark.parametrize("text", [
     "0 3.1e-08 4.1e-08 5.1e-08 3.6e-08 0.004 1.3\n",
     "0 3.1e-08 4.1e-08 5.1e-08 3.6e-08 0.004\n1 3.1e-08 4.1e-08 5.1e-08 3.6e-08 0.004 1.3\n",
@@ -245,6 +256,16 @@ def test_point_figures_of_a_slowing_ring():
     assert figures["drift"] == pytest.approx(0.01)
     assert tuning.point_figures([50e-9, 60e-9, 70.1e-9, 50.4e-9, 0.004, 1.3])["drift"] == \
         pytest.approx(10 / 10.1 - 1)
+
+
+def test_point_figures_over_ten_periods():
+    figures = tuning.point_figures([20e-9, 25.1e-9, 30e-9, 20.4e-9, 0.004, 1.3], 20e-9, 10)
+    assert figures["f"] == pytest.approx(1e9)
+    assert figures["duty"] == pytest.approx(40)
+    assert figures["drift"] == pytest.approx(5.1 / 4.9 - 1)
+    assert tuning.point_figures([20e-9, 24.9e-9, 30e-9, 20.4e-9, 0.004, 1.3], 20e-9, 10)[
+        "drift"] == pytest.approx(4.9 / 5.1 - 1)
+    assert tuning.point_figures([20e-9, 25e-9, 30e-9, 20.4e-9, 0.004, 1.3], 25e-9, 10) is None
 
 
 @pytest.mark.parametrize("row", [

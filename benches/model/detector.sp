@@ -21,7 +21,9 @@ vref refs 0 pulse(0 $vdd 10.0n 100p 100p 9.9n 20.0n)
 xiref refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 vdiv divs 0 pwl($div)
 xidiv divs 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
-vclr clr 0 0
+* CLR is held for the first 5 ns, as after the logic's SYNC, so the first pair starts from idle
+vclr clrs 0 pwl(0 0 5n 0 5.1n $vdd)
+xiclr clrs 0 0 vdd vdd clr sky130_fd_sc_hd__inv_2
 
 xbias vdd 0 en fast ibdac ibldo ibcp bias
 xcpbias vdet 0 en ref ibcp icp cpbias
