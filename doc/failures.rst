@@ -259,8 +259,9 @@ Closed loop
   inv_4 loads and the load correction.
 - At ff, FINE 79, the analog_top runs found no operating point under the ring's start (first node
   0.2 V above its switching point, the others at it) and the references' presets: every gmin and
-  source stepping failed, and a 0.3 V kick failed as well. With the first node alone held, true
-  gmin stepping converges. The bench makes a failed start again in that way.
+  source stepping failed after 8 minutes, and a 0.3 V kick failed as well. With the first node
+  alone held the operating point converges at once at tt and with true gmin stepping at ff, so
+  that is the start, and a run that still fails is made again with all three nodes held.
 - A 25 ns profile of the ten-cycle transistor run at ff put 30 % of the time in the refdac, 35 % in
   the detector and 21 % in the frequency counter, which sits idle behind its closed gate: most of
   the cost is device evaluation of blocks that do not switch.
@@ -367,3 +368,30 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
      - 1: DAC window narrowed from 98 to 80 mV; ff still missed by 2 % at the DAC's widest steps in
        band 3. 2: those wide steps were the bench's reading of an unsettled DAC transient; one
        operating point a code gives 0.650 mV at every code, and the row is met at every corner.
+   * - comparator_decision
+     - 0.537 ns at ss for half an LSB at 0.9 V of common mode (0.508 at tt), against 0.5 ns
+     - 1: PMOS pair sized for the plates' common mode. 2: equal buffers between the latch and the
+       output latch, with the SAR's real load on RDY. 3: stronger reset and a ramp timer. The
+       conversion still ends within 8 ns of REF at ss, so the row's budget is the one missed.
+   * - lock_every_corner (ss)
+     - not run: at ss 1.1 GHz lies beyond FINE 127 of band 15 on analog_top (1083.9 MHz at
+       FINE 113)
+     - 1: the oscillator bench's range figures are met at ss, but its CKV load is lighter than
+       analog_top's. The range under the real load is the next attempt.
+   * - transistor_correction (tt)
+     - at tt the codes read the starting side and FINE stepped up, then the preset's 0.1 %
+       frequency offset carried the error across zero at cycle 7 and FINE ended at the preset
+     - 1: REF placed from the analog_top runs, 118 ps ahead at the receivers against 150 ps.
+   * - review_r2_vref
+     - 1.4004 V at ff 125 C against 1.40 V (1.3766 V at tt 125 C)
+     - 1: the flat bandgap current for IB_DAC. The string's top at ff and 125 C is the next
+       attempt.
+   * - CPU time (loop bench, detector sample, CI)
+     - loop bench about 70 minutes a corner against 25, a detector sample 124 to 179 s of CPU
+       against 60 s, CI about 110 minutes against 45
+     - 1: lean PFD, pump and comparator timer (613 to 482 detector devices). 2: step settings;
+       trtol 0.7 and chgtol 1e-14 fail the comparator's step check. 3: device bypass, 2.6 times
+       faster but it moved decisions and refined codes. 4: the benches ahead of the loop in the
+       sign-off queue made shorter (oscillator bench about 40 % less, buffer, divider, ldo and
+       review_r2 30 to 60 % less), the loop's two analog_top runs side by side and pytest beside
+       the sign-off.

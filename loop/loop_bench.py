@@ -50,18 +50,19 @@ DETECTOR_OPTIONS = dict(trtol=DETECTOR_TRTOL, chgtol=DETECTOR_CHGTOL, step=DETEC
 CHAIN_OPTIONS = dict(trtol=7, chgtol=1e-14)
 RING_STEP = 1 / F_TARGET / 50
 
-# The analog_top runs start the ring with its first node RING_KICK above its switching point,
-# and the other two at it. The operating point under these constraints and the references'
-# presets does not always converge (at ff, FINE 79, every stepping failed; it failed as well with
-# a 0.3 V kick, and converged with the first node alone held), so a run whose operating point
-# fails is made again holding the first node only. The chain fit and the transistor run start
-# alike, so that their first DIV edges agree.
+# The analog_top runs start the ring with its first node held RING_KICK above its switching
+# point. Holding the other two nodes at it as well made an operating point that failed at ff
+# (FINE 79: every stepping failed, after 8 minutes), while the first node alone converged at once
+# at tt and with true gmin stepping at ff. A run whose operating point fails is made again with
+# all three held. The chain runs and the transistor run start alike, so that their first DIV
+# edges agree.
 RING_KICK = 0.2
-RING_STARTS = ("balanced", "first node")
+RING_STARTS = ("first node", "balanced")
 OP_FAILURES = ("Transient op failed", "initial timepoint")
 
-# SYNC falls once VREG has settled from the ring's start, so the first DIV edge comes in lock
-SYNC_FALL = 15e-9
+# VREG dips about 20 mV as the ring starts and has recovered by 30 ns (tt), when the first DIV
+# edge after SYNC comes, so the ten cycles start on a settled VREG
+SYNC_FALL = 10e-9
 CLEAR_FALL = 5e-9
 CHAIN_REF_FALL = 10e-9
 # The chain fit runs CHAIN_EXTRA_CYCLES CKV cycles past the first DIV edge and reads the ring's
