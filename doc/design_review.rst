@@ -279,8 +279,10 @@ that reading and from a review of the changes made for them.
      - serious
      - A core-minute table kept from the last whole run; a detector sample of at most 1 minute.
      - CI wall time in the README
-     - open: the loop bench takes about 70 minutes a corner and a detector sample 2.5 to 4 minutes
-       (hand runs), so CI is over its 45 minutes; listed as loop_cpu_time and ci_time
+     - open: in the clean-clone run of b67f588 the benches ahead of the loop took 34 minutes of
+       8 cores, a detector sample 2.4 to 4.6 minutes and the loop's ten transistor cycles 58
+       minutes at tt and over 77 at ff, so CI passed 120 minutes; listed as loop_cpu_time,
+       tdc_sample_cost and ci_time, with the table in the README
    * - P4
      - Halving the step fails on correct circuits: a code whose input lies within the two runs'
        numerical difference of a threshold flips, and every later code of a closed loop follows.

@@ -8,10 +8,13 @@ an integer-N digital PLL that makes 0.9 to 1.1 GHz from a 50 MHz reference (N = 
 Its phase detector is a charge-pump time-to-digital converter. The PFD's pulse is integrated on
 the CDAC of a 7-bit asynchronous SAR ADC, so the detector step is t_res = C V_lsb / I. The pump
 current comes from a switched-capacitor reference clocked by REF, which makes t_res a fixed share
-of the reference period (T_ref / 1600 = 12.5 ps) at every corner. The oscillator is a three-stage
-ring with a 4-bit bank of parallel rings as coarse bands. It runs from an LDO whose reference is a
-7-bit res_high_po string DAC, and the DAC code (FINE) is the fine tuning word. A TSPC divider closes
-the loop, and a PI filter in SystemVerilog turns the detector code into FINE.
+of the reference period (T_ref / 1600 = 12.5 ps) at every corner. The converter decides the sign
+first and then switches only the higher plate down, so every later decision is taken near the
+lower plate's level, by a comparator with a PMOS input pair. The oscillator is a three-stage ring
+with a 4-bit bank of parallel rings as coarse bands. It runs from an LDO whose reference is a 7-bit
+res_high_po string DAC, and the DAC code (FINE) is the fine tuning word. A TSPC divider closes the
+loop. The logic in SystemVerilog holds the PI filter, the start-up sequencer with band search and
+gain trim, lock detection, the holdover watchdog, band recentring and the registers.
 
 Block diagram
 -------------
@@ -19,112 +22,267 @@ Block diagram
 ```
               +---------------------- TDC (7 b, +-64 LSB, 12.5 ps) ----------------------+
  REF_IN ->[pfd]-UP/DN->[chargepump]->[cdac P,N]<->[comparator]<->[sarlogic]-> CODE, EOC  |
-   |                        ^ IB_CP                                                      |
+   |        ^ CLR           ^ IB_CP                                                      |
    +->[cpbias: C_sc x VDD/2 x f_ref]                                                     v
- [divider /18..22 + retime]<-CKV-+--[clkgate]->[outbuf]-> CLK_OUT        [logic: PI filter (rtl/)]
-   ^ N, SYNC                     +--[fcount]-> COUNT[11:0]                        |
- [dco: ring + 4-bit bank]->[lvlshift]-> CKV                                       |
-   ^ VREG                   ^ BAND[3:0]                                           |
+ [divider /18..22 + retime]<-CKV-+--[clkgate]->[outbuf]-> CLK_OUT        [logic (rtl/), clk REF]
+   ^ N, SYNC                     +--[fcount]-> COUNT[11:0]     PI filter, sequencer, gain trim,
+ [dco: ring + 4-bit bank]->[lvlshift]-> CKV                    lock detect, recentring, registers
+   ^ VREG                   ^ BAND[3:0]                        watchdog, LOL, HOLDOVER (clk DIV)
  [ldo: 5T OTA + PMOS pass] <- VREF <- [refdac: res_high_po string] <- FINE[6:0], SS[2:0]
  [bias: beta multiplier + V_BG/R current, filtered mirrors, FAST bypass] -> IB_*
 ```
 
+Pins
+----
+
+| pin | dir | bits | function |
+|---|---|---|---|
+| VDD, VSS | supply | | 1.8 V +-5 % |
+| REF_IN | in | 1 | 50 MHz reference |
+| CLK_OUT | out | 1 | 0.9 to 1.1 GHz clock into the serializer's input |
+| rst_n | in | 1 | asynchronous reset, active low |
+| addr, wdata, we | in | 4, 16, 1 | register bus, sampled at the REF edge |
+| rdata | out | 16 | read data, follows addr without a clock |
+| lock | out | 1 | locked (REF domain, forced low in holdover) |
+| lol, holdover | out | 1, 1 | loss of lock and holdover, straight from DIV-clocked flops |
+| cal_fail | out | 1 | calibration failed (no band holds the target, or an implausible gain) |
+
+The analog top (blocks/analog_top.spice) and the logic (rtl/namsan_logic.sv) meet on CODE, EOC,
+COUNT, CLK_ACK, EN, FAST, DCO_EN, CLK_EN, CLK_RSTB, SS, FINE, BAND, N, SYNC, PFD_CLR, WIN and CLR.
+doc/logic.rst gives every port of the logic.
+
+Registers
+---------
+
+Writes take effect at the REF edge with we high. rdata is a plain multiplexer on addr.
+
+| addr | name | access | fields | reset |
+|---|---|---|---|---|
+| 0 | CTRL | rw | 0 enable, 1 clock output enable, 2 open loop, 3 band override, 4 fine override, 5 gain override, 6 hold, 7 recentring enable, 12:8 N | 0x1682 |
+| 1 | OVERRIDE | rw | 3:0 band, 14:8 fine | 0x4008 |
+| 2 | KP | rw | kp used with gain override, Q16 | 4522 |
+| 3 | KI | rw | ki used with gain override, Q16 | 71 |
+| 4 | LOCK_LIMITS | rw | 6:0 lock limit on abs(e), 14:8 loss limit | 0x3004 |
+| 5 | RECENTRE | rw | 6:0 low FINE threshold, 14:8 high FINE threshold | 0x7708 |
+| 6 | GAIN_LIMITS | rw | 7:0 least and 15:8 largest plausible COUNT104 - COUNT24 | 0x6010 |
+| 7 | COUNTING | rw | 3:0 settle cycles before a window, 7:4 FLL tolerance, 11:8 band-step lead in eighths | 0x0226 |
+| 8 | STATUS | ro | 3:0 state, 4 lock, 5 lol, 6 holdover, 7 cal_fail, 8 to 11 failure causes | |
+| 9 | TUNING | ro | 3:0 band, 14:8 fine | |
+| 10 to 13 | COUNT_BAND, COUNT_LOW, COUNT_HIGH, COUNT_LAST | ro | counts at FINE 64, 24 and 104, and the last count | |
+| 14 | GAIN | ro | kp in use, Q16 | |
+| 15 | BAND_STEPS | ro | 7:0 step in FINE codes to the band above, 15:8 to the band below | |
+
+doc/logic.rst describes the sequencer, the recentring and the watchdog in full.
 Results
 -------
 
-Every row of the specification is listed with its limit and the figure at the typical corner
-(tt, 1.8 V, 27 C). All transistor figures come from schematic simulations with junction areas and
-estimated wire loads; nothing is drawn yet. A row that is not met, or has no figure yet, is on the
-pending list with its reason.
+The figures below come from the clean-clone CI run of commit b67f588 on this machine (8 cores),
+unless a row says otherwise. Every transistor figure is a schematic simulation with junction areas
+and estimated wire loads, since nothing is drawn yet; the model rows come from the loop model
+fitted at each corner, and cold start, loss of lock and holdover from the RTL closed around it. tt
+is 1.8 V and 27 C, ss 1.71 V and 125 C, ff 1.89 V and -40 C, each with the kit's R and C corner
+in the same direction. A row that is not met, or has no figure yet, is on the pending list with
+its reason.
 
-| row | limit | figure at tt | source | run | state |
+| row | limit | tt | ss | ff | source, bench | state |
+|---|---|---|---|---|---|---|
+| range_low | <= 0.9 GHz | 0.616 | 0.428 | 0.870 | schematic, dco | met |
+| range_high | >= 1.1 GHz | 1.544 | 1.109 | 2.088 | schematic, dco | met |
+| band_overlap | >= 10 % | 36.2 | 23.8 | 43.5 | schematic, dco | met |
+| fine_step | <= 1.0 MHz | 0.927 | 0.736 | 0.967 | schematic, dco | met |
+| fine_monotonic | >= 0 MHz | 0.703 | 0.604 | 0.779 | schematic, dco | met |
+| cold_start | <= 30 us | 13.2 | 12.3 | 12.0 | model and RTL, model | met |
+| bandwidth | 0.7 to 1.3 MHz | 1.072 | 1.064 | 1.091 | model, model | met |
+| peaking | <= 2 dB | 1.18 | 1.21 | 1.17 | model, model | met |
+| jitter | <= 15 ps rms (tt) | none | | | model estimate | pending: not built |
+| lol_detect | <= 2 us | 0.20 | 0.20 | 0.20 | model and RTL, model | met |
+| holdover | <= 1 % | 0.011 | 0.022 | 0.027 | model and RTL, model | met |
+| tdc_mismatch | within +-8 % (3 sigma, 20 samples) | -2.12 to +3.64 | -2.75 to +3.32 | -2.54 to +3.70 | schematic, tdc | met |
+| tdc_step | 10.5 to 14.5 ps | 11.88 | 12.20 | 11.81 | schematic, tdc | met |
+| tdc_span | >= 1.2 ns | 1.33 | 1.33 | 1.33 | schematic, tdc | met |
+| glitch_free | >= 40 % | 45.4 | 46.0 | 44.3 | schematic, buffer | met |
+| ldo_phase_margin | >= 45 deg | 60.7 | 65.8 | 55.4 | schematic, ldo | met |
+| ldo_regulation | <= 1 % | 0.025 | 0.091 | 0.010 | schematic, ldo | met |
+| divider_top | 0 miscounts | 0 | 0 | 0 | schematic, divider | met |
+| bias_startup | <= 2 us | 0 | 0 | 0 | schematic, bias | met |
+| lock_typical | <= 50 ps (tt) | 12.95 | | | transistors with fitted DCO and divider, loop (settling run) | met |
+| lock_every_corner | <= 50 ps | 12.95 | not run | see below | as above | pending (ss) |
+| transistor_count | 1 | 1 | not run | see below | schematic, loop (ten cycles) | pending (ss) |
+| transistor_correction | 1 | 0 | not run | see below | schematic, loop (ten cycles) | pending |
+| model_agreement | <= 20 % | 14.1 | not run | see below | model against the settling run, loop | pending (ss) |
+| power | <= 25 mW (tt) | 7.95 | | | schematic, loop (ten cycles) | met |
+| logic_bench | 0 failures | 0 | | | RTL around the fitted model, logic | met |
+| logic_reset | 0 unknowns | 0 | | | RTL, logic | met |
+| flow_routing, flow_setup, flow_hold | 0, >= 0, >= 0 | none | | | flow | pending: not built |
+| ref_spur (stretch) | <= -40 dBc | none | | | schematic | pending: not built |
+| ripple_jitter (stretch) | <= 5 ps | none | | | schematic | pending: not built |
+
+At ss the loop bench stops in its fit: on analog_top, where the divider, counter and clock gate load
+CKV, band 15 does not reach 1.1 GHz at FINE 127. At ff the settling run and the ten transistor
+cycles were still running when the CI run passed its 120-minute limit; hand runs of the earlier
+bench met lock_every_corner (6.5 ps), transistor_count and transistor_correction at ff. At tt the
+ten cycles counted 22 CKV periods in every DIV cycle, the first codes read the error's side and FINE
+stepped up, but the preset's 0.1 % frequency offset carried the error across zero at cycle 7 and
+FINE ended at the preset, which the check counts as a miss.
+
+The project's own rows hold the design review runs, the comparator and the frequency counter:
+
+| row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| range_low | <= 0.9 GHz | 0.617 GHz (ss 0.429, ff 0.870) | schematic | bench dco | met |
-| range_high | >= 1.1 GHz | 1.544 GHz (ss 1.110, ff 2.089) | schematic | bench dco | met |
-| band_overlap | >= 10 % | 36.2 % (ss 23.2, ff 43.5) | schematic | bench dco | met |
-| fine_step | <= 1.0 MHz | 0.988 MHz (ss 0.805, ff 1.022) | schematic | bench dco | pending (ff) |
-| fine_monotonic | >= 0 MHz | 0.674 MHz (ss 0.561, ff 0.743) | schematic | bench dco | met |
-| cold_start | <= 30 us | none | model | not built | pending |
-| bandwidth | 0.7 to 1.3 MHz | none | model | not built | pending |
-| peaking | <= 2 dB | none | model | not built | pending |
-| jitter | <= 15 ps rms (tt) | none | model estimate | not built | pending |
-| lol_detect | <= 2 us | none | model and logic | not built | pending |
-| holdover | <= 1 % | none | model and logic | not built | pending |
-| tdc_mismatch | within +-8 % (3 sigma, 20 samples) | 15.7 % nominal, no 3 sigma yet | schematic | bench tdc (make tdc) | pending |
-| tdc_step | 10.5 to 14.5 ps | 12.70 ps (ff 12.60, ss run aborts) | schematic | bench tdc (make tdc) | pending |
-| tdc_span | >= 1.2 ns | 1.18 ns (ff 1.36) | schematic | bench tdc (make tdc) | pending |
-| glitch_free | >= 40 % | 45.5 % (ss 45.8, ff 44.6) | schematic | bench buffer | met |
-| ldo_phase_margin | >= 45 deg | 60.7 deg (ss 65.8, ff 55.5) | schematic | bench ldo | met |
-| ldo_regulation | <= 1 % | 0.04 % (ss 0.20, ff 0.01) | schematic | bench ldo | met |
-| divider_top | 0 miscounts | 0 at 1.55 GHz (ss 0, ff 0) | schematic | bench divider | met |
-| bias_startup | <= 2 us | 0 us (ss 0, ff 0) | schematic | bench bias | met |
-| lock_typical | <= 50 ps (tt) | 21.6 ps | transistors, fitted DCO and divider | loop, settling run | met |
-| lock_every_corner | <= 50 ps | none yet | schematic and fitted model | loop | pending |
-| model_agreement | <= 20 % | none | model against schematic | not built | pending |
-| power | <= 25 mW (tt) | 7.75 mW | schematic | loop, ten transistor cycles | met |
-| logic_bench | 0 failures | none | RTL | not built | pending |
-| logic_reset | 0 unknowns | none | RTL | not built | pending |
-| flow_routing | 0 violations | none | flow | not built | pending |
-| flow_setup | >= 0 ns | none | flow | not built | pending |
-| flow_hold | >= 0 ns | none | flow | not built | pending |
-| ref_spur (stretch) | <= -40 dBc | none | schematic | not built | pending |
-| ripple_jitter (stretch) | <= 5 ps | none | schematic | not built | pending |
+| review_r2_vref (-40 and 125 C) | <= 1.40 V | 1.340, 1.377 | 1.300, 1.352 | 1.365, 1.4004 | pending (ff 125 C) |
+| review_r2_regulation (-40 and 125 C) | <= 1 % | 0.005, 0.131 | 0.010, 0.091 | 0.010, 0.314 | met |
+| review_r5_step | 10.5 to 14.5 ps | 12.41 | 12.84 | 12.08 | met |
+| review_r7_settle | <= 1 us | 0.96 | 0.92 | 0.93 | met |
+| fcount_count | 0 | 0 | 0 | 0 | met |
+| comparator_sign, comparator_step | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| comparator_step_time | <= 3 ps | 1.81 | 2.72 | 2.07 | met |
+| comparator_decision | <= 0.5 ns | 0.508 | 0.537 | 0.388 | pending |
+| comparator_forced | <= 1.6 ns | 1.01 | 1.38 | 0.75 | met |
+| comparator_timer | >= 0.3 ns | 0.48 | 0.83 | 0.35 | met |
+| comparator_output_lead | >= 0 ps | 31.1 | 36.3 | 25.6 | met |
 
-Figures in brackets are the same bench at the slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V,
--40 C) corners. The detector bench runs 63 times for its three rows (20 mismatch samples and a
-nominal run at each corner), which takes over an hour, so it is run by `make tdc` through
-benches/tdc_sweep.toml and stays out of the CI configuration until it is faster. The design review runs are in doc/design_review.rst, and the failures met on the way
+The design review and its runs are in doc/design_review.rst, the crossings of the corners in
+doc/crossings.rst and the failures met on the way, with the rows still missed and their attempts,
 in doc/failures.rst.
-
 Closed loop
 -----------
 
 An all-transistor settling run at 1.1 GHz would take hours in ngspice, so the `loop` bench makes
 two runs in its place at each corner, after short fits of the tuning chain.
 
-1. Fit. The real DAC, LDO, ring, level shifter and divider run at FINE 32 and 96 in the chosen band
-   (band 10 at tt). The two points give the preset FINE for 1.1 GHz, K_dco (0.89 MHz a code at tt)
-   and the ring's supply current, and from these kp is set for G = 0.08 a cycle.
-2. Settling run. Bias, cpbias, DAC, LDO and the whole TDC are transistors, the PI filter runs in
+1. Fit. The model fit's own runs (namsan.fit) give the DAC transfer, the LDO and DAC poles and
+   ring points through the real bias, refdac, LDO, ring and level shifter. The bands around
+   1.1 GHz run at FINE 64 and the band whose count is nearest the target wins, as in the
+   sequencer. That band also runs at FINE 24 and 104, whose counts give kp and ki as the logic's
+   gain trim does (kp = G N f_ref / (1600 K_dco), with the detector step taken from the design).
+2. analog_top at the preset. The whole analog top runs twice side by side, at the fit's preset
+   and at the preset that the usual load on CKV gives (the divider, counter and clock gate load the
+   ring more than the fit's inverters, and it runs about 1.3 % slower). The first run scales the
+   fitted ring and the preset is chosen again. The first DIV edge and the receivers' delays at that
+   preset are interpolated in FINE between the two runs (about 28 ps a code), so that REF can be
+   placed 150 ps ahead of DIV at the PFD's receivers.
+3. Settling run. Bias, cpbias, refdac, LDO and the whole TDC are transistors, the PI filter runs in
    Icarus through d_cosim, and the DCO and divider are a phase integrator fitted in step 1. The
-   loop starts at N = 22 with a 200 ps phase error and runs 80 reference cycles. `lock_error_ps` is
-   the peak-to-peak time error at the detector over the last ten cycles: 21.6 ps at tt.
-3. Ten reference cycles with every analog block as transistors, started at the fitted preset. They
-   give the DIV count (22 CKV periods in every cycle at tt), the sign of the correction and
-   `power_mw` (7.75 mW at tt). At tt the run started 97 ps off instead of the intended 150 ps lead,
-   because the REF buffer's delay is not yet taken out of the start time, and the time error over
-   the ten cycles was 80.5 ps peak to peak.
+   loop starts at N = 22 with a 200 ps phase error. The fitted model (namsan.model.Loop), run from
+   the same start, chooses the number of cycles: the last ten must hold within 10 ps, and four
+   more are added. `lock_error_ps` is the peak-to-peak time error at the detector over the last
+   ten cycles, and `step_mismatch_pct` is the largest difference between that run's time errors
+   and the model's phase trace, as a share of the first error.
+4. Ten reference cycles with every analog block as transistors, started at the preset with REF
+   leading DIV by 150 ps at the PFD's receivers. They give `count_ok` (22 CKV periods in every
+   DIV cycle), `correction_sign_ok` (the first three codes read the side of the error and FINE
+   moves to undo it, never the other way, and ends on that side) and `power_mw`. Each flag has
+   its own row.
 
-Both runs took 34 minutes together at tt. The plot below is the settling run at tt. The dip near
-0.72 us is a detector misconversion (it read 1 for about +35 ps), which the loop rides out.
+Every run that makes a detector code uses the comparator bench's step setting: trapezoidal
+integration with trtol 0.5, chgtol 3e-15 and at most 200 ps (18 ps in the transistor run, for
+the ring's 50 points a cycle). The detector's current reference and the bias start from their
+settled node voltages, and the drift of the pump diode over the settling run must stay below
+1 mV. The analog_top runs start the ring with its first node held 0.2 V above its switching
+point. Holding all three nodes made an operating point that failed at ff, so that start is only
+the fallback.
+
+| corner | lock_error_ps | step_mismatch_pct | count_ok | correction_sign_ok | power_mw | band, preset FINE | minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 12.95 | 14.05 | 1 | 0 | 7.95 | 9, 83 | 67.4 |
+| ss | stops in its fit: band 15 does not reach 1.1 GHz on analog_top | | | | | | 7.7 |
+| ff | not finished within the run's 120 minutes | | | | | | over 77 |
+
+The plot below is the settling run at tt in that CI run, with the model's trace from the same
+start (drawn by tools/plot_lock.py from the run folder).
 
 ![lock transient](doc/plots/lock_transient.png)
+Detector
+--------
+
+The detector bench (`tdc`) runs the PFD, pump, CDAC, comparator and SAR with the bias and cpbias
+as transistors, from the references' settled node voltages and with no lead-in cycle. Six DIV
+edges against REF (+0.03, -0.95, +0.66, -0.04, +0.95 and -0.67 ns) alternate in sign and size, so
+a code that depends on the previous conversion shows in the fit, and the two points beyond the
+design span of +-0.8 ns must saturate. Each code is refined by the plate residue ahead of the last
+decision. The comparator bench fixes the step setting that resolves a decision: at +-1/4 LSB on
+1 pF plates, the sign and the decision time are the same at trtol 0.5 with 200 ps and at a quarter
+of that with 100 ps, within 3 ps, at every corner.
+
+Model and logic bench
+---------------------
+
+The `model` bench measures the blocks at its own corner (the DAC transfer, the DAC and LDO poles,
+ring points in the bands around both targets with their temperature coefficient, and four
+detector conversions), fits namsan.model.Parameters and runs the sampled loop: the latency phase
+margin, the closed-loop -3 dB point and peaking after the gain trim, and the TDC noise formula. Cold
+start, loss of lock (on the LOL pin) and holdover come from the RTL closed around that fitted model
+in cocotb. The `logic` bench runs the RTL around the model fitted at each corner with nine named
+cases (reset to lock at N = 18 to 22, a calibration that can't succeed, the gain trim, REF stuck
+high and low, soft start, SYNC in either PFD state, CODE changing after the sampling edge, a
+temperature ramp from -40 to 125 C and back at ss and ff, and disable and reset while running),
+and an Icarus reset test that fails on any unknown output. `make synth` reads the RTL into Yosys
+with read_slang and synthesises it without latches.
 
 Tuning
 ------
 
-The `dco` bench takes the DAC's transfer for all 128 codes from one run of the real bias and
-refdac, then measures the real LDO, ring and level shifter with the LDO's input set to those DAC
-voltages, at FINE 0 and 127 in every band and at 32, 64 and 96 in the bands that reach 0.9 to
-1.1 GHz. f(FINE) follows by interpolation in VREF. The DAC window is 1.280 to 1.360 V at tt, the
-ring gains about 0.85 MHz a code at 1.1 GHz (K_dco) and draws 0.98 mA from VREG there. The 1.1 GHz
-preset is band 9, FINE 65 at tt, band 15, FINE 114 at ss and band 3, FINE 64 at ff. The fine step
-at ff (1.022 MHz, band 3) misses its limit by 2 %, at one of the DAC's widest steps.
+The `dco` bench takes the DAC's transfer for all 128 codes from operating points of the real bias
+and refdac, then measures the real LDO, ring and level shifter with the LDO's input set to those
+DAC voltages, at FINE 0 and 127 in every band and at 32, 64 and 96 in the bands that reach 0.9 to
+1.1 GHz. Each point starts the ring held just below its switching point, so that the LDO already
+supplies its running current, and times ten CKV periods from 25 ns. f(FINE) follows by
+interpolation in VREF. In the CI run the DAC window is 1.280 to 1.360 V at tt, the ring gains
+0.87 MHz a code at 1.1 GHz and draws 0.98 mA from VREG there, and the 1.1 GHz preset is band 9,
+FINE 65 at tt, band 15, FINE 114 at ss and band 3, FINE 64 at ff. These presets come from the
+bench's own CKV load; on analog_top the ring runs about 1.4 % slower (band 9 needs FINE 83 at tt,
+and ss runs out of range).
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
 Both plots are generated: tools/plot_lock.py draws the settling run and tools/plot_tuning.py the
 tuning curves, from the files that the loop and dco benches leave in their run folders.
+CI time
+-------
 
+CI must finish within 45 minutes on 8 cores, and it does not yet. The clean-clone run of commit
+b67f588 passed its 120-minute limit while the loop's ten transistor cycles at ff were still
+running. signoff starts the runs in the order of the specification's rows, so the loop bench
+begins only once the dco, model, detector, buffer, ldo, divider and bias runs ahead of it have
+been served (34 minutes in that run), and its ten transistor cycles then take about an hour a
+corner. The table gives the core-minutes of that run by bench (the minutes of each corner are wall
+time; the command benches count the sum of their ngspice runs).
+
+| bench | runs | core-minutes | minutes a run |
+|---|---|---|---|
+| dco | 3 | 42 | tt 9.0, ss 7.6, ff 11.0 |
+| model | 3 | 29 | tt 6.6, ss 6.7, ff 7.1 |
+| tdc | 63 | 186 | 2.4 to 4.6 (20 samples and a nominal run at each corner) |
+| buffer | 3 | 13 | 4.1 to 4.9 |
+| ldo | 3 | 11 | 3.5 to 4.1 |
+| divider | 3 | 11 | 3.2 to 4.2 |
+| bias | 3 | 0 | under 0.1 |
+| loop | 3 | over 200 | tt 67.4 (settling run 42.2 and ten cycles 58.4 side by side), ss 7.7 (stops in its fit), ff over 77 |
+| logic | 1 | 6 | 5.7 |
+| review_r2 | 6 | 28 | 4.3 to 5.2 |
+| review_r5 | 3 | 9 | 2.8 to 2.9 |
+| review_r7 | 3 | 0 | 0.1 |
+| fcount | 3 | 7 | 2.2 to 2.5 |
+| comparator | 3 | 1 | 0.3 to 0.4 |
+
+At ff the analog_top runs lost 8.6 minutes on an operating point that failed under the ring's
+first start, which the bench now avoids, and SYNC falls 5 ns earlier. A detector sample takes
+about 2.5 minutes against 1, and the ten transistor cycles about an hour against the loop bench's
+25 minutes a corner: most of that time is device evaluation of blocks that do not switch (the
+refdac, the idle frequency counter and the SAR between decisions). Both are on the pending list.
 Sign-off
 --------
 
 The project needs the `signoff` command, which is installed on the design machines and in CI. It
 judges every row above from the project's benches at the typical, slow and fast corners, with the
-specification's limits in `signoff/namsan_tick.limits.toml` (an exact copy of the locked file).
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is listed in `signoff/pending`, which also names every part and fault
-of the specification that is not built yet, each with its reason.
+specification's limits in `signoff/namsan_tick.limits.toml` (an exact copy of the locked file) and
+the project's own rows for the design review runs, the comparator and the frequency counter in
+`signoff/namsan_tick.toml`. Two planted slips, each a patch in tests/faults/ that signoff applies
+to a copy, must fail their rows: a CDAC unit redrawn without the pump reference's capacitor
+(bandwidth) and a watchdog clocked by REF (logic_bench). The last line of `signoff run` is its
+verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+in `signoff/pending`, which also names every part and fault of the specification that is not
+built yet, each with its reason.
 
 Getting started
 ---------------
@@ -134,7 +292,7 @@ Two commands do the whole set-up on a fresh machine with the design tools (ngspi
 
 ```
 make setup loop     # installs the Python packages, then runs the closed loop at typical
-make setup test     # installs the Python packages, then runs pytest and the whole sign-off
+make setup test     # installs the Python packages, then runs pytest beside the whole sign-off
 ```
 
 `make loop` prints the lock figures of the closed loop at typical. `make test` is what CI runs
@@ -153,10 +311,12 @@ Layout of the repository
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit per analog block; tdc.spice and analog_top.spice are the levels above |
 | benches/ | block benches (plain ngspice decks) and the design-review runs |
-| rtl/ | SystemVerilog logic (the PI filter so far) |
+| rtl/ | SystemVerilog logic: namsan_logic.sv and its modules, and cosim_top.sv for the co-simulated PI filter |
 | loop/ | the closed-loop command bench and its decks |
+| namsan/ | the Python package: ngspice harness, measurements, kit-cell extraction, the loop model and its fit, the logic bench |
+| mk/ | make fragments for the co-simulation and the logic (synth, reset test) |
 | tables/ | gm/ID and inverter-delay tables, generated by tools/sizing_tables.py |
-| tools/ | table generator and plot scripts |
+| tools/ | table generator, plot scripts and the tool check that CI runs |
 | doc/ | design review, failure notes, logic description, plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests; cases/ holds inputs the project writes |
+| tests/ | pytest tests; cases/ holds inputs the project writes, faults/ the planted slips, logic/ the cocotb cases |
