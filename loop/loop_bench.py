@@ -60,9 +60,8 @@ RING_KICK = 0.2
 RING_STARTS = ("first node", "balanced")
 OP_FAILURES = ("Transient op failed", "initial timepoint")
 
-# VREG dips about 20 mV as the ring starts and has recovered by 30 ns (tt), when the first DIV
-# edge after SYNC comes, so the ten cycles start on a settled VREG
-SYNC_FALL = 10e-9
+# SYNC falls once VREG has settled from the ring's start, so the first DIV edge comes in lock
+SYNC_FALL = 15e-9
 CLEAR_FALL = 5e-9
 CHAIN_REF_FALL = 10e-9
 # The chain fit runs CHAIN_EXTRA_CYCLES CKV cycles past the first DIV edge and reads the ring's

@@ -266,7 +266,7 @@ time; the command benches count the sum of their ngspice runs).
 | comparator | 3 | 1 | 0.3 to 0.4 |
 
 At ff the analog_top runs lost 8.6 minutes on an operating point that failed under the ring's
-first start, which the bench now avoids, and SYNC falls 5 ns earlier. A detector sample takes
+first start, which the bench now avoids. A detector sample takes
 about 2.5 minutes against 1, and the ten transistor cycles about an hour against the loop bench's
 25 minutes a corner: most of that time is device evaluation of blocks that do not switch (the
 refdac, the idle frequency counter and the SAR between decisions). Both are on the pending list.
