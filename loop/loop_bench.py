@@ -395,16 +395,8 @@ class Bench(Harness):
 
     def run_chains(self, presets):
         """analog_top from the same start at each {name: preset}, side by side."""
-        for start in RING_STARTS[RING_STARTS.index(self.start):]:
-            self.start = start
-            failures = self.simulate([self.chain_deck(name, preset)
-                                      for name, preset in presets.items()], slots=2)
-            stuck = [name for name in failures
-                     if any(text in self.logs.get(name, "") for text in OP_FAILURES)]
-            if not stuck:
-                break
-            self.notes.append(f"# {', '.join(stuck)}: no operating point with the ring "
-                              f"started {start}")
+        failures = self.simulate_started(
+            lambda: [self.chain_deck(name, preset) for name, preset in presets.items()])
         if failures:
             raise BenchError("; ".join(failures.values()))
         return {name: (preset, self.chain_result(name)) for name, preset in presets.items()}
@@ -422,9 +414,13 @@ class Bench(Harness):
             share = (self.preset - near_preset) / (far_preset - near_preset)
             self.placed_by = (f"FINE {self.preset} between the chain runs at FINE "
                               f"{near_preset} and {far_preset}")
-        for key in ("first_div", "first_divc", "div_receiver", "divider_delay", "frequency"):
-            setattr(self, key if key != "frequency" else "chain_frequency",
-                    near[key] + share * (far[key] - near[key]))
+        def at_preset(key):
+            return near[key] + share * (far[key] - near[key])
+
+        self.first_div, self.first_divc = at_preset("first_div"), at_preset("first_divc")
+        self.div_receiver = at_preset("div_receiver")
+        self.divider_delay = at_preset("divider_delay")
+        self.chain_frequency = at_preset("frequency")
         self.ref_path, self.ref_buffer = near["ref_path"], near["ref_buffer"]
 
     def top_ic(self, preset=None):
@@ -445,15 +441,19 @@ class Bench(Harness):
             ring += f" v(xtop.P2)={switch:.4f} v(xtop.P3)={switch:.4f}"
         return dict(ic=f"{fine} {ring} {self.ic('xtop.')}", vreg=f"{vreg:.4f}")
 
-    def simulate_started(self, make, name):
-        """Run an analog_top deck, with the next ring start where its operating point fails."""
+    def simulate_started(self, make):
+        """Run the analog_top decks that make() writes, side by side, again from the next ring
+        start where an operating point fails."""
         for start in RING_STARTS[RING_STARTS.index(self.start):]:
             self.start = start
-            failures = self.simulate([make()])
-            if name not in failures or not any(text in self.logs.get(name, "")
-                                               for text in OP_FAILURES):
+            jobs = make()
+            failures = self.simulate(jobs, slots=len(jobs))
+            stuck = [name for name in failures
+                     if any(text in self.logs.get(name, "") for text in OP_FAILURES)]
+            if not stuck:
                 return failures
-            self.notes.append(f"# {name}: no operating point with the ring started {start}")
+            self.notes.append(f"# {', '.join(stuck)}: no operating point with the ring "
+                              f"started {start}")
         return failures
 
     def transistor_step(self):
@@ -685,7 +685,7 @@ def main():
     settle.start()
     problems = []
     try:
-        failures.update(bench.simulate_started(bench.transistor_deck, "transistor"))
+        failures.update(bench.simulate_started(lambda: [bench.transistor_deck()]))
     except (BenchError, MeasureError) as error:
         problems.append(f"transistor run: {error}")
     settle.join()

@@ -427,7 +427,7 @@ class BlockFit(Harness):
                          nodes=" ".join(DETECTOR_NODES))
 
     def read_conversions(self, name, count):
-        """Time errors and codes of the conversions after the lead-in of one run."""
+        """Time errors and codes of the conversions of one run, past any warm-up cycles."""
         t, w = measure.read_wrdata(self.folder / f"{name}.dat", DETECTOR_NODES)
         half = self.vdd / 2
         ref = measure.rising_edges(t, w["ref"], half)
