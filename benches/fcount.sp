@@ -30,8 +30,8 @@ xls VREG VDD 0 P1 P2 CKV CKVB lvlshift
 * comes 3.5 ns after its enable, so CLR is held to 10 ns and the run fails if the gate is still
 * open when CLR falls.
 * The window is two REF cycles rather than the logic's 32 (45 to 85 counts, bits 0 to 6), because
-* the counter's kit flops cost about 1.4 s of run time per ns at tt and 32 cycles would take some
-* 17 minutes a corner. COUNT is read 10 ns after WIN falls, half a REF cycle before the logic.
+* a run costs about 1.1 s per ns at tt, most of it in the ring, and 32 cycles would take some
+* 13 minutes a corner. COUNT is read 10 ns after WIN falls, half a REF cycle before the logic.
 vclr CLRI 0 pwl(0 {vdd} {tclr} {vdd} {tclr+100p} 0)
 vwin WINI 0 pwl(0 0 {topen} 0 {topen+100p} {vdd} {topen+twin} {vdd} {topen+twin+100p} 0)
 xbclr CLRI 0 0 VDD VDD CLR sky130_fd_sc_hd__buf_1

@@ -339,11 +339,12 @@ WIN's rise to the read, and miscounts is the difference between COUNT and that n
 prints the CKV edges inside WIN at the pin (window_edges), which may differ from COUNT by one
 because WIN is asynchronous to CKV.
 
-The window is two reference cycles instead of the logic's 32, because the counter's kit flops make
-the run cost about 1.4 s per nanosecond of CKV at tt. A 32-cycle window would take about 17 minutes
-a corner, and two cycles keep a run near 2 minutes. About 45 to 85 counts exercise bits 0 to 6,
-which include both TSPC stages that run at the full and half rates. Bits 7 to 11 are the same kit
-flop as bits 2 to 6 and toggle at most at 1/128 of CKV.
+The window is two reference cycles instead of the logic's 32, because a run costs about 1.1 s per
+nanosecond of CKV at tt, most of it in the ring. A 32-cycle window takes 12 to 14 minutes a corner
+(it was run once at ss -40 C and at ff 125 C 1.71 V, 900 and 977 counts, no miscount), and two
+cycles keep a run near 1.5 minutes. About 45 to 85 counts exercise bits 0 to 6, which include both
+TSPC stages that run at the full and half rates. Bits 7 to 11 are the same static toggle as bits 2
+to 6 and toggle at most at 1/128 of CKV.
 
 The time step is 15 ps, at least 32 steps per CKV cycle at 2.08 GHz. Halving it to 7.5 ps moved
 the ring's phase against WIN enough for the gate to pass one more cycle, and COUNT followed: 62

@@ -238,10 +238,15 @@ Closed loop
 - XSPICE cuts trtol to 1 for every device, which slowed the runs badly. The decks set xtrtol to 7.
 - The ring on the transistor LDO ran 1.3 % slower than the fit made on an ideal VREG, so the ten
   transistor cycles saturated the detector. The fit is made through the real DAC and LDO.
-- The ring points of the fit load CKV with three inv_4, while on analog_top the divider, counter
-  and clock gate load it more: the ring runs 1.25 % (tt), 0.94 % (ff) and 1.45 % (ss) slower at the
-  same VREG, and the first tt transistor run drifted 250 ps a cycle. The fit is scaled by an
-  analog_top run at the preset.
+- The ring runs 1.25 % (tt), 0.94 % (ff) and 1.45 % (ss) slower on analog_top than in the fit's
+  ring points at the same VREG, and the first tt transistor run drifted 250 ps a cycle. The fit is
+  scaled by an analog_top run at the preset. The cause was first taken to be the heavier CKV load,
+  but a swap test at ss (band 15, FINE 127, chain deck at 100 points a cycle, 1.1108 GHz) put it
+  elsewhere: the real divider, counter, clock gates and output buffer on CKV moved the ring by
+  under 0.001 %, the or2 on DCO_EN and the real refdac by under 0.005 %, and analog_top's 3 fF
+  route on each of P1 to P3 by -1.42 %. The dco bench and the model's ring points leave that route
+  out, so the dco bench's range figures read about 1.4 % high (see dco_route_load in the pending
+  list).
 - The settling run's oscillator was anchored to an interpolated VREG, but the LDO under its DC load
   sits 0.39 mV lower, so the ring ran 0.6 MHz slow and the run still read 63 ps at its end. The
   oscillator takes its reference from the deck's own operating point.
@@ -257,6 +262,8 @@ Closed loop
   the model bench's ring points two to three times slower (bands 9 to 10 minutes a corner under
   CI's load), which cost more than the second analog_top run it saves. The fit keeps its three
   inv_4 loads and the load correction.
+  The swap test above found the CKV load itself worth under 0.001 %, so that match is not
+  explained by the CKV load alone; that variant was not run again.
 - At ff, FINE 79, the analog_top runs found no operating point under the ring's start (first node
   0.2 V above its switching point, the others at it) and the references' presets: every gmin and
   source stepping failed after 8 minutes, and a 0.3 V kick failed as well. With the first node
@@ -269,6 +276,38 @@ Closed loop
   points), but it moved the comparator's decisions by 5 to 8 ps at every step size and the
   residue-refined codes by up to 1.5 LSB (conversion at +0.02 ns: 65 + 6.0 mV against 66 - 9.3 mV),
   so it is not used. chgtol 1e-14 failed the comparator's step check in all eight cases.
+- The analog_top chain runs read the ring's frequency 2 ns after the first DIV edge. With the
+  ring started from its first node, VREG sags about 100 mV at the start and is still coming back
+  then, so at tt the chain read 1090.1 MHz at FINE 65 against 1085.6 MHz in a 120 ns run, and the
+  preset came out six codes low. The chains now run about 50 ns past the first DIV edge and read
+  the frequency from 35 ns after it.
+- The same chain runs held the ring to 50 points a cycle with the simulator's own truncation
+  control, which made the ring 0.09 % slow and its first DIV edge 31 ps late at tt against 100
+  points a cycle, about one fine code. The detector's step setting (as in the transistor run)
+  agreed with 100 points within 0.004 %. The chains now take 100 points a cycle.
+- At ff every analog_top operating point goes through true gmin stepping (about 200 s), whether
+  the ring is held at its first node or stopped, and with a larger Newton limit, a 1e10 or
+  1e12 Ohm shunt on every node, or spice3 gmin stepping (then source stepping) in its place.
+- Looser step settings for the detector were tried once more on the comparator bench: trtol 1
+  with chgtol 1e-15 (two step-check misses at ss, 5.5 ps between step sizes) and trtol 2 with
+  chgtol 3e-16 (one miss at ss and at tt). Neither is used.
+
+Frequency counter
+-----------------
+
+- A master-slave toggle with plain weak-inverter keepers did not write at tt. A 0.42 um clear
+  PMOS lifted the master only to 0.54 V against a 0.42/0.5 um keeper NMOS, and the slave, written
+  through a minimum transmission gate from a 0.84 um PMOS, stopped at 0.64 V against a 0.42/0.6 um
+  keeper. The slave now has no keeper: it takes mb through one transmission gate while its clock
+  is high and COUNT through another while it is low.
+- With a plain master keeper (0.42/0.5 um NMOS), COUNT's 1.26 um PMOS could not write the master
+  through a 0.42 um transmission gate at ss and -40 C. The master stayed at 0.42 V, COUNT sagged to
+  1.44 V and bit 2 never toggled. A 2 um keeper worked but took about 300 ps to write. The keeper's
+  pull-down is now in series with an NMOS on the stage clock, so it is off while the master is
+  written.
+- With that keeper, a single NMOS as the master's input pass lifted the master only to 0.77 V at
+  ss and -40 C (0.89 V as an lvt device), against the master inverter's 0.82 V threshold, so bit 2
+  never toggled. The pass is a full transmission gate, which makes 16 devices a stage.
 
 Logic
 -----
@@ -382,6 +421,9 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
      - at tt the codes read the starting side and FINE stepped up, then the preset's 0.1 %
        frequency offset carried the error across zero at cycle 7 and FINE ended at the preset
      - 1: REF placed from the analog_top runs, 118 ps ahead at the receivers against 150 ps.
+       2: the chain runs take 100 points a ring cycle (at 50 the chain read the ring 0.09 % slow
+       and its first DIV edge 31 ps late, which accounts for the offset and the placement) and
+       read the frequency on a settled VREG.
    * - review_r2_vref
      - 1.4004 V at ff 125 C against 1.40 V (1.3766 V at tt 125 C)
      - 1: the flat bandgap current for IB_DAC. The string's top at ff and 125 C is the next

@@ -46,8 +46,12 @@ SETTLE_MOST = 150
 # Every run that yields a detector code uses the comparator bench's step setting
 DETECTOR_OPTIONS = dict(trtol=DETECTOR_TRTOL, chgtol=DETECTOR_CHGTOL, step=DETECTOR_TMAX)
 # The chain fit makes no code (the detector is held clear), so it keeps the simulator's own
-# truncation control. The ring needs 50 points a cycle in the all-transistor runs.
+# truncation control, and its ring is held to 100 points a cycle instead. At tt with 50 the
+# chain's ring ran 0.09 % slow and its first DIV edge came 31 ps late against 100, which put
+# the preset a code high; the same deck at the detector's setting, as the transistor run has
+# it with 50 points, agreed with 100 within 0.004 % and 1.4 ps.
 CHAIN_OPTIONS = dict(trtol=7, chgtol=1e-14)
+CHAIN_STEP = 1 / F_TARGET / 100
 RING_STEP = 1 / F_TARGET / 50
 
 # The analog_top runs start the ring with its first node held RING_KICK above its switching
@@ -60,18 +64,22 @@ RING_KICK = 0.2
 RING_STARTS = ("first node", "balanced")
 OP_FAILURES = ("Transient op failed", "initial timepoint")
 
-# SYNC falls once VREG has settled from the ring's start, so the first DIV edge comes in lock
-SYNC_FALL = 15e-9
+# From the first-node start VREG sags about 100 mV as the ring starts and settles about 60 ns
+# later (tt), so the first DIV edge after SYNC still comes on a recovering ring. The chain
+# fit runs CHAIN_EXTRA_CYCLES CKV cycles past that edge and reads the ring's frequency from
+# CHAIN_SETTLE after it, from about 65 ns on. Read 2 ns after the edge the frequency was 0.42 %
+# high at tt (1090.1 MHz at FINE 65 against 1085.6 MHz settled in a 120 ns run), which put the
+# preset six codes low.
+SYNC_FALL = 10e-9
 CLEAR_FALL = 5e-9
 CHAIN_REF_FALL = 10e-9
-# The chain fit runs CHAIN_EXTRA_CYCLES CKV cycles past the first DIV edge and reads the ring's
-# frequency from CHAIN_SETTLE after that edge, once VREG has recovered from the ring's start.
-CHAIN_EXTRA_CYCLES = 16
-CHAIN_SETTLE = 2e-9
+CHAIN_EXTRA_CYCLES = 56
+CHAIN_SETTLE = 35e-9
 # the ring on analog_top may differ from the fit's ring points by at most this share
 LOAD_SHARE = 0.05
-# The divider, counter and clock gate load CKV more than the fit's inverters, and the ring ran
-# 0.94 to 1.45 % slower on analog_top. A second chain run at the preset that this guess gives
+# analog_top carries a 3 fF route on each ring phase that the fit's ring points leave out, and
+# the ring ran 0.94 to 1.45 % slower there (the CKV load moves it by under 0.001 %, ss). A second
+# chain run at the preset that this guess gives
 # goes beside the one at the fit's preset, and the first DIV edge at the corrected preset is
 # interpolated between the two in FINE (about 28 ps a code; at tt, FINE 83 taken five codes
 # beyond runs at 65 and 78 came 2.6 ps from its own run). A preset more than CHAIN_REACH codes
@@ -315,8 +323,8 @@ class Bench(Harness):
     def load_correction(self):
         """Scale the ring to its frequency on analog_top at the preset, and trim again.
 
-        The fit's ring points load CKV with inverters, while on analog_top it drives the
-        divider, the counter and the clock gate, and the ring runs about 1 % slower there.
+        The fit's ring points leave out analog_top's route on the ring phases, and the ring
+        runs about 1 % slower there.
         Every band, the counts and the settling run's DCO take the measured ratio.
         """
         expected = float(self.fit_params.frequency(self.band, self.preset))
@@ -383,7 +391,7 @@ class Bench(Harness):
             ref_fall=f"{CHAIN_REF_FALL:.4e}", sync_fall=f"{SYNC_FALL:.4e}",
             stop=f"{SYNC_FALL + (N_DIV + CHAIN_EXTRA_CYCLES) / frequency:.4e}",
             trtol=f"{CHAIN_OPTIONS['trtol']:g}", chgtol=f"{CHAIN_OPTIONS['chgtol']:g}",
-            step=f"{RING_STEP:.4e}")
+            step=f"{CHAIN_STEP:.4e}")
 
     def guessed_preset(self):
         """The preset that the usual load correction would give, two codes off at least."""

@@ -156,11 +156,15 @@ two runs in its place at each corner, after short fits of the tuning chain.
    sequencer. That band also runs at FINE 24 and 104, whose counts give kp and ki as the logic's
    gain trim does (kp = G N f_ref / (1600 K_dco), with the detector step taken from the design).
 2. analog_top at the preset. The whole analog top runs twice side by side, at the fit's preset
-   and at the preset that the usual load on CKV gives (the divider, counter and clock gate load the
-   ring more than the fit's inverters, and it runs about 1.3 % slower). The first run scales the
+   and at the preset that the usual load correction gives (analog_top carries a 3 fF route on each
+   ring phase that the fit's ring points leave out, and the ring runs about 1.3 % slower there).
+   The first run scales the
    fitted ring and the preset is chosen again. The first DIV edge and the receivers' delays at that
    preset are interpolated in FINE between the two runs (about 28 ps a code), so that REF can be
-   placed 150 ps ahead of DIV at the PFD's receivers.
+   placed 150 ps ahead of DIV at the PFD's receivers. The ring starts from its first node, and
+   VREG sags about 100 mV at that start and settles some 60 ns later (tt), so these runs go on
+   50 ns past the first DIV edge and read the ring's frequency from 35 ns after it, at 100 points
+   a ring cycle.
 3. Settling run. Bias, cpbias, refdac, LDO and the whole TDC are transistors, the PI filter runs in
    Icarus through d_cosim, and the DCO and divider are a phase integrator fitted in step 1. The
    loop starts at N = 22 with a 200 ps phase error. The fitted model (namsan.model.Loop), run from
@@ -169,10 +173,11 @@ two runs in its place at each corner, after short fits of the tuning chain.
    ten cycles, and `step_mismatch_pct` is the largest difference between that run's time errors
    and the model's phase trace, as a share of the first error.
 4. Ten reference cycles with every analog block as transistors, started at the preset with REF
-   leading DIV by 150 ps at the PFD's receivers. They give `count_ok` (22 CKV periods in every
-   DIV cycle), `correction_sign_ok` (the first three codes read the side of the error and FINE
-   moves to undo it, never the other way, and ends on that side) and `power_mw`. Each flag has
-   its own row.
+   leading DIV by 150 ps at the PFD's receivers. They start from the same ring start as the
+   analog_top runs of step 2, so the first cycle still carries the end of VREG's recovery (in a hand
+   run at tt it took 56 ps off the first error). They give `count_ok` (22 CKV periods in every DIV cycle),
+   `correction_sign_ok` (the first three codes read the side of the error and FINE moves to undo
+   it, never the other way, and ends on that side) and `power_mw`. Each flag has its own row.
 
 Every run that makes a detector code uses the comparator bench's step setting: trapezoidal
 integration with trtol 0.5, chgtol 3e-15 and at most 200 ps (18 ps in the transistor run, for
