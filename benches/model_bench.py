@@ -75,7 +75,7 @@ def logic_figures(folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--parallel", type=int, default=2,
+    parser.add_argument("--parallel", type=int, default=3,
                         help="ngspice runs at a time (each one thread)")
     parser.add_argument("--tdc", default=str(ROOT / "blocks" / "tdc.spice"),
                         help="detector netlist that the detector deck includes")

@@ -346,6 +346,10 @@ cycles keep a run near 1.5 minutes. About 45 to 85 counts exercise bits 0 to 6, 
 TSPC stages that run at the full and half rates. Bits 7 to 11 are the same static toggle as bits 2
 to 6 and toggle at most at 1/128 of CKV.
 
+The table's fcount rows were made with bits 2 to 11 as kit flops. The counter with static toggle
+stages was run again at ss_cold and ff_hot_low only, with no miscount in the two-cycle and the
+32-cycle windows; ss_rc_low and ff_rc_high were not run again.
+
 The time step is 15 ps, at least 32 steps per CKV cycle at 2.08 GHz. Halving it to 7.5 ps moved
 the ring's phase against WIN enough for the gate to pass one more cycle, and COUNT followed: 62
 against 61 at tt and 84 against 83 at ff_rc_high with the first version of the bench, and 84

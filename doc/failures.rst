@@ -284,7 +284,8 @@ Closed loop
 - The same chain runs held the ring to 50 points a cycle with the simulator's own truncation
   control, which made the ring 0.09 % slow and its first DIV edge 31 ps late at tt against 100
   points a cycle, about one fine code. The detector's step setting (as in the transistor run)
-  agreed with 100 points within 0.004 %. The chains now take 100 points a cycle.
+  agreed with 100 points within 0.004 %. A clean-clone run with 100 points took 123 minutes,
+  past CI's 120-minute limit, so the chains keep 50 points and the offset stays listed.
 - At ff every analog_top operating point goes through true gmin stepping (about 200 s), whether
   the ring is held at its first node or stopped, and with a larger Newton limit, a 1e10 or
   1e12 Ohm shunt on every node, or spice3 gmin stepping (then source stepping) in its place.
@@ -421,9 +422,13 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
      - at tt the codes read the starting side and FINE stepped up, then the preset's 0.1 %
        frequency offset carried the error across zero at cycle 7 and FINE ended at the preset
      - 1: REF placed from the analog_top runs, 118 ps ahead at the receivers against 150 ps.
-       2: the chain runs take 100 points a ring cycle (at 50 the chain read the ring 0.09 % slow
-       and its first DIV edge 31 ps late, which accounts for the offset and the placement) and
-       read the frequency on a settled VREG.
+       2: the chain runs at 100 points a ring cycle (at 50 the chain read the ring 0.09 % slow
+       and its first DIV edge 31 ps late, which accounts for the offset and the placement),
+       reading the frequency on a settled VREG. REF then led by 148 ps at tt and ff. At tt the
+       first cycle lost 56 ps to VREG's recovery from the ring's start and the error closed from
+       92 ps to -9 ps by cycle 10; at ff it fell from 149 to 55 ps with FINE one code up in six
+       cycles. In both FINE ended at the preset, so the check's last clause missed. The settled
+       reading is kept; 100 points wait for CI time.
    * - review_r2_vref
      - 1.4004 V at ff 125 C against 1.40 V (1.3766 V at tt 125 C)
      - 1: the flat bandgap current for IB_DAC. The string's top at ff and 125 C is the next

@@ -46,12 +46,12 @@ SETTLE_MOST = 150
 # Every run that yields a detector code uses the comparator bench's step setting
 DETECTOR_OPTIONS = dict(trtol=DETECTOR_TRTOL, chgtol=DETECTOR_CHGTOL, step=DETECTOR_TMAX)
 # The chain fit makes no code (the detector is held clear), so it keeps the simulator's own
-# truncation control, and its ring is held to 100 points a cycle instead. At tt with 50 the
-# chain's ring ran 0.09 % slow and its first DIV edge came 31 ps late against 100, which put
-# the preset a code high; the same deck at the detector's setting, as the transistor run has
-# it with 50 points, agreed with 100 within 0.004 % and 1.4 ps.
+# truncation control with 50 points a ring cycle. At tt that ring runs 0.09 % slow and its first
+# DIV edge comes 31 ps late against 100 points, about a code high at the preset, while the same
+# deck at the detector's setting (as in the transistor run) agreed with 100 points within
+# 0.004 %. 100 points cost about 3 minutes more at ff, which CI's time does not allow yet.
 CHAIN_OPTIONS = dict(trtol=7, chgtol=1e-14)
-CHAIN_STEP = 1 / F_TARGET / 100
+CHAIN_STEP = 1 / F_TARGET / 50
 RING_STEP = 1 / F_TARGET / 50
 
 # The analog_top runs start the ring with its first node held RING_KICK above its switching

@@ -76,8 +76,10 @@ doc/logic.rst describes the sequencer, the recentring and the watchdog in full.
 Results
 -------
 
-The figures below come from the clean-clone CI run of commit b67f588 on this machine (8 cores),
-unless a row says otherwise. Every transistor figure is a schematic simulation with junction areas
+The figures below come from the clean-clone CI run of commit e4e9691 on this machine (8 cores),
+unless a row says otherwise. The tree after it holds the loop bench's analog_top runs to 50 points a
+ring cycle instead of 100 and lets the model bench run three simulations at a time; that tree was
+not run whole. Every transistor figure is a schematic simulation with junction areas
 and estimated wire loads, since nothing is drawn yet; the model rows come from the loop model
 fitted at each corner, and cold start, loss of lock and holdover from the RTL closed around it. tt
 is 1.8 V and 27 C, ss 1.71 V and 125 C, ff 1.89 V and -40 C, each with the kit's R and C corner
@@ -105,25 +107,25 @@ its reason.
 | ldo_regulation | <= 1 % | 0.025 | 0.091 | 0.010 | schematic, ldo | met |
 | divider_top | 0 miscounts | 0 | 0 | 0 | schematic, divider | met |
 | bias_startup | <= 2 us | 0 | 0 | 0 | schematic, bias | met |
-| lock_typical | <= 50 ps (tt) | 12.95 | | | transistors with fitted DCO and divider, loop (settling run) | met |
-| lock_every_corner | <= 50 ps | 12.95 | not run | see below | as above | pending (ss) |
-| transistor_count | 1 | 1 | not run | see below | schematic, loop (ten cycles) | pending (ss) |
-| transistor_correction | 1 | 0 | not run | see below | schematic, loop (ten cycles) | pending |
-| model_agreement | <= 20 % | 14.1 | not run | see below | model against the settling run, loop | pending (ss) |
-| power | <= 25 mW (tt) | 7.95 | | | schematic, loop (ten cycles) | met |
+| lock_typical | <= 50 ps (tt) | 3.36 | | | transistors with fitted DCO and divider, loop (settling run) | met |
+| lock_every_corner | <= 50 ps | 3.36 | not run | 20.5 | as above | pending (ss) |
+| transistor_count | 1 | 1 | not run | 1 | schematic, loop (ten cycles) | pending (ss) |
+| transistor_correction | 1 | 0 | not run | 1 | schematic, loop (ten cycles) | pending |
+| model_agreement | <= 20 % | 16.5 | not run | 13.8 | model against the settling run, loop | pending (ss) |
+| power | <= 25 mW (tt) | 7.94 | | | schematic, loop (ten cycles) | met |
 | logic_bench | 0 failures | 0 | | | RTL around the fitted model, logic | met |
 | logic_reset | 0 unknowns | 0 | | | RTL, logic | met |
 | flow_routing, flow_setup, flow_hold | 0, >= 0, >= 0 | none | | | flow | pending: not built |
 | ref_spur (stretch) | <= -40 dBc | none | | | schematic | pending: not built |
 | ripple_jitter (stretch) | <= 5 ps | none | | | schematic | pending: not built |
 
-At ss the loop bench stops in its fit: on analog_top, where the divider, counter and clock gate load
-CKV, band 15 does not reach 1.1 GHz at FINE 127. At ff the settling run and the ten transistor
-cycles were still running when the CI run passed its 120-minute limit; hand runs of the earlier
-bench met lock_every_corner (6.5 ps), transistor_count and transistor_correction at ff. At tt the
-ten cycles counted 22 CKV periods in every DIV cycle, the first codes read the error's side and FINE
-stepped up, but the preset's 0.1 % frequency offset carried the error across zero at cycle 7 and
-FINE ended at the preset, which the check counts as a miss.
+At ss the loop bench stops after its analog_top runs: band 15 does not reach 1.1 GHz at FINE 127
+there, because analog_top carries a 3 fF route on each ring phase that the dco bench leaves out
+(dco_route_load in the pending list). At tt the ten cycles counted 22 CKV periods in every DIV
+cycle, the first codes read the error's side and FINE stepped up once, but the first cycle lost
+80 ps of the 148 ps lead to VREG's recovery from the ring's start, the error closed to -10 ps by
+cycle 10 and FINE ended at the preset, which the check counts as a miss. At ff the error fell from
+103 to 53 ps and FINE ended a code up, so both flags are met there.
 
 The project's own rows hold the design review runs, the comparator and the frequency counter:
 
@@ -163,8 +165,9 @@ two runs in its place at each corner, after short fits of the tuning chain.
    preset are interpolated in FINE between the two runs (about 28 ps a code), so that REF can be
    placed 150 ps ahead of DIV at the PFD's receivers. The ring starts from its first node, and
    VREG sags about 100 mV at that start and settles some 60 ns later (tt), so these runs go on
-   50 ns past the first DIV edge and read the ring's frequency from 35 ns after it, at 100 points
-   a ring cycle.
+   50 ns past the first DIV edge and read the ring's frequency from 35 ns after it. At 50 points a
+   ring cycle they read the ring about 0.09 % slow (a code at the preset, tt), and 100 points wait
+   for CI time.
 3. Settling run. Bias, cpbias, refdac, LDO and the whole TDC are transistors, the PI filter runs in
    Icarus through d_cosim, and the DCO and divider are a phase integrator fitted in step 1. The
    loop starts at N = 22 with a 200 ps phase error. The fitted model (namsan.model.Loop), run from
@@ -174,8 +177,8 @@ two runs in its place at each corner, after short fits of the tuning chain.
    and the model's phase trace, as a share of the first error.
 4. Ten reference cycles with every analog block as transistors, started at the preset with REF
    leading DIV by 150 ps at the PFD's receivers. They start from the same ring start as the
-   analog_top runs of step 2, so the first cycle still carries the end of VREG's recovery (in a hand
-   run at tt it took 56 ps off the first error). They give `count_ok` (22 CKV periods in every DIV cycle),
+   analog_top runs of step 2, so the first cycle still carries the end of VREG's recovery (in the
+   clean-clone run at tt it took 80 ps off the first error). They give `count_ok` (22 CKV periods in every DIV cycle),
    `correction_sign_ok` (the first three codes read the side of the error and FINE moves to undo
    it, never the other way, and ends on that side) and `power_mw`. Each flag has its own row.
 
@@ -189,9 +192,9 @@ the fallback.
 
 | corner | lock_error_ps | step_mismatch_pct | count_ok | correction_sign_ok | power_mw | band, preset FINE | minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 12.95 | 14.05 | 1 | 0 | 7.95 | 9, 83 | 67.4 |
-| ss | stops in its fit: band 15 does not reach 1.1 GHz on analog_top | | | | | | 7.7 |
-| ff | not finished within the run's 120 minutes | | | | | | over 77 |
+| tt | 3.36 | 16.45 | 1 | 0 | 7.94 | 9, 82 | 62.7 |
+| ss | stops after its analog_top runs: band 15 does not reach 1.1 GHz on analog_top | | | | | | 13.7 |
+| ff | 20.54 | 13.84 | 1 | 1 | 8.40 | 3, 79 | 80.1 |
 
 The plot below is the settling run at tt in that CI run, with the model's trace from the same
 start (drawn by tools/plot_lock.py from the run folder).
@@ -246,35 +249,37 @@ CI time
 -------
 
 CI must finish within 45 minutes on 8 cores, and it does not yet. The clean-clone run of commit
-b67f588 passed its 120-minute limit while the loop's ten transistor cycles at ff were still
-running. signoff starts the runs in the order of the specification's rows, so the loop bench
-begins only once the dco, model, detector, buffer, ldo, divider and bias runs ahead of it have
-been served (34 minutes in that run), and its ten transistor cycles then take about an hour a
-corner. The table gives the core-minutes of that run by bench (the minutes of each corner are wall
-time; the command benches count the sum of their ngspice runs).
+e4e9691 took 7368 s (123 minutes), past the 120-minute limit, and ended SIGNOFF OPEN with pytest's
+378 tests passed. signoff starts the runs in the order of the specification's rows, so the loop
+bench began only 36 minutes in, once the dco, model, detector, buffer, ldo, divider and bias runs
+ahead of it had been served. At ff it then needed 4 minutes for its fit, 14 for the two analog_top
+runs and 62 for the ten transistor cycles, and the two planted faults took 6 minutes more. The
+table gives the core-minutes of that run by bench (the minutes of each corner are wall time; the
+command benches count the sum of their ngspice runs).
 
 | bench | runs | core-minutes | minutes a run |
 |---|---|---|---|
-| dco | 3 | 42 | tt 9.0, ss 7.6, ff 11.0 |
-| model | 3 | 29 | tt 6.6, ss 6.7, ff 7.1 |
-| tdc | 63 | 186 | 2.4 to 4.6 (20 samples and a nominal run at each corner) |
-| buffer | 3 | 13 | 4.1 to 4.9 |
-| ldo | 3 | 11 | 3.5 to 4.1 |
-| divider | 3 | 11 | 3.2 to 4.2 |
+| dco | 3 | 50 | tt 10.0, ss 9.2, ff 12.4 |
+| model | 3 | 34 | tt 7.7, ss 8.9, ff 8.5 |
+| tdc | 63 | 205 | tt 3.0, ss 2.8, ff 3.2 nominal; 60 samples 2.6 to 4.8 |
+| buffer | 3 | 14 | 4.3 to 5.0 |
+| ldo | 3 | 11 | 3.4 to 4.1 |
+| divider | 3 | 10 | 3.1 to 4.1 |
 | bias | 3 | 0 | under 0.1 |
-| loop | 3 | over 200 | tt 67.4 (settling run 42.2 and ten cycles 58.4 side by side), ss 7.7 (stops in its fit), ff over 77 |
-| logic | 1 | 6 | 5.7 |
-| review_r2 | 6 | 28 | 4.3 to 5.2 |
-| review_r5 | 3 | 9 | 2.8 to 2.9 |
+| loop | 3 | 270 | tt 62.7 (analog_top runs 11.8, settling run 41.3 and ten cycles 47.9), ss 13.7 (stops after its analog_top runs), ff 80.1 (14.3, 45.1 and 62.2) |
+| logic | 1 | 5 | 5.0 |
+| review_r2 | 6 | 28 | 3.8 to 4.9 |
+| review_r5 | 3 | 9 | 2.9 to 3.2 |
 | review_r7 | 3 | 0 | 0.1 |
-| fcount | 3 | 7 | 2.2 to 2.5 |
-| comparator | 3 | 1 | 0.3 to 0.4 |
+| fcount | 3 | 6 | 1.9 to 2.2 |
+| comparator | 3 | 1 | 0.2 to 0.4 |
 
-At ff the analog_top runs lost 8.6 minutes on an operating point that failed under the ring's
-first start, which the bench now avoids. A detector sample takes
-about 2.5 minutes against 1, and the ten transistor cycles about an hour against the loop bench's
-25 minutes a corner: most of that time is device evaluation of blocks that do not switch (the
-refdac, the idle frequency counter and the SAR between decisions). Both are on the pending list.
+The tree after that run keeps the analog_top runs at 50 points a ring cycle, about 2 minutes less
+at ff, and runs the model bench three simulations at a time (3.0 minutes at tt by hand against
+7.7), which shortens the faults at the end. Neither was run whole. A detector sample takes about
+3 minutes against 1, and the ten transistor cycles about an hour against the loop bench's 25
+minutes a corner: most of that time is device evaluation of blocks that do not switch (the refdac
+and the SAR between decisions). Both are on the pending list.
 Sign-off
 --------
 
