@@ -279,8 +279,8 @@ Closed loop
 - The analog_top chain runs read the ring's frequency 2 ns after the first DIV edge. With the
   ring started from its first node, VREG sags about 100 mV at the start and is still coming back
   then, so at tt the chain read 1090.1 MHz at FINE 65 against 1085.6 MHz in a 120 ns run, and the
-  preset came out six codes low. The chains now run about 50 ns past the first DIV edge and read
-  the frequency from 35 ns after it.
+  preset came out six codes low. The chains now run about 43 ns past the first DIV edge and read
+  the frequency from 29 ns after it (about 0.04 % above the settled value).
 - The same chain runs held the ring to 50 points a cycle with the simulator's own truncation
   control, which made the ring 0.09 % slow and its first DIV edge 31 ps late at tt against 100
   points a cycle, about one fine code. The detector's step setting (as in the transistor run)

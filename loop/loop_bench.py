@@ -67,14 +67,14 @@ OP_FAILURES = ("Transient op failed", "initial timepoint")
 # From the first-node start VREG sags about 100 mV as the ring starts and settles about 60 ns
 # later (tt), so the first DIV edge after SYNC still comes on a recovering ring. The chain
 # fit runs CHAIN_EXTRA_CYCLES CKV cycles past that edge and reads the ring's frequency from
-# CHAIN_SETTLE after it, from about 65 ns on. Read 2 ns after the edge the frequency was 0.42 %
-# high at tt (1090.1 MHz at FINE 65 against 1085.6 MHz settled in a 120 ns run), which put the
-# preset six codes low.
+# CHAIN_SETTLE after it, from about 60 ns on, where it reads about 0.04 % above the settled
+# value. Read 2 ns after the edge the frequency was 0.42 % high at tt (1090.1 MHz at FINE 65
+# against 1085.6 MHz settled in a 120 ns run), which put the preset six codes low.
 SYNC_FALL = 10e-9
 CLEAR_FALL = 5e-9
 CHAIN_REF_FALL = 10e-9
-CHAIN_EXTRA_CYCLES = 56
-CHAIN_SETTLE = 35e-9
+CHAIN_EXTRA_CYCLES = 48
+CHAIN_SETTLE = 29e-9
 # the ring on analog_top may differ from the fit's ring points by at most this share
 LOAD_SHARE = 0.05
 # analog_top carries a 3 fF route on each ring phase that the fit's ring points leave out, and

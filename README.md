@@ -165,7 +165,7 @@ two runs in its place at each corner, after short fits of the tuning chain.
    preset are interpolated in FINE between the two runs (about 28 ps a code), so that REF can be
    placed 150 ps ahead of DIV at the PFD's receivers. The ring starts from its first node, and
    VREG sags about 100 mV at that start and settles some 60 ns later (tt), so these runs go on
-   50 ns past the first DIV edge and read the ring's frequency from 35 ns after it. At 50 points a
+   43 ns past the first DIV edge and read the ring's frequency from 29 ns after it. At 50 points a
    ring cycle they read the ring about 0.09 % slow (a code at the preset, tt), and 100 points wait
    for CI time.
 3. Settling run. Bias, cpbias, refdac, LDO and the whole TDC are transistors, the PI filter runs in
@@ -274,8 +274,8 @@ command benches count the sum of their ngspice runs).
 | fcount | 3 | 6 | 1.9 to 2.2 |
 | comparator | 3 | 1 | 0.2 to 0.4 |
 
-The tree after that run keeps the analog_top runs at 50 points a ring cycle, about 2 minutes less
-at ff, and runs the model bench three simulations at a time (3.0 minutes at tt by hand against
+The tree after that run keeps the analog_top runs at 50 points a ring cycle and stops them 7 ns
+sooner, about 4 minutes less at ff, and runs the model bench three simulations at a time (3.0 minutes at tt by hand against
 7.7), which shortens the faults at the end. Neither was run whole. A detector sample takes about
 3 minutes against 1, and the ten transistor cycles about an hour against the loop bench's 25
 minutes a corner: most of that time is device evaluation of blocks that do not switch (the refdac
