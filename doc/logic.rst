@@ -192,8 +192,8 @@ sets addr and samples rdata at the next REF edge. Fields not listed read as 0.
      - COUNTING
      - rw
      - 3:0 settle cycles before a window (at least 2), 7:4 FLL tolerance in counts,
-       11:8 band-step lead in eighths of the step (above 8 taken as 8)
-     - 0x0226 (6 cycles, 2 counts, lead 2)
+       11:8 band-step advance in eighths of the step (above 8 taken as 8)
+     - 0x0226 (6 cycles, 2 counts, advance 2)
    * - 8
      - STATUS
      - ro
@@ -366,7 +366,7 @@ Recentring
 The ring drifts by about 27 % over temperature at a fixed VREG, far more than the fine range, so
 in LOCKED the band is stepped when FINE has stayed above 119 (or below 8) for 32 cycles. For a
 step up, the integrator and FINE are preloaded by minus the step for that band pair, in two
-parts. The lead share (COUNTING bits 11:8, in eighths, a quarter at reset) goes in one REF edge
+parts. The advance share (COUNTING bits 11:8, in eighths, a quarter at reset) goes in one REF edge
 before BAND moves up, and the rest goes in at the same edge as BAND. The step is only taken if
 the average FINE minus the step lands between the two thresholds, so the band cannot hunt. Loss
 of lock is masked for 100 cycles (2 us) from the first preload.
@@ -374,13 +374,13 @@ of lock is masked for 100 cycles (2 us) from the first preload.
 The split is there because BAND changes the ring at once, while FINE reaches it only through the
 DAC and LDO poles, a delay of tau = 1 / (2 pi f_dac) + 1 / (2 pi f_ldo). If a share a of the step
 goes in a cycle ahead, the ring's phase after the step is off by s (tau - a T_ref) in code-seconds,
-and it also drifts by a s (T_ref - tau) during the lead cycle before coming back. The fitted poles
+and it also drifts by a s (T_ref - tau) during the advance cycle before coming back. The fitted poles
 give tau = 8.4 ns at ss and 5.3 ns at ff, and a quarter keeps both terms at 3.7 ns or less, which
 is 15 to 18 LSB for a step of 5 to 6 % of the frequency. The first design put the whole step a
 cycle ahead to match the 24 ns of the planned poles, which left 11.6 ns (ss) and 14.7 ns (ff) of
 phase uncorrected on the fitted parameters, so every step peaked at 47 to 83 LSB. In a Python
 stand-in of the loop around the Plant, a quarter keeps the peak of an exactly known step under 30
-LSB for tau from 3 to 11 ns, and for a larger tau the lead register must be raised (8/8 is the old
+LSB for tau from 3 to 11 ns, and for a larger tau the advance field must be raised (8/8 is the old
 timing).
 
 A step in codes is not a constant of the pair. With the ring's gain proportional to its
@@ -486,7 +486,7 @@ Verification
    * - tests/test_rtl_units.py
      - Lock and loss thresholds at both signs, watchdog delay with REF stuck high and low, band
        search choices, gain trim arithmetic, filter boost at both signs and after it ends, the
-       band-step preload split around the band edge both ways and at four lead settings
+       band-step preload split around the band edge both ways and at four advance settings
    * - python3 -m namsan.logic_bench
      - The logic bench below, then the reset test
 

@@ -39,7 +39,7 @@ module namsan_logic (
     logic        enable, clock_enable, open_loop, band_override, fine_override;
     logic        gain_override, hold, recentre_enable;
     logic [4:0]  n_setting;
-    logic [3:0]  band_value, settle, fll_tolerance, step_lead;
+    logic [3:0]  band_value, settle, fll_tolerance, step_advance;
     logic [6:0]  fine_value, lock_limit, loss_limit, recentre_low, recentre_high;
     logic [15:0] kp_value, ki_value;
     logic [7:0]  spread_min, spread_max;
@@ -108,7 +108,7 @@ module namsan_logic (
         .spread_max      (spread_max),
         .settle          (settle),
         .fll_tolerance   (fll_tolerance),
-        .step_lead       (step_lead),
+        .step_advance    (step_advance),
         .state           (state),
         .lock            (lock),
         .lol             (lol_ref),
@@ -225,7 +225,7 @@ module namsan_logic (
         .band         (sequencer_band),
         .low          (recentre_low),
         .high         (recentre_high),
-        .lead         (step_lead),
+        .advance      (step_advance),
         .lock         (locked),
         .preload      (preload),
         .preload_step (preload_step),

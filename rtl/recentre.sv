@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Recentring of FINE by band steps while locked. When FINE stays above high (or below low)
-// for a whole window, the integrator is preloaded by the step of that band pair, lead eighths of
+// for a whole window, the integrator is preloaded by the step of that band pair, advance eighths of
 // it one edge before BAND moves and the rest with it, so that the phase the ring gains through
 // the DAC and LDO delay cancels the phase it loses while FINE runs ahead. Loss of lock is masked
 // while the step settles, and the step is then learned from the FINE averages before and after,
@@ -29,7 +29,7 @@ module recentre #(
     input  logic [3:0]  band,
     input  logic [6:0]  low,
     input  logic [6:0]  high,
-    input  logic [3:0]  lead,
+    input  logic [3:0]  advance,
     input  logic        lock,
     output logic        preload,
     output logic signed [8:0] preload_step,
@@ -63,8 +63,8 @@ module recentre #(
     logic signed [13:0] moved;
     logic signed [13:0] moved_rounded;
     logic signed [9:0]  learned_step;
-    logic [3:0]  lead_eighths;
-    logic [11:0] lead_product;
+    logic [3:0]  advance_eighths;
+    logic [11:0] advance_product;
     logic [7:0]  ahead;
 
     // s (offset) / FINE_SPAN codes, rounded
@@ -96,9 +96,9 @@ module recentre #(
     assign allowed   = step != 0 && landing >= $signed({3'b0, low}) && landing <= $signed({3'b0, high});
 
     // share of the step taken one edge ahead of BAND
-    assign lead_eighths = (lead > 4'd8) ? 4'd8 : lead;
-    assign lead_product = step * lead_eighths + 12'd4;
-    assign ahead        = lead_product[10:3];
+    assign advance_eighths = (advance > 4'd8) ? 4'd8 : advance;
+    assign advance_product = step * advance_eighths + 12'd4;
+    assign ahead        = advance_product[10:3];
 
     // FINE moves the other way to the band, so a step up is learned from the fall of FINE
     assign moved          = upward ? $signed({2'b0, sum_before}) - $signed({2'b0, sum_now})

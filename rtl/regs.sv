@@ -32,7 +32,7 @@ module regs (
     output logic [7:0]  spread_max,
     output logic [3:0]  settle,
     output logic [3:0]  fll_tolerance,
-    output logic [3:0]  step_lead,
+    output logic [3:0]  step_advance,
 
     // status
     input  logic [3:0]  state,
@@ -116,7 +116,7 @@ module regs (
     assign spread_max      = gain_limits[15:8];
     assign settle          = counting[3:0];
     assign fll_tolerance   = counting[7:4];
-    assign step_lead       = counting[11:8];
+    assign step_advance    = counting[11:8];
 
     // read-back
     always_comb begin

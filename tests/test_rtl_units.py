@@ -224,8 +224,8 @@ def test_boost_ends_with_the_integral_kept(tmp_path):
 
 # ---- band-step preload ----
 
-def run_recentre(tmp_path, fine, lead, step=80):
-    out = simulate(tmp_path, "recentre_bench", f"+fine={fine}", f"+lead={lead}", f"+step={step}")
+def run_recentre(tmp_path, fine, advance, step=80):
+    out = simulate(tmp_path, "recentre_bench", f"+fine={fine}", f"+advance={advance}", f"+step={step}")
     rows = [tuple(int(v) for v in row) for row in
             re.findall(r"cycle \d+ preload (\d) step (-?\d+) up (\d) down (\d)", out)]
     assert len(rows) == 48
@@ -237,7 +237,7 @@ def expected_step(step, offset):
     return step + (step * offset * 809 + (1 << 19) >> 20)
 
 
-@pytest.mark.parametrize("fine, lead, split", [
+@pytest.mark.parametrize("fine, advance, split", [
     (122, 2, (20, 59)),             # up: step 79 from FINE 122, a quarter ahead
     (122, 0, (0, 79)),
     (122, 8, (79, 0)),
@@ -245,8 +245,8 @@ def expected_step(step, offset):
     (5, 2, (19, 57)),               # down: step 76 to a start of FINE 5
     (5, 5, (48, 28)),
 ])
-def test_preload_is_split_around_the_band_step(tmp_path, fine, lead, split):
-    rows = run_recentre(tmp_path, fine, lead)
+def test_preload_is_split_around_the_band_step(tmp_path, fine, advance, split):
+    rows = run_recentre(tmp_path, fine, advance)
     upward = fine > 119
     moves = [k for k, row in enumerate(rows) if row[2] or row[3]]
     assert len(moves) == 1

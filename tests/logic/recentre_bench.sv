@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// recentre with FINE held beyond a threshold: +fine, +lead and +step (the counted estimate).
+// recentre with FINE held beyond a threshold: +fine, +advance and +step (the counted estimate).
 // Prints the preload and band requests at every rising edge.
 module recentre_bench;
 
@@ -8,7 +8,7 @@ module recentre_bench;
     logic [7:0]  init_step;
     logic        init_upper = 1'b0;
     logic [6:0]  fine, low = 7'd8, high = 7'd119;
-    logic [3:0]  band = 4'd5, lead;
+    logic [3:0]  band = 4'd5, advance;
     logic        preload, band_up, band_down, mask;
     logic signed [8:0] preload_step;
     logic [7:0]  step_up, step_down;
@@ -22,8 +22,8 @@ module recentre_bench;
     initial begin
         if (!$value$plusargs("fine=%d", value)) $fatal(1, "no fine");
         fine = value[6:0];
-        if (!$value$plusargs("lead=%d", value)) $fatal(1, "no lead");
-        lead = value[3:0];
+        if (!$value$plusargs("advance=%d", value)) $fatal(1, "no advance");
+        advance = value[3:0];
         if (!$value$plusargs("step=%d", value)) $fatal(1, "no step");
         init_step = value[7:0];
         #5 rst_n = 1'b1;

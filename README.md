@@ -65,7 +65,7 @@ Writes take effect at the REF edge with we high. rdata is a plain multiplexer on
 | 4 | LOCK_LIMITS | rw | 6:0 lock limit on abs(e), 14:8 loss limit | 0x3004 |
 | 5 | RECENTRE | rw | 6:0 low FINE threshold, 14:8 high FINE threshold | 0x7708 |
 | 6 | GAIN_LIMITS | rw | 7:0 least and 15:8 largest plausible COUNT104 - COUNT24 | 0x6010 |
-| 7 | COUNTING | rw | 3:0 settle cycles before a window, 7:4 FLL tolerance, 11:8 band-step lead in eighths | 0x0226 |
+| 7 | COUNTING | rw | 3:0 settle cycles before a window, 7:4 FLL tolerance, 11:8 band-step advance in eighths | 0x0226 |
 | 8 | STATUS | ro | 3:0 state, 4 lock, 5 lol, 6 holdover, 7 cal_fail, 8 to 11 failure causes | |
 | 9 | TUNING | ro | 3:0 band, 14:8 fine | |
 | 10 to 13 | COUNT_BAND, COUNT_LOW, COUNT_HIGH, COUNT_LAST | ro | counts at FINE 64, 24 and 104, and the last count | |
@@ -123,7 +123,7 @@ At ss the loop bench stops after its analog_top runs: band 15 does not reach 1.1
 there, because analog_top carries a 3 fF route on each ring phase that the dco bench leaves out
 (dco_route_load in the pending list). At tt the ten cycles counted 22 CKV periods in every DIV
 cycle, the first codes read the error's side and FINE stepped up once, but the first cycle lost
-80 ps of the 148 ps lead to VREG's recovery from the ring's start, the error closed to -10 ps by
+80 ps of REF's 148 ps head start to VREG's recovery from the ring's start, the error closed to -10 ps by
 cycle 10 and FINE ended at the preset, which the check counts as a miss. At ff the error fell from
 103 to 53 ps and FINE ended a code up, so both flags are met there.
 
