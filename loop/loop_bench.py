@@ -51,7 +51,6 @@ DETECTOR_OPTIONS = dict(trtol=DETECTOR_TRTOL, chgtol=DETECTOR_CHGTOL, step=DETEC
 # deck at the detector's setting (as in the transistor run) agreed with 100 points within
 # 0.004 %. 100 points cost about 3 minutes more at ff, which CI's time does not allow yet.
 CHAIN_OPTIONS = dict(trtol=7, chgtol=1e-14)
-CHAIN_STEP = 1 / F_TARGET / 50
 RING_STEP = 1 / F_TARGET / 50
 
 # The analog_top runs start the ring with its first node held RING_KICK above its switching
@@ -78,12 +77,11 @@ CHAIN_SETTLE = 29e-9
 # the ring on analog_top may differ from the fit's ring points by at most this share
 LOAD_SHARE = 0.05
 # analog_top carries a 3 fF route on each ring phase that the fit's ring points leave out, and
-# the ring ran 0.94 to 1.45 % slower there (the CKV load moves it by under 0.001 %, ss). A second
-# chain run at the preset that this guess gives
-# goes beside the one at the fit's preset, and the first DIV edge at the corrected preset is
-# interpolated between the two in FINE (about 28 ps a code; at tt, FINE 83 taken five codes
-# beyond runs at 65 and 78 came 2.6 ps from its own run). A preset more than CHAIN_REACH codes
-# beyond both is run on its own.
+# the ring ran 0.94 to 1.45 % slower there (the CKV load moves it by under 0.001 %, ss). A
+# second chain run at the preset that this guess gives goes beside the one at the fit's preset,
+# and the first DIV edge at the corrected preset is interpolated between the two in FINE (about
+# 28 ps a code; at tt, FINE 83 taken five codes beyond runs at 65 and 78 came 2.6 ps from its own
+# run). A preset more than CHAIN_REACH codes beyond both is run on its own.
 LOAD_GUESS = 0.987
 CHAIN_REACH = 8
 SETTLE_REF_FALL = 10e-9
@@ -391,7 +389,7 @@ class Bench(Harness):
             ref_fall=f"{CHAIN_REF_FALL:.4e}", sync_fall=f"{SYNC_FALL:.4e}",
             stop=f"{SYNC_FALL + (N_DIV + CHAIN_EXTRA_CYCLES) / frequency:.4e}",
             trtol=f"{CHAIN_OPTIONS['trtol']:g}", chgtol=f"{CHAIN_OPTIONS['chgtol']:g}",
-            step=f"{CHAIN_STEP:.4e}")
+            step=f"{RING_STEP:.4e}")
 
     def guessed_preset(self):
         """The preset that the usual load correction would give, two codes off at least."""
