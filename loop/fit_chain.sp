@@ -1,4 +1,5 @@
-* loop fit: first DIV edge after SYNC, divider delay and receiver delays at the preset FINE, analog_top with the detector cleared
+* loop fit: first DIV edges after SYNC, divider delay, receiver delays and the settled ring at a
+* FINE code, analog_top with the detector cleared; its last point starts the transistor run
 .include $header
 .include $netlist
 .include $cells
@@ -9,7 +10,8 @@
 vdd VDD 0 $vdd
 vlogic VDDL 0 $vdd
 
-* reference through a logic buffer: high from the start, first rising edge at 20 ns
+* reference through a logic buffer, high from the start; its rising edges come a little ahead of
+* the expected DIV edges, as they will in the transistor run that continues from the last point
 vref REFs 0 PULSE($vdd 0 $ref_fall 50p 50p 9.95n 20n)
 xref REFs 0 0 VDDL VDDL REF sky130_fd_sc_hd__buf_2
 
@@ -81,9 +83,10 @@ Cl_CLK_ACK CLK_ACK 0 2f
 .control
 set num_threads=1
 option trtol=$trtol chgtol=$chgtol
-save xtop.ckv div xtop.vreg ref xtop.xtdc.xpfd.refc xtop.xtdc.xpfd.divc
+save all
 tran 1p $stop 0 $step
 rusage all
 wrdata $run.dat v(xtop.ckv) v(div) v(xtop.vreg) v(ref) v(xtop.xtdc.xpfd.refc) v(xtop.xtdc.xpfd.divc)
+write $run.raw
 .endc
 .end

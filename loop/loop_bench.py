@@ -45,48 +45,58 @@ SETTLE_MOST = 150
 
 # Every run that yields a detector code uses the comparator bench's step setting
 DETECTOR_OPTIONS = dict(trtol=DETECTOR_TRTOL, chgtol=DETECTOR_CHGTOL, step=DETECTOR_TMAX)
-# The chain fit makes no code (the detector is held clear), so it keeps the simulator's own
-# truncation control with 50 points a ring cycle. At tt that ring runs 0.09 % slow and its first
-# DIV edge comes 31 ps late against 100 points, about a code high at the preset, while the same
-# deck at the detector's setting (as in the transistor run) agreed with 100 points within
-# 0.004 %. 100 points cost about 3 minutes more at ff, which CI's time does not allow yet.
+# The chain runs make no code (the detector is held clear), so they keep the simulator's own
+# truncation control, with 100 points a ring cycle. At 50 points that ring ran 0.09 to 0.12 %
+# slower than in the transistor run at the detector's setting (about 1.4 codes high at the
+# preset, tt), while 100 points agreed with that setting within 0.004 %.
 CHAIN_OPTIONS = dict(trtol=7, chgtol=1e-14)
+CHAIN_STEP = 1 / F_TARGET / 100
 RING_STEP = 1 / F_TARGET / 50
 
-# The analog_top runs start the ring with its first node held RING_KICK above its switching
-# point. Holding the other two nodes at it as well made an operating point that failed at ff
-# (FINE 79: every stepping failed, after 8 minutes), while the first node alone converged at once
-# at tt and with true gmin stepping at ff. A run whose operating point fails is made again with
-# all three held. The chain runs and the transistor run start alike, so that their first DIV
-# edges agree.
+# The chain runs start the ring with its first node held RING_KICK above its switching point.
+# Holding the other two nodes at it as well made an operating point that failed at ff (FINE 79:
+# every stepping failed, after 8 minutes), while the first node alone converged at once at tt
+# and with true gmin stepping at ff. A run whose operating point fails is made again with all
+# three held.
 RING_KICK = 0.2
 RING_STARTS = ("first node", "balanced")
 OP_FAILURES = ("Transient op failed", "initial timepoint")
 
-# From the first-node start VREG sags about 100 mV as the ring starts and settles about 60 ns
-# later (tt), so the first DIV edge after SYNC still comes on a recovering ring. The chain
-# fit runs CHAIN_EXTRA_CYCLES CKV cycles past that edge and reads the ring's frequency from
-# CHAIN_SETTLE after it, from about 60 ns on, where it reads about 0.04 % above the settled
-# value. Read 2 ns after the edge the frequency was 0.42 % high at tt (1090.1 MHz at FINE 65
-# against 1085.6 MHz settled in a 120 ns run), which put the preset six codes low.
+# From that start VREG sags about 100 mV as the ring starts and settles about 60 ns later (tt).
+# The chain runs go on to SNAP_LEAD before their third expected DIV edge and read the ring's
+# frequency from CHAIN_SETTLE after the first one; read 2 ns after it the frequency was 0.42 %
+# high at tt. The transistor run then starts from the last point of a chain run (every node
+# voltage, with uic), on a running ring and a settled VREG, so it needs neither the lead-in
+# nor an operating point. A chain run continued so from its own last point for 19 ns at tt
+# kept its ring edges within 0.7 ps of the same run carried on, and VREG within 0.03 mV.
 SYNC_FALL = 10e-9
 CLEAR_FALL = 5e-9
-CHAIN_REF_FALL = 10e-9
-CHAIN_EXTRA_CYCLES = 48
-CHAIN_SETTLE = 29e-9
+SNAP_EDGES = 3
+SNAP_LEAD = 4e-9
+# expected first DIV edge: SYNC_FALL + N / f + DIV_OFFSET (0.23 ns at ff and 0.72 ns at tt
+# in the clean-clone run of e4e9691, from the sync path and the ring's start)
+DIV_OFFSET = 0.5e-9
+# the chain's REF source rises this long before each expected DIV edge, so that the
+# transistor run's first REF edge ends a low phase of about half a period
+REF_EARLY = 0.45e-9
+CHAIN_SETTLE = 27e-9
+# PFD_CLR falls this long after the start of the transistor run, and the first REF edge comes
+# at least MIN_LEAD_IN after it
+PFD_CLR_FALL = 0.5e-9
+MIN_LEAD_IN = 1.5e-9
 # the ring on analog_top may differ from the fit's ring points by at most this share
 LOAD_SHARE = 0.05
 # analog_top carries a 3 fF route on each ring phase that the fit's ring points leave out, and
 # the ring ran 0.94 to 1.45 % slower there (the CKV load moves it by under 0.001 %, ss). A
-# second chain run at the preset that this guess gives goes beside the one at the fit's preset,
-# and the first DIV edge at the corrected preset is interpolated between the two in FINE (about
-# 28 ps a code; at tt, FINE 83 taken five codes beyond runs at 65 and 78 came 2.6 ps from its own
-# run). A preset more than CHAIN_REACH codes beyond both is run on its own.
+# second chain run at the preset that this guess gives goes beside the one at the fit's preset.
+# The transistor run starts from the chain run nearest the preset, and a preset more than
+# CHAIN_REACH codes from both is run on its own.
 LOAD_GUESS = 0.987
-CHAIN_REACH = 8
+CHAIN_REACH = 3
 SETTLE_REF_FALL = 10e-9
 # a REF source edge of 50 ps starts ramping at its corner, so its midpoint is 25 ps later
-SOURCE_MIDPOINT = 10e-9 + 25e-12
+EDGE_MIDPOINT = 25e-12
+SOURCE_MIDPOINT = 10e-9 + EDGE_MIDPOINT
 LOAD_HOLD = 5e-9
 
 # The detector's current reference and the bias start from their settled state, quadratic in
@@ -191,6 +201,22 @@ def correction_sign_ok(first_error, codes, fine, preset, latency=2):
     return int(bool(reads and moves))
 
 
+def reference_start(next_div, div_receiver, ref_path, lead=TRANSISTOR_LEAD):
+    """REF source edge, the PULSE delay of its first edge and PFD_CLR's fall in the
+    transistor run, from the next DIV edge after its start.
+
+    REF's edge reaches the PFD's receiver output `lead` before DIV's does. REF keeps its
+    period before that edge, and PFD_CLR falls half a period ahead of it (or PFD_CLR_FALL into
+    the run), so an earlier REF edge comes while the PFD is cleared.
+    """
+    source = next_div + div_receiver - lead - ref_path
+    if source < PFD_CLR_FALL + MIN_LEAD_IN:
+        raise MeasureError(f"the next DIV edge {next_div * 1e9:.2f} ns into the run is too "
+                           "early for REF")
+    early = (source - EDGE_MIDPOINT) % T_REF
+    return source, early, max(PFD_CLR_FALL, source - T_REF / 2)
+
+
 def preset_value(coefficients, vdd):
     u = (vdd - 1.8) / 0.09
     return coefficients[0] + coefficients[1] * u + coefficients[2] * u * u
@@ -203,6 +229,7 @@ class Bench(Harness):
         self.reversals = {}
         self.notes = []
         self.start = RING_STARTS[0]
+        self.chain_ref = {}
 
     def simulate(self, jobs, slots=1):
         # The Icarus shim reports a time reversal when ngspice rejects a step that the logic
@@ -376,20 +403,26 @@ class Bench(Harness):
         self.f_of_v = np.polyfit(vreg - self.vreg, freq * self.ring_ratio, 1)
         self.i_of_v = np.polyfit(vreg - self.vreg, current, 1)
 
-    # b. analog_top at the preset: first DIV edge and the receivers' delays
+    # b. analog_top at the preset: DIV edges, receiver delays and the settled ring
+
+    def expected_div(self, preset, edge):
+        """Expected time of DIV edge `edge` (1 for the first) after SYNC at FINE preset."""
+        frequency = float(self.fit_params.frequency(self.band, preset)) * LOAD_GUESS
+        return SYNC_FALL + DIV_OFFSET + edge * N_DIV / frequency
 
     def chain_deck(self, name, preset):
         values = bits(preset, 7)
         fine = "\n".join(f"vfine{6 - k} FINE{6 - k}s 0 {values[k] * self.vdd:g}"
                          for k in range(7))
-        frequency = float(self.params.frequency(self.band, preset))
+        ref_fall = self.expected_div(preset, 1) - REF_EARLY - SOURCE_MIDPOINT
+        self.chain_ref[name] = ref_fall + SOURCE_MIDPOINT
         return self.deck(
             name, "fit_chain.sp", run=name, fine=fine, **self.top_ic(preset),
             band=self.logic(bits(self.band, 4), "band"), count=self.logic(bits(N_DIV, 5), "n"),
-            ref_fall=f"{CHAIN_REF_FALL:.4e}", sync_fall=f"{SYNC_FALL:.4e}",
-            stop=f"{SYNC_FALL + (N_DIV + CHAIN_EXTRA_CYCLES) / frequency:.4e}",
+            ref_fall=f"{ref_fall:.4e}", sync_fall=f"{SYNC_FALL:.4e}",
+            stop=f"{self.expected_div(preset, SNAP_EDGES) - SNAP_LEAD:.4e}",
             trtol=f"{CHAIN_OPTIONS['trtol']:g}", chgtol=f"{CHAIN_OPTIONS['chgtol']:g}",
-            step=f"{RING_STEP:.4e}")
+            step=f"{CHAIN_STEP:.4e}")
 
     def guessed_preset(self):
         """The preset that the usual load correction would give, two codes off at least."""
@@ -408,9 +441,10 @@ class Bench(Harness):
         return {name: (preset, self.chain_result(name)) for name, preset in presets.items()}
 
     def place(self, chains):
-        """First DIV edge and receiver delays at the preset, from the chain runs.
+        """Ring frequency and receiver delays at the preset, and the chain run to start from.
 
-        Exact where a chain ran at the preset, else linear in FINE through the two nearest.
+        The frequency is exact where a chain ran at the preset, else linear in FINE through the
+        two nearest. The transistor run starts from the nearest chain run.
         """
         runs = sorted(chains.values(), key=lambda run: abs(run[0] - self.preset))
         (near_preset, near), (far_preset, far) = runs[0], runs[1]
@@ -420,17 +454,11 @@ class Bench(Harness):
             share = (self.preset - near_preset) / (far_preset - near_preset)
             self.placed_by = (f"FINE {self.preset} between the chain runs at FINE "
                               f"{near_preset} and {far_preset}")
-        def at_preset(key):
-            return near[key] + share * (far[key] - near[key])
-
-        self.first_div, self.first_divc = at_preset("first_div"), at_preset("first_divc")
-        self.div_receiver = at_preset("div_receiver")
-        self.divider_delay = at_preset("divider_delay")
-        self.chain_frequency = at_preset("frequency")
-        self.ref_path, self.ref_buffer = near["ref_path"], near["ref_buffer"]
+        self.chain_frequency = near["frequency"] + share * (far["frequency"] - near["frequency"])
+        self.snapshot, self.snapshot_fine = near, near_preset
 
     def top_ic(self, preset=None):
-        """Start of the analog_top runs: codes, references and the ring at its switching point.
+        """Start of the chain runs: codes, references and the ring at its switching point.
 
         VREG is only a node set. Held at a given VREG, the LDO's amplifier saturates in the
         operating point and VREG overshoots on release (to 1.64 V at ss). With the ring held at
@@ -448,7 +476,7 @@ class Bench(Harness):
         return dict(ic=f"{fine} {ring} {self.ic('xtop.')}", vreg=f"{vreg:.4f}")
 
     def simulate_started(self, make):
-        """Run the analog_top decks that make() writes, side by side, again from the next ring
+        """Run the chain decks that make() writes, side by side, again from the next ring
         start where an operating point fails."""
         for start in RING_STARTS[RING_STARTS.index(self.start):]:
             self.start = start
@@ -478,22 +506,46 @@ class Bench(Harness):
         divc = measure.rising_edges(t, w["divc"], half)
         refc = measure.rising_edges(t, w["refc"], half)
         ref = measure.rising_edges(t, w["ref"], half)
-        source = CHAIN_REF_FALL + SOURCE_MIDPOINT
+        source = self.chain_ref[name]
         if div.size < 1 or ref.size < 1 or refc.size < 1:
             raise BenchError(f"{name}: no DIV or REF edge")
         first_div = float(div[0])
         late = ckv[ckv > first_div + CHAIN_SETTLE]
         if late.size < 6:
-            raise BenchError(f"{name}: the ring stopped after the first DIV edge")
+            raise BenchError(f"{name}: too few ring cycles after the first DIV edge")
         divc = divc[divc > first_div]
         if divc.size < 1:
             raise BenchError(f"{name}: DIV did not reach the PFD's receiver")
         before = ckv[ckv < div[0]]
-        return dict(first_div=first_div, first_divc=float(divc[0]),
-                    div_receiver=float(divc[0] - first_div),
-                    ref_path=float(refc[refc > source][0] - source),
-                    ref_buffer=float(ref[ref > source][0] - source),
-                    divider_delay=float(div[0] - before[-1]), frequency=measure.frequency(late))
+        frequency = measure.frequency(late)
+        result = dict(first_div=first_div, first_divc=float(divc[0]),
+                      div_receiver=float(divc[0] - first_div),
+                      ref_path=float(refc[refc > source][0] - source),
+                      ref_buffer=float(ref[ref > source][0] - source),
+                      divider_delay=float(div[0] - before[-1]), frequency=frequency)
+        result.update(self.snapshot_of(name, t[-1], float(div[-1]), frequency))
+        return result
+
+    def snapshot_of(self, name, end, last_div, frequency):
+        """Every node voltage at the chain run's last point, as .ic lines for the transistor
+        run, and the next DIV edge after it (N ring periods after the last one)."""
+        raw = self.folder / f"{name}.raw"
+        state = measure.read_raw(raw)
+        raw.unlink()
+        if abs(state["time"][-1] - end) > 1e-15:
+            raise BenchError(f"{name}: the raw file and the waveforms end apart")
+        if state["v(refs)"][-1] > self.vdd / 2:
+            raise BenchError(f"{name}: REF is high at the end of the run")
+        # the kit's body resistor nodes are internal to each transistor and take no .ic
+        lines = [f".ic {node}={values[-1]:.6g}" for node, values in state.items()
+                 if node.startswith("v(") and not node.endswith("body)")]
+        path = self.folder / f"{name}.ic"
+        path.write_text(f"* node voltages of {name} at {end * 1e9:.4f} ns\n"
+                        + "\n".join(lines) + "\n")
+        next_div = last_div + N_DIV / frequency
+        if next_div - end < PFD_CLR_FALL + MIN_LEAD_IN + TRANSISTOR_LEAD + 0.5e-9:
+            next_div += N_DIV / frequency
+        return dict(snapshot=path, end=float(end), next_div=float(next_div - end))
 
     # c. settling run with the fitted DCO and divider
 
@@ -558,18 +610,17 @@ class Bench(Harness):
     # d. ten cycles with every analog block as transistors
 
     def transistor_deck(self):
-        # The chain fit starts exactly as this run does, so the first DIV edge comes at the
-        # same time here. REF is placed so that its edge reaches the PFD's receiver output
-        # TRANSISTOR_LEAD before DIV's does.
-        source = self.first_divc - TRANSISTOR_LEAD - self.ref_path
-        ref_fall = source - SOURCE_MIDPOINT
-        if ref_fall < 0 or source < SYNC_FALL + 1e-9:
-            raise BenchError(f"first DIV edge at {self.first_div * 1e9:.2f} ns is too early")
+        snap = self.snapshot
+        try:
+            source, early, clear = reference_start(snap["next_div"], snap["div_receiver"],
+                                                   snap["ref_path"])
+        except MeasureError as error:
+            raise BenchError(f"transistor run: {error}") from error
         self.transistor_source = source
         return self.deck(
-            "transistor", "transistor.sp", **self.top_ic(),
+            "transistor", "transistor.sp", snapshot=snap["snapshot"],
             band=self.logic(bits(self.band, 4), "band"), count=self.logic(bits(N_DIV, 5), "n"),
-            ref_fall=f"{ref_fall:.5e}", sync_fall=f"{SYNC_FALL:.4e}",
+            ref_rise=f"{early:.5e}", clear_fall=f"{clear:.5e}",
             load_end=f"{source + LOAD_HOLD:.5e}", logic=self.filter_lines(),
             stop=f"{source + TRANSISTOR_CYCLES * T_REF + TRANSISTOR_TAIL:.6e}",
             **self.step_setting(self.transistor_step()))
@@ -691,7 +742,7 @@ def main():
     settle.start()
     problems = []
     try:
-        failures.update(bench.simulate_started(lambda: [bench.transistor_deck()]))
+        failures.update(bench.simulate([bench.transistor_deck()]))
     except (BenchError, MeasureError) as error:
         problems.append(f"transistor run: {error}")
     settle.join()
@@ -716,16 +767,19 @@ def main():
         f"chgtol {DETECTOR_OPTIONS['chgtol']:g}, at most {DETECTOR_OPTIONS['step'] * 1e12:.0f} ps "
         f"(transistor run {bench.transistor_step() * 1e12:.1f} ps for the ring)",
     ]
-    bench.notes.append(f"# analog_top runs: ring started {bench.start} "
+    bench.notes.append(f"# chain runs: ring started {bench.start} "
                        f"(first node {RING_KICK:g} V above its switching point)")
-    if hasattr(bench, "first_div"):
+    if hasattr(bench, "snapshot"):
+        snap = bench.snapshot
         bench.notes.append(
             f"# chain runs at FINE {bench.chain_presets}; at FINE {bench.preset} "
-            f"({bench.placed_by}): {bench.chain_frequency / 1e6:.2f} MHz after the "
-            f"first DIV edge at {bench.first_div * 1e9:.3f} ns, divider delay "
-            f"{bench.divider_delay * 1e12:.0f} ps, REF source to the pin "
-            f"{bench.ref_buffer * 1e12:.0f} ps and to the PFD's receiver "
-            f"{bench.ref_path * 1e12:.0f} ps, DIV receiver {bench.div_receiver * 1e12:.0f} ps")
+            f"({bench.placed_by}) {bench.chain_frequency / 1e6:.2f} MHz; at FINE "
+            f"{bench.snapshot_fine}: first DIV edge at {snap['first_div'] * 1e9:.3f} ns, "
+            f"divider delay {snap['divider_delay'] * 1e12:.0f} ps, REF source to the pin "
+            f"{snap['ref_buffer'] * 1e12:.0f} ps and to the PFD's receiver "
+            f"{snap['ref_path'] * 1e12:.0f} ps, DIV receiver {snap['div_receiver'] * 1e12:.0f} "
+            f"ps; the transistor run starts from its end at {snap['end'] * 1e9:.3f} ns, "
+            f"{snap['next_div'] * 1e9:.3f} ns before the next DIV edge")
     bench.notes.append(
         "# lock_error_ps, step_mismatch_pct: run settle, behavioural DCO and divider fitted at "
         "this corner, transistor bias, cpbias, refdac, LDO and TDC, PI filter in Icarus, "
@@ -736,8 +790,9 @@ def main():
         problems.append(f"settle run: {error}")
     bench.notes.append(
         "# count_ok, correction_sign_ok, transistor_error_ps, power_mw: run transistor, every "
-        "analog block as transistors, started in lock with REF leading by "
-        f"{TRANSISTOR_LEAD * 1e12:.0f} ps")
+        "analog block as transistors, started in lock from the end of the chain run at FINE "
+        f"{getattr(bench, 'snapshot_fine', '-')} with the filter's preset FINE {bench.preset} "
+        f"and REF leading by {TRANSISTOR_LEAD * 1e12:.0f} ps")
     if not any(problem.startswith("transistor") for problem in problems):
         try:
             transistor_figures(bench, figures, failures)

@@ -1,4 +1,5 @@
-* loop transistor run: every analog block as transistors, PI filter in Icarus, started in lock
+* loop transistor run: every analog block as transistors, PI filter in Icarus, started in lock from
+* the last point of a chain run
 .include $header
 .include $netlist
 .include $cells
@@ -9,12 +10,13 @@
 vdd VDD 0 $vdd
 vlogic VDDL 0 $vdd
 
-* reference through a logic buffer, high from the start; its first rising edge leads the
-* first DIV edge at the PFD's receivers by the chosen offset
-vref REFs 0 PULSE($vdd 0 $ref_fall 50p 50p 9.95n 20n)
+* reference through a logic buffer, low as the chain run left it; its first rising edge leads the
+* next DIV edge at the PFD's receivers by the chosen offset
+vref REFs 0 PULSE(0 $vdd $ref_rise 50p 50p 9.95n 20n)
 xref REFs 0 0 VDDL VDDL REF sky130_fd_sc_hd__buf_2
 
-* static controls and codes; PFD_CLR is asserted with SYNC and released long before the first edge
+* static controls and codes; SYNC fell in the chain run, and PFD_CLR is released ahead of the first
+* REF edge
 ven ENs 0 $vdd
 vfast FASTs 0 0
 vdcoen DCO_ENs 0 $vdd
@@ -25,8 +27,8 @@ vwin WINs 0 0
 vclr CLRs 0 $vdd
 $band
 $count
-vsync SYNCs 0 PWL(0 $vdd $sync_fall $vdd {$sync_fall + 100p} 0)
-vpfdclr PFD_CLRs 0 PWL(0 $vdd $sync_fall $vdd {$sync_fall + 100p} 0)
+vsync SYNCs 0 0
+vpfdclr PFD_CLRs 0 PWL(0 $vdd $clear_fall $vdd {$clear_fall + 100p} 0)
 xen ENs 0 0 VDDL VDDL EN sky130_fd_sc_hd__buf_2
 xfast FASTs 0 0 VDDL VDDL FAST sky130_fd_sc_hd__buf_2
 xdcoen DCO_ENs 0 0 VDDL VDDL DCO_EN sky130_fd_sc_hd__buf_2
@@ -86,10 +88,9 @@ xf2 FINE2s 0 0 VDDL VDDL FINE2 sky130_fd_sc_hd__buf_2
 xf1 FINE1s 0 0 VDDL VDDL FINE1 sky130_fd_sc_hd__buf_2
 xf0 FINE0s 0 0 VDDL VDDL FINE0 sky130_fd_sc_hd__buf_2
 
-* references preset, preset codes, ring at its switching point; SYNC falls once VREG has
-* settled, so the loop starts in lock
-.nodeset v(xtop.VREG)=$vreg
-.ic $ic
+* every node as the chain run left it, with the ring running on a settled VREG; the filter's
+* preset may differ from the chain's FINE by a few codes
+.include $snapshot
 
 .control
 set num_threads=1
@@ -97,7 +98,7 @@ set num_threads=1
 * detector's codes are only trusted with this truncation control and step limit.
 option trtol=$trtol chgtol=$chgtol
 save ref div xtop.ckv vdd#branch xtop.vreg xtop.ib_cp eoc code6 code5 code4 code3 code2 code1 code0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 xtop.xtdc.xpfd.refc xtop.xtdc.xpfd.divc
-tran 1p $stop 0 $step
+tran 1p $stop 0 $step uic
 rusage all
 wrdata transistor.dat v(ref) v(div) v(xtop.ckv) i(vdd) v(xtop.vreg) v(xtop.ib_cp) v(eoc) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0) v(xtop.xtdc.xpfd.refc) v(xtop.xtdc.xpfd.divc)
 .endc

@@ -6,6 +6,7 @@ import math
 import os
 import shutil
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -33,6 +34,7 @@ EARLY_START = 0.2e-9
 EARLY_CONVERSION = 0.4e-9
 
 LOCK_LIMIT_LSB = 4
+RAMP_LOW, RAMP_HIGH = -40.0, 125.0
 SETTLE_LIMIT = 2e-6
 STANDING_SPAN = 1e-6
 
@@ -159,6 +161,23 @@ def peak_error(samples, start, end):
     return max(abs(e) for e in span)
 
 
+def ramp_summary(found, low, high):
+    """Figure line and values of the temperature ramp from its {corner: result} runs."""
+    parts = [f"{found[c]['worst']:.1f} LSB at {c} ({found[c]['steps']} steps)" for c in found]
+    first = next(iter(found.values()))
+    figure = (f"worst excursion at a band step {' and '.join(parts)}, peak error "
+              f"{max(f['peak'] for f in found.values()):.1f} LSB, back within 4 LSB in "
+              f"{max(f['slowest'] for f in found.values()) * 1e6:.2f} us at worst, standing "
+              f"{max(f['standing'] for f in found.values()):.1f} LSB; "
+              f"{low:g} to {high:g} C in {first['ms']:.2f} ms each way "
+              f"({first['origin']} parameters)")
+    values = dict(worst_excursion_lsb=max(f["worst"] for f in found.values()),
+                  peak_error_lsb=max(f["peak"] for f in found.values()),
+                  standing_error_lsb=max(f["standing"] for f in found.values()),
+                  ramp_ms=first["ms"])
+    return figure, values
+
+
 def transition_margin(t, edges):
     """Distance from t to the nearest edge (s); infinite with no edges."""
     return min((abs(t - edge) for edge in edges), default=math.inf)
@@ -205,22 +224,54 @@ def rtl_sources(rtl):
 
 
 def simulate(names, folder, rtl=ROOT / "rtl", settings=None, log=None):
-    """Build the harness with rtl and run the named cases; returns their results."""
-    from cocotb_tools.runner import get_runner
+    """Build the harness with rtl and run the named cases; returns their results.
 
+    The temperature ramp takes most of the bench's time, so where it runs beside other cases its
+    ff corner runs in a second simulation at the same time, and the two halves are joined.
+    """
     folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
+    settings = dict(settings or {})
+    split = "temperature_ramp" in names and len(names) > 1 and "ramp_corners" not in settings
+    if not split:
+        return run_cases(names, folder, rtl, settings, log)
+    runs = [(names, folder, dict(settings, ramp_corners=["ss"]), log),
+            (["temperature_ramp"], folder / "ramp_ff", dict(settings, ramp_corners=["ff"]), None)]
+    results, errors = [None, None], []
+
+    def one(index):
+        cases, where, own, own_log = runs[index]
+        try:
+            results[index] = run_cases(cases, where, rtl, own, own_log)
+        except BenchError as error:
+            errors.append(error)
+
+    threads = [threading.Thread(target=one, args=(index,)) for index in range(2)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors or None in results:
+        raise errors[0] if errors else BenchError("a temperature ramp simulation did not end")
+    cases, (ff,) = results
+    join_ramps(next(case for case in cases if case["name"] == "temperature_ramp"), ff)
+    return cases
+
+
+def run_cases(names, folder, rtl, settings, log=None):
+    """Build the harness in folder and run the named cases there; returns their results."""
+    from cocotb_tools.runner import get_runner
+
+    folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.json"
     results.unlink(missing_ok=True)
     log = folder / "simulation.log" if log is None else Path(log)
     build = folder / "sim_build"
-
     environment = {"NAMSAN_LOGIC_CASES": ",".join(names),
                    "NAMSAN_LOGIC_RESULTS": str(results),
-                   "NAMSAN_LOGIC_SETTINGS": json.dumps(settings or {})}
+                   "NAMSAN_LOGIC_SETTINGS": json.dumps(settings)}
     runner = get_runner("icarus")
     try:
         runner.build(sources=[HARNESS] + rtl_sources(rtl), hdl_toplevel=TOP, build_dir=build,
@@ -236,6 +287,19 @@ def simulate(names, folder, rtl=ROOT / "rtl", settings=None, log=None):
     except (RuntimeError, SystemExit) as error:
         raise BenchError(f"the simulation did not run (see {log}): {error}")
     return read_results(results, names)
+
+
+def join_ramps(case, other):
+    """Add the other corner's temperature ramp to case, in place."""
+    case["checks"] += other["checks"]
+    case["failed"] += other["failed"]
+    corners = [part.get("values", {}).get("corners") for part in (case, other)]
+    if not all(corners):
+        case["figure"] = "not measured at every corner"
+        return
+    found = {**corners[0], **corners[1]}
+    case["figure"], values = ramp_summary(found, RAMP_LOW, RAMP_HIGH)
+    case["values"].update(values, corners=found)
 
 
 def run_folder():

@@ -336,3 +336,31 @@ def test_logic_run_refuses_missing_or_garbled_parameters(tmp_path, content):
                             cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def _ramp(worst, steps, peak=30.0):
+    return dict(origin="fitted", steps=steps, worst=worst, slowest=1.2e-6, standing=3.0,
+                peak=peak, ms=3.67)
+
+
+def test_join_ramps_adds_the_other_corner():
+    from namsan.logic_bench import join_ramps
+    ss = dict(name="temperature_ramp", checks=10, failed=[], figure="ss only",
+              values=dict(corners={"ss": _ramp(33.1, 4)}))
+    ff = dict(name="temperature_ramp", checks=12, failed=["ff miss"], figure="ff only",
+              values=dict(corners={"ff": _ramp(35.5, 10, peak=38.8)}))
+    join_ramps(ss, ff)
+    assert ss["checks"] == 22 and ss["failed"] == ["ff miss"]
+    assert "33.1 LSB at ss (4 steps) and 35.5 LSB at ff (10 steps)" in ss["figure"]
+    assert ss["values"]["worst_excursion_lsb"] == 35.5
+    assert ss["values"]["peak_error_lsb"] == 38.8
+
+
+def test_join_ramps_without_a_corner_says_so():
+    from namsan.logic_bench import join_ramps
+    ss = dict(name="temperature_ramp", checks=1, failed=["no lock"], figure="x", values={})
+    ff = dict(name="temperature_ramp", checks=12, failed=[], figure="y",
+              values=dict(corners={"ff": _ramp(35.5, 10)}))
+    join_ramps(ss, ff)
+    assert ss["figure"] == "not measured at every corner"
+    assert ss["checks"] == 13

@@ -167,15 +167,35 @@ def _placed(preset, chains):
 def test_place_takes_the_chain_run_at_the_preset():
     chains = {"a": (64, _chain(35.000e-9, 1.090e9)), "b": (75, _chain(34.900e-9, 1.100e9))}
     bench = _placed(75, chains)
-    assert bench.first_divc == pytest.approx(34.900e-9)
     assert bench.chain_frequency == pytest.approx(1.100e9)
-    assert bench.ref_path == pytest.approx(310e-12)
+    assert bench.snapshot is chains["b"][1]
+    assert bench.snapshot_fine == 75
 
 
-def test_place_interpolates_in_fine_between_the_chain_runs():
+def test_place_interpolates_in_fine_and_starts_from_the_nearest_run():
     chains = {"a": (64, _chain(35.000e-9, 1.090e9)), "b": (74, _chain(34.900e-9, 1.100e9))}
     bench = _placed(66, chains)
-    assert bench.first_divc == pytest.approx(34.980e-9)
     assert bench.chain_frequency == pytest.approx(1.092e9)
+    assert bench.snapshot_fine == 64
     bench = _placed(76, chains)
-    assert bench.first_divc == pytest.approx(34.880e-9)
+    assert bench.chain_frequency == pytest.approx(1.102e9)
+    assert bench.snapshot_fine == 74
+
+
+def test_reference_start_leads_the_next_div_edge_at_the_receivers():
+    source, early, clear = loop_bench.reference_start(4.0e-9, 90e-12, 310e-12, lead=150e-12)
+    assert source == pytest.approx(4.0e-9 + 90e-12 - 150e-12 - 310e-12)
+    assert early == pytest.approx(source - 25e-12)
+    assert clear == pytest.approx(loop_bench.PFD_CLR_FALL)
+
+
+def test_reference_start_keeps_the_period_before_a_late_edge():
+    source, early, clear = loop_bench.reference_start(24.0e-9, 90e-12, 310e-12, lead=150e-12)
+    assert early == pytest.approx(source - 25e-12 - 20e-9)
+    assert clear == pytest.approx(source - 10e-9)
+    assert early < clear < source
+
+
+def test_reference_start_refuses_an_edge_too_early():
+    with pytest.raises(loop_bench.MeasureError):
+        loop_bench.reference_start(1.0e-9, 90e-12, 310e-12)

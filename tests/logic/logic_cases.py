@@ -48,7 +48,7 @@ WATCHDOG_DIV_CYCLES = 12
 # a third more when hot, where the ring's gain has fallen. 0.0009 K a cycle leaves up to about
 # 3.3 LSB with the detector's offset on the fitted ff parameters, inside the lock limit. The
 # steps are judged against that level.
-RAMP_LOW, RAMP_HIGH = -40.0, 125.0
+RAMP_LOW, RAMP_HIGH = bench.RAMP_LOW, bench.RAMP_HIGH
 RAMP_RATE = 0.9e-3              # K a REF cycle
 TEMPERATURE_STEP_CYCLES = 16
 CLR_MARGIN = 2e-9
@@ -1001,18 +1001,8 @@ async def case_temperature_ramp(loop, case):
     if not found or None in found.values():
         case.figure = "not measured at every corner"
         return
-    parts = [f"{found[c]['worst']:.1f} LSB at {c} ({found[c]['steps']} steps)" for c in found]
-    first = next(iter(found.values()))
-    case.figure = (f"worst excursion at a band step {' and '.join(parts)}, peak error "
-                   f"{max(f['peak'] for f in found.values()):.1f} LSB, back within 4 LSB in "
-                   f"{max(f['slowest'] for f in found.values()) * 1e6:.2f} us at worst, standing "
-                   f"{max(f['standing'] for f in found.values()):.1f} LSB; "
-                   f"{RAMP_LOW:g} to {RAMP_HIGH:g} C in {first['ms']:.2f} ms each way "
-                   f"({first['origin']} parameters)")
-    case.values.update(worst_excursion_lsb=max(f["worst"] for f in found.values()),
-                       peak_error_lsb=max(f["peak"] for f in found.values()),
-                       standing_error_lsb=max(f["standing"] for f in found.values()),
-                       ramp_ms=first["ms"])
+    case.figure, values = bench.ramp_summary(found, RAMP_LOW, RAMP_HIGH)
+    case.values.update(values, corners=found)
 
 
 # 9: disable and reset while running

@@ -160,14 +160,14 @@ two runs in its place at each corner, after short fits of the tuning chain.
 2. analog_top at the preset. The whole analog top runs twice side by side, at the fit's preset
    and at the preset that the usual load correction gives (analog_top carries a 3 fF route on each
    ring phase that the fit's ring points leave out, and the ring runs about 1.3 % slower there).
-   The first run scales the
-   fitted ring and the preset is chosen again. The first DIV edge and the receivers' delays at that
-   preset are interpolated in FINE between the two runs (about 28 ps a code), so that REF can be
-   placed 150 ps ahead of DIV at the PFD's receivers. The ring starts from its first node, and
-   VREG sags about 100 mV at that start and settles some 60 ns later (tt), so these runs go on
-   43 ns past the first DIV edge and read the ring's frequency from 29 ns after it. At 50 points a
-   ring cycle they read the ring about 0.09 % slow (a code at the preset, tt), and 100 points wait
-   for CI time.
+   The first run scales the fitted ring and the preset is chosen again, with the frequency at
+   that preset interpolated in FINE between the two runs. The ring starts from its first node,
+   and VREG sags about 100 mV at that start and settles some 60 ns later (tt), so these runs go
+   on to 4 ns before the third DIV edge and read the ring's frequency from 27 ns after the
+   first. Their REF edges come about 0.45 ns ahead of the expected DIV edges, as they will in
+   step 4, and the detector is held clear. They take 100 points a ring cycle: at 50 the ring
+   ran 0.09 to 0.12 % slower than in step 4 (about 1.4 codes at the preset, tt). Every node
+   voltage at a run's last point is kept for step 4.
 3. Settling run. Bias, cpbias, refdac, LDO and the whole TDC are transistors, the PI filter runs in
    Icarus through d_cosim, and the DCO and divider are a phase integrator fitted in step 1. The
    loop starts at N = 22 with a 200 ps phase error. The fitted model (namsan.model.Loop), run from
@@ -175,20 +175,25 @@ two runs in its place at each corner, after short fits of the tuning chain.
    more are added. `lock_error_ps` is the peak-to-peak time error at the detector over the last
    ten cycles, and `step_mismatch_pct` is the largest difference between that run's time errors
    and the model's phase trace, as a share of the first error.
-4. Ten reference cycles with every analog block as transistors, started at the preset with REF
-   leading DIV by 150 ps at the PFD's receivers. They start from the same ring start as the
-   analog_top runs of step 2, so the first cycle still carries the end of VREG's recovery (in the
-   clean-clone run at tt it took 80 ps off the first error). They give `count_ok` (22 CKV periods in every DIV cycle),
-   `correction_sign_ok` (the first three codes read the side of the error and FINE moves to undo
-   it, never the other way, and ends on that side) and `power_mw`. Each flag has its own row.
+4. Ten reference cycles with every analog block as transistors. The run starts from the last
+   point of the analog_top run nearest the preset (every node voltage as an initial condition,
+   with uic), so the ring is running and VREG has settled, and neither a lead-in nor an operating
+   point is needed. The filter loads the preset, a few codes from that run's FINE at most, and
+   REF's next edge leads DIV's by 150 ps at the PFD's receivers, the DIV edge taken N ring
+   periods after the run's last one. In a hand run at tt, an analog_top run continued so from
+   its own last point for 19 ns kept its ring edges within 0.7 ps of the same run carried on,
+   and VREG within 0.03 mV. The ten cycles give `count_ok` (22 CKV
+   periods in every DIV cycle), `correction_sign_ok` (the first three codes read the side of the
+   error and FINE moves to undo it, never the other way, and ends on that side) and `power_mw`.
+   Each flag has its own row.
 
 Every run that makes a detector code uses the comparator bench's step setting: trapezoidal
 integration with trtol 0.5, chgtol 3e-15 and at most 200 ps (18 ps in the transistor run, for
 the ring's 50 points a cycle). The detector's current reference and the bias start from their
 settled node voltages, and the drift of the pump diode over the settling run must stay below
-1 mV. The analog_top runs start the ring with its first node held 0.2 V above its switching
-point. Holding all three nodes made an operating point that failed at ff, so that start is only
-the fallback.
+1 mV. The analog_top runs of step 2 start the ring with its first node held 0.2 V above its
+switching point. Holding all three nodes made an operating point that failed at ff, so that
+start is only the fallback.
 
 | corner | lock_error_ps | step_mismatch_pct | count_ok | correction_sign_ok | power_mw | band, preset FINE | minutes |
 |---|---|---|---|---|---|---|---|
