@@ -285,13 +285,24 @@ Closed loop
   control, which made the ring 0.09 % slow and its first DIV edge 31 ps late at tt against 100
   points a cycle, about one fine code. The detector's step setting (as in the transistor run)
   agreed with 100 points within 0.004 %. A clean-clone run with 100 points took 123 minutes,
-  past CI's 120-minute limit, so the chains keep 50 points and the offset stays listed.
+  past CI's 120-minute limit, so the chains went back to 50 points for a while. They take 100
+  again since the transistor run starts from their last point and is shorter.
 - At ff every analog_top operating point goes through true gmin stepping (about 200 s), whether
   the ring is held at its first node or stopped, and with a larger Newton limit, a 1e10 or
   1e12 Ohm shunt on every node, or spice3 gmin stepping (then source stepping) in its place.
 - Looser step settings for the detector were tried once more on the comparator bench: trtol 1
   with chgtol 1e-15 (two step-check misses at ss, 5.5 ps between step sizes) and trtol 2 with
   chgtol 3e-16 (one miss at ss and at tt). Neither is used.
+- The ten transistor cycles started from the analog_top operating point, 30 ns ahead of the
+  first REF edge, so each run paid that operating point (about 2 minutes at ff) and the lead-in,
+  and VREG was still coming back from the ring's start at the first REF edge (80 ps off the first
+  error at tt). The run now starts from every node voltage at the end of an analog_top run, with
+  uic, about 4 ns before a DIV edge.
+- Started so from an analog_top run at 50 points a ring cycle, the ring ran 0.12 % faster in the
+  transistor run than in the analog_top run it came from (1100.06 against 1098.78 MHz at FINE 82,
+  tt). The preset, read from those runs, came out 84 against about 82.5, and the error went from
+  +130 ps to -250 ps over the ten cycles with FINE ending a code below the preset (hand run of
+  the loop bench at tt). The analog_top runs now take 100 points a cycle.
 
 Frequency counter
 -----------------
@@ -418,9 +429,9 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
        FINE 113)
      - 1: the oscillator bench's range figures are met at ss, but its CKV load is lighter than
        analog_top's. The range under the real load is the next attempt.
-   * - transistor_correction (tt)
-     - at tt the codes read the starting side and FINE stepped up, then the preset's 0.1 %
-       frequency offset carried the error across zero at cycle 7 and FINE ended at the preset
+   * - transistor_correction (tt, ff)
+     - every code read the starting side and FINE stepped a code up and never below the preset,
+       but it stood at the preset at the tenth cycle (tt and ff, clean-clone run of 573c430)
      - 1: REF placed from the analog_top runs, 118 ps ahead at the receivers against 150 ps.
        2: the chain runs at 100 points a ring cycle (at 50 the chain read the ring 0.09 % slow
        and its first DIV edge 31 ps late, which accounts for the offset and the placement),
@@ -428,17 +439,27 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
        first cycle lost 56 ps to VREG's recovery from the ring's start and the error closed from
        92 ps to -9 ps by cycle 10; at ff it fell from 149 to 55 ps with FINE one code up in six
        cycles. In both FINE ended at the preset, so the check's last clause missed. The settled
-       reading is kept; 100 points wait for CI time.
+       reading is kept. 3: the ten cycles start from the last point of an analog_top run at 100
+       points a cycle, on a settled VREG, with no lead-in. REF led by 144 ps at tt and 154 ps at
+       ff and the error held its side through the ten cycles (CODE 76 to 63 at tt, 77 to 69 at
+       ff), and FINE stepped between the preset and the code above from the third cycle, ending
+       at the preset at both corners. (A hand run at tt from 50-point runs started 0.19 % fast
+       and FINE ended a code below the preset.) The step that the truncating filter takes at a
+       phase error of a few LSB decides the tenth cycle.
    * - review_r2_vref
      - 1.4004 V at ff 125 C against 1.40 V (1.3766 V at tt 125 C)
      - 1: the flat bandgap current for IB_DAC. The string's top at ff and 125 C is the next
        attempt.
    * - CPU time (loop bench, detector sample, CI)
-     - loop bench about 70 minutes a corner against 25, a detector sample 124 to 179 s of CPU
-       against 60 s, CI about 110 minutes against 45
+     - loop bench 66 minutes at tt and 71 at ff against 25, a detector sample 111 s alone (hand run at
+       tt; 2.1 to 5.5 minutes under CI's load) against 60 s, CI 108 minutes against 45 (clean-clone
+       run of 573c430)
      - 1: lean PFD, pump and comparator timer (613 to 482 detector devices). 2: step settings;
        trtol 0.7 and chgtol 1e-14 fail the comparator's step check. 3: device bypass, 2.6 times
        faster but it moved decisions and refined codes. 4: the benches ahead of the loop in the
        sign-off queue made shorter (oscillator bench about 40 % less, buffer, divider, ldo and
        review_r2 30 to 60 % less), the loop's two analog_top runs side by side and pytest beside
-       the sign-off.
+       the sign-off. 5: the ten transistor cycles start from the last point of an analog_top run
+       (62 to 52 minutes at ff, with the analog_top runs back at 100 points a cycle), the model
+       bench three simulations at a time and the logic bench's ff ramp in a second simulation
+       (faults 358 to 228 s); CI went from 123 to 108 minutes.

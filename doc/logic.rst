@@ -570,7 +570,7 @@ parameter file for the model bench.
 The ramp runs on the parameters that the model bench fitted at ss and ff (tests/cases). At ff it
 crossed 10 band steps with no LOL and LOCK high throughout. Nine of them peaked at 19 to 21 LSB,
 which is the timing part of the preload, and the step from band 3 to 4 at 98 C peaked at
-37.8 LSB because its pair is 5 codes smaller than the pair learned below it. The ff file
+38.5 LSB because its pair is 5 codes smaller than the pair learned below it. The ff file
 interpolates the unfitted bands geometrically between measured band centres, so pairs 0/1 to
 2/3 are 70.4 to 70.9 codes and pairs 3/4 to 5/6 are 65.9.
 
@@ -590,4 +590,5 @@ standing error of 4.0 to 4.2 LSB near 125 C, where the ring's gain has fallen by
 was slowed to 0.0009 K a cycle. A real ramp is thousands of times slower, and the standing error
 of the type-2 loop scales with the rate.
 
-The whole bench, with the reset test, takes about 4 minutes on one core.
+The ff ramp runs in a second simulation beside the other cases, so the whole bench, with the
+reset test, takes about 2.5 minutes on two cores.

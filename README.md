@@ -76,10 +76,9 @@ doc/logic.rst describes the sequencer, the recentring and the watchdog in full.
 Results
 -------
 
-The figures below come from the clean-clone CI run of commit e4e9691 on this machine (8 cores),
-unless a row says otherwise. The tree after it holds the loop bench's analog_top runs to 50 points a
-ring cycle instead of 100 and lets the model bench run three simulations at a time; that tree was
-not run whole. Every transistor figure is a schematic simulation with junction areas
+The figures below come from the clean-clone CI run of commit 573c430 on this machine (8 cores),
+unless a row says otherwise; the commit after it changes only the documents and the pending
+list's reasons. Every transistor figure is a schematic simulation with junction areas
 and estimated wire loads, since nothing is drawn yet; the model rows come from the loop model
 fitted at each corner, and cold start, loss of lock and holdover from the RTL closed around it. tt
 is 1.8 V and 27 C, ss 1.71 V and 125 C, ff 1.89 V and -40 C, each with the kit's R and C corner
@@ -107,11 +106,11 @@ its reason.
 | ldo_regulation | <= 1 % | 0.025 | 0.091 | 0.010 | schematic, ldo | met |
 | divider_top | 0 miscounts | 0 | 0 | 0 | schematic, divider | met |
 | bias_startup | <= 2 us | 0 | 0 | 0 | schematic, bias | met |
-| lock_typical | <= 50 ps (tt) | 3.36 | | | transistors with fitted DCO and divider, loop (settling run) | met |
-| lock_every_corner | <= 50 ps | 3.36 | not run | 20.5 | as above | pending (ss) |
+| lock_typical | <= 50 ps (tt) | 14.8 | | | transistors with fitted DCO and divider, loop (settling run) | met |
+| lock_every_corner | <= 50 ps | 14.8 | not run | 17.4 | as above | pending (ss) |
 | transistor_count | 1 | 1 | not run | 1 | schematic, loop (ten cycles) | pending (ss) |
-| transistor_correction | 1 | 0 | not run | 1 | schematic, loop (ten cycles) | pending |
-| model_agreement | <= 20 % | 16.5 | not run | 13.8 | model against the settling run, loop | pending (ss) |
+| transistor_correction | 1 | 0 | not run | 0 | schematic, loop (ten cycles) | pending |
+| model_agreement | <= 20 % | 18.4 | not run | 14.2 | model against the settling run, loop | pending (ss) |
 | power | <= 25 mW (tt) | 7.94 | | | schematic, loop (ten cycles) | met |
 | logic_bench | 0 failures | 0 | | | RTL around the fitted model, logic | met |
 | logic_reset | 0 unknowns | 0 | | | RTL, logic | met |
@@ -121,11 +120,11 @@ its reason.
 
 At ss the loop bench stops after its analog_top runs: band 15 does not reach 1.1 GHz at FINE 127
 there, because analog_top carries a 3 fF route on each ring phase that the dco bench leaves out
-(dco_route_load in the pending list). At tt the ten cycles counted 22 CKV periods in every DIV
-cycle, the first codes read the error's side and FINE stepped up once, but the first cycle lost
-80 ps of REF's 148 ps head start to VREG's recovery from the ring's start, the error closed to -10 ps by
-cycle 10 and FINE ended at the preset, which the check counts as a miss. At ff the error fell from
-103 to 53 ps and FINE ended a code up, so both flags are met there.
+(dco_route_load in the pending list). At tt and ff the ten cycles counted 22 CKV periods in every
+DIV cycle, every code read the error's side and FINE stepped a code up from the third cycle on,
+never below the preset, but it steps between the preset and the code above and stood at the
+preset at the tenth cycle, which the check counts as a miss (tt: REF led by 144 ps at the
+receivers, CODE 76 to 63; ff: 154 ps, CODE 77 to 69).
 
 The project's own rows hold the design review runs, the comparator and the frequency counter:
 
@@ -197,12 +196,16 @@ start is only the fallback.
 
 | corner | lock_error_ps | step_mismatch_pct | count_ok | correction_sign_ok | power_mw | band, preset FINE | minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 3.36 | 16.45 | 1 | 0 | 7.94 | 9, 82 | 62.7 |
-| ss | stops after its analog_top runs: band 15 does not reach 1.1 GHz on analog_top | | | | | | 13.7 |
-| ff | 20.54 | 13.84 | 1 | 1 | 8.40 | 3, 79 | 80.1 |
+| tt | 14.76 | 18.37 | 1 | 0 | 7.94 | 9, 82 | 65.5 |
+| ss | stops after its analog_top runs: band 15 does not reach 1.1 GHz on analog_top | | | | | | 13.9 |
+| ff | 17.42 | 14.17 | 1 | 0 | 8.40 | 3, 79 | 71.1 |
 
-The plot below is the settling run at tt in that CI run, with the model's trace from the same
-start (drawn by tools/plot_lock.py from the run folder).
+lock_error_ps at tt rose from 3.4 ps in the run of e4e9691 to 14.8 ps. The analog_top runs now
+read the ring from 57.7 to 66.5 ns (from 59.7 to 80.9 ns before) and read it 0.03 % lower, so the
+settling run's fitted DCO starts 6.3 ps a cycle slow at the preset (-0.3 before), the run takes
+50 cycles against 42, and FINE steps between 82 and 83 at the end. The plot below is the
+settling run at tt in the CI run of 573c430, with the model's trace from the same start (drawn
+by tools/plot_lock.py from the run folder).
 
 ![lock transient](doc/plots/lock_transient.png)
 Detector
@@ -254,35 +257,34 @@ CI time
 -------
 
 CI must finish within 45 minutes on 8 cores, and it does not yet. The clean-clone run of commit
-e4e9691 took 7368 s (123 minutes), past the 120-minute limit, and ended SIGNOFF OPEN with pytest's
-378 tests passed. signoff starts the runs in the order of the specification's rows, so the loop
-bench began only 36 minutes in, once the dco, model, detector, buffer, ldo, divider and bias runs
-ahead of it had been served. At ff it then needed 4 minutes for its fit, 14 for the two analog_top
-runs and 62 for the ten transistor cycles, and the two planted faults took 6 minutes more. The
-table gives the core-minutes of that run by bench (the minutes of each corner are wall time; the
-command benches count the sum of their ngspice runs).
+573c430 took 6474 s (108 minutes) against CI's 120-minute limit, and ended SIGNOFF OPEN with
+pytest's 383 tests passed. signoff starts the runs in the order of the specification's rows, so
+the loop bench began 33 minutes in, once the dco, model, detector, buffer, ldo, divider and bias
+runs ahead of it had been served. At ff it then needed 4 minutes for its fit, 15 for the two
+analog_top runs and 52 for the ten transistor cycles, and the two planted faults took 4 minutes
+more. The table gives the core-minutes of that run by bench (the minutes of each corner are wall
+time; the command benches count the sum of their ngspice runs).
 
 | bench | runs | core-minutes | minutes a run |
 |---|---|---|---|
-| dco | 3 | 50 | tt 10.0, ss 9.2, ff 12.4 |
-| model | 3 | 34 | tt 7.7, ss 8.9, ff 8.5 |
-| tdc | 63 | 205 | tt 3.0, ss 2.8, ff 3.2 nominal; 60 samples 2.6 to 4.8 |
-| buffer | 3 | 14 | 4.3 to 5.0 |
-| ldo | 3 | 11 | 3.4 to 4.1 |
-| divider | 3 | 10 | 3.1 to 4.1 |
+| dco | 3 | 49 | tt 10.5, ss 9.2, ff 12.7 |
+| model | 3 | 43 | tt 6.0, ss 6.6, ff 6.3 (wall) |
+| tdc | 63 | 184 | tt 2.3, ss 2.2, ff 2.7 nominal; 60 samples 2.1 to 5.5 |
+| buffer | 3 | 12 | 4.0 to 4.2 |
+| ldo | 3 | 10 | 3.2 to 3.7 |
+| divider | 3 | 11 | 3.1 to 4.5 |
 | bias | 3 | 0 | under 0.1 |
-| loop | 3 | 270 | tt 62.7 (analog_top runs 11.8, settling run 41.3 and ten cycles 47.9), ss 13.7 (stops after its analog_top runs), ff 80.1 (14.3, 45.1 and 62.2) |
-| logic | 1 | 5 | 5.0 |
-| review_r2 | 6 | 28 | 3.8 to 4.9 |
-| review_r5 | 3 | 9 | 2.9 to 3.2 |
+| loop | 3 | 266 | tt 65.5 (analog_top runs 11.3, ten cycles 44.6 and settling run 50.6), ss 13.9 (stops after its analog_top runs), ff 71.1 (15.3, 52.1 and 44.4) |
+| logic | 1 | 3 | 2.8 |
+| review_r2 | 6 | 26 | 3.8 to 5.0 |
+| review_r5 | 3 | 10 | 3.2 to 4.0 |
 | review_r7 | 3 | 0 | 0.1 |
-| fcount | 3 | 6 | 1.9 to 2.2 |
-| comparator | 3 | 1 | 0.2 to 0.4 |
+| fcount | 3 | 7 | 2.2 to 2.6 |
+| comparator | 3 | 1 | 0.4 to 0.5 |
 
-The tree after that run keeps the analog_top runs at 50 points a ring cycle and stops them 7 ns
-sooner, about 4 minutes less at ff, and runs the model bench three simulations at a time (3.0 minutes at tt by hand against
-7.7), which shortens the faults at the end. Neither was run whole. A detector sample takes about
-3 minutes against 1, and the ten transistor cycles about an hour against the loop bench's 25
+The loop bench runs two simulations at a time (the analog_top runs, then the settling run beside
+the ten cycles), and the model bench three. A detector sample takes about
+2.5 minutes against 1, and the ten transistor cycles 45 to 52 minutes against the loop bench's 25
 minutes a corner: most of that time is device evaluation of blocks that do not switch (the refdac
 and the SAR between decisions). Both are on the pending list.
 Sign-off
