@@ -294,7 +294,7 @@ Closed loop
   with chgtol 1e-15 (two step-check misses at ss, 5.5 ps between step sizes) and trtol 2 with
   chgtol 3e-16 (one miss at ss and at tt). Neither is used.
 - The ten transistor cycles started from the analog_top operating point, 30 ns ahead of the
-  first REF edge, so each run paid that operating point (about 2 minutes at ff) and the lead-in,
+  first REF edge, so each run paid that operating point (about 2 minutes at ff) and the run-up,
   and VREG was still coming back from the ring's start at the first REF edge (80 ps off the first
   error at tt). The run now starts from every node voltage at the end of an analog_top run, with
   uic, about 4 ns before a DIV edge.
@@ -368,7 +368,7 @@ Benches and tools
   settled at tt). The ring starts held near its switching point, VREG and VREF are averaged over
   whole CKV cycles from 46 to 66 ns, and the run goes on 20 ns at a time (three times at most)
   while the window's halves differ by more than 0.01 % of VREF.
-- The buffer bench's lead-in was sized at tt, and at ss twenty CK periods ran past the stop and
+- The buffer bench's run-up was sized at tt, and at ss twenty CK periods ran past the stop and
   the power window past the first disable. The run pauses at 25 ns and places the later enable,
   reset and DCO_EN edges from the CK edges it has seen, and its windows are counted in CK periods.
 - A vector made with `let` after `op` lives in that op's plot and is not seen from a later
@@ -440,7 +440,7 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
        92 ps to -9 ps by cycle 10; at ff it fell from 149 to 55 ps with FINE one code up in six
        cycles. In both FINE ended at the preset, so the check's last clause missed. The settled
        reading is kept. 3: the ten cycles start from the last point of an analog_top run at 100
-       points a cycle, on a settled VREG, with no lead-in. REF led by 144 ps at tt and 154 ps at
+       points a cycle, on a settled VREG, with no run-up. REF led by 144 ps at tt and 154 ps at
        ff and the error held its side through the ten cycles (CODE 76 to 63 at tt, 77 to 69 at
        ff), and FINE stepped between the preset and the code above from the third cycle, ending
        at the preset at both corners. (A hand run at tt from 50-point runs started 0.19 % fast

@@ -63,16 +63,16 @@ RING_STARTS = ("first node", "balanced")
 OP_FAILURES = ("Transient op failed", "initial timepoint")
 
 # From that start VREG sags about 100 mV as the ring starts and settles about 60 ns later (tt).
-# The chain runs go on to SNAP_LEAD before their third expected DIV edge and read the ring's
+# The chain runs go on to SNAP_AHEAD before their third expected DIV edge and read the ring's
 # frequency from CHAIN_SETTLE after the first one; read 2 ns after it the frequency was 0.42 %
 # high at tt. The transistor run then starts from the last point of a chain run (every node
-# voltage, with uic), on a running ring and a settled VREG, so it needs neither the lead-in
+# voltage, with uic), on a running ring and a settled VREG, so it needs neither the run-up
 # nor an operating point. A chain run continued so from its own last point for 19 ns at tt
 # kept its ring edges within 0.7 ps of the same run carried on, and VREG within 0.03 mV.
 SYNC_FALL = 10e-9
 CLEAR_FALL = 5e-9
 SNAP_EDGES = 3
-SNAP_LEAD = 4e-9
+SNAP_AHEAD = 4e-9
 # expected first DIV edge: SYNC_FALL + N / f + DIV_OFFSET (0.23 ns at ff and 0.72 ns at tt
 # in the clean-clone run of e4e9691, from the sync path and the ring's start)
 DIV_OFFSET = 0.5e-9
@@ -81,9 +81,9 @@ DIV_OFFSET = 0.5e-9
 REF_EARLY = 0.45e-9
 CHAIN_SETTLE = 27e-9
 # PFD_CLR falls this long after the start of the transistor run, and the first REF edge comes
-# at least MIN_LEAD_IN after it
+# at least MIN_RUN_UP after it
 PFD_CLR_FALL = 0.5e-9
-MIN_LEAD_IN = 1.5e-9
+MIN_RUN_UP = 1.5e-9
 # the ring on analog_top may differ from the fit's ring points by at most this share
 LOAD_SHARE = 0.05
 # analog_top carries a 3 fF route on each ring phase that the fit's ring points leave out, and
@@ -201,18 +201,20 @@ def correction_sign_ok(first_error, codes, fine, preset, latency=2):
     return int(bool(reads and moves))
 
 
-def reference_start(next_div, div_receiver, ref_path, lead=TRANSISTOR_LEAD):
+def reference_start(next_div, div_period, div_receiver, ref_path, ahead=TRANSISTOR_LEAD):
     """REF source edge, the PULSE delay of its first edge and PFD_CLR's fall in the
-    transistor run, from the next DIV edge after its start.
+    transistor run, from the next DIV edge after its start and DIV's period.
 
-    REF's edge reaches the PFD's receiver output `lead` before DIV's does. REF keeps its
-    period before that edge, and PFD_CLR falls half a period ahead of it (or PFD_CLR_FALL into
-    the run), so an earlier REF edge comes while the PFD is cleared.
+    REF's edge reaches the PFD's receiver output `ahead` of DIV's, for the first DIV edge that
+    leaves MIN_RUN_UP after PFD_CLR_FALL. REF keeps its period before that edge, and PFD_CLR
+    falls half a period ahead of it (or PFD_CLR_FALL into the run), so an earlier REF edge
+    comes while the PFD is cleared.
     """
-    source = next_div + div_receiver - lead - ref_path
-    if source < PFD_CLR_FALL + MIN_LEAD_IN:
-        raise MeasureError(f"the next DIV edge {next_div * 1e9:.2f} ns into the run is too "
-                           "early for REF")
+    if not div_period > 0:
+        raise MeasureError(f"DIV period {div_period!r} is not a positive time")
+    source = next_div + div_receiver - ahead - ref_path
+    while source < PFD_CLR_FALL + MIN_RUN_UP:
+        source += div_period
     early = (source - EDGE_MIDPOINT) % T_REF
     return source, early, max(PFD_CLR_FALL, source - T_REF / 2)
 
@@ -420,7 +422,7 @@ class Bench(Harness):
             name, "fit_chain.sp", run=name, fine=fine, **self.top_ic(preset),
             band=self.logic(bits(self.band, 4), "band"), count=self.logic(bits(N_DIV, 5), "n"),
             ref_fall=f"{ref_fall:.4e}", sync_fall=f"{SYNC_FALL:.4e}",
-            stop=f"{self.expected_div(preset, SNAP_EDGES) - SNAP_LEAD:.4e}",
+            stop=f"{self.expected_div(preset, SNAP_EDGES) - SNAP_AHEAD:.4e}",
             trtol=f"{CHAIN_OPTIONS['trtol']:g}", chgtol=f"{CHAIN_OPTIONS['chgtol']:g}",
             step=f"{CHAIN_STEP:.4e}")
 
@@ -543,9 +545,8 @@ class Bench(Harness):
         path.write_text(f"* node voltages of {name} at {end * 1e9:.4f} ns\n"
                         + "\n".join(lines) + "\n")
         next_div = last_div + N_DIV / frequency
-        if next_div - end < PFD_CLR_FALL + MIN_LEAD_IN + TRANSISTOR_LEAD + 0.5e-9:
-            next_div += N_DIV / frequency
-        return dict(snapshot=path, end=float(end), next_div=float(next_div - end))
+        return dict(snapshot=path, end=float(end), next_div=float(next_div - end),
+                    div_period=float(N_DIV / frequency))
 
     # c. settling run with the fitted DCO and divider
 
@@ -612,8 +613,8 @@ class Bench(Harness):
     def transistor_deck(self):
         snap = self.snapshot
         try:
-            source, early, clear = reference_start(snap["next_div"], snap["div_receiver"],
-                                                   snap["ref_path"])
+            source, early, clear = reference_start(snap["next_div"], snap["div_period"],
+                                                   snap["div_receiver"], snap["ref_path"])
         except MeasureError as error:
             raise BenchError(f"transistor run: {error}") from error
         self.transistor_source = source
@@ -651,7 +652,7 @@ class Bench(Harness):
             return result
         paired = np.array([div[np.argmin(np.abs(div - edge))] for edge in ref])
         counts = measure.edges_between(ckv, paired)
-        lead = measure.time_errors(refc[refc > ref[0] - 1e-9][:1], divc, T_REF)[0]
+        ahead = measure.time_errors(refc[refc > ref[0] - 1e-9][:1], divc, T_REF)[0]
         codes = self.bus(t, w, "code", ref[1:])
         fine = self.bus(t, w, "fine", ref[1:] + 1e-9)
         span = (t >= ref[0]) & (t <= ref[-1])
@@ -663,7 +664,7 @@ class Bench(Harness):
             count_ok=count_ok(counts), correction_sign_ok=correction_sign_ok(
                 errors[0], codes, fine, self.preset),
             transistor_error_ps=measure.peak_to_peak(errors) * 1e12, power_mw=power * 1e3,
-            counts=counts, codes=codes, fine=fine, first_error=errors[0], pfd_lead=lead,
+            counts=counts, codes=codes, fine=fine, first_error=errors[0], pfd_ahead=ahead,
             drift=self.reference_drift(t, w["ib_cp"], ref))
         return result
 
@@ -696,7 +697,7 @@ def transistor_figures(bench, figures, failures):
     if "note" in result:
         raise BenchError(f"transistor run: {result['note']}")
     bench.notes.append(
-        f"# transistor run: REF led DIV by {result['pfd_lead'] * 1e12:.0f} ps at the PFD's "
+        f"# transistor run: REF led DIV by {result['pfd_ahead'] * 1e12:.0f} ps at the PFD's "
         f"receivers and by {result['first_error'] * 1e12:.0f} ps at the pins; "
         f"DIV counts {[int(v) for v in result['counts']]}, "
         f"CODE {[int(v) for v in result['codes']]}, FINE {[int(v) for v in result['fine']]}, "

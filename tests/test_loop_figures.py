@@ -183,19 +183,28 @@ def test_place_interpolates_in_fine_and_starts_from_the_nearest_run():
 
 
 def test_reference_start_leads_the_next_div_edge_at_the_receivers():
-    source, early, clear = loop_bench.reference_start(4.0e-9, 90e-12, 310e-12, lead=150e-12)
+    source, early, clear = loop_bench.reference_start(4.0e-9, 20e-9, 90e-12, 310e-12,
+                                                      ahead=150e-12)
     assert source == pytest.approx(4.0e-9 + 90e-12 - 150e-12 - 310e-12)
     assert early == pytest.approx(source - 25e-12)
     assert clear == pytest.approx(loop_bench.PFD_CLR_FALL)
 
 
 def test_reference_start_keeps_the_period_before_a_late_edge():
-    source, early, clear = loop_bench.reference_start(24.0e-9, 90e-12, 310e-12, lead=150e-12)
+    source, early, clear = loop_bench.reference_start(24.0e-9, 20e-9, 90e-12, 310e-12,
+                                                      ahead=150e-12)
     assert early == pytest.approx(source - 25e-12 - 20e-9)
     assert clear == pytest.approx(source - 10e-9)
     assert early < clear < source
 
 
-def test_reference_start_refuses_an_edge_too_early():
+def test_reference_start_takes_the_next_div_edge_when_one_comes_too_early():
+    source, _, clear = loop_bench.reference_start(1.0e-9, 20.01e-9, 90e-12, 310e-12,
+                                                  ahead=150e-12)
+    assert source == pytest.approx(1.0e-9 + 20.01e-9 + 90e-12 - 150e-12 - 310e-12)
+    assert source >= clear + loop_bench.MIN_RUN_UP
+
+
+def test_reference_start_refuses_a_period_that_is_not_a_time():
     with pytest.raises(loop_bench.MeasureError):
-        loop_bench.reference_start(1.0e-9, 90e-12, 310e-12)
+        loop_bench.reference_start(1.0e-9, 0.0, 90e-12, 310e-12)

@@ -176,7 +176,7 @@ two runs in its place at each corner, after short fits of the tuning chain.
    and the model's phase trace, as a share of the first error.
 4. Ten reference cycles with every analog block as transistors. The run starts from the last
    point of the analog_top run nearest the preset (every node voltage as an initial condition,
-   with uic), so the ring is running and VREG has settled, and neither a lead-in nor an operating
+   with uic), so the ring is running and VREG has settled, and neither a run-up nor an operating
    point is needed. The filter loads the preset, a few codes from that run's FINE at most, and
    REF's next edge leads DIV's by 150 ps at the PFD's receivers, the DIV edge taken N ring
    periods after the run's last one. In a hand run at tt, an analog_top run continued so from
