@@ -49,6 +49,10 @@ xdcoen DCOENs 0 0 VDDL VDDL DCOEN sky130_fd_sc_hd__buf_1
 vring VREG VREGR 0
 xdco VREGR 0 BAND3 BAND2 BAND1 BAND0 DCOEN P1 P2 P3 dco
 xls VREG VDDS 0 P1 P2 CKV CKVB lvlshift
+* analog_top's route on each ring phase (about 20 um at 0.15 fF/um); it slows the ring 1.4 %
+Cw_P1 P1 0 3f
+Cw_P2 P2 0 3f
+Cw_P3 P3 0 3f
 
 * CKV: divider, fcount and clock gate inputs behind 300 um of route; CKVB: one buffer
 xlck1 CKV 0 0 VDDS VDDS LCK1 sky130_fd_sc_hd__inv_4

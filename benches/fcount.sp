@@ -11,9 +11,9 @@ rlo LO 0 1k
 
 * ring supply at the top of the fine window
 * VREF at FINE 127 and SS 7 from the operating point of the real bias, DAC and LDO at tt, ss and ff
-* (1360.3, 1352.1 and 1365.3 mV), taken through the corner's supply, as on the divider bench.
+* (1358.1, 1350.0 and 1363.1 mV), taken through the corner's supply, as on the divider bench.
 .param u = {(vdd - 1.8)/0.09}
-vreg VREGS 0 {1.3603 + 0.0066*u - 0.0016*u*u}
+vreg VREGS 0 {1.3581 + 0.0066*u - 0.0016*u*u}
 rreg VREGS VREG 1
 creg VREG 0 50p
 

@@ -5,10 +5,10 @@
 * CKV takes both its edges from P2 through a replica of the ring's own inverter, so it switches at
 * the ring's threshold and the duty cycle is the ring's. P1 drives an equal dummy to keep the ring
 * loaded evenly.
-XMN2 S2 P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.3 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two ring units: trips where the ring does and gives S2 edges of about 20 ps
-XMP2 S2 P2 VREG VREG sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the ring unit's pull-up
-XMN1 S1 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.3 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, as XMN2
-XMP1 S1 P1 VREG VREG sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, as XMP2
+XMN2 S2 P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.3 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one ring unit: trips where the ring does and loads P2 as lightly as that allows
+XMP2 S2 P2 VREG VREG sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the ring unit's pull-up
+XMN1 S1 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.3 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, as XMN2
+XMP1 S1 P1 VREG VREG sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, as XMP2
 
 * shift to VDD
 XMNS D1 S2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls down from a VREG-high gate as fast as XMPS pulls up

@@ -36,7 +36,7 @@ XISSB2 SS2 VSS VSS VDD VDD SSB2 sky130_fd_sc_hd__inv_1
 XMCTOP VSS TOP VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 m=120 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 100 pF; shunts the sources' own noise above 0.5 MHz
 
 * base resistor and window: 8 segments, each a 16-unit fine string beside a shunt
-XRBASE B0 VSS VSS sky130_fd_pr__res_high_po_2p85 l=25.75 $ 3.05 kOhm sets VREF(0) near 1.28 V; long body like the bias R1
+XRBASE B0 VSS VSS sky130_fd_pr__res_high_po_2p85 l=25.70 $ 3.04 kOhm sets VREF(0) near 1.28 V and keeps VREF(127) under 1.40 V at ff 125 C; long body like the bias R1
 XRSH0_0 B1 B0 VSS sky130_fd_pr__res_high_po_5p73 l=0.9 $ 125 Ohm, 5 in parallel take 98.5 % of the segment current and set the 80 mV window
 XRSH0_1 B1 B0 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRSH0_2 B1 B0 VSS sky130_fd_pr__res_high_po_5p73 l=0.9

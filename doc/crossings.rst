@@ -399,11 +399,115 @@ against 83 at ff with the final one. Miscounts stayed 0 at both steps.
      - 0
      - 2.6
 
+Oscillator, detector and model
+------------------------------
+
+These benches were run at the four crossings later, on the netlists with the wider-range ring and
+the trimmed string (each a hand run of the shortest bench, schematic, no mismatch samples). The
+detector and model decks start cpbias and the bias from presets fitted at the three sign-off
+corners, and at the crossings those presets are far enough off that the detector bench stops on
+its own drift check ("cpbias still settling" at ss_cold and ff_hot_low, too few linear points at
+ss_rc_low, and a step of 24.4 ps at ff_rc_high). For these runs the presets came from a 16 us
+settling run of the bias and cpbias at each crossing, with the pump's reference diode as load,
+which drifted by under 3 uV over its last 2 us. At ss_cold the settled pump diode sits at 0.664 V
+against 0.814 V from the corners' fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18 18
+
+   * - Figure (limit)
+     - ss_cold
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - range_low (<= 0.9 GHz)
+     - 0.459
+     - 0.682
+     - 0.476
+     - 0.803
+   * - range_high (>= 1.1 GHz)
+     - 1.328
+     - 1.554
+     - 1.109
+     - 2.143
+   * - band_overlap (>= 10 %)
+     - 49.5
+     - 23.5
+     - 33.6
+     - 35.1
+   * - fine_step (<= 1 MHz)
+     - **1.188**
+     - 0.742
+     - 0.765
+     - 0.943
+   * - fine_monotonic (>= 0 MHz)
+     - 0.955
+     - 0.510
+     - 0.617
+     - 0.760
+   * - tdc_step (10.5 to 14.5 ps)
+     - 12.61
+     - 11.06
+     - 11.62
+     - 11.99
+   * - tdc_span (>= 1.2 ns)
+     - 1.33
+     - 1.33
+     - 1.33
+     - 1.33
+   * - EOC after REF (ns, no row)
+     - 11.27
+     - 6.02
+     - 7.75
+     - 5.18
+   * - bandwidth (0.7 to 1.3 MHz)
+     - 0.976
+     - 1.200
+     - 1.147
+     - 1.078
+   * - peaking (<= 2 dB)
+     - 1.25
+     - 1.11
+     - 1.15
+     - 1.20
+   * - cold_start (<= 30 us)
+     - 13.0
+     - 13.7
+     - 13.4
+     - 11.8
+   * - lol_detect (<= 2 us)
+     - 0.20
+     - 0.20
+     - 0.20
+     - 0.20
+   * - holdover (<= 1 %)
+     - 0.021
+     - 0.035
+     - 0.008
+     - 0.059
+
+The oscillator bench took 9.3 to 12.8 minutes a crossing and the model bench about 4.
+
+**Fine step at ss_cold.** The ring's gain from VREG grows at -40 C on the slow process, and the
+DAC's step does not shrink with it (0.611 mV), so the ring gains 1.17 MHz a code at the 1.1 GHz
+preset (band 13) against 0.74 at ss. The widest step in the bands that cover 0.9 to 1.1 GHz is
+1.188 MHz. One point of that run drifted 1.3 % between the halves of its timing window, so the
+figure is not settled to better than a few percent, but the gain alone puts the step above 1 MHz.
+A DAC window that narrows at cold, or a smaller step in the string's upper segments, would close
+it. The case is listed as crossing_fine_step.
+
+**Detector at ss_cold.** The conversion ends 11.3 ns after REF, against the 8 ns planned at ss and
+inside the 20 ns cycle. Steps and span are met at every crossing.
+
+**Output pulse at ss_cold with the new ring.** The buffer bench with its ring source at the
+corners' fit of VREF(127) (1.350 V, about 52 mV above the real VREF(127) at -40 C) now gives a
+narrowest pulse of 42.3 %, which meets glitch_free; the level shifter's one-unit input leaves
+the ring's duty cycle nearer half.
+
 Not run
 -------
 
-The detector bench and the DCO bench were not run at the crossings. The detector is being rebuilt,
-and the DCO bench takes about 9 to 15 minutes a corner (sum of its runs, two at a time), so the tuning range, band overlap and fine-step
-rows are open at the crossings, including the lower VREF window at -40 C described above. The loop
-and model command benches were not run either. The comparator bench was run at the crossings on the
-netlist of the moment, as described above.
+The loop bench was not run at the crossings. It takes about 60 to 75 minutes and two cores a
+corner, and its analog_top and transistor runs start cpbias from the same corner presets. The
+comparator bench was run at the crossings on the netlist of the moment, as described above.

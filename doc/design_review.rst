@@ -141,10 +141,10 @@ These cases came from a second reading of the plan.
      - temperature_ramp case of the logic bench around the model fitted at ss and ff
      - met: the logic recentres by band steps with the integrator preloaded (a quarter of the
        step one REF edge ahead, the rest with BAND) and the step learned from the settled
-       integrator. Ramps of -40 to 125 C and back at ss (4 steps) and ff (10 steps) raise no LOL;
-       the worst error at a step is 38.5 LSB and every step is back within 4 LSB in 1.24 us at
-       worst (logic bench, RTL around the model fitted at ss and ff, each ramp in its own
-       simulation). The ring moves 27 % over the
+       integrator. Ramps of -40 to 125 C and back at ss (5 steps) and ff (8 steps) raise no LOL;
+       the worst error at a step is 32.4 LSB and every step is back within 4 LSB in 1.12 us at
+       worst (logic bench, hand run, RTL around the model fitted at ss and ff with the
+       wider-range ring, each ramp in its own simulation). The ring moves 27 % over the
        range at a fixed VREG (bench divider at tt, temperature swept), so the band steps, not the
        fine range, carry the drift.
    * - L2

@@ -218,6 +218,13 @@ Oscillator
 - A DC sweep of the DAC table fell into gmin stepping at about half the codes under signoff's
   compatibility mode, and the default solver was slower than KLU at ss, so the table stays a
   series of operating points.
+- The oscillator bench and the model's ring points left out analog_top's 3 fF route on each ring
+  phase, which slows the ring 1.4 %. With the route, band 15 at FINE 127 read 1.0957 GHz at ss on
+  analog_top against 1.1 GHz needed, while the bench without it read 1.1092 GHz. Both benches now
+  carry the route. The ring's headers went from 2 to 2.25 times the pull-up width and the level
+  shifter's input inverters from two ring units to one, which puts range_high at ss back at
+  1.126 GHz with the route, while range_low at ff stays at 0.887 GHz and fine_step at ff at
+  0.984 MHz (dco bench, hand runs of the tree that carries the change).
 
 Closed loop
 -----------
@@ -244,9 +251,8 @@ Closed loop
   but a swap test at ss (band 15, FINE 127, chain deck at 100 points a cycle, 1.1108 GHz) put it
   elsewhere: the real divider, counter, clock gates and output buffer on CKV moved the ring by
   under 0.001 %, the or2 on DCO_EN and the real refdac by under 0.005 %, and analog_top's 3 fF
-  route on each of P1 to P3 by -1.42 %. The dco bench and the model's ring points leave that route
-  out, so the dco bench's range figures read about 1.4 % high (see dco_route_load in the pending
-  list).
+  route on each of P1 to P3 by -1.42 %. The dco bench and the model's ring points now carry that
+  route (see the oscillator's notes), and the loop bench's load guess is 1.0.
 - The settling run's oscillator was anchored to an interpolated VREG, but the LDO under its DC load
   sits 0.39 mV lower, so the ring ran 0.6 MHz slow and the run still read 63 ps at its end. The
   oscillator takes its reference from the deck's own operating point.
@@ -425,13 +431,15 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
        output latch, with the SAR's real load on RDY. 3: stronger reset and a ramp timer. The
        conversion still ends within 8 ns of REF at ss, so the row's budget is the one missed.
    * - lock_every_corner (ss)
-     - not run: at ss 1.1 GHz lies beyond FINE 127 of band 15 on analog_top (1083.9 MHz at
-       FINE 113)
+     - 17.2 ps at ss (met; 21.4 at tt and 7.4 at ff), hand runs of the loop bench
      - 1: the oscillator bench's range figures are met at ss, but its CKV load is lighter than
-       analog_top's. The range under the real load is the next attempt.
+       analog_top's. 2: analog_top's 3 fF route on each ring phase in the oscillator bench and
+       the model's ring points, with headers at 2.25 times the pull-up and a one-unit level
+       shifter input. Band 15 reaches 1.126 GHz at ss with the route, and the loop locks in
+       band 15 at FINE 88 there.
    * - transistor_correction (tt, ff)
-     - every code read the starting side and FINE stepped a code up and never below the preset,
-       but it stood at the preset at the tenth cycle (tt and ff, clean-clone run of 573c430)
+     - met at ss; at tt and ff the first codes read the starting side, but FINE ended a code
+       below the preset at tt and at the preset at ff (hand runs of the loop bench)
      - 1: REF placed from the analog_top runs, 118 ps ahead at the receivers against 150 ps.
        2: the chain runs at 100 points a ring cycle (at 50 the chain read the ring 0.09 % slow
        and its first DIV edge 31 ps late, which accounts for the offset and the placement),
@@ -445,11 +453,18 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
        ff), and FINE stepped between the preset and the code above from the third cycle, ending
        at the preset at both corners. (A hand run at tt from 50-point runs started 0.19 % fast
        and FINE ended a code below the preset.) The step that the truncating filter takes at a
-       phase error of a few LSB decides the tenth cycle.
+       phase error of a few LSB decides the tenth cycle. With the wider-range ring (hand runs of
+       the loop bench) the row is met at ss (CODE 75 to 76, FINE 88 to 89) and missed at tt and
+       ff. At tt the error fell about 32 ps a cycle, against about 13 ps from the analog_top
+       run's reading of the ring and the tighter step setting of the transistor run (which
+       speeds the ring 0.03 %, a 12 ns hand run from the same start), so it crossed zero at the
+       sixth cycle and FINE ended a code below the preset (CODE 76 to 53, FINE 44 to 43). At ff
+       FINE stood at the preset at the tenth cycle (CODE 77 to 64).
    * - review_r2_vref
-     - 1.4004 V at ff 125 C against 1.40 V (1.3766 V at tt 125 C)
-     - 1: the flat bandgap current for IB_DAC. The string's top at ff and 125 C is the next
-       attempt.
+     - 1.3981 V at ff 125 C (met), against 1.40 V
+     - 1: the flat bandgap current for IB_DAC, 1.4004 V. 2: the string's base resistor 0.2 %
+       shorter (l 25.70 um), which lowers the whole window by about 2 mV. VREF(127) is 1.350 V
+       at ss and band 15 still reaches 1.126 GHz there (review_r2 and dco benches, hand runs).
    * - CPU time (loop bench, detector sample, CI)
      - loop bench 66 minutes at tt and 71 at ff against 25, a detector sample 111 s alone (hand run at
        tt; 2.1 to 5.5 minutes under CI's load) against 60 s, CI 108 minutes against 45 (clean-clone

@@ -560,30 +560,23 @@ parameter file for the model bench.
        steps both ways, after every band step an error of at most 48 LSB and a return within
        4 LSB of the level before the step within 2 us, and a standing error of at most 4 LSB.
        The ramp is compressed to 0.0009 K a REF cycle (3.67 ms each way).
-     - ff: peak 37.8 LSB, back in 1.18 us, standing 3.4 LSB. ss: peaks of 56.0 and 63.8 LSB on
-       the two steps up (fail), 14.5 and 25.4 LSB on the steps down
+     - ff: 8 band steps, worst 32.4 LSB, back in 1.12 us, standing 3.5 LSB. ss: 5 band steps,
+       worst 21.8 LSB, back in 0.76 us, standing 2.5 LSB
    * - disable_reset
      - Enable cleared while locked and during band search, and rst_n while locked with the gate
        open. RESET within 10 us, everything off, and lock again after each.
      - Shutdown 0.22 us, relock after rst_n 12.78 us
 
-The ramp runs on the parameters that the model bench fitted at ss and ff (tests/cases). At ff it
-crossed 10 band steps with no LOL and LOCK high throughout. Nine of them peaked at 19 to 21 LSB,
-which is the timing part of the preload, and the step from band 3 to 4 at 98 C peaked at
-38.5 LSB because its pair is 5 codes smaller than the pair learned below it. The ff file
-interpolates the unfitted bands geometrically between measured band centres, so pairs 0/1 to
-2/3 are 70.4 to 70.9 codes and pairs 3/4 to 5/6 are 65.9.
-
-At ss the two steps up peak past 48 LSB. The step from band 13 to 14 at 25 C was taken as
-75 codes (the counted estimate of pair 12/13) against 82.7 at that FINE, and the step from 14 to
-15 at 82 C as 83 codes (learned on pair 13/14) against 73.5. Both come from pair 13/14 of the ss
-file, which runs from 89.8 codes at -40 C to 73.2 at 125 C while pairs 12/13 and 14/15 hold at
-73.2 and 74.4 at every temperature. Bands 13 and 14 were not fitted and copy the temperature
-coefficient and gain of their nearest fitted band, 12 (-0.000989 /K) and 15 (-0.001066 /K), so
-the whole difference between those two bands lands on one pair. Interpolated linearly between
-bands 12 and 15 the pairs stay within 1 code of each other, and on such a copy of the file the
-ss ramp peaked at 33.8, 12.4, 16.7 and 17.4 LSB. The steps down at ss, on learned values, peaked
-at 14.5 and 25.4 LSB.
+The ramp runs on the parameters that the model bench fitted at ss and ff (tests/cases), from the
+ring with 2.25-times headers and analog_top's phase route. At ff it crosses 8 band steps with no
+LOL and LOCK high throughout. The worst step peaks at 32.4 LSB, the whole ramp's error at
+35.8 LSB, and every step is back within 4 LSB in 1.12 us at most. At ss it crosses 5 steps and
+the worst peaks at 21.8 LSB. Most of each peak is the timing part of the preload; the rest is the
+difference between the step learned on the pair below and the pair being crossed. The unfitted
+bands take a blend of the two fitted bands around them. An earlier fit that gave each unfitted
+band the gain and temperature coefficient of its nearest fitted band put the whole difference
+between bands 12 and 15 on the 13/14 pair at ss, and the two steps up then peaked at 56 and
+64 LSB.
 
 The ramp ran at 0.0012 K a cycle until the fitted parameters came in. On the ff file that left a
 standing error of 4.0 to 4.2 LSB near 125 C, where the ring's gain has fallen by a quarter, so it

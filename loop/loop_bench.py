@@ -86,12 +86,13 @@ PFD_CLR_FALL = 0.5e-9
 MIN_RUN_UP = 1.5e-9
 # the ring on analog_top may differ from the fit's ring points by at most this share
 LOAD_SHARE = 0.05
-# analog_top carries a 3 fF route on each ring phase that the fit's ring points leave out, and
-# the ring ran 0.94 to 1.45 % slower there (the CKV load moves it by under 0.001 %, ss). A
-# second chain run at the preset that this guess gives goes beside the one at the fit's preset.
+# The fit's ring points carry analog_top's 3 fF route on each ring phase, so the ring on analog_top
+# differs from them only by the CKV load and the or2 on DCO_EN, each under 0.01 % in a swap test
+# (ss). A second chain run at the preset that this guess gives, two codes off at least, goes beside
+# the one at the fit's preset, so the preset is interpolated between two analog_top runs.
 # The transistor run starts from the chain run nearest the preset, and a preset more than
 # CHAIN_REACH codes from both is run on its own.
-LOAD_GUESS = 0.987
+LOAD_GUESS = 1.0
 CHAIN_REACH = 3
 SETTLE_REF_FALL = 10e-9
 # a REF source edge of 50 ps starts ramping at its corner, so its midpoint is 25 ps later
@@ -454,7 +455,8 @@ class Bench(Harness):
             share, self.placed_by = 0.0, f"the chain run at FINE {near_preset}"
         else:
             share = (self.preset - near_preset) / (far_preset - near_preset)
-            self.placed_by = (f"FINE {self.preset} between the chain runs at FINE "
+            how = "between" if 0 <= share <= 1 else "extrapolated from"
+            self.placed_by = (f"FINE {self.preset} {how} the chain runs at FINE "
                               f"{near_preset} and {far_preset}")
         self.chain_frequency = near["frequency"] + share * (far["frequency"] - near["frequency"])
         self.snapshot, self.snapshot_fine = near, near_preset

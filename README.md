@@ -157,10 +157,10 @@ two runs in its place at each corner, after short fits of the tuning chain.
    sequencer. That band also runs at FINE 24 and 104, whose counts give kp and ki as the logic's
    gain trim does (kp = G N f_ref / (1600 K_dco), with the detector step taken from the design).
 2. analog_top at the preset. The whole analog top runs twice side by side, at the fit's preset
-   and at the preset that the usual load correction gives (analog_top carries a 3 fF route on each
-   ring phase that the fit's ring points leave out, and the ring runs about 1.3 % slower there).
-   The first run scales the fitted ring and the preset is chosen again, with the frequency at
-   that preset interpolated in FINE between the two runs. The ring starts from its first node,
+   and two codes above it. The fit's ring points carry analog_top's 3 fF route on each ring
+   phase, so the two runs bracket the preset. The first run scales the fitted ring and the
+   preset is chosen again, with the frequency at that preset interpolated in FINE between the two
+   runs. The ring starts from its first node,
    and VREG sags about 100 mV at that start and settles some 60 ns later (tt), so these runs go
    on to 4 ns before the third DIV edge and read the ring's frequency from 27 ns after the
    first. Their REF edges come about 0.45 ns ahead of the expected DIV edges, as they will in
