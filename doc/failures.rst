@@ -455,11 +455,13 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
        and FINE ended a code below the preset.) The step that the truncating filter takes at a
        phase error of a few LSB decides the tenth cycle. With the wider-range ring (hand runs of
        the loop bench) the row is met at ss (CODE 75 to 76, FINE 88 to 89) and missed at tt and
-       ff. At tt the error fell about 32 ps a cycle, against about 13 ps from the analog_top
-       run's reading of the ring and the tighter step setting of the transistor run (which
-       speeds the ring 0.03 %, a 12 ns hand run from the same start), so it crossed zero at the
-       sixth cycle and FINE ended a code below the preset (CODE 76 to 53, FINE 44 to 43). At ff
-       FINE stood at the preset at the tenth cycle (CODE 77 to 64).
+       ff. At tt the error fell about 32 ps a cycle. In the cycles at FINE 44 the ring ran at
+       1101.0 to 1101.4 MHz, against 1100.38 MHz read by the analog_top run at that code. A
+       12 ns hand run from the same start gave 1100.86 MHz at the transistor run's step setting
+       and 1100.50 MHz at the analog_top runs' one, so the step setting explains 0.03 % of the
+       0.06 to 0.09 % and the rest is not traced yet. The error crossed zero at the sixth cycle
+       and FINE ended a code below the preset (CODE 76 to 53, FINE 44 to 43). At ff FINE stood
+       at the preset at the tenth cycle (CODE 77 to 64).
    * - review_r2_vref
      - 1.3981 V at ff 125 C (met), against 1.40 V
      - 1: the flat bandgap current for IB_DAC, 1.4004 V. 2: the string's base resistor 0.2 %
