@@ -42,7 +42,10 @@ Findings
        27 and 125 C)
      - met at tt: VREF(127) is 1.340, 1.360 and 1.377 V at -40, 27 and 125 C (-1.5 and +1.2 %), and
        VREG is within 0.003, 0.038 and 0.132 % of VREF with the ring running (run review_r2,
-       schematic); ldo_regulation met at tt, ss and ff (bench ldo)
+       schematic); ldo_regulation met at tt, ss and ff (bench ldo). With the string's base
+       resistor 0.2 % shorter, VREF(127) is 1.338 and 1.374 V at tt, 1.298 and 1.350 V at ss and
+       1.363 and 1.398 V at ff (-40 and 125 C), so it stays under 1.40 V at every corner (run
+       review_r2, clean-clone CI run of 1846d16)
    * - R3
      - Gain trim measured the detector gain before any loop held the phase. After band search the
        divided clock slips 46 to 48 LSB a cycle, the measurement reads garbage and the sequence ends

@@ -468,9 +468,9 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
        shorter (l 25.70 um), which lowers the whole window by about 2 mV. VREF(127) is 1.350 V
        at ss and band 15 still reaches 1.126 GHz there (review_r2 and dco benches, hand runs).
    * - CPU time (loop bench, detector sample, CI)
-     - loop bench 66 minutes at tt and 71 at ff against 25, a detector sample 111 s alone (hand run at
-       tt; 2.1 to 5.5 minutes under CI's load) against 60 s, CI 108 minutes against 45 (clean-clone
-       run of 573c430)
+     - loop bench 58, 56 and 69 minutes at tt, ss and ff against 25, a detector sample 111 s
+       alone (hand run at tt; 2.4 to 5.2 minutes under CI's load) against 60 s, CI 106 minutes
+       against 45 (clean-clone run of 1846d16, with the loop in full at ss for the first time)
      - 1: lean PFD, pump and comparator timer (613 to 482 detector devices). 2: step settings;
        trtol 0.7 and chgtol 1e-14 fail the comparator's step check. 3: device bypass, 2.6 times
        faster but it moved decisions and refined codes. 4: the benches ahead of the loop in the

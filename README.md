@@ -76,62 +76,65 @@ doc/logic.rst describes the sequencer, the recentring and the watchdog in full.
 Results
 -------
 
-The figures below come from the clean-clone CI run of commit 573c430 on this machine (8 cores),
-unless a row says otherwise; the commit after it changes only the documents and the pending
-list's reasons. Every transistor figure is a schematic simulation with junction areas
-and estimated wire loads, since nothing is drawn yet; the model rows come from the loop model
-fitted at each corner, and cold start, loss of lock and holdover from the RTL closed around it. tt
-is 1.8 V and 27 C, ss 1.71 V and 125 C, ff 1.89 V and -40 C, each with the kit's R and C corner
-in the same direction. A row that is not met, or has no figure yet, is on the pending list with
-its reason.
+The figures below come from the clean-clone CI run of commit 1846d16 on this machine (8 cores),
+unless a row says otherwise. That run ended SIGNOFF FAIL only because the pending list still held
+the two stretch rows ref_spur and ripple_jitter, which gate nothing; the commit after it lists their
+unbuilt benches under the project's own keys, and the later ones change only documents and the
+pending list's reasons. Every transistor figure is a schematic simulation with junction areas and
+estimated wire loads, since nothing is drawn yet; the model rows come from the loop model fitted at
+each corner, and cold start, loss of lock and holdover from the RTL closed around it. tt is 1.8 V
+and 27 C, ss 1.71 V and 125 C, ff 1.89 V and -40 C, each with the kit's R and C corner in the same
+direction. A row that is not met, or has no figure yet, is on the pending list with its reason.
 
 | row | limit | tt | ss | ff | source, bench | state |
 |---|---|---|---|---|---|---|
-| range_low | <= 0.9 GHz | 0.616 | 0.428 | 0.870 | schematic, dco | met |
-| range_high | >= 1.1 GHz | 1.544 | 1.109 | 2.088 | schematic, dco | met |
-| band_overlap | >= 10 % | 36.2 | 23.8 | 43.5 | schematic, dco | met |
-| fine_step | <= 1.0 MHz | 0.927 | 0.736 | 0.967 | schematic, dco | met |
-| fine_monotonic | >= 0 MHz | 0.703 | 0.604 | 0.779 | schematic, dco | met |
-| cold_start | <= 30 us | 13.2 | 12.3 | 12.0 | model and RTL, model | met |
-| bandwidth | 0.7 to 1.3 MHz | 1.072 | 1.064 | 1.091 | model, model | met |
-| peaking | <= 2 dB | 1.18 | 1.21 | 1.17 | model, model | met |
+| range_low | <= 0.9 GHz | 0.628 | 0.436 | 0.887 | schematic, dco | met |
+| range_high | >= 1.1 GHz | 1.568 | 1.126 | 2.122 | schematic, dco | met |
+| band_overlap | >= 10 % | 36.4 | 24.1 | 43.6 | schematic, dco | met |
+| fine_step | <= 1.0 MHz | 0.899 | 0.748 | 0.984 | schematic, dco | met |
+| fine_monotonic | >= 0 MHz | 0.716 | 0.614 | 0.791 | schematic, dco | met |
+| cold_start | <= 30 us | 12.8 | 12.2 | 11.9 | model and RTL, model | met |
+| bandwidth | 0.7 to 1.3 MHz | 1.055 | 1.082 | 1.089 | model, model | met |
+| peaking | <= 2 dB | 1.20 | 1.20 | 1.16 | model, model | met |
 | jitter | <= 15 ps rms (tt) | none | | | model estimate | pending: not built |
 | lol_detect | <= 2 us | 0.20 | 0.20 | 0.20 | model and RTL, model | met |
-| holdover | <= 1 % | 0.011 | 0.022 | 0.027 | model and RTL, model | met |
+| holdover | <= 1 % | 0.039 | 0.024 | 0.056 | model and RTL, model | met |
 | tdc_mismatch | within +-8 % (3 sigma, 20 samples) | -2.12 to +3.64 | -2.75 to +3.32 | -2.54 to +3.70 | schematic, tdc | met |
 | tdc_step | 10.5 to 14.5 ps | 11.88 | 12.20 | 11.81 | schematic, tdc | met |
 | tdc_span | >= 1.2 ns | 1.33 | 1.33 | 1.33 | schematic, tdc | met |
-| glitch_free | >= 40 % | 45.4 | 46.0 | 44.3 | schematic, buffer | met |
+| glitch_free | >= 40 % | 47.5 | 47.1 | 47.2 | schematic, buffer | met |
 | ldo_phase_margin | >= 45 deg | 60.7 | 65.8 | 55.4 | schematic, ldo | met |
-| ldo_regulation | <= 1 % | 0.025 | 0.091 | 0.010 | schematic, ldo | met |
+| ldo_regulation | <= 1 % | 0.024 | 0.090 | 0.010 | schematic, ldo | met |
 | divider_top | 0 miscounts | 0 | 0 | 0 | schematic, divider | met |
 | bias_startup | <= 2 us | 0 | 0 | 0 | schematic, bias | met |
-| lock_typical | <= 50 ps (tt) | 14.8 | | | transistors with fitted DCO and divider, loop (settling run) | met |
-| lock_every_corner | <= 50 ps | 14.8 | not run | 17.4 | as above | pending (ss) |
-| transistor_count | 1 | 1 | not run | 1 | schematic, loop (ten cycles) | pending (ss) |
-| transistor_correction | 1 | 0 | not run | 0 | schematic, loop (ten cycles) | pending |
-| model_agreement | <= 20 % | 18.4 | not run | 14.2 | model against the settling run, loop | pending (ss) |
-| power | <= 25 mW (tt) | 7.94 | | | schematic, loop (ten cycles) | met |
+| lock_typical | <= 50 ps (tt) | 21.4 | | | transistors with fitted DCO and divider, loop (settling run) | met |
+| lock_every_corner | <= 50 ps | 21.4 | 17.2 | 7.4 | as above | met |
+| transistor_count | 1 | 1 | 1 | 1 | schematic, loop (ten cycles) | met |
+| transistor_correction | 1 | 0 | 1 | 0 | schematic, loop (ten cycles) | pending (tt, ff) |
+| model_agreement | <= 20 % | 15.8 | 16.4 | 10.3 | model against the settling run, loop | met |
+| power | <= 25 mW (tt) | 7.87 | | | schematic, loop (ten cycles) | met |
 | logic_bench | 0 failures | 0 | | | RTL around the fitted model, logic | met |
 | logic_reset | 0 unknowns | 0 | | | RTL, logic | met |
 | flow_routing, flow_setup, flow_hold | 0, >= 0, >= 0 | none | | | flow | pending: not built |
-| ref_spur (stretch) | <= -40 dBc | none | | | schematic | pending: not built |
-| ripple_jitter (stretch) | <= 5 ps | none | | | schematic | pending: not built |
+| ref_spur (stretch) | <= -40 dBc | none | | | schematic | gates nothing; bench not built (pending list) |
+| ripple_jitter (stretch) | <= 5 ps | none | | | schematic | gates nothing; bench not built (pending list) |
 
-At ss the loop bench stops after its analog_top runs: band 15 does not reach 1.1 GHz at FINE 127
-there, because analog_top carries a 3 fF route on each ring phase that the dco bench leaves out
-(dco_route_load in the pending list). At tt and ff the ten cycles counted 22 CKV periods in every
-DIV cycle, every code read the error's side and FINE stepped a code up from the third cycle on,
-never below the preset, but it steps between the preset and the code above and stood at the
-preset at the tenth cycle, which the check counts as a miss (tt: REF led by 144 ps at the
-receivers, CODE 76 to 63; ff: 154 ps, CODE 77 to 69).
+The loop locks at every corner: in band 9 at FINE 44 at tt, band 15 at FINE 88 at ss and band 3
+at FINE 42 at ff. In the ten transistor cycles every DIV cycle counted 22 CKV periods and the
+first codes read the side of the starting error (REF led by 142 to 156 ps at the receivers). At
+ss the error held its side and FINE went a code up (CODE 75 to 76, FINE 88 to 89). At tt the error
+fell about 32 ps a cycle, crossed zero at the sixth cycle, and FINE ended a code below the preset
+(CODE 76 to 53, FINE 44 to 43). At ff FINE stood at the preset at the tenth cycle (CODE 77 to 64).
+Both count as misses of transistor_correction. On transistors the ring runs 0.06 to 0.09 %
+faster than the analog_top run read it at the preset, and only 0.03 % of that is explained by
+the tighter step setting (see the failure notes).
 
 The project's own rows hold the design review runs, the comparator and the frequency counter:
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| review_r2_vref (-40 and 125 C) | <= 1.40 V | 1.340, 1.377 | 1.300, 1.352 | 1.365, 1.4004 | pending (ff 125 C) |
-| review_r2_regulation (-40 and 125 C) | <= 1 % | 0.005, 0.131 | 0.010, 0.091 | 0.010, 0.314 | met |
+| review_r2_vref (-40 and 125 C) | <= 1.40 V | 1.338, 1.374 | 1.298, 1.350 | 1.363, 1.398 | met |
+| review_r2_regulation (-40 and 125 C) | <= 1 % | 0.005, 0.131 | 0.010, 0.090 | 0.010, 0.314 | met |
 | review_r5_step | 10.5 to 14.5 ps | 12.41 | 12.84 | 12.08 | met |
 | review_r7_settle | <= 1 us | 0.96 | 0.92 | 0.93 | met |
 | fcount_count | 0 | 0 | 0 | 0 | met |
@@ -196,16 +199,16 @@ start is only the fallback.
 
 | corner | lock_error_ps | step_mismatch_pct | count_ok | correction_sign_ok | power_mw | band, preset FINE | minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 14.76 | 18.37 | 1 | 0 | 7.94 | 9, 82 | 65.5 |
-| ss | stops after its analog_top runs: band 15 does not reach 1.1 GHz on analog_top | | | | | | 13.9 |
-| ff | 17.42 | 14.17 | 1 | 0 | 8.40 | 3, 79 | 71.1 |
+| tt | 21.43 | 15.83 | 1 | 0 | 7.87 | 9, 44 | 57.6 |
+| ss | 17.23 | 16.41 | 1 | 1 | 7.50 | 15, 88 | 56.0 |
+| ff | 7.43 | 10.25 | 1 | 0 | 8.31 | 3, 42 | 68.9 |
 
-lock_error_ps at tt rose from 3.4 ps in the run of e4e9691 to 14.8 ps. The analog_top runs now
-read the ring from 57.7 to 66.5 ns (from 59.7 to 80.9 ns before) and read it 0.03 % lower, so the
-settling run's fitted DCO starts 6.3 ps a cycle slow at the preset (-0.3 before), the run takes
-50 cycles against 42, and FINE steps between 82 and 83 at the end. The plot below is the
-settling run at tt in the CI run of 573c430, with the model's trace from the same start (drawn
-by tools/plot_lock.py from the run folder).
+The settling run's fitted DCO starts at the preset's own offset from 1.1 GHz, as the analog_top
+run read it: -6.88 ps a cycle at tt (1100.38 MHz at FINE 44), +3.19 at ss and -0.95 at ff. The
+loop takes that out, and at tt FINE still steps between 43 and 44 over the last ten cycles,
+which sets the 21.4 ps there. The runs take 40, 45 and 43 cycles, as the model chooses. The plot
+below is the settling run at tt in the CI run of 1846d16, with the model's trace from the same
+start (drawn by tools/plot_lock.py from the run folder).
 
 ![lock transient](doc/plots/lock_transient.png)
 Detector
@@ -243,11 +246,11 @@ and refdac, then measures the real LDO, ring and level shifter with the LDO's in
 DAC voltages, at FINE 0 and 127 in every band and at 32, 64 and 96 in the bands that reach 0.9 to
 1.1 GHz. Each point starts the ring held just below its switching point, so that the LDO already
 supplies its running current, and times ten CKV periods from 25 ns. f(FINE) follows by
-interpolation in VREF. In the CI run the DAC window is 1.280 to 1.360 V at tt, the ring gains
-0.87 MHz a code at 1.1 GHz and draws 0.98 mA from VREG there, and the 1.1 GHz preset is band 9,
-FINE 65 at tt, band 15, FINE 114 at ss and band 3, FINE 64 at ff. These presets come from the
-bench's own CKV load; on analog_top the ring runs about 1.4 % slower (band 9 needs FINE 83 at tt,
-and ss runs out of range).
+interpolation in VREF. In the CI run the DAC window is 1.278 to 1.358 V at tt, the ring gains
+0.89 MHz a code at 1.1 GHz and draws 0.97 mA from VREG there, and the 1.1 GHz preset is band 9,
+FINE 44 at tt, band 15, FINE 92 at ss and band 3, FINE 42 at ff. The bench carries analog_top's
+3 fF route on each ring phase, and the loop bench's analog_top runs put the preset within four
+codes of these (FINE 44, 88 and 42).
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
@@ -257,34 +260,35 @@ CI time
 -------
 
 CI must finish within 45 minutes on 8 cores, and it does not yet. The clean-clone run of commit
-573c430 took 6474 s (108 minutes) against CI's 120-minute limit, and ended SIGNOFF OPEN with
-pytest's 383 tests passed. signoff starts the runs in the order of the specification's rows, so
-the loop bench began 33 minutes in, once the dco, model, detector, buffer, ldo, divider and bias
-runs ahead of it had been served. At ff it then needed 4 minutes for its fit, 15 for the two
-analog_top runs and 52 for the ten transistor cycles, and the two planted faults took 4 minutes
-more. The table gives the core-minutes of that run by bench (the minutes of each corner are wall
-time; the command benches count the sum of their ngspice runs).
+1846d16 took 6332 s (106 minutes) against CI's 120-minute limit, with pytest's 384 tests passed.
+signoff starts the runs in the order of the specification's rows, so the loop bench began 33 to
+36 minutes in, once the dco, model, detector, buffer, ldo, divider and bias runs ahead of it had
+been served. At ff it then needed 4 minutes for its fit, 12 for the two analog_top runs and 54
+for the ten transistor cycles, and the two planted faults took 4 minutes more. The loop now runs
+in full at ss as well, which adds two simulations for about 56 minutes beside the others. The
+table gives the core-minutes of that run by bench (the minutes of each corner are wall time; the
+command benches count the sum of their ngspice runs).
 
 | bench | runs | core-minutes | minutes a run |
 |---|---|---|---|
-| dco | 3 | 49 | tt 10.5, ss 9.2, ff 12.7 |
-| model | 3 | 43 | tt 6.0, ss 6.6, ff 6.3 (wall) |
-| tdc | 63 | 184 | tt 2.3, ss 2.2, ff 2.7 nominal; 60 samples 2.1 to 5.5 |
-| buffer | 3 | 12 | 4.0 to 4.2 |
-| ldo | 3 | 10 | 3.2 to 3.7 |
-| divider | 3 | 11 | 3.1 to 4.5 |
+| dco | 3 | 44 | tt 9.4, ss 8.7, ff 11.3 |
+| model | 3 | 42 | tt 6.1, ss 5.9, ff 6.9 (wall) |
+| tdc | 63 | 183 | 2.4 to 5.2 |
+| buffer | 3 | 11 | 3.5 to 3.9 |
+| ldo | 3 | 9 | 3.1 to 3.2 |
+| divider | 3 | 9 | 2.3 to 3.5 |
 | bias | 3 | 0 | under 0.1 |
-| loop | 3 | 266 | tt 65.5 (analog_top runs 11.3, ten cycles 44.6 and settling run 50.6), ss 13.9 (stops after its analog_top runs), ff 71.1 (15.3, 52.1 and 44.4) |
-| logic | 1 | 3 | 2.8 |
-| review_r2 | 6 | 26 | 3.8 to 5.0 |
-| review_r5 | 3 | 10 | 3.2 to 4.0 |
-| review_r7 | 3 | 0 | 0.1 |
-| fcount | 3 | 7 | 2.2 to 2.6 |
-| comparator | 3 | 1 | 0.4 to 0.5 |
+| loop | 3 | 337 | tt 57.6 (analog_top runs 10.1, ten cycles 44.7 and settling run 41.3), ss 56.0 (10.3, 34.1 and 44.2), ff 68.9 (11.6, 53.8 and 47.2) |
+| logic | 1 | 3 | 2.6 |
+| review_r2 | 6 | 23 | 3.4 to 4.2 |
+| review_r5 | 3 | 8 | 2.6 to 2.7 |
+| review_r7 | 3 | 0 | 0.1 to 0.2 |
+| fcount | 3 | 5 | 1.6 to 2.0 |
+| comparator | 3 | 1 | 0.2 to 0.4 |
 
 The loop bench runs two simulations at a time (the analog_top runs, then the settling run beside
-the ten cycles), and the model bench three. A detector sample takes about
-2.5 minutes against 1, and the ten transistor cycles 45 to 52 minutes against the loop bench's 25
+the ten cycles), and the model bench three. A detector sample takes about 3 minutes against 1
+under CI's load, and the ten transistor cycles 34 to 54 minutes against the loop bench's 25
 minutes a corner: most of that time is device evaluation of blocks that do not switch (the refdac
 and the SAR between decisions). Both are on the pending list.
 Sign-off
