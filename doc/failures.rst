@@ -380,6 +380,10 @@ Benches and tools
 - A vector made with `let` after `op` lives in that op's plot and is not seen from a later
   transient, so the ldo and review_r2 decks make it after `setplot const`.
 
+- The clean-clone run of 1846d16 ended SIGNOFF FAIL on two pending rows alone, namsan_tick:spec:ref_spur
+  and namsan_tick:spec:ripple_jitter. A stretch row gates nothing, so signoff found nothing failing
+  under them and asked for their removal. Their unbuilt benches are listed under the project's own
+  keys instead.
 - In ngspice's .control language `>` inside an `if` is taken as output redirection. Use gt and lt.
 - `compose v values -1 1 1 -1` reads a minus sign as an operator and merges neighbours into
   expressions, so the comparator bench's list of 17 cases came out as 8. The cases are coded 0, 1
