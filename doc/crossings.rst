@@ -406,11 +406,13 @@ These benches were run at the four crossings later, on the netlists with the wid
 the trimmed string (each a hand run of the shortest bench, schematic, no mismatch samples). The
 detector and model decks start cpbias and the bias from presets fitted at the three sign-off
 corners, and at the crossings those presets are far enough off that the detector bench stops on
-its own drift check ("cpbias still settling" at ss_cold and ff_hot_low, too few linear points at
-ss_rc_low, and a step of 24.4 ps at ff_rc_high). For these runs the presets came from a 16 us
-settling run of the bias and cpbias at each crossing, with the pump's reference diode as load,
-which drifted by under 3 uV over its last 2 us. At ss_cold the settled pump diode sits at 0.664 V
-against 0.814 V from the corners' fit.
+its drift check at ss_cold and ff_hot_low ("cpbias still settling"), finds too few linear points
+at ss_rc_low and reads a step of 24.4 ps at ff_rc_high. For these runs the presets came from a
+16 us settling run of the bias and cpbias at each crossing, with the pump's reference diode as
+load. The diode's voltage moved by under 3 uV over the last 2 us of those runs. A private configuration like the
+one above carried the four settled presets as corner parameters, into copies of the detector
+deck and the model's detector deck. At ss_cold the settled pump diode sits at 0.664 V against
+0.814 V from the corners' fit.
 
 .. list-table::
    :header-rows: 1
@@ -502,8 +504,8 @@ inside the 20 ns cycle. Steps and span are met at every crossing.
 
 **Output pulse at ss_cold with the new ring.** The buffer bench with its ring source at the
 corners' fit of VREF(127) (1.350 V, about 52 mV above the real VREF(127) at -40 C) now gives a
-narrowest pulse of 42.3 %, which meets glitch_free; the level shifter's one-unit input leaves
-the ring's duty cycle nearer half.
+narrowest pulse of 42.3 %, which meets glitch_free (39.5 % with the earlier ring and level
+shifter). Which of the two changes gained the margin was not separated.
 
 Not run
 -------
