@@ -314,9 +314,14 @@ class Loop:
         num_d = np.squeeze(num_d) / t_ref
         den_d = np.squeeze(den_d)
 
-        # polynomials in z^-1
-        filter_num = np.array([1 + self.ki / self.kp, -1.0])
-        filter_den = np.array([1.0, -1.0])
+        # polynomials in z^-1. With ki = 0 the filter is kp alone: writing it as
+        # (1 - z^-1)/(1 - z^-1) would leave a cancelled pole at z = 1, and np.roots puts that
+        # root on either side of the unit circle by rounding.
+        if self.ki > 0:
+            filter_num = np.array([1 + self.ki / self.kp, -1.0])
+            filter_den = np.array([1.0, -1.0])
+        else:
+            filter_num = filter_den = np.array([1.0])
         delay = np.zeros(self.latency + 1)
         delay[-1] = 1.0
         self.num = self.gain * np.convolve(np.convolve(filter_num, delay), num_d)

@@ -42,6 +42,19 @@ def test_proportional_loop_without_latency_decays_geometrically(loop_gain):
     assert trace == pytest.approx(expected, rel=1e-6)
 
 
+def test_proportional_loop_keeps_no_cancelled_pole_at_one():
+    p = without_poles()
+    loop = Loop(p, kp_for(0.2, p), 0.0, 22, latency=0)
+    roots = np.roots(np.trim_zeros(loop.den + loop.num, "b"))
+    assert np.all(np.abs(roots - 1) > 0.1)
+
+
+@pytest.mark.parametrize("loop_gain, stable", [(1.98, True), (2.02, False)])
+def test_proportional_loop_without_latency_is_stable_below_a_gain_of_two(loop_gain, stable):
+    p = without_poles()
+    assert Loop(p, kp_for(loop_gain, p), 0.0, 22, latency=0).stable is stable
+
+
 def test_proportional_loop_without_latency_matches_closed_form_bandwidth_and_margin():
     p = without_poles()
     loop_gain = 0.1
