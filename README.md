@@ -32,47 +32,6 @@ Block diagram
  [bias: beta multiplier + V_BG/R current, filtered mirrors, FAST bypass] -> IB_*
 ```
 
-Pins
-----
-
-| pin | dir | bits | function |
-|---|---|---|---|
-| VDD, VSS | supply | | 1.8 V +-5 % |
-| REF_IN | in | 1 | 50 MHz reference |
-| CLK_OUT | out | 1 | 0.9 to 1.1 GHz clock into the serializer's input |
-| rst_n | in | 1 | asynchronous reset, active low |
-| addr, wdata, we | in | 4, 16, 1 | register bus, sampled at the REF edge |
-| rdata | out | 16 | read data, follows addr without a clock |
-| lock | out | 1 | locked (REF domain, forced low in holdover) |
-| lol, holdover | out | 1, 1 | loss of lock and holdover, straight from DIV-clocked flops |
-| cal_fail | out | 1 | calibration failed (no band holds the target, or an implausible gain) |
-
-The analog top (blocks/analog_top.spice) and the logic (rtl/namsan_logic.sv) meet on CODE, EOC,
-COUNT, CLK_ACK, EN, FAST, DCO_EN, CLK_EN, CLK_RSTB, SS, FINE, BAND, N, SYNC, PFD_CLR, WIN and CLR.
-doc/logic.rst gives every port of the logic.
-
-Registers
----------
-
-Writes take effect at the REF edge with we high. rdata is a plain multiplexer on addr.
-
-| addr | name | access | fields | reset |
-|---|---|---|---|---|
-| 0 | CTRL | rw | 0 enable, 1 clock output enable, 2 open loop, 3 band override, 4 fine override, 5 gain override, 6 hold, 7 recentring enable, 12:8 N | 0x1682 |
-| 1 | OVERRIDE | rw | 3:0 band, 14:8 fine | 0x4008 |
-| 2 | KP | rw | kp used with gain override, Q16 | 4522 |
-| 3 | KI | rw | ki used with gain override, Q16 | 71 |
-| 4 | LOCK_LIMITS | rw | 6:0 lock limit on abs(e), 14:8 loss limit | 0x3004 |
-| 5 | RECENTRE | rw | 6:0 low FINE threshold, 14:8 high FINE threshold | 0x7708 |
-| 6 | GAIN_LIMITS | rw | 7:0 least and 15:8 largest plausible COUNT104 - COUNT24 | 0x6010 |
-| 7 | COUNTING | rw | 3:0 settle cycles before a window, 7:4 FLL tolerance, 11:8 band-step advance in eighths | 0x0226 |
-| 8 | STATUS | ro | 3:0 state, 4 lock, 5 lol, 6 holdover, 7 cal_fail, 8 to 11 failure causes | |
-| 9 | TUNING | ro | 3:0 band, 14:8 fine | |
-| 10 to 13 | COUNT_BAND, COUNT_LOW, COUNT_HIGH, COUNT_LAST | ro | counts at FINE 64, 24 and 104, and the last count | |
-| 14 | GAIN | ro | kp in use, Q16 | |
-| 15 | BAND_STEPS | ro | 7:0 step in FINE codes to the band above, 15:8 to the band below | |
-
-doc/logic.rst describes the sequencer, the recentring and the watchdog in full.
 Results
 -------
 
@@ -148,6 +107,49 @@ The project's own rows hold the design review runs, the comparator and the frequ
 The design review and its runs are in doc/design_review.rst, the crossings of the corners in
 doc/crossings.rst and the failures met on the way, with the rows still missed and their attempts,
 in doc/failures.rst.
+
+Pins
+----
+
+| pin | dir | bits | function |
+|---|---|---|---|
+| VDD, VSS | supply | | 1.8 V +-5 % |
+| REF_IN | in | 1 | 50 MHz reference |
+| CLK_OUT | out | 1 | 0.9 to 1.1 GHz clock into the serializer's input |
+| rst_n | in | 1 | asynchronous reset, active low |
+| addr, wdata, we | in | 4, 16, 1 | register bus, sampled at the REF edge |
+| rdata | out | 16 | read data, follows addr without a clock |
+| lock | out | 1 | locked (REF domain, forced low in holdover) |
+| lol, holdover | out | 1, 1 | loss of lock and holdover, straight from DIV-clocked flops |
+| cal_fail | out | 1 | calibration failed (no band holds the target, or an implausible gain) |
+
+The analog top (blocks/analog_top.spice) and the logic (rtl/namsan_logic.sv) meet on CODE, EOC,
+COUNT, CLK_ACK, EN, FAST, DCO_EN, CLK_EN, CLK_RSTB, SS, FINE, BAND, N, SYNC, PFD_CLR, WIN and CLR.
+doc/logic.rst gives every port of the logic.
+
+Registers
+---------
+
+Writes take effect at the REF edge with we high. rdata is a plain multiplexer on addr.
+
+| addr | name | access | fields | reset |
+|---|---|---|---|---|
+| 0 | CTRL | rw | 0 enable, 1 clock output enable, 2 open loop, 3 band override, 4 fine override, 5 gain override, 6 hold, 7 recentring enable, 12:8 N | 0x1682 |
+| 1 | OVERRIDE | rw | 3:0 band, 14:8 fine | 0x4008 |
+| 2 | KP | rw | kp used with gain override, Q16 | 4522 |
+| 3 | KI | rw | ki used with gain override, Q16 | 71 |
+| 4 | LOCK_LIMITS | rw | 6:0 lock limit on abs(e), 14:8 loss limit | 0x3004 |
+| 5 | RECENTRE | rw | 6:0 low FINE threshold, 14:8 high FINE threshold | 0x7708 |
+| 6 | GAIN_LIMITS | rw | 7:0 least and 15:8 largest plausible COUNT104 - COUNT24 | 0x6010 |
+| 7 | COUNTING | rw | 3:0 settle cycles before a window, 7:4 FLL tolerance, 11:8 band-step advance in eighths | 0x0226 |
+| 8 | STATUS | ro | 3:0 state, 4 lock, 5 lol, 6 holdover, 7 cal_fail, 8 to 11 failure causes | |
+| 9 | TUNING | ro | 3:0 band, 14:8 fine | |
+| 10 to 13 | COUNT_BAND, COUNT_LOW, COUNT_HIGH, COUNT_LAST | ro | counts at FINE 64, 24 and 104, and the last count | |
+| 14 | GAIN | ro | kp in use, Q16 | |
+| 15 | BAND_STEPS | ro | 7:0 step in FINE codes to the band above, 15:8 to the band below | |
+
+doc/logic.rst describes the sequencer, the recentring and the watchdog in full.
+
 Closed loop
 -----------
 
@@ -211,6 +213,7 @@ below is the settling run at tt in the CI run of 1846d16, with the model's trace
 start (drawn by tools/plot_lock.py from the run folder).
 
 ![lock transient](doc/plots/lock_transient.png)
+
 Detector
 --------
 
@@ -256,6 +259,7 @@ codes of these (FINE 44, 88 and 42).
 
 Both plots are generated: tools/plot_lock.py draws the settling run and tools/plot_tuning.py the
 tuning curves, from the files that the loop and dco benches leave in their run folders.
+
 CI time
 -------
 
@@ -291,6 +295,7 @@ the ten cycles), and the model bench three. A detector sample takes about 3 minu
 under CI's load, and the ten transistor cycles 34 to 54 minutes against the loop bench's 25
 minutes a corner: most of that time is device evaluation of blocks that do not switch (the refdac
 and the SAR between decisions). Both are on the pending list.
+
 Sign-off
 --------
 
