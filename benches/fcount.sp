@@ -1,4 +1,4 @@
-* fcount: one count window at the DCO's top setting, COUNT against the CKV edges that passed the gate
+* fcount: one count window at the DCO's top setting, COUNT against the gated edges and the CKV edges in WIN
 .param tclr=10n topen=30n twin=40n
 
 * supplies: the counter has its own so that its power can be read
@@ -197,6 +197,12 @@ if p gt 0
   quit 1
 end
 let power_mw = -p * vsup * 1000
+* window_error judges the window itself. The gate's synchronizer takes WIN on CKV rising edges and
+* opens and closes two cycles later, so COUNT is the number of CKV edges from WIN's rise to its fall
+* as the first flop sees them. That flop sees each WIN edge a setup time after the pin's crossing,
+* which is well under a CKV period, so a CKV edge inside that setup time at the rise is lost and one
+* at the fall is gained. COUNT may therefore differ from window_edges by one count either way, and
+* only where a CKV edge lies that close to a WIN edge.
 let miscounts = abs(count - gated_edges)
 let window_error = count - window_edges
 echo "count = $&count"
