@@ -42,6 +42,21 @@ simulation with junction areas and wire-load estimates, without mismatch samples
 private configuration that holds these four corners, the benches of the sign-off configuration and
 copies of their rows, so signoff judged each figure against the same limit as at the corners.
 
+Running a bench at the crossings
+--------------------------------
+
+The crossings now have a committed configuration, crossings/namsan_tick_crossings.toml. It
+includes the sign-off configuration and adds the four crossings as corners, so every bench and row
+comes with it and each figure is judged against the specification's own limit. CI does not run it,
+because it sits outside signoff/. One bench runs at the four crossings with::
+
+    make crossings BENCH=bias
+
+The runs land in build/signoff/crossings, and CROSSINGS_JOBS=4 runs the crossings side by side. The
+detector, model and loop benches start cpbias and the bias from presets fitted at the three
+sign-off corners, which do not hold at the crossings (see Oscillator, detector and model below),
+so those three benches are not run through this target yet.
+
 Results
 -------
 
