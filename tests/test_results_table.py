@@ -85,6 +85,12 @@ def test_worst_against_a_max_in_either_order(tmp_path, order):
     assert line_of(table(values), "comparator_decision")[2] == "0.51"
 
 
+def test_samples_of_a_worst_row_give_their_worst(tmp_path):
+    values = copy_with(tmp_path, ["glitch_free,tt sample 10001,44.2,%,schematic", "glitch_free,tt sample 10002,41.3,%,schematic",
+                                  "glitch_free,tt sample 10003,45.0,%,schematic"])
+    assert line_of(table(values), "glitch_free")[2] == "41.3"
+
+
 def test_pending_rows():
     assert line_of(table(), "comparator_decision")[-1] == "pending"
     assert line_of(table(), "jitter")[2:] == ["", "", "", "model, model", "pending"]
