@@ -25,3 +25,20 @@ synth: $(LOGIC_SOURCES)
 
 logic-reset:
 	$(PYTHON) -m namsan.logic_reset
+
+# Fitted ss and ff parameters of the logic bench's temperature ramps (tests/cases, committed).
+# Each corner's model bench runs through signoff and its fit is written with the commit it ran
+# from; a tree with changes records the commit with -dirty. The fit is saved once it is complete,
+# so signoff's verdict on the model rows does not stop the writing.
+CASE_CORNERS := ss ff
+
+.PHONY: case-parameters
+
+case-parameters: cosim
+	@for corner in $(CASE_CORNERS); do \
+		commit=$$(git describe --always --dirty --abbrev=40) || exit 1; \
+		out=build/signoff/case_parameters_$$corner; \
+		signoff sim $(SIGNOFF_CONFIG) model --corner $$corner -j 1 --out $$out; \
+		$(PYTHON) -m namsan.case_parameters --corner $$corner --commit $$commit \
+			--run $$out || exit 1; \
+	done

@@ -6,11 +6,12 @@ import math
 import os
 import shutil
 import sys
-import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from namsan import logic_reset
+from namsan.model import ParameterError, Parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 HARNESS = ROOT / "tests" / "logic" / "logic_harness.sv"
@@ -23,7 +24,23 @@ T_REF = 1 / F_REF
 
 # bench cases in the order they run and print
 CASES = ("reset_to_lock", "cal_fail", "gain_trim", "ref_stop", "soft_start", "sync_pfd",
-         "code_hold", "temperature_ramp", "disable_reset")
+         "code_hold", "temperature_ramp", "temperature_ramp_fast", "disable_reset")
+
+# Cases that fail and stay in. Their failed checks print as listed misses and count apart from
+# failures, and each has a row of its own in the pending list.
+LISTED = ("temperature_ramp_fast",)
+
+# parameters of the cases on the nominal tt set
+NOMINAL_USE = {
+    "reset_to_lock": "nominal tt, bands scaled to five places across a band step",
+    "cal_fail": "nominal tt, bands x0.5 and x2.2, ring gain x0.1",
+    "gain_trim": "nominal tt, bands scaled, ring gain x0.85, x1 and x1.2",
+    "ref_stop": "nominal tt",
+    "soft_start": "nominal tt with band 8 at 0.55 GHz and a slow soft start",
+    "sync_pfd": "nominal tt, bands scaled",
+    "code_hold": "nominal tt, bands scaled",
+    "disable_reset": "nominal tt, bands scaled",
+}
 
 # detector timing after the later edge of a pair: EOC falls as the SAR starts and rises with
 # CODE a few ns later. The early setting is the PFD's shortest reset pulse with the conversion
@@ -34,7 +51,13 @@ EARLY_START = 0.2e-9
 EARLY_CONVERSION = 0.4e-9
 
 LOCK_LIMIT_LSB = 4
+
+# temperature ramps: rate in K a REF cycle, and the divider ratio at each corner
 RAMP_LOW, RAMP_HIGH = -40.0, 125.0
+RAMP_RATES = {"temperature_ramp": 0.9e-3, "temperature_ramp_fast": 1.2e-3}
+RAMP_CORNERS = {"ss": 22, "ff": 18}
+PARAMETER_FOLDER = ROOT / "tests" / "cases"
+ORIGIN_KEYS = ("command", "bench", "corner", "commit")
 SETTLE_LIMIT = 2e-6
 STANDING_SPAN = 1e-6
 
@@ -162,7 +185,7 @@ def peak_error(samples, start, end):
 
 
 def ramp_summary(found, low, high):
-    """Figure line and values of the temperature ramp from its {corner: result} runs."""
+    """Figure line and values of a temperature ramp from its {corner: result} runs."""
     parts = [f"{found[c]['worst']:.1f} LSB at {c} ({found[c]['steps']} steps)" for c in found]
     first = next(iter(found.values()))
     figure = (f"worst excursion at a band step {' and '.join(parts)}, peak error "
@@ -170,7 +193,7 @@ def ramp_summary(found, low, high):
               f"{max(f['slowest'] for f in found.values()) * 1e6:.2f} us at worst, standing "
               f"{max(f['standing'] for f in found.values()):.1f} LSB; "
               f"{low:g} to {high:g} C in {first['ms']:.2f} ms each way "
-              f"({first['origin']} parameters)")
+              f"({first['rate']:g} K a REF cycle)")
     values = dict(worst_excursion_lsb=max(f["worst"] for f in found.values()),
                   peak_error_lsb=max(f["peak"] for f in found.values()),
                   standing_error_lsb=max(f["standing"] for f in found.values()),
@@ -181,6 +204,57 @@ def ramp_summary(found, low, high):
 def transition_margin(t, edges):
     """Distance from t to the nearest edge (s); infinite with no edges."""
     return min((abs(t - edge) for edge in edges), default=math.inf)
+
+
+# parameter files
+
+def case_parameters(corner, folder=PARAMETER_FOLDER):
+    """Fitted parameters of a corner and the run they came from.
+
+    A missing or garbled file, or one that names no generator run, is an error: the ramps never
+    fall back to the nominal set.
+    """
+    path = Path(folder) / f"parameters_{corner}.json"
+    if not path.is_file():
+        raise BenchError(f"no parameter file {path} for the {corner} ramp "
+                         "(make case-parameters writes it)")
+    try:
+        params = Parameters.load(path)
+    except ParameterError as error:
+        raise BenchError(f"garbled parameter file {path}: {error}") from error
+    origin = params.notes.get("generator")
+    if not isinstance(origin, dict) or not all(isinstance(origin.get(key), str) and origin[key]
+                                               for key in ORIGIN_KEYS):
+        raise BenchError(f"parameter file {path} names no generator run "
+                         f"({', '.join(ORIGIN_KEYS)})")
+    if params.corner != corner or origin["corner"] != corner:
+        raise BenchError(f"parameter file {path} holds corner {params.corner} from a run at "
+                         f"{origin['corner']}, not {corner}")
+    return params, origin
+
+
+def origin_line(corner, folder=PARAMETER_FOLDER):
+    params, origin = case_parameters(corner, folder)
+    path = Path(folder) / f"parameters_{corner}.json"
+    try:
+        shown = path.resolve().relative_to(ROOT)
+    except ValueError:
+        shown = path
+    return (f"{corner} at N {RAMP_CORNERS[corner]}: {shown}, {params.temperature:g} C, "
+            f"{origin['bench']} bench at {origin['corner']} of commit {origin['commit'][:12]} "
+            f"({origin['command']})")
+
+
+def parameter_lines(names, folder=PARAMETER_FOLDER):
+    """What each case runs on, one line a case and corner; a ramp's file must load."""
+    lines = []
+    for name in names:
+        if name in RAMP_RATES:
+            for corner in RAMP_CORNERS:
+                lines.append(f"  {name:<22} {origin_line(corner, folder)}")
+        else:
+            lines.append(f"  {name:<22} {NOMINAL_USE[name]}")
+    return lines
 
 
 # results
@@ -213,8 +287,17 @@ def read_results(path, names):
 
 
 def case_line(case):
-    verdict = "FAIL" if case["failed"] else "PASS"
-    return f"{case['name']:<17} {verdict}  {case['figure']}"
+    verdict = "PASS"
+    if case["failed"]:
+        verdict = "MISS" if case["name"] in LISTED else "FAIL"
+    return f"{case['name']:<22} {verdict}  {case['figure']}"
+
+
+def tally(cases):
+    """Failed checks outside and inside the listed cases."""
+    failures = sum(len(case["failed"]) for case in cases if case["name"] not in LISTED)
+    listed = sum(len(case["failed"]) for case in cases if case["name"] in LISTED)
+    return failures, listed
 
 
 # simulation
@@ -223,41 +306,52 @@ def rtl_sources(rtl):
     return logic_reset.sources(rtl)
 
 
-def simulate(names, folder, rtl=ROOT / "rtl", settings=None, log=None):
-    """Build the harness with rtl and run the named cases; returns their results.
+def plan(names, settings):
+    """Simulations of a run as (cases, settings) pairs.
 
-    The temperature ramp takes most of the bench's time, so where it runs beside other cases its
-    ff corner runs in a second simulation at the same time, and the two halves are joined.
+    The temperature ramps take most of the bench's time, so where they run beside other cases
+    each ramp corner gets a simulation of its own, except the first, which runs with the other
+    cases. The parts are joined again afterwards.
     """
+    ramps = [name for name in names if name in RAMP_RATES]
+    if not ramps or len(names) == 1 or "ramp_corners" in settings:
+        return [(list(names), settings)]
+    pieces = [(name, corner) for name in ramps for corner in RAMP_CORNERS]
+    others = [name for name in names if name not in RAMP_RATES]
+    first, corner = pieces[0]
+    jobs = [([name for name in names if name in others or name == first],
+             dict(settings, ramp_corners=[corner]))]
+    jobs += [([name], dict(settings, ramp_corners=[corner])) for name, corner in pieces[1:]]
+    return jobs
+
+
+def simulate(names, folder, rtl=ROOT / "rtl", settings=None, log=None, parallel=2):
+    """Build the harness with rtl and run the named cases; returns their results."""
     folder = Path(folder).resolve()
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
-    settings = dict(settings or {})
-    split = "temperature_ramp" in names and len(names) > 1 and "ramp_corners" not in settings
-    if not split:
-        return run_cases(names, folder, rtl, settings, log)
-    runs = [(names, folder, dict(settings, ramp_corners=["ss"]), log),
-            (["temperature_ramp"], folder / "ramp_ff", dict(settings, ramp_corners=["ff"]), None)]
-    results, errors = [None, None], []
+    jobs = plan(names, dict(settings or {}))
+    if len(jobs) == 1:
+        return run_cases(list(names), folder, rtl, jobs[0][1], log)
 
     def one(index):
-        cases, where, own, own_log = runs[index]
-        try:
-            results[index] = run_cases(cases, where, rtl, own, own_log)
-        except BenchError as error:
-            errors.append(error)
+        cases, own = jobs[index]
+        if index == 0:
+            return run_cases(cases, folder, rtl, own, log)
+        where = folder / f"{cases[0]}_{own['ramp_corners'][0]}"
+        return run_cases(cases, where, rtl, own)
 
-    threads = [threading.Thread(target=one, args=(index,)) for index in range(2)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if errors or None in results:
-        raise errors[0] if errors else BenchError("a temperature ramp simulation did not end")
-    cases, (ff,) = results
-    join_ramps(next(case for case in cases if case["name"] == "temperature_ramp"), ff)
-    return cases
+    with ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:
+        parts = list(pool.map(one, range(len(jobs))))
+    joined = {}
+    for part in parts:
+        for case in part:
+            if case["name"] in joined:
+                join_ramps(joined[case["name"]], case)
+            else:
+                joined[case["name"]] = case
+    return [joined[name] for name in names]
 
 
 def run_cases(names, folder, rtl, settings, log=None):
@@ -297,7 +391,8 @@ def join_ramps(case, other):
     if not all(corners):
         case["figure"] = "not measured at every corner"
         return
-    found = {**corners[0], **corners[1]}
+    merged = {**corners[0], **corners[1]}
+    found = {corner: merged[corner] for corner in RAMP_CORNERS if corner in merged}
     case["figure"], values = ramp_summary(found, RAMP_LOW, RAMP_HIGH)
     case["values"].update(values, corners=found)
 
@@ -312,16 +407,24 @@ def main(argv=None):
                         help="comma-separated subset of " + ", ".join(CASES))
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl")
     parser.add_argument("--folder", type=Path, default=None)
+    parser.add_argument("--parameters", type=Path, default=PARAMETER_FOLDER,
+                        help="folder of the ramps' parameter files")
+    parser.add_argument("--parallel", type=int, default=2, help="simulations at a time")
     options = parser.parse_args(argv)
     names = [name for name in options.cases.split(",") if name]
     unknown = [name for name in names if name not in CASES]
     if unknown or not names:
         parser.error(f"unknown cases {unknown}")
     folder = (options.folder or run_folder()).resolve()
+    parameters = options.parameters.resolve()
 
     started = time.time()
     try:
-        cases = simulate(names, folder / "cases", options.rtl)
+        print("parameters of each case:\n" + "\n".join(parameter_lines(names, parameters)),
+              flush=True)
+        cases = simulate(names, folder / "cases", options.rtl,
+                         settings={"parameter_folder": str(parameters)},
+                         parallel=options.parallel)
         unknowns = logic_reset.run(options.rtl, folder / "reset")
     except (BenchError, logic_reset.ResetTestError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
@@ -329,12 +432,14 @@ def main(argv=None):
 
     for case in cases:
         print(case_line(case))
+        label = "listed miss" if case["name"] in LISTED else "miss"
         for message in case["failed"]:
-            print(f"    miss: {message}")
-    failures = sum(len(case["failed"]) for case in cases)
+            print(f"    {label}: {message}")
+    failures, listed = tally(cases)
     checks = sum(case["checks"] for case in cases)
     print(f"{checks} checks in {len(cases)} cases, {(time.time() - started) / 60:.1f} minutes")
     print(f"failures = {failures}")
+    print(f"listed_misses = {listed}")
     print(f"reset_unknowns = {unknowns}")
     return 0
 

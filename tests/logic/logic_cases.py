@@ -5,7 +5,6 @@ import json
 import math
 import os
 import traceback
-from pathlib import Path
 
 import cocotb
 from cocotb.handle import Immediate
@@ -43,13 +42,12 @@ SHUTDOWN_LIMIT = 10e-6
 # here and not only by the limit.
 WATCHDOG_DIV_CYCLES = 12
 
-# Temperature ramp, compressed: the integrator follows a ramp of r codes a cycle with a standing
+# Temperature ramps, compressed: the integrator follows a ramp of r codes a cycle with a standing
 # error of r / ki (ki is about 0.001), and FINE moves about 2.1 codes a kelvin when cold and up to
-# a third more when hot, where the ring's gain has fallen. 0.0009 K a cycle leaves up to about
-# 3.3 LSB with the detector's offset on the fitted ff parameters, inside the lock limit. The
-# steps are judged against that level.
+# a third more when hot, where the ring's gain has fallen. The steps are judged against that
+# level. The faster ramp (1.2e-3 K a cycle) leaves 4.0 to 4.2 LSB at ff near 125 C and stays in
+# as a listed miss beside the slower one (0.9e-3).
 RAMP_LOW, RAMP_HIGH = bench.RAMP_LOW, bench.RAMP_HIGH
-RAMP_RATE = 0.9e-3              # K a REF cycle
 TEMPERATURE_STEP_CYCLES = 16
 CLR_MARGIN = 2e-9
 STANDING_LIMIT = 4.0
@@ -57,9 +55,6 @@ STANDING_LIMIT = 4.0
 # The phase error at a band step must stay inside the detector's span of +-64 LSB, where its
 # code clips. We hold it to the loss-of-lock threshold, so a step would not trip LOL unmasked.
 EXCURSION_LIMIT = 48.0
-
-CASES_FOLDER = Path(__file__).resolve().parents[1] / "cases"
-
 
 # plant
 
@@ -100,12 +95,10 @@ def scaled(params, frequency=1.0, gain=1.0, **changes):
     return Parameters.from_dict(data)
 
 
-def corner_parameters(corner):
-    """Fitted parameters kept under tests/cases when a model run has left them, else nominal."""
-    path = CASES_FOLDER / f"parameters_{corner}.json"
-    if path.exists():
-        return Parameters.load(path), "fitted"
-    return Parameters.nominal(corner), "nominal"
+def corner_parameters(loop, corner):
+    """Fitted parameters of a corner from the bench's parameter folder, never nominal ones."""
+    folder = loop.settings.get("parameter_folder", bench.PARAMETER_FOLDER)
+    return bench.case_parameters(corner, folder)
 
 
 # pins
@@ -925,17 +918,16 @@ async def case_code_hold(loop, case):
                    if not differ else f"FINE differs in {len(differ)} of {cycles} cycles")
 
 
-# 8: temperature ramp without a restart
+# 8: temperature ramps without a restart, at two rates
 
-async def ramp(loop, case, corner, n):
-    params, origin = corner_parameters(corner)
+async def ramp(loop, case, corner, n, rate):
+    params, origin = corner_parameters(loop, corner)
     label = f"{corner} N {n}"
     elapsed = await lock_from_enable(loop, case, params, n, RAMP_LOW)
     if not case.check(elapsed is not None, f"{label}: no lock at {RAMP_LOW:g} C"):
         return None
     await loop.cycles(200)
 
-    rate = float(loop.settings.get("ramp_rate", RAMP_RATE))
     span = RAMP_HIGH - RAMP_LOW
     leg = round(span / rate)
     start = loop.time
@@ -988,16 +980,16 @@ async def ramp(loop, case, corner, n):
                    f"{microseconds(recovery)}")
     case.check(standing <= STANDING_LIMIT,
                f"{label}: standing phase error {standing:.1f} LSB in the ramp")
-    return dict(origin=origin, steps=len(steps), worst=worst, slowest=slowest, standing=standing,
-                peak=highest, ms=leg * T_REF * 1e3)
+    return dict(origin=origin["commit"], steps=len(steps), worst=worst, slowest=slowest,
+                standing=standing, peak=highest, ms=leg * T_REF * 1e3, rate=rate)
 
 
 async def case_temperature_ramp(loop, case):
     found = {}
-    corners = loop.settings.get("ramp_corners", ["ss", "ff"])
-    for corner, n in (("ss", 22), ("ff", 18)):
+    corners = loop.settings.get("ramp_corners", list(bench.RAMP_CORNERS))
+    for corner, n in bench.RAMP_CORNERS.items():
         if corner in corners:
-            found[corner] = await ramp(loop, case, corner, n)
+            found[corner] = await ramp(loop, case, corner, n, bench.RAMP_RATES[case.name])
     if not found or None in found.values():
         case.figure = "not measured at every corner"
         return
@@ -1102,6 +1094,7 @@ CASE_FUNCTIONS = {
     "sync_pfd": case_sync_pfd,
     "code_hold": case_code_hold,
     "temperature_ramp": case_temperature_ramp,
+    "temperature_ramp_fast": case_temperature_ramp,
     "disable_reset": case_disable_reset,
     "model_cold_start": case_cold_start,
     "model_ref_stop": case_model_ref_stop,
