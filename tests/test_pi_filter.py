@@ -45,14 +45,14 @@ endmodule
 """
 
 
-def run_filter(tmp_path, lines, kp, ki, preset=64):
+def run_filter(tmp_path, lines, kp, ki, preset=64, source=SOURCE):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed")
     (tmp_path / "bench.sv").write_text(BENCH)
     (tmp_path / "stimulus.txt").write_text(
         "\n".join(f"{c:07b}{eoc:b}{en:b}{ld:b}" for c, eoc, en, ld in lines) + "\n")
     subprocess.run(["iverilog", "-g2012", "-s", "bench", "-o", "bench.vvp", "bench.sv",
-                    str(SOURCE)], cwd=tmp_path, check=True)
+                    str(source)], cwd=tmp_path, check=True)
     result = subprocess.run(["vvp", "-n", "bench.vvp", f"+cycles={len(lines)}", f"+kp={kp}",
                              f"+ki={ki}", f"+preset={preset}"],
                             cwd=tmp_path, check=True, capture_output=True, text=True)
@@ -124,3 +124,82 @@ def test_missing_conversion_counts_as_zero_error(tmp_path):
     lines = [(64, 1, 1, 1)] + [(64, 1, 1, 0)] * 3 + [(100, 0, 1, 0)] * 6
     fine = run_filter(tmp_path, lines, SCALE // 2, SCALE // 2)
     assert (fine == 64).all()
+
+
+# exact bounds: integrator from -preset to 127 - preset codes, FINE from 0 to 127
+
+def hold(error, cycles):
+    return [(64 + error, 1, 1, 0)] * cycles
+
+
+def start(preset_cycles=4):
+    return [(64, 1, 1, 1)] + hold(0, preset_cycles)
+
+
+def integrator_top(tmp_path, source=SOURCE):
+    # ki is half a code an LSB: +20 fills the integrator in 9 cycles, then -2 takes one code a
+    # cycle off its top, two cycles after the code arrives
+    lines = start() + hold(20, 20) + hold(-2, 6)
+    return run_filter(tmp_path, lines, 0, SCALE // 2, preset=40, source=source)[-6:]
+
+
+def integrator_bottom(tmp_path, source=SOURCE):
+    lines = start() + hold(-20, 20) + hold(2, 6)
+    return run_filter(tmp_path, lines, 0, SCALE // 2, preset=40, source=source)[-8:]
+
+
+def fine_top(tmp_path, source=SOURCE):
+    # integrator at its top (127.0) under a proportional 1.5 codes: the target alternates
+    # between 128.5 and 129.0 with the residue, just past the last code
+    lines = start() + hold(40, 10) + hold(3, 12)
+    return run_filter(tmp_path, lines, SCALE // 2, SCALE // 2, preset=40, source=source)[-10:]
+
+
+def fine_bottom(tmp_path, source=SOURCE):
+    # integrator at its bottom (0.0) under a proportional -0.5 codes: the target is -0.5, half
+    # a code under the first code
+    lines = start() + hold(-40, 10) + hold(-1, 12)
+    return run_filter(tmp_path, lines, SCALE // 2, SCALE // 2, preset=40, source=source)[-10:]
+
+
+BOUNDS = {
+    integrator_top: [127, 127, 126, 125, 124, 123],
+    integrator_bottom: [0, 0, 0, 0, 1, 2, 3, 4],
+    fine_top: [127] * 10,
+    fine_bottom: [0] * 10,
+}
+
+
+@pytest.mark.parametrize("run", BOUNDS, ids=lambda run: run.__name__)
+def test_bounds_are_exact(tmp_path, run):
+    assert list(run(tmp_path)) == BOUNDS[run]
+
+
+# Each slip is applied to a copy of the filter, and the bound run named with it must see it.
+SLIPS = [
+    ("integrator clamped at 128", "($signed(W'(127)) <<< FRAC) - preset_fx",
+     "($signed(W'(128)) <<< FRAC) - preset_fx", integrator_top),
+    ("integrator clamped at 126", "($signed(W'(127)) <<< FRAC) - preset_fx",
+     "($signed(W'(126)) <<< FRAC) - preset_fx", integrator_top),
+    ("integrator floor a code low", "assign integral_low  = -preset_fx;",
+     "assign integral_low  = -preset_fx - (W'(1) <<< FRAC);", integrator_bottom),
+    ("integrator floor a code high", "assign integral_low  = -preset_fx;",
+     "assign integral_low  = -preset_fx + (W'(1) <<< FRAC);", integrator_bottom),
+    ("FINE clipped from 129", "target >= ($signed(W'(128)) <<< FRAC)",
+     "target >= ($signed(W'(129)) <<< FRAC)", fine_top),
+    ("FINE clipped to 126", "fine_fx = $signed(W'(127)) <<< FRAC;",
+     "fine_fx = $signed(W'(126)) <<< FRAC;", fine_top),
+    ("FINE floored from -1", "        if (target < 0)\n            fine_fx = '0;",
+     "        if (target < -($signed(W'(1)) <<< FRAC))\n            fine_fx = '0;", fine_bottom),
+    ("FINE floored to 1", "            fine_fx = '0;",
+     "            fine_fx = $signed(W'(1)) <<< FRAC;", fine_bottom),
+]
+
+
+@pytest.mark.parametrize("name, old, new, run", SLIPS, ids=[slip[0] for slip in SLIPS])
+def test_bound_run_sees_a_slip(tmp_path, name, old, new, run):
+    text = SOURCE.read_text()
+    assert text.count(old) == 1
+    slipped = tmp_path / "pi_filter.sv"
+    slipped.write_text(f"// Deliberate test bug: {name}\n" + text.replace(old, new))
+    assert list(run(tmp_path, slipped)) != BOUNDS[run], f"{name} passed {run.__name__}"
