@@ -28,15 +28,16 @@ logic-reset:
 
 # Fitted ss and ff parameters of the logic bench's temperature ramps (tests/cases, committed).
 # Each corner's model bench runs through signoff and its fit is written with the commit it ran
-# from; a tree with changes records the commit with -dirty. The fit is saved once it is complete,
-# so signoff's verdict on the model rows does not stop the writing.
+# from. The commit is read once, before the first file is written, and a tree with changes
+# records it with -dirty. The fit is saved once it is complete, so signoff's verdict on the
+# model rows does not stop the writing.
 CASE_CORNERS := ss ff
 
 .PHONY: case-parameters
 
 case-parameters: cosim
-	@for corner in $(CASE_CORNERS); do \
-		commit=$$(git describe --always --dirty --abbrev=40) || exit 1; \
+	@commit=$$(git describe --always --dirty --abbrev=40) || exit 1; \
+	for corner in $(CASE_CORNERS); do \
 		out=build/signoff/case_parameters_$$corner; \
 		signoff sim $(SIGNOFF_CONFIG) model --corner $$corner -j 1 --out $$out; \
 		$(PYTHON) -m namsan.case_parameters --corner $$corner --commit $$commit \

@@ -53,7 +53,11 @@ def main(argv=None):
         options.out.mkdir(parents=True, exist_ok=True)
         path = options.out / f"parameters_{options.corner}.json"
         path.write_text(json.dumps(data, indent=1) + "\n")
-        case_parameters(options.corner, options.out)
+        try:
+            case_parameters(options.corner, options.out)
+        except BenchError:
+            path.unlink()
+            raise
     except (BenchError, ParameterError, OSError) as error:
         print(f"case parameters not written: {error}", file=sys.stderr)
         return 1

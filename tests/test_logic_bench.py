@@ -339,8 +339,8 @@ def test_logic_run_refuses_missing_or_garbled_parameters(tmp_path, content):
 
 
 def _ramp(worst, steps, peak=30.0):
-    return dict(origin="fitted", steps=steps, worst=worst, slowest=1.2e-6, standing=3.0,
-                peak=peak, ms=3.67)
+    return dict(origin="f" * 40, steps=steps, worst=worst, slowest=1.2e-6, standing=3.0,
+                peak=peak, ms=3.67, rate=0.9e-3)
 
 
 def test_join_ramps_adds_the_other_corner():
@@ -354,6 +354,18 @@ def test_join_ramps_adds_the_other_corner():
     assert "33.1 LSB at ss (4 steps) and 35.5 LSB at ff (10 steps)" in ss["figure"]
     assert ss["values"]["worst_excursion_lsb"] == 35.5
     assert ss["values"]["peak_error_lsb"] == 38.8
+    assert "0.0009 K a REF cycle" in ss["figure"]
+
+
+def test_join_ramps_in_either_order_keeps_ss_first():
+    from namsan.logic_bench import join_ramps
+    ff = dict(name="temperature_ramp_fast", checks=12, failed=[], figure="ff only",
+              values=dict(corners={"ff": _ramp(35.5, 10)}))
+    ss = dict(name="temperature_ramp_fast", checks=10, failed=["ss miss"], figure="ss only",
+              values=dict(corners={"ss": _ramp(33.1, 4)}))
+    join_ramps(ff, ss)
+    assert ff["figure"].startswith("worst excursion at a band step 33.1 LSB at ss")
+    assert ff["failed"] == ["ss miss"] and ff["values"]["worst_excursion_lsb"] == 35.5
 
 
 def test_join_ramps_without_a_corner_says_so():
@@ -364,3 +376,158 @@ def test_join_ramps_without_a_corner_says_so():
     join_ramps(ss, ff)
     assert ss["figure"] == "not measured at every corner"
     assert ss["checks"] == 13
+
+
+# listed misses
+
+def test_listed_case_counts_apart_from_failures():
+    cases = [dict(name="temperature_ramp", checks=40, failed=["a"], figure="x", values={}),
+             dict(name="temperature_ramp_fast", checks=40, failed=["b", "c"], figure="y",
+                  values={}),
+             dict(name="ref_stop", checks=9, failed=[], figure="z", values={})]
+    assert logic_bench.tally(cases) == (1, 2)
+    assert logic_bench.tally(cases[::-1]) == (1, 2)
+    assert logic_bench.case_line(cases[1]).split()[:2] == ["temperature_ramp_fast", "MISS"]
+    assert logic_bench.case_line(cases[0]).split()[:2] == ["temperature_ramp", "FAIL"]
+    assert logic_bench.case_line(cases[2]).split()[:2] == ["ref_stop", "PASS"]
+
+
+def test_both_ramp_rates_run():
+    assert set(logic_bench.RAMP_RATES) <= set(logic_bench.CASES)
+    assert logic_bench.RAMP_RATES["temperature_ramp_fast"] > logic_bench.RAMP_RATES[
+        "temperature_ramp"]
+    assert set(logic_bench.LISTED) <= set(logic_bench.CASES)
+
+
+def test_plan_runs_every_ramp_corner_once():
+    jobs = logic_bench.plan(list(logic_bench.CASES), {})
+    pieces = [(name, corner) for cases, settings in jobs for name in cases
+              if name in logic_bench.RAMP_RATES for corner in settings["ramp_corners"]]
+    assert sorted(pieces) == sorted((name, corner) for name in logic_bench.RAMP_RATES
+                                    for corner in logic_bench.RAMP_CORNERS)
+    others = [name for name in logic_bench.CASES if name not in logic_bench.RAMP_RATES]
+    assert [name for name in jobs[0][0] if name in others] == others
+    assert sum(name in cases for cases, _ in jobs for name in others) == len(others)
+
+
+def test_plan_keeps_a_lone_case_in_one_simulation():
+    assert logic_bench.plan(["temperature_ramp_fast"], {}) == [(["temperature_ramp_fast"], {})]
+    assert logic_bench.plan(["ref_stop", "cal_fail"], {"n": 22}) == [
+        (["ref_stop", "cal_fail"], {"n": 22})]
+
+
+# parameter files of the ramps
+
+def parameter_file(folder, corner="ss", origin=True, **changes):
+    from namsan.model import Parameters
+    data = Parameters.nominal(corner).to_dict()
+    if origin:
+        data["notes"]["generator"] = dict(command="make case-parameters", bench="model",
+                                          corner=corner, commit="f" * 40)
+    data.update(changes)
+    path = Path(folder) / f"parameters_{corner}.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_parameter_file_and_its_origin_are_read(tmp_path):
+    parameter_file(tmp_path, "ff")
+    params, origin = logic_bench.case_parameters("ff", tmp_path)
+    assert params.corner == "ff" and origin["commit"] == "f" * 40
+    line = logic_bench.origin_line("ff", tmp_path)
+    assert "parameters_ff.json" in line and "model bench at ff" in line and "N 18" in line
+
+
+@pytest.mark.parametrize("content", ["", "{", "[]", '{"corner": "ss"}'])
+def test_garbled_parameter_file_fails(tmp_path, content):
+    (tmp_path / "parameters_ss.json").write_text(content)
+    with pytest.raises(BenchError, match="garbled"):
+        logic_bench.case_parameters("ss", tmp_path)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    parameter_file(tmp_path, "ff")
+    with pytest.raises(BenchError, match="no parameter file"):
+        logic_bench.case_parameters("ss", tmp_path)
+
+
+@pytest.mark.parametrize("notes", [{}, {"generator": "model bench, by hand"},
+                                   {"generator": {"command": "make case-parameters",
+                                                  "bench": "model", "corner": "ss"}},
+                                   {"generator": {"command": "make case-parameters",
+                                                  "bench": "model", "corner": "ss",
+                                                  "commit": ""}}])
+def test_parameter_file_without_origin_fails(tmp_path, notes):
+    parameter_file(tmp_path, "ss", origin=False, notes=notes)
+    with pytest.raises(BenchError, match="names no generator run"):
+        logic_bench.case_parameters("ss", tmp_path)
+
+
+def test_parameter_file_of_another_corner_fails(tmp_path):
+    path = parameter_file(tmp_path, "ff")
+    path.rename(tmp_path / "parameters_ss.json")
+    with pytest.raises(BenchError, match="not ss"):
+        logic_bench.case_parameters("ss", tmp_path)
+
+
+def test_committed_parameter_files_name_their_run():
+    for corner in logic_bench.RAMP_CORNERS:
+        params, origin = logic_bench.case_parameters(corner)
+        assert params.corner == corner
+        assert origin["bench"] == "model" and origin["corner"] == corner
+        assert len(origin["commit"].removesuffix("-dirty")) == 40
+
+
+def test_parameter_lines_name_every_case():
+    lines = logic_bench.parameter_lines(list(logic_bench.CASES))
+    assert len(lines) == len(logic_bench.CASES) + len(logic_bench.RAMP_RATES) * (
+        len(logic_bench.RAMP_CORNERS) - 1)
+    for name in logic_bench.CASES:
+        assert any(line.split()[0] == name for line in lines)
+    assert all(" = " not in line for line in lines)
+
+
+@pytest.mark.parametrize("content", [None, "not json"])
+def test_bench_fails_without_its_parameter_files(tmp_path, content):
+    folder = tmp_path / "cases"
+    folder.mkdir()
+    parameter_file(folder, "ff")
+    if content is not None:
+        (folder / "parameters_ss.json").write_text(content)
+    result = subprocess.run([sys.executable, "-m", "namsan.logic_bench", "--cases",
+                             "ref_stop,temperature_ramp", "--folder", str(tmp_path / "run"),
+                             "--parameters", str(folder)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert "parameters_ss.json" in result.stderr
+    assert " = " not in result.stdout
+
+
+# writer of the parameter files
+
+def test_writer_names_the_run(tmp_path):
+    from namsan import case_parameters
+    from namsan.model import Parameters
+    run = tmp_path / "run" / "spec" / "model" / "ss"
+    run.mkdir(parents=True)
+    Parameters.nominal("ss").save(run / "model_parameters.json")
+    status = case_parameters.main(["--corner", "ss", "--run", str(tmp_path / "run"),
+                                   "--commit", "a" * 40, "--out", str(tmp_path / "cases")])
+    assert status == 0
+    _, origin = logic_bench.case_parameters("ss", tmp_path / "cases")
+    assert origin["commit"] == "a" * 40 and origin["command"] == "make case-parameters"
+
+
+@pytest.mark.parametrize("fits, corner", [(0, "ss"), (2, "ss"), (1, "ff")])
+def test_writer_refuses_a_run_without_one_fit_of_its_corner(tmp_path, fits, corner):
+    from namsan import case_parameters
+    from namsan.model import Parameters
+    for index in range(fits):
+        run = tmp_path / "run" / str(index)
+        run.mkdir(parents=True)
+        Parameters.nominal("ss").save(run / "model_parameters.json")
+    (tmp_path / "run").mkdir(exist_ok=True)
+    status = case_parameters.main(["--corner", corner, "--run", str(tmp_path / "run"),
+                                   "--commit", "a" * 40, "--out", str(tmp_path / "cases")])
+    assert status != 0
+    assert not (tmp_path / "cases" / f"parameters_{corner}.json").exists()
