@@ -346,7 +346,8 @@ The filter forms e = CODE - 64 and FINE = preset + kp e + ki sum(e). The code of
 sampled at REF edge k and FINE changes at edge k+1, so the loop sees two cycles of latency. kp
 and ki are Q16. FINE is 7 bits and saturates at 0 and 127, and the fraction below one code is
 carried to the next cycle (first-order error feedback), so a fractional setting dithers instead
-of forming a limit cycle. The integrator is clamped to the code range. While the filter is not
+of forming a limit cycle. The integrator is clamped to -preset and 127 - preset codes, so that
+preset plus integrator stays within the code range. While the filter is not
 running it is held in load, so FINE follows the sequencer's preset one cycle late. A preload adds
 a whole number of codes to the integrator and to FINE at the same edge. Note that a sample is
 taken whenever EOC is high at the edge, so the detector must convert every cycle while the
@@ -487,6 +488,11 @@ Verification
      - Lock and loss thresholds at both signs, watchdog delay with REF stuck high and low, band
        search choices, gain trim arithmetic, filter boost at both signs and after it ends, the
        band-step preload split around the band edge both ways and at four advance settings
+   * - tests/test_pi_filter.py
+     - Gains, latency, error feedback, and exact runs at the integrator's top and bottom and
+       at FINE 0 and 127 with a preset of 40. Each bound run is shown to catch two slips in a
+       copy of the filter: the integrator clamped at 128 or 126, its floor a code low or high,
+       FINE clipped from 129 or to 126, and FINE floored from -1 or to 1.
    * - python3 -m namsan.logic_bench
      - The logic bench below, then the reset test
 
@@ -511,9 +517,25 @@ side is modelled around the Plant as follows:
 A second set of monitors runs in every case: no unknown pin, dco_en never falls and SS never
 drops while ACK is high, en falls only after dco_en, clk_en rises only with clk_rstb high,
 clk_rstb falls only with the gate closed, and the ring never stops with ACK high. Each monitor
-is one check a case. The bench prints one line a case, then failures (failed checks) and
-reset_unknowns. python3 -m namsan.logic_run runs the cold start and the REF stops on one
+is one check a case. python3 -m namsan.logic_run runs the cold start and the REF stops on one
 parameter file for the model bench.
+
+The bench first prints the parameters that each case runs on. Every case but the two ramps runs
+on the nominal tt set (Parameters.nominal), scaled or reshaped as the table below says. The ramps
+run on the model's fits at ss and ff, kept in tests/cases/parameters_ss.json and
+parameters_ff.json. make case-parameters writes both files. It runs the model bench at each
+corner through signoff (signoff sim signoff/namsan_tick.toml model --corner ss -j 1), and
+namsan.case_parameters copies the fit that the bench leaves in its run folder
+(model_parameters.json) with a generator note naming the command, the bench, the corner and the
+commit of the run. The bench stops with an error on a missing or garbled file, or on one without
+that note, and never puts the nominal set in its place. The files in tests/cases come from the
+model bench runs of commit 714f8f7 (schematic, 1.7 minutes at ss and 1.4 at ff), and they agree
+with the hand-run files they replaced to within 4e-10.
+
+After the cases the bench prints one line a case, then failures (failed checks), listed_misses
+and reset_unknowns. A listed case is one of our own that fails and stays in. Its line reads MISS,
+its failed checks count in listed_misses and not in failures, and it has a row of its own in the
+pending list. temperature_ramp_fast is the one listed case.
 
 .. list-table::
    :header-rows: 1
@@ -562,13 +584,19 @@ parameter file for the model bench.
        The ramp is compressed to 0.0009 K a REF cycle (3.67 ms each way).
      - ff: 8 band steps, worst 32.4 LSB, back in 1.12 us, standing 3.5 LSB. ss: 5 band steps,
        worst 21.8 LSB, back in 0.76 us, standing 2.5 LSB
+   * - temperature_ramp_fast
+     - The same ramp and checks at 0.0012 K a REF cycle (2.75 ms each way). Listed miss.
+     - Miss at ff: standing 4.2 LSB against 4, 8 band steps, worst 31.5 LSB, back in 1.48 us.
+       ss: 5 band steps, worst 21.5 LSB, back in 0.72 us, standing 2.8 LSB
    * - disable_reset
      - Enable cleared while locked and during band search, and rst_n while locked with the gate
        open. RESET within 10 us, everything off, and lock again after each.
      - Shutdown 0.22 us, relock after rst_n 12.78 us
 
-The ramp runs on the parameters that the model bench fitted at ss and ff (tests/cases), from the
-ring with 2.25-times headers and analog_top's phase route. At ff it crosses 8 band steps with no
+The results in the table come from the signoff sim run of the logic bench at 9f9c2eb, with the
+RTL closed around the loop model. The ramps run on the parameters that the model bench fitted on
+the schematic at ss and ff (tests/cases), from the ring with 2.25-times headers and analog_top's
+phase route. At ff the slower ramp crosses 8 band steps with no
 LOL and LOCK high throughout. The worst step peaks at 32.4 LSB, the whole ramp's error at
 35.8 LSB, and every step is back within 4 LSB in 1.12 us at most. At ss it crosses 5 steps and
 the worst peaks at 21.8 LSB. Most of each peak is the timing part of the preload; the rest is the
@@ -578,10 +606,24 @@ band the gain and temperature coefficient of its nearest fitted band put the who
 between bands 12 and 15 on the 13/14 pair at ss, and the two steps up then peaked at 56 and
 64 LSB.
 
-The ramp ran at 0.0012 K a cycle until the fitted parameters came in. On the ff file that left a
-standing error of 4.0 to 4.2 LSB near 125 C, where the ring's gain has fallen by a quarter, so it
-was slowed to 0.0009 K a cycle. A real ramp is thousands of times slower, and the standing error
-of the type-2 loop scales with the rate.
+Both ramps are far faster than any heating a chip sees. A REF cycle is 20 ns, so the two rates
+are
 
-The ff ramp runs in a second simulation beside the other cases, so the whole bench, with the
-reset test, takes about 2.5 minutes on two cores.
+* 0.0009 K / 20 ns = 45,000 K/s (45 kK/s), 165 K in 3.67 ms, and
+* 0.0012 K / 20 ns = 60,000 K/s (60 kK/s), 165 K in 2.75 ms.
+
+A package heats and cools slowly, well under 1 K/s in ordinary operation, where the same 165 K
+takes minutes. Against 1 K/s the bench's ramps are 45,000 and 60,000 times faster, and more
+against a slower package. The type-2 loop follows a ramp with a standing error that grows with
+the rate, so at 1 K/s the ramp's part of it is a small fraction of an LSB and what is left is
+the detector's offset (-1.3 LSB at ss and -0.9 LSB at ff in the fitted files).
+
+The faster ramp is the one the bench ran until the fitted parameters came in. On the ff file it
+leaves a standing error of 4.2 LSB near 125 C, where the ring's gain has fallen by a quarter,
+against the case's own 4 LSB, while the slower ramp leaves 3.5 LSB. It stays in beside the
+slower ramp as a listed miss. Every other check of the faster ramp passes at both corners,
+including every band step.
+
+Each ramp corner runs in a simulation of its own, except the slower ramp at ss, which runs with
+the other cases. Two simulations run at a time (--parallel), and the whole bench, with the reset
+test, took 1.8 minutes on two cores (signoff sim of 9f9c2eb, 471 checks).

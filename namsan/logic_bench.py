@@ -1,4 +1,4 @@
-"""Self-checking bench of the logic around the Plant: prints failures = N and reset_unknowns = N."""
+"""Self-checking bench of the logic around the Plant: prints failures, listed_misses and reset_unknowns."""
 
 import argparse
 import json
@@ -211,8 +211,8 @@ def transition_margin(t, edges):
 def case_parameters(corner, folder=PARAMETER_FOLDER):
     """Fitted parameters of a corner and the run they came from.
 
-    A missing or garbled file, or one that names no generator run, is an error: the ramps never
-    fall back to the nominal set.
+    A missing or garbled file, or one that names no generator run, is an error, and the ramps
+    never fall back to the nominal set.
     """
     path = Path(folder) / f"parameters_{corner}.json"
     if not path.is_file():

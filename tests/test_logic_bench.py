@@ -258,8 +258,9 @@ def test_ref_stop_and_cal_fail_pass_on_the_logic(tmp_path):
     result = bench(tmp_path, "ref_stop,cal_fail")
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "failures") == 0
+    assert figure(result.stdout, "listed_misses") == 0
     assert figure(result.stdout, "reset_unknowns") == 0
-    assert "ref_stop          PASS" in result.stdout
+    assert any(line.split()[:2] == ["ref_stop", "PASS"] for line in result.stdout.splitlines())
 
 
 def test_slow_watchdog_fails_ref_stop(tmp_path):
