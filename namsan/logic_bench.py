@@ -1,4 +1,4 @@
-"""Self-checking bench of the logic around the Plant: prints failures, listed_misses and reset_unknowns."""
+"""Self-checking bench of the logic around the Plant, then the reset test."""
 
 import argparse
 import json
