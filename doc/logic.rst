@@ -612,8 +612,8 @@ are
 * 0.0009 K / 20 ns = 45,000 K/s (45 kK/s), 165 K in 3.67 ms, and
 * 0.0012 K / 20 ns = 60,000 K/s (60 kK/s), 165 K in 2.75 ms.
 
-A package heats and cools slowly, well under 1 K/s in ordinary operation, where the same 165 K
-takes minutes. Against 1 K/s the bench's ramps are 45,000 and 60,000 times faster, and more
+A package heats and cools slowly, well under 1 K/s in ordinary operation. At 1 K/s the same 165 K
+takes 165 s, so against 1 K/s the bench's ramps are 45,000 and 60,000 times faster, and more
 against a slower package. The type-2 loop follows a ramp with a standing error that grows with
 the rate, so at 1 K/s the ramp's part of it is a small fraction of an LSB and what is left is
 the detector's offset (-1.3 LSB at ss and -0.9 LSB at ff in the fitted files).
