@@ -16,19 +16,24 @@ xifb fastb 0 0 vdd vdd fast sky130_fd_sc_hd__inv_1
 vclr clrs 0 pwl(0 0 5n 0 5.1n {vdd})
 xiclr clrs 0 0 vdd vdd clr sky130_fd_sc_hd__inv_2
 
-* REF at 50 MHz, first rising edge at 20 ns, and six DIV edges against it with no lead-in.
-* DIV - REF: +0.03 -0.95 +0.66 -0.04 +0.95 -0.67 ns. Signs alternate and sizes are mixed, so a
-* code that depends on the previous cycle shows in the fit. The two points at +-0.95 ns lie
-* beyond the design span of +-0.8 ns and must saturate. Both sources have 100 ps edges into the
-* same inverter, so the offsets hold at the pins.
+* REF at 50 MHz, first rising edge at 20 ns, and DIV edges against it with no lead-in.
+* DIV - REF: +0.30 -0.60 +0.60 -0.30, then +0.72 -0.95 +0.78 -0.72 +0.95 -0.78 ns. Signs alternate
+* and sizes are mixed, so a code that depends on the previous cycle shows in the fit. A mismatch
+* sample stops after the first four, which give each side's slope away from zero. The nominal run
+* goes on to the span's edge (+-0.72 and +-0.78 ns) and to +-0.95 ns, beyond the design span of
+* +-0.8 ns, where the code must saturate. Both sources have 100 ps edges into the same inverter,
+* so the offsets hold at the pins.
 * REF starts high for half a period, the phase in which the presets below were taken. A first
 * low phase of a whole period starves cpbias's hold node, and I_cp then drifts.
 vref refs 0 pulse(0 {vdd} 10.0n 100p 100p 9.9n 20.0n)
 xiref refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
-vdiv divs 0 pwl(0 {vdd} 20.030n {vdd} 20.130n 0 30.030n 0 30.130n {vdd}
-+ 39.050n {vdd} 39.150n 0 49.050n 0 49.150n {vdd} 60.660n {vdd} 60.760n 0 70.660n 0 70.760n {vdd}
-+ 79.960n {vdd} 80.060n 0 89.960n 0 90.060n {vdd} 100.950n {vdd} 101.050n 0 110.950n 0 111.050n {vdd}
-+ 119.330n {vdd} 119.430n 0 129.330n 0 129.430n {vdd})
+vdiv divs 0 pwl(0 {vdd} 20.300n {vdd} 20.400n 0 30.300n 0 30.400n {vdd} 39.400n {vdd} 39.500n 0
++ 49.400n 0 49.500n {vdd} 60.600n {vdd} 60.700n 0 70.600n 0 70.700n {vdd} 79.700n {vdd} 79.800n 0
++ 89.700n 0 89.800n {vdd} 100.720n {vdd} 100.820n 0 110.720n 0 110.820n {vdd}
++ 119.050n {vdd} 119.150n 0 129.050n 0 129.150n {vdd} 140.780n {vdd} 140.880n 0
++ 150.780n 0 150.880n {vdd} 159.280n {vdd} 159.380n 0 169.280n 0 169.380n {vdd}
++ 180.950n {vdd} 181.050n 0 190.950n 0 191.050n {vdd} 199.220n {vdd} 199.320n 0
++ 209.220n 0 209.320n {vdd})
 xidiv divs 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
 
 xbias vdd 0 en fast ibdac ibldo ibcp bias
@@ -75,11 +80,18 @@ xlldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 
 * 0.5 ns after the next REF edge, refines each code with the plate residue ahead of the last
 * decision (at ff a code-only fit once showed 2.8 % of gain mismatch where the refined fit showed
 * 0.7 %), and fails on a missing conversion or plates still in reset at the next REF edge.
+* The kit's mismatch sections set MC_MM_SWITCH to 1, and a sample then stops after four
+* conversions.
+.csparam mismatch = {MC_MM_SWITCH}
 .control
 set num_threads=1
 save ref div eoc c6 c5 c4 c3 c2 c1 c0 icp vdet xtdc.rst xtdc.clkc xtdc.topp xtdc.topn
 option trtol=0.5 chgtol=3e-15
-tran 10p 141n 0 200p
+if mismatch > 0.5
+  tran 10p 101n 0 200p
+else
+  tran 10p 221n 0 200p
+end
 write tdc.raw
 .endc
 .end

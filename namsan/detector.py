@@ -6,14 +6,17 @@ import numpy as np
 
 from namsan.measure import MeasureError, falling_edges, read_raw, rising_edges
 
-# stimulus, as written in benches/tdc.sp
+# stimulus, as written in benches/tdc.sp: a mismatch sample runs the first four offsets
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 20.0
-CONVERSIONS = 6
+OFFSETS_NS = (0.30, -0.60, 0.60, -0.30, 0.72, -0.95, 0.78, -0.72, 0.95, -0.78)
+SAMPLE_CONVERSIONS = 4
+OFFSET_TOLERANCE_NS = 0.05
 READ_DELAY_NS = 0.5      # the logic's REF edge may come this late
 UNITS_MSB = 32           # units switched after the sign decision
 SATURATED = (0, 127)
-NEAR_LSB = 2.0           # a linear point lies within this of the line
+INNER_NS = (0.2, 0.75)   # the slopes come from points in this band of |DIV - REF|
+NEAR_LSB = 2.0           # a point of the span lies within this of the line
 DESIGN_SPAN_NS = 0.8
 SETTLED_S = 5e-12        # plates are read just ahead of a comparator clock, before its kick
 IDLE_LEAD_S = 0.3e-9     # reset level read this long before the earlier of REF and DIV
@@ -137,30 +140,40 @@ def check_saturation(records):
 
 
 def figures(records):
+    """Step, gain mismatch and times; the span where the run reaches past the inner points.
+
+    The line and each side's slope come from the unsaturated points with |DIV - REF| inside
+    INNER_NS, so no slope rests on a point near zero, where one LSB moves it by a few percent.
+    """
     check_saturation(records)
     lsb = lsb_volts(records)
     dt = np.array([r["dt_ns"] for r in records])
     code = np.array([r["code"] for r in records])
     value = np.array([refined(r, lsb) for r in records])
     linear = ~np.isin(code, SATURATED)
-    positive = linear & (dt > 0)
-    negative = linear & (dt < 0)
+    inner = linear & (np.abs(dt) >= INNER_NS[0]) & (np.abs(dt) <= INNER_NS[1])
+    positive = inner & (dt > 0)
+    negative = inner & (dt < 0)
     if positive.sum() < 2 or negative.sum() < 2:
-        raise MeasureError("fewer than two linear points on one side of zero")
+        raise MeasureError("fewer than two inner points on one side of zero")
     gain_pos, _ = line(dt[positive], value[positive])
     gain_neg, _ = line(dt[negative], value[negative])
-    gain, intercept = line(dt[linear], value[linear])
+    gain, intercept = line(dt[inner], value[inner])
     if gain <= 0 or gain_pos <= 0 or gain_neg <= 0:
         raise MeasureError("the detector gain is not positive")
-    return {
+    result = {
         "step_ps": 1000.0 / gain,
-        "span_ns": linear_span(dt, value, gain, intercept, linear),
         "gain_mismatch_pct": 100.0 * (gain_pos / gain_neg - 1.0),
+    }
+    if np.abs(dt).max() > INNER_NS[1]:
+        result["span_ns"] = linear_span(dt, value, gain, intercept, linear)
+    result.update({
         "conv_ns": max(r["conv_ns"] for r in records),
         "release_ns": max(r["release_ns"] for r in records),
         "lsb_mv": 1000.0 * lsb,
         "reset_spread_mv": 1000.0 * float(np.ptp([v for r in records for v in r["reset_v"]])),
-    }
+    })
+    return result
 
 
 def drift_mv(wave):
@@ -177,13 +190,32 @@ def drift_mv(wave):
                         - np.trapezoid(icp[first], time[first]) / np.ptp(time[first]))
 
 
+def conversion_count(wave):
+    """Conversions that the run holds, each read before it ends: a sample's or the nominal's."""
+    end_ns = float(wave["time"][-1]) * 1e9
+    count = int((end_ns - FIRST_EDGE_NS - READ_DELAY_NS) // PERIOD_NS)
+    if count not in (SAMPLE_CONVERSIONS, len(OFFSETS_NS)):
+        raise MeasureError(f"a run of {end_ns:.1f} ns holds {count} conversions, not "
+                           f"{SAMPLE_CONVERSIONS} or {len(OFFSETS_NS)}")
+    return count
+
+
+def check_offsets(records):
+    """Each measured DIV - REF must be the one the stimulus places there."""
+    for k, r in enumerate(records):
+        if abs(r["dt_ns"] - OFFSETS_NS[k]) > OFFSET_TOLERANCE_NS:
+            raise MeasureError(f"conversion {k}: DIV - REF {r['dt_ns']:+.3f} ns, "
+                               f"{OFFSETS_NS[k]:+.2f} ns expected")
+
+
 def main(argv):
     """Read tdc.raw in the run folder, print each conversion and the figures; 1 on any fault."""
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         wave = read_raw(os.path.join(folder, "tdc.raw"))
         vdd = float(np.mean(wave["v(vdet)"]))
-        records = conversions(wave, vdd, CONVERSIONS)
+        records = conversions(wave, vdd, conversion_count(wave))
+        check_offsets(records)
         drift = drift_mv(wave)
         for r in records:
             print(f"conversion: dt {r['dt_ns']:+.3f} ns, code {r['code']}, residue "

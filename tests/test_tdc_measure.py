@@ -28,9 +28,9 @@ def test_refined_recovers_the_plate_difference(difference):
     assert tm.refined(record, LSB) == pytest.approx(difference)
 
 
-def make_records(gain_pos, gain_neg, offset=0.7):
+def make_records(gain_pos, gain_neg, offset=0.7, offsets=tm.OFFSETS_NS):
     out = []
-    for dt in (0.03, -0.95, 0.66, -0.04, 0.95, -0.67):
+    for dt in offsets:
         gain = gain_pos if dt > 0 else gain_neg
         value = min(max(offset + gain * dt, -64.0), 63.99)
         code = int(np.floor(value)) + 64
@@ -49,7 +49,8 @@ def test_figures_known_gains_and_order():
     result = tm.figures(make_records(80.0, 80.0))
     assert result["step_ps"] == pytest.approx(12.5, rel=1e-3)
     assert result["gain_mismatch_pct"] == pytest.approx(0.0, abs=0.05)
-    assert result["span_ns"] == pytest.approx(1.33, abs=1e-6)
+    # +0.78 ns clips at 127, -0.78 ns does not
+    assert result["span_ns"] == pytest.approx(1.50, abs=1e-6)
     assert result["lsb_mv"] == pytest.approx(6.1)
     assert result["conv_ns"] == pytest.approx(6.95)
     assert result["release_ns"] == pytest.approx(8.95)
@@ -58,6 +59,25 @@ def test_figures_known_gains_and_order():
     low = tm.figures(make_records(80.0, 88.0))["gain_mismatch_pct"]
     assert high == pytest.approx(10.0, abs=0.1)
     assert low == pytest.approx(-9.09, abs=0.1)
+
+
+def test_sample_takes_slopes_from_four_points_and_gives_no_span():
+    sample = tm.OFFSETS_NS[:tm.SAMPLE_CONVERSIONS]
+    assert sorted(sample) == [-0.6, -0.3, 0.3, 0.6]
+    result = tm.figures(make_records(84.0, 80.0, offsets=sample))
+    assert result["gain_mismatch_pct"] == pytest.approx(5.0, abs=0.1)
+    assert result["step_ps"] == pytest.approx(1000 / 82.0, rel=0.01)
+    assert "span_ns" not in result
+    backward = tm.figures(make_records(80.0, 84.0, offsets=sample[::-1]))
+    assert backward["gain_mismatch_pct"] == pytest.approx(-4.76, abs=0.1)
+
+
+def test_slopes_ignore_points_near_zero():
+    # a point near zero one LSB off would move a slope by about 2 % if it were used
+    offsets = (0.03, -0.6, 0.6, -0.04, 0.3, -0.3)
+    records = make_records(80.0, 80.0, offsets=offsets)
+    records[0]["residue_v"] += LSB
+    assert tm.figures(records)["gain_mismatch_pct"] == pytest.approx(0.0, abs=0.05)
 
 
 def test_step_follows_gain():
@@ -69,7 +89,7 @@ def test_saturated_points_stay_out_of_the_fit():
     codes = {r["dt_ns"]: r["code"] for r in records}
     assert codes[0.95] == 127 and codes[-0.95] == 0
     # a wrapped code beyond the span would pull the fit if it were used
-    records[4]["code"] = 1
+    records[tm.OFFSETS_NS.index(0.95)]["code"] = 1
     with pytest.raises(tm.MeasureError):
         tm.check_saturation(records)
 
@@ -151,3 +171,21 @@ def test_worst_times_in_either_order():
     for result in (forward, backward):
         assert result["conv_ns"] == pytest.approx(7.5)
         assert result["release_ns"] == pytest.approx(9.5)
+
+
+@pytest.mark.parametrize("end_ns, count", [(101.0, 4), (221.0, 10), (141.0, None), (99.0, None)])
+def test_conversion_count_from_the_run_length(end_ns, count):
+    wave = {"time": np.linspace(0, end_ns * 1e-9, 100)}
+    if count is None:
+        with pytest.raises(tm.MeasureError):
+            tm.conversion_count(wave)
+    else:
+        assert tm.conversion_count(wave) == count
+
+
+def test_offsets_must_be_the_stimulus_ones():
+    records = make_records(80.0, 80.0)
+    tm.check_offsets(records)
+    records[3]["dt_ns"] = -records[3]["dt_ns"]
+    with pytest.raises(tm.MeasureError):
+        tm.check_offsets(records)
