@@ -111,7 +111,7 @@ def test_one_sided_data_fails():
         tm.figures(records)
 
 
-def wave_for(codes, eoc_delay=8.0, free_delay=10.0):
+def wave_for(codes, eoc_delay=8.0, free_delay=10.0, clocks=7):
     """A sampled bench waveform with the given code after each REF edge."""
     step = 0.01e-9
     time = np.arange(0, (20 + 20 * len(codes) + 1) * 1e-9, step)
@@ -127,7 +127,7 @@ def wave_for(codes, eoc_delay=8.0, free_delay=10.0):
     bits = np.zeros((7, time.size))
     for k, code in enumerate(codes):
         edge = (20 + 20 * k) * 1e-9
-        for n in range(7):
+        for n in range(clocks):
             start = edge + (1.5 + 0.8 * n) * 1e-9
             clkc[(time >= start) & (time < start + 0.3e-9)] = vdd
         eoc[(time >= edge + eoc_delay * 1e-9) & (time < edge + 21e-9)] = vdd
@@ -171,6 +171,20 @@ def test_worst_times_in_either_order():
     for result in (forward, backward):
         assert result["conv_ns"] == pytest.approx(7.5)
         assert result["release_ns"] == pytest.approx(9.5)
+
+
+def test_a_conversion_with_an_extra_comparator_clock_fails():
+    with pytest.raises(tm.MeasureError):
+        tm.conversions(wave_for([69, 58, 100], clocks=8), 1.8, 3)
+    with pytest.raises(tm.MeasureError):
+        tm.conversions(wave_for([69, 58, 100], clocks=6), 1.8, 3)
+
+
+def test_drift_is_in_millivolts():
+    time = np.linspace(0, 101e-9, 1011)
+    icp = np.where(time < 50e-9, 0.9, 0.9005)
+    assert tm.drift_mv({"time": time, "v(icp)": icp}) == pytest.approx(0.5, rel=1e-6)
+    assert tm.drift_mv({"time": time, "v(icp)": icp[::-1]}) == pytest.approx(0.5, rel=1e-6)
 
 
 @pytest.mark.parametrize("end_ns, count", [(101.0, 4), (221.0, 10), (141.0, None), (99.0, None)])
