@@ -1,11 +1,14 @@
-* tdc: detector transfer, step, span and gain mismatch
-.include $ROOT/blocks/tdc.spice
+* tdc: detector transfer, step, span and gain mismatch (a template of benches/tdc_bench.py)
+.include $header
+.include $netlist
+.include $cells
+.include $tdc
 
 * supplies: bias and the bench drivers on vdd, the detector and its current reference on vdet
 vdd vdd 0 {vdd}
 vdet vdet 0 {vdd}
 
-* enabled from the start so that the preset below holds; FAST keeps the bias filters shorted
+* enabled from the start so that the settled start below holds; FAST keeps the bias filters shorted
 ven ens 0 0
 xien ens 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 vfast fasts 0 {vdd}
@@ -23,7 +26,7 @@ xiclr clrs 0 0 vdd vdd clr sky130_fd_sc_hd__inv_2
 * goes on to the span's edge (+-0.72 and +-0.78 ns) and to +-0.95 ns, beyond the design span of
 * +-0.8 ns, where the code must saturate. Both sources have 100 ps edges into the same inverter,
 * so the offsets hold at the pins.
-* REF starts high for half a period, the phase in which the presets below were taken. A first
+* REF starts high for half a period, the phase in which the settled state is read. A first
 * low phase of a whole period starves cpbias's hold node, and I_cp then drifts.
 vref refs 0 pulse(0 {vdd} 10.0n 100p 100p 9.9n 20.0n)
 xiref refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
@@ -54,44 +57,27 @@ xle eoc 0 0 vdd vdd le sky130_fd_sc_hd__inv_1
 xldac ibdac ibdac 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 xlldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 
-* cpbias and bias start near their settled state: the switched-capacitor loop and the 40 kHz
-* bias filters take 5 to 8 us from zero, which would dominate the run. The preset is a quadratic
-* in the supply through the values settled at tt, ss and ff, taken at a REF rising edge; the
-* drift check in tdc_measure.py catches the rest.
-.param u = {(vdd - 1.8)/0.09}
-.ic v(xcpbias.gf)={1.1837 - 0.1683*u + 0.0254*u*u}
-.ic v(xcpbias.g)={1.1884 - 0.1688*u + 0.0254*u*u}
-.ic v(xcpbias.gz)={1.1839 - 0.1682*u + 0.0254*u*u}
-.ic v(xcpbias.x)={0.9192 + 0.0380*u + 0.0012*u*u}
-.ic v(xcpbias.vh)={0.8988 + 0.0445*u + 0.0001*u*u}
-.ic v(icp)={0.9205 + 0.1195*u + 0.0132*u*u}
-.ic v(xbias.pbf)={0.6042 - 0.0039*u + 0.0182*u*u}
-.ic v(xbias.pb)={0.6042 - 0.0039*u + 0.0182*u*u}
-.ic v(xbias.pgf)={0.6042 - 0.0276*u + 0.0253*u*u}
-.ic v(xbias.pg)={0.6042 - 0.0276*u + 0.0253*u*u}
-.ic v(xbias.nb)={0.6763 + 0.0221*u - 0.0024*u*u}
+* cpbias and bias start from their state at the end of a settling run at this corner and sample
+* (namsan.reference); from zero the switched-capacitor loop takes 5 to 8 us. ICP is left to the
+* operating point, so that it sits on this deck's own pump diode. The drift check in
+* namsan.detector catches a start that is off.
+$ic
 
 * Time step: the comparator bench's setting, which resolves a decision there (same sign, and time
 * within 3 ps, at this step and at half of it): trap, trtol 0.5, chgtol 3e-15 and TMAX 200 ps.
 * At tt it gave the same codes as trtol 0.125 and TMAX 100 ps, every point within 0.1 LSB.
 .option method=trap klu
 
-* The figures come from namsan.detector on tdc.raw (python3 -m benches.tdc_measure). It reads CODE
+* The figures come from namsan.detector on tdc.raw. It reads CODE
 * 0.5 ns after the next REF edge, refines each code with the plate residue ahead of the last
 * decision (at ff a code-only fit once showed 2.8 % of gain mismatch where the refined fit showed
 * 0.7 %), and fails on a missing conversion or plates still in reset at the next REF edge.
-* The kit's mismatch sections set MC_MM_SWITCH to 1, and a sample then stops after four
-* conversions.
-.csparam mismatch = {MC_MM_SWITCH}
 .control
 set num_threads=1
 save ref div eoc c6 c5 c4 c3 c2 c1 c0 icp vdet xtdc.rst xtdc.clkc xtdc.topp xtdc.topn
-option trtol=0.5 chgtol=3e-15
-if mismatch > 0.5
-  tran 10p 101n 0 200p
-else
-  tran 10p 221n 0 200p
-end
+option trtol=$trtol chgtol=$chgtol
+tran 10p $stop 0 $step
 write tdc.raw
+rusage time
 .endc
 .end

@@ -9,7 +9,7 @@ from string import Template
 
 import numpy as np
 
-from namsan import measure
+from namsan import measure, reference
 from namsan.fit import PASS_SETTLE, BlockFit, ring_fit, ring_threshold
 from namsan.harness import (DETECTOR_CHGTOL, DETECTOR_TMAX, DETECTOR_TRTOL, ROOT, BenchError,
                             Harness)
@@ -100,22 +100,8 @@ EDGE_MIDPOINT = 25e-12
 SOURCE_MIDPOINT = 10e-9 + EDGE_MIDPOINT
 LOAD_HOLD = 5e-9
 
-# The detector's current reference and the bias start from their settled state, quadratic in
-# the supply through the values settled at tt, ss and ff (those of the detector bench), taken
-# with REF high. The drift of the pump diode over a run is checked against DRIFT_LIMIT.
-PRESETS = {
-    "xcpbias.gf": (1.1837, -0.1683, 0.0254),
-    "xcpbias.g": (1.1884, -0.1688, 0.0254),
-    "xcpbias.gz": (1.1839, -0.1682, 0.0254),
-    "xcpbias.x": (0.9192, 0.0380, 0.0012),
-    "xcpbias.vh": (0.8988, 0.0445, 0.0001),
-    "ib_cp": (0.9205, 0.1195, 0.0132),
-    "xbias.pbf": (0.6042, -0.0039, 0.0182),
-    "xbias.pb": (0.6042, -0.0039, 0.0182),
-    "xbias.pgf": (0.6042, -0.0276, 0.0253),
-    "xbias.pg": (0.6042, -0.0276, 0.0253),
-    "xbias.nb": (0.6763, 0.0221, -0.0024),
-}
+# The detector's current reference and the bias start from the state of a settling run at this
+# corner (namsan.reference). The drift of the pump diode over a run is checked against DRIFT_LIMIT.
 DRIFT_LIMIT = 1e-3
 DRIFT_SPAN = 3
 
@@ -220,11 +206,6 @@ def reference_start(next_div, div_period, div_receiver, ref_path, ahead=TRANSIST
     return source, early, max(PFD_CLR_FALL, source - T_REF / 2)
 
 
-def preset_value(coefficients, vdd):
-    u = (vdd - 1.8) / 0.09
-    return coefficients[0] + coefficients[1] * u + coefficients[2] * u * u
-
-
 class Bench(Harness):
     def __init__(self):
         super().__init__(TEMPLATES, KIT_CELLS, "loop_cells.spice")
@@ -233,6 +214,7 @@ class Bench(Harness):
         self.notes = []
         self.start = RING_STARTS[0]
         self.chain_ref = {}
+        self.reference = reference.settle(self)
 
     def simulate(self, jobs, slots=1):
         # The Icarus shim reports a time reversal when ngspice rejects a step that the logic
@@ -246,8 +228,7 @@ class Bench(Harness):
         return measure.read_wrdata(self.folder / f"{name}.dat", names)
 
     def ic(self, prefix):
-        return " ".join(f"v({prefix}{node})={preset_value(value, self.vdd):.4f}"
-                        for node, value in PRESETS.items())
+        return self.reference.terms(prefix, output="ib_cp")
 
     # a. block fit at this corner
 

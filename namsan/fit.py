@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from namsan import measure
+from namsan import measure, reference
 from namsan.harness import (DETECTOR_CHGTOL, DETECTOR_TMAX, DETECTOR_TRTOL, ROOT, BenchError,
                             Harness)
 from namsan.measure import MeasureError
@@ -62,9 +62,10 @@ DAC_PLATEAU = 10e6
 PLATEAU_FLAT = 0.05
 
 # Detector: REF edges every 20 ns from 20 ns, one conversion an offset, started from the
-# references' presets with CLR held over the first 5 ns as in the detector bench. Signs alternate
-# and sizes are mixed, so that a code that depends on the previous cycle shows as mismatch. With
-# the settings below a conversion takes about 1700 time points, so the run is kept to four.
+# references' settled state with CLR held over the first 5 ns as in the detector bench. Signs
+# alternate and sizes are mixed, so that a code that depends on the previous cycle shows as
+# mismatch. With the settings below a conversion takes about 1700 time points, so the run is
+# kept to four.
 DETECTOR_LEAD = 0
 DETECTOR_OFFSETS = (0.05e-9, -0.4e-9, 0.4e-9, -0.05e-9)
 DETECTOR_FIRST_EDGE = 20e-9
@@ -422,6 +423,7 @@ class BlockFit(Harness):
         stop = DETECTOR_FIRST_EDGE + len(offsets) * T_REF + 1e-9
         self.clear(f"{name}.dat")
         return self.deck(name, "detector.sp", tdc=str(self.tdc_include()), run=name,
+                         ic=self.reference.ic(output=None),
                          div=" ".join(points), stop=f"{stop:.5e}", step=f"{DETECTOR_TMAX:.3e}",
                          trtol=f"{DETECTOR_TRTOL:g}", chgtol=f"{DETECTOR_CHGTOL:g}",
                          nodes=" ".join(DETECTOR_NODES))
@@ -499,6 +501,8 @@ class BlockFit(Harness):
         self.ldo_result()
 
     def detector_work(self):
+        self.simulate([reference.settle_deck(self)])
+        self.reference = reference.read_state(self, checked=reference.CURRENT_PATH)
         self.simulate([self.detector_deck("detector", DETECTOR_OFFSETS)])
         self.detector_errors, self.detector_codes = self.read_conversions(
             "detector", len(DETECTOR_OFFSETS))
@@ -579,6 +583,8 @@ class BlockFit(Harness):
                             for (band, code, temperature), figures in sorted(self.points.items())],
             "detector": [[float(error), int(code)] for error, code in
                          zip(self.detector_errors, self.detector_codes)],
+            "reference_v": {node: round(value, 5)
+                            for node, value in self.reference.state.items()},
             "ldo_load_a": self.ldo_load,
             "load_band": self.load_band,
             "divider_delay": "nominal, not measured by this fit",

@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from namsan import fit, model
+from namsan import fit, model, reference
 from namsan.measure import MeasureError
 from namsan.model import Band, Loop, ModelError, ParameterError, Parameters, Plant
 
@@ -635,6 +635,8 @@ def block_fit(tmp_path, monkeypatch):
     bench.dac_points = {125.0: np.array([1.28, 1.295, 1.32, 1.345, 1.36]),
                         85.0: np.array([1.27, 1.285, 1.31, 1.335, 1.35])}
     bench.dac = fit.dac_fit(DAC_CODES, bench.dac_points[125.0])
+    bench.reference = reference.Reference({node: 0.6 + 0.01 * k
+                                           for k, node in enumerate(reference.NODES)})
     return bench
 
 
@@ -683,6 +685,8 @@ def test_detector_deck_places_div_at_each_offset(block_fit, offsets):
     expected = [0.0] * fit.DETECTOR_LEAD + list(offsets)
     assert falls - ref_falls == pytest.approx(expected, abs=1e-15)
     assert "wrdata d.dat" in text
+    assert ".ic v(xcpbias.gf)=0.60000 v(xcpbias.g)=0.61000" in text
+    assert "v(icp)" not in text
 
 
 def test_detector_deck_refuses_the_old_port_list(block_fit, tmp_path):

@@ -8,7 +8,7 @@
 vdd vdd 0 $vdd
 vdet vdet 0 $vdd
 
-* enabled from the start so that the preset below holds; FAST keeps the bias filters shorted
+* enabled from the start so that the settled start below holds; FAST keeps the bias filters shorted
 ven ens 0 0
 xien ens 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 vfast fasts 0 $vdd
@@ -16,7 +16,7 @@ xifa fasts 0 0 vdd vdd fastb sky130_fd_sc_hd__inv_1
 xifb fastb 0 0 vdd vdd fast sky130_fd_sc_hd__inv_1
 
 * REF and DIV through kit inverters; REF starts high for half a period, the phase in which the
-* presets below were taken
+* settled state is read
 vref refs 0 pulse(0 $vdd 10.0n 100p 100p 9.9n 20.0n)
 xiref refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 vdiv divs 0 pwl($div)
@@ -33,20 +33,9 @@ xtdc vdet 0 ref div clr icp c6 c5 c4 c3 c2 c1 c0 eoc tdc
 xldac ibdac ibdac 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 xlldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 
-* cpbias and bias start near their settled state, a quadratic in the supply through the values
-* settled at tt, ss and ff; the switched-capacitor loop takes 5 to 8 us from zero
-.param u = {($vdd - 1.8)/0.09}
-.ic v(xcpbias.gf)={1.1837 - 0.1683*u + 0.0254*u*u}
-.ic v(xcpbias.g)={1.1884 - 0.1688*u + 0.0254*u*u}
-.ic v(xcpbias.gz)={1.1839 - 0.1682*u + 0.0254*u*u}
-.ic v(xcpbias.x)={0.9192 + 0.0380*u + 0.0012*u*u}
-.ic v(xcpbias.vh)={0.8988 + 0.0445*u + 0.0001*u*u}
-.ic v(icp)={0.9205 + 0.1195*u + 0.0132*u*u}
-.ic v(xbias.pbf)={0.6042 - 0.0039*u + 0.0182*u*u}
-.ic v(xbias.pb)={0.6042 - 0.0039*u + 0.0182*u*u}
-.ic v(xbias.pgf)={0.6042 - 0.0276*u + 0.0253*u*u}
-.ic v(xbias.pg)={0.6042 - 0.0276*u + 0.0253*u*u}
-.ic v(xbias.nb)={0.6763 + 0.0221*u - 0.0024*u*u}
+* cpbias and bias start from their state at the end of a settling run at this corner
+* (namsan.reference); the switched-capacitor loop takes 5 to 8 us from zero
+$ic
 
 * the comparator bench's step setting
 .option method=trap klu
