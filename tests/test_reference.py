@@ -108,3 +108,25 @@ def test_the_current_path_check_leaves_out_the_bias():
     waves["icp"] = waves["icp"] + 1e-3 * time / 1e-6
     with pytest.raises(MeasureError, match="icp"):
         rf.settled(time, ref, waves, 1.8, rf.CURRENT_PATH)
+
+
+def test_loop_bench_takes_its_start_from_the_settling_run(tmp_path, monkeypatch):
+    from loop import loop_bench
+    cells = ["buf_2", "clkbuf_16", "or2_1", "inv_1", "inv_2", "buf_1", "inv_4"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt sky130_fd_sc_hd__{cell} A\n.ends\n" for cell in cells))
+    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", netlist),
+                        ("DIR", tmp_path / "run"), ("VDD", "1.71")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    runs = []
+
+    def settle(harness, name="reference", checked=rf.NODES):
+        runs.append(harness.vdd)
+        return rf.Reference({node: 0.5 + 0.01 * k for k, node in enumerate(rf.NODES)})
+
+    monkeypatch.setattr(rf, "settle", settle)
+    bench = loop_bench.Bench()
+    assert runs == [1.71]
+    top = bench.ic("xtop.")
+    assert "v(xtop.xcpbias.gf)=0.50000" in top and "v(xtop.ib_cp)=0.55000" in top
+    assert "v(ib_cp)=0.55000" in bench.ic("")
