@@ -31,7 +31,7 @@ xlldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 
 
 * The simulator's own truncation control with TMAX 1 ns. Started from the state it gave, the
 * detector bench (the comparator's step setting) saw the pump diode drift by 0.011 to 0.030 mV
-* at tt, ss and ff and 0.014 to 0.023 mV in two samples each at tt and ff.
+* at tt, ss and ff and 0.007 to 0.023 mV in two samples each at tt, ss and ff.
 .option method=trap klu
 .control
 set num_threads=1

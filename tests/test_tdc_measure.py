@@ -203,3 +203,10 @@ def test_offsets_must_be_the_stimulus_ones():
     records[3]["dt_ns"] = -records[3]["dt_ns"]
     with pytest.raises(tm.MeasureError):
         tm.check_offsets(records)
+
+
+@pytest.mark.parametrize("sample, count", [(True, 4), (False, 10)])
+def test_bench_run_length_gives_the_conversions_it_means(sample, count):
+    from benches import tdc_bench
+    end_ns = tdc_bench.stop_ns(sample)
+    assert tm.conversion_count({"time": np.linspace(0, end_ns * 1e-9, 100)}) == count
