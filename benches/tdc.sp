@@ -65,13 +65,14 @@ $ic
 
 * Time step: the comparator bench's setting, which resolves a decision there (same sign, and time
 * within 3 ps, at this step and at half of it): trap, trtol 0.5, chgtol 3e-15 and TMAX 200 ps.
-* At tt it gave the same codes as trtol 0.125 and TMAX 100 ps, every point within 0.1 LSB.
+* At tt it gave the same ten codes as trtol 0.125 and TMAX 100 ps, every residue within 0.04 LSB
+* (step 11.86 against 11.85 ps, gain mismatch -0.26 against -0.35 %).
 .option method=trap klu
 
-* The figures come from namsan.detector on tdc.raw. It reads CODE
-* 0.5 ns after the next REF edge, refines each code with the plate residue ahead of the last
-* decision (at ff a code-only fit once showed 2.8 % of gain mismatch where the refined fit showed
-* 0.7 %), and fails on a missing conversion or plates still in reset at the next REF edge.
+* The figures come from namsan.detector on tdc.raw. It reads CODE 0.5 ns after the next REF edge,
+* refines each code with the plate residue ahead of the last decision (at ff a code-only fit once
+* showed 2.8 % of gain mismatch where the refined fit showed 0.7 %), and fails on a missing
+* conversion or plates still in reset at the next REF edge.
 .control
 set num_threads=1
 save ref div eoc c6 c5 c4 c3 c2 c1 c0 icp vdet xtdc.rst xtdc.clkc xtdc.topp xtdc.topn
