@@ -1,6 +1,5 @@
 """Detector bench: cpbias and bias settled at this corner, then the conversions of benches/tdc.sp."""
 
-import os
 import re
 import sys
 
@@ -20,16 +19,23 @@ def stop_ns(sample):
             + 0.5)
 
 
+def mismatch_sample(header):
+    """True where the corner's header switches the kit's mismatch on (a sample run)."""
+    found = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", header, re.M | re.I)
+    if not found:
+        raise BenchError("the corner's header sets no MC_MM_SWITCH")
+    return float(found.group(1)) != 0
+
+
 def cpu_seconds(log):
     found = re.search(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
     return float(found.group(1)) if found else float("nan")
 
 
 def main():
-    # a mismatch sample's header loads the kit's mismatch sections
-    sample = bool(os.environ.get("SIGNOFF_SEED"))
     try:
         bench = Harness(ROOT / "benches", KIT_CELLS, "tdc_cells.spice")
+        sample = mismatch_sample(open(bench.header).read())
         state = reference.settle(bench, checked=reference.CURRENT_PATH)
         job = bench.deck("tdc", "tdc.sp", tdc=str(TDC), ic=state.ic(output=None),
                          stop=f"{stop_ns(sample):g}n", step=f"{DETECTOR_TMAX:.3e}",

@@ -210,3 +210,17 @@ def test_bench_run_length_gives_the_conversions_it_means(sample, count):
     from benches import tdc_bench
     end_ns = tdc_bench.stop_ns(sample)
     assert tm.conversion_count({"time": np.linspace(0, end_ns * 1e-9, 100)}) == count
+
+
+@pytest.mark.parametrize("line, sample", [(".param MC_MM_SWITCH=1", True),
+                                          (".param MC_MM_SWITCH=0", False),
+                                          (".PARAM mc_mm_switch = 1", True)])
+def test_bench_reads_a_sample_from_the_header(line, sample):
+    from benches import tdc_bench
+    assert tdc_bench.mismatch_sample(f"* tt\n{line}\n.param MC_PR_SWITCH=0\n") is sample
+
+
+def test_bench_refuses_a_header_without_the_mismatch_switch():
+    from benches import tdc_bench
+    with pytest.raises(tdc_bench.BenchError):
+        tdc_bench.mismatch_sample("* tt\n.param MC_PR_SWITCH=1\n")
