@@ -304,3 +304,118 @@ that reading and from a review of the changes made for them.
      - buffer bench reset while running
      - met: 45.4, 46.0 and 44.3 % at tt, ss and ff through resets in a high and a low phase (bench
        buffer, schematic)
+
+Third round: after logic, model and corners
+-------------------------------------------
+
+What had landed was read again as at a review: the netlists of every block, the benches, the loop
+bench's code, the docs and the pending list, and a clean-clone CI run on a quiet 8-core machine.
+The cases below come from that reading and from a few short runs. The cases of the same round
+that concern the start-up, VREF, the ring against the supply and the logic's modes (G1 to G3, G5,
+G6, Q1 to Q4 and K1 to K4) join this table with their repairs, and until then each stands in the
+pending list with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - C1
+     - CI failed on a clean machine. With ki = 0 the PI filter's zero cancels the integrator's
+       pole at z = 1, and np.roots left a root at 1.00000000 whose side of the unit circle was
+       decided by rounding (numpy 2.4.6, scipy 1.17.1), so a proportional loop at G = 0.2 read
+       unstable. The Python packages were not pinned.
+     - serious
+     - A filter with ki = 0 is written as kp alone, so no cancelled pole is left to judge. Every
+       Python package is pinned in requirements.txt.
+     - tests/test_model.py (no root near z = 1 for a proportional loop, stability on either side
+       of G = 2); pytest in CI
+     - met (pytest)
+   * - C2
+     - CI time was measured beside other simulations: the docs gave 106 minutes and 56 to 69
+       minutes a loop corner where a quiet run took 41 minutes and the loop 17 to 28, so effort
+       went to a budget that the measurement had inflated.
+     - major
+     - CI is timed only with nothing else on the machine. The whole-loop rows come first in the
+       locked order, so the loop bench starts at once.
+     - core-minute table in the README, from a quiet clean-clone run
+     - CI_STATE
+   * - T1
+     - The ten transistor cycles started 150 ps (12 LSB) off, which asks for less than one FINE
+       code at kp 0.056 to 0.074 codes an LSB, while the transistor ring runs 0.06 to 0.09 % off
+       the chain run's reading (one code, 14 to 18 ps a cycle). The run read the sign of the
+       ring's own offset, and the met figure at ss was the same artefact.
+     - serious
+     - The cycles start about 400 ps off, on the side that the ring's offset opposes (REF lags
+       where the transistor ring runs fast). correction_sign_ok asks for the first three codes on
+       the error's side, FINE moved by the third cycle and never on the other side of the preset,
+       and FINE at least a code off the preset at the end. The ten cycles are compared with the
+       model from the same start and the ring offset measured in the same run.
+     - transistor_correction; own row transistor_model (within 20 % of the start)
+     - T1_STATE
+   * - Q5
+     - A 550 ps start on the side that the ring's offset helps is 45 to 47 LSB, under 3 LSB from
+       the 48 LSB loss limit, and by the sampled loop's equations it ends the ten cycles with FINE
+       a single code off the preset again.
+     - serious
+     - About 400 ps on the opposed side, with the side taken from offsets measured on the current
+       ring and the start printed in the corner's measured LSB.
+     - transistor_correction
+     - as T1
+   * - G4
+     - tdc_span read 1.33 ns at every corner and crossing because the bench's outermost unsaturated
+       offsets were +-0.66 and 0.67 ns, and each side's slope rested on a point at +-0.03 ns, where
+       one LSB moves it by 1.9 %.
+     - major
+     - The nominal run places DIV at +-0.30, +-0.60, +-0.72, +-0.78 and +-0.95 ns, and the span is
+       the widest run of points within 2 LSB of the line through the points between 0.2 and
+       0.75 ns. A mismatch sample converts at +-0.3 and +-0.6 ns only.
+     - tdc_span, tdc_step, tdc_mismatch
+     - met: see the README's results table (bench tdc)
+   * - A1
+     - A temperature ramp at 1.2e-3 K a reference cycle left a standing error of 4.2 LSB at ff
+       against the case's own 4.0, and the case was replaced by one at 0.9e-3 K that passes.
+     - serious
+     - Both ramps run. The faster one is a listed miss, printed on every run as listed_misses and
+       kept in the pending list. doc/logic.rst compares both rates with a chip's heating.
+     - logic bench
+     - listed miss (logic_ramp_fast in the pending list)
+   * - A2
+     - cpbias and bias started from quadratics in VDD typed into three files, fitted at nominal
+       with no generator, so a planted slip of cpbias's switched capacitor gave the unpatched
+       codes and was not caught.
+     - serious
+     - namsan.reference runs bias and cpbias from zero into the pump's reference diode at the
+       bench's own corner, and the detector, model and loop benches start from that state. A
+       mismatch sample's settling deck draws its devices in the detector deck's order, so it
+       settles its own sample. The slip (160 CDAC units for C_sc against 320) is planted again.
+     - fault cpbias_half_capacitor on tdc_step
+     - met: the slip reads a step of 23.2, 22.7 and 22.9 ps at tt, ss and ff (hand runs of the
+       tdc bench on the patched copy)
+   * - A3
+     - Claims and figures that no run backed: the README said the model bench runs the TDC noise
+       formula (only a test does) and that the logic bench runs on parameters fitted at each
+       corner; figures disagreed between the README, the failure notes and the pending list; the
+       crossings came from a configuration that was not committed; bias_startup was clamped at 0;
+       fcount_count did not judge the REF window.
+     - major
+     - The README's results table is written by tools/results_table.py from one named run's
+       values.csv, and the other documents cite it. The logic bench's ramp parameters come from
+       `make case-parameters`, name their run, and a missing file fails. The crossings
+       configuration is committed (crossings/, `make crossings BENCH=...`). The bias bench prints
+       its settling time from the ramp's start, and the own row fcount_window judges COUNT against
+       the CKV edges inside WIN.
+     - the README; logic bench; bias bench; fcount_window
+     - met
+   * - A4
+     - Hand mutations that the tests let through: the detector drift returned in V instead of mV,
+       the conversion check `!= 7` loosened to `< 7`, and the PI integrator clamped at 128.
+     - minor
+     - Tests that fail on each, each mutation tried on a copy.
+     - pytest
+     - met
