@@ -182,20 +182,26 @@ two runs in its place at each corner, after short fits of the tuning chain.
 4. Ten reference cycles with every analog block as transistors. The run starts from the last
    point of the analog_top run nearest the preset (every node voltage as an initial condition,
    with uic), so the ring is running and VREG has settled, and neither a run-up nor an operating
-   point is needed. The filter loads the preset, a few codes from that run's FINE at most, and
-   REF's next edge leads DIV's by 150 ps at the PFD's receivers, the DIV edge taken N ring
-   periods after the run's last one. In a hand run at tt, an analog_top run continued so from
-   its own last point for 19 ns kept its ring edges within 0.7 ps of the same run carried on,
-   and VREG within 0.03 mV. The ten cycles give `count_ok` (22 CKV
-   periods in every DIV cycle), `correction_sign_ok` (the first three codes read the side of the
-   error and FINE moves to undo it, never the other way, and ends on that side) and `power_mw`.
-   Each flag has its own row.
+   point is needed. The filter loads the preset, a few codes from that run's FINE at most. REF's
+   next edge is placed 400 ps (about 33 LSB) off DIV's at the PFD's receivers, on the side that
+   the transistor ring's own offset opposes: the ring on transistors runs a few hundredths of a
+   percent off the analog_top run's reading, and where it runs fast REF lags, so that the loop
+   must move FINE by about two codes to undo both. A start of a few LSB would ask for less than
+   one code and the run would read the ring's offset rather than the loop. The ten cycles give
+   `count_ok` (22 CKV periods in every DIV cycle), `correction_sign_ok` (the first three codes
+   read the error's side, FINE has moved to undo it by the third cycle and never stands on the
+   other side of the preset, and it ends at least a code off the preset on the right side) and
+   `power_mw`, each judged by its own row. The bench also measures the ring's offset in the same
+   run (its frequency over the first cycles, while FINE still holds the preset) and runs the
+   fitted model from the same start with that offset. `transistor_model_pct`, the largest
+   difference of the two time-error traces as a share of the start, is held by the project's
+   own row transistor_model (at most 20 %).
 
 Every run that makes a detector code uses the comparator bench's step setting: trapezoidal
 integration with trtol 0.5, chgtol 3e-15 and at most 200 ps (18 ps in the transistor run, for
-the ring's 50 points a cycle). The detector's current reference and the bias start from their
-settled node voltages, and the drift of the pump diode over the settling run must stay below
-1 mV. The analog_top runs of step 2 start the ring with its first node held 0.2 V above its
+the ring's 50 points a cycle). The detector's current reference and the bias start from the
+state of a short settling run of bias and cpbias at the bench's own corner (namsan.reference),
+and the drift of the pump diode over the settling run must stay below 1 mV. The analog_top runs of step 2 start the ring with its first node held 0.2 V above its
 switching point. Holding all three nodes made an operating point that failed at ff, so that
 start is only the fallback.
 
@@ -217,28 +223,42 @@ start (drawn by tools/plot_lock.py from the run folder).
 Detector
 --------
 
-The detector bench (`tdc`) runs the PFD, pump, CDAC, comparator and SAR with the bias and cpbias
-as transistors, from the references' settled node voltages and with no lead-in cycle. Six DIV
-edges against REF (+0.03, -0.95, +0.66, -0.04, +0.95 and -0.67 ns) alternate in sign and size, so
-a code that depends on the previous conversion shows in the fit, and the two points beyond the
-design span of +-0.8 ns must saturate. Each code is refined by the plate residue ahead of the last
-decision. The comparator bench fixes the step setting that resolves a decision: at +-1/4 LSB on
-1 pF plates, the sign and the decision time are the same at trtol 0.5 with 200 ps and at a quarter
-of that with 100 ps, within 3 ps, at every corner.
+The detector bench (`tdc`, a command bench around benches/tdc.sp) runs the PFD, pump, CDAC,
+comparator and SAR with the bias and cpbias as transistors. It first settles bias and cpbias from
+zero at its own corner (10 us into the pump's reference diode), then converts from that state with
+no lead-in cycle. In the nominal run ten DIV edges against REF (+0.30, -0.60, +0.60, -0.30, +0.72,
+-0.95, +0.78, -0.72, +0.95 and -0.78 ns) alternate in sign and size, so a code that depends on the
+previous conversion shows in the fit. The step and each side's slope come from the points between
+0.2 and 0.75 ns, away from zero where one LSB would move a slope by 2 %. The span is the widest run
+of points within 2 LSB of that line, and the points at +-0.95 ns must saturate. A mismatch sample
+converts only the first four edges (+-0.3 and +-0.6 ns), enough for both slopes. Its settling deck
+places bias and cpbias in the same netlist order as the detector deck, so the sample's own devices
+are settled. Each code is refined by the plate residue ahead of the last decision. The comparator
+bench fixes the step setting that resolves a decision: at +-1/4 LSB on 1 pF plates, the sign and
+the decision time are the same at trtol 0.5 with 200 ps and at a quarter of that with 100 ps,
+within 3 ps, at every corner.
 
 Model and logic bench
 ---------------------
 
 The `model` bench measures the blocks at its own corner (the DAC transfer, the DAC and LDO poles,
 ring points in the bands around both targets with their temperature coefficient, and four
-detector conversions), fits namsan.model.Parameters and runs the sampled loop: the latency phase
-margin, the closed-loop -3 dB point and peaking after the gain trim, and the TDC noise formula. Cold
-start, loss of lock (on the LOL pin) and holdover come from the RTL closed around that fitted model
-in cocotb. The `logic` bench runs the RTL around the model fitted at each corner with nine named
-cases (reset to lock at N = 18 to 22, a calibration that can't succeed, the gain trim, REF stuck
-high and low, soft start, SYNC in either PFD state, CODE changing after the sampling edge, a
-temperature ramp from -40 to 125 C and back at ss and ff, and disable and reset while running),
-and an Icarus reset test that fails on any unknown output. `make synth` reads the RTL into Yosys
+detector conversions from the references settled at that corner), fits namsan.model.Parameters
+and runs the sampled loop after the gain trim at N = 22 and 18: the closed-loop -3 dB point and
+peaking, with the crossover and the phase margin (also by the latency equation) in its notes.
+Cold start, loss of lock (on the LOL pin) and holdover come from the RTL closed around that fitted
+model in cocotb. The TDC noise formula is in namsan.model and its tests, and no bench runs it yet.
+The `logic` bench runs the RTL in Icarus around the loop model's plant. Eight of its ten cases run
+on the nominal tt parameters (Parameters.nominal, scaled or reshaped for each case): reset to lock
+at N = 18 to 22, a calibration that can't succeed, the gain trim, REF stuck high and low, soft
+start, SYNC in either PFD state, CODE changing after the sampling edge, and disable and reset
+while running. The two temperature ramps (-40 to 125 C and back, at 0.9e-3 and 1.2e-3 K a
+reference cycle) run on the model bench's fits at ss and ff in tests/cases, which `make
+case-parameters` writes with the command, corner and commit of their run. The bench stops if
+either file is missing, garbled or names no run. The faster ramp leaves 4.2 LSB of standing error
+at ff against the case's own 4 LSB, and it is kept as a listed miss (printed as listed_misses and
+in the pending list, not counted in failures). An Icarus reset test fails on any unknown output.
+`make synth` reads the RTL into Yosys
 with read_slang and synthesises it without latches.
 
 Tuning
@@ -303,9 +323,10 @@ The project needs the `signoff` command, which is installed on the design machin
 judges every row above from the project's benches at the typical, slow and fast corners, with the
 specification's limits in `signoff/namsan_tick.limits.toml` (an exact copy of the locked file) and
 the project's own rows for the design review runs, the comparator and the frequency counter in
-`signoff/namsan_tick.toml`. Two planted slips, each a patch in tests/faults/ that signoff applies
-to a copy, must fail their rows: a CDAC unit redrawn without the pump reference's capacitor
-(bandwidth) and a watchdog clocked by REF (logic_bench). The last line of `signoff run` is its
+`signoff/namsan_tick.toml`. Three planted slips, each a patch in tests/faults/ that signoff
+applies to a copy, must fail their rows: a CDAC unit redrawn without the pump reference's
+capacitor (bandwidth), cpbias's switched capacitor drawn with half its CDAC units (tdc_step) and a
+watchdog clocked by REF (logic_bench). The last line of `signoff run` is its
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in `signoff/pending`, which also names every part and fault of the specification that is not
 built yet, each with its reason.
@@ -321,14 +342,22 @@ make setup loop     # installs the Python packages, then runs the closed loop at
 make setup test     # installs the Python packages, then runs pytest beside the whole sign-off
 ```
 
-`make loop` prints the lock figures of the closed loop at typical. `make test` is what CI runs
-(`.ci/run` installs the Debian and Python packages first). While designing, one bench at one corner
-is run with `make bench BENCH=dco CORNER=tt`, which calls
+`make loop` runs the loop bench at typical through `signoff sim`. On a quiet 8-core machine it
+takes about LOOP_MINUTES minutes (two cores), prints the bench's notes (the fit, the analog_top
+runs, the settling run and the ten transistor cycles with their codes and FINE) and then one line
+for each row that the bench feeds: lock_typical, lock_every_corner, transistor_count,
+transistor_correction, model_agreement, power and transistor_model, each met or missed. It exits
+non-zero when a row is missed as well as when a run fails, so a non-zero exit after the rows
+are printed means a missed row (which the pending list may already name), not a broken install.
+A failed run prints `loop bench failed:` or `loop bench: ...` with its reason instead of figures.
+`make test` is what CI runs (`.ci/run` installs the Debian and Python packages first). While
+designing, one bench at one corner is run with `make bench BENCH=dco CORNER=tt`, which calls
 `signoff sim signoff/namsan_tick.toml dco --corner tt --samples 0` (without `--samples 0` the
-detector bench runs its 20 mismatch samples).
+detector bench runs its 20 mismatch samples). `make crossings BENCH=dco` runs a bench at the four
+crossings of doc/crossings.rst, outside CI.
 
 The Python packages are numpy, scipy, control, cocotb, gdstk, pytest and matplotlib, all served
-under their own names.
+under their own names and pinned in requirements.txt with their dependencies.
 
 Layout of the repository
 ------------------------
@@ -340,9 +369,10 @@ Layout of the repository
 | rtl/ | SystemVerilog logic: namsan_logic.sv and its modules, and cosim_top.sv for the co-simulated PI filter |
 | loop/ | the closed-loop command bench and its decks |
 | namsan/ | the Python package: ngspice harness, measurements, kit-cell extraction, the loop model and its fit, the logic bench |
-| mk/ | make fragments for the co-simulation and the logic (synth, reset test) |
+| mk/ | make fragments for the co-simulation, the logic (synth, reset test, case parameters) and the crossings |
 | tables/ | gm/ID and inverter-delay tables, generated by tools/sizing_tables.py |
-| tools/ | table generator, plot scripts and the tool check that CI runs |
+| tools/ | sizing-table generator, the README's results table (results_table.py), plot scripts and the tool check that CI runs |
 | doc/ | design review, failure notes, logic description, plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
+| crossings/ | the configuration of the four crossings, run outside CI by `make crossings` |
 | tests/ | pytest tests; cases/ holds inputs the project writes, faults/ the planted slips, logic/ the cocotb cases |
