@@ -128,6 +128,23 @@ Detector
   0.58 ns through LT, LB and L), the late capture shifted the rest and an eighth clock followed.
   The enable chain's devices are larger.
 
+- The detector bench's outermost unsaturated offsets were +-0.66 and 0.67 ns, so tdc_span could
+  read no more than 1.33 ns, and each side's slope rested on a point at +-0.03 ns, where one LSB
+  moves it by 1.9 %. The bench now places DIV out to +-0.78 ns besides the saturating +-0.95 ns,
+  takes the slopes from points between 0.2 and 0.75 ns, and a mismatch sample converts at +-0.3 and
+  +-0.6 ns only. The span row now shows the detector rather than the bench (see the README's
+  results table).
+- cpbias and bias started from quadratics in VDD fitted at nominal and typed into three decks.
+  With cpbias's switched capacitor drawn at 160 CDAC units instead of 320, the detector bench gave
+  the unpatched codes, and only its drift check (6.4 mV on the pump diode at tt) stopped it. Bias
+  and cpbias are now settled from zero at the bench's own corner (namsan.reference), and the same
+  slip reads a step of 23.2, 22.7 and 22.9 ps at tt, ss and ff, so tdc_step fails on it (hand runs
+  of the detector bench on a patched copy). It is a planted fault of the configuration.
+- Presetting the pump's reference diode from the settling run made a mismatch sample at ff relax
+  6.7 mV over its first 20 ns, because that diode is drawn later in the detector deck than in the
+  settling deck. The detector decks leave that node to the operating point (0.021 mV of drift in
+  the same sample).
+
 Tuning path
 -----------
 
@@ -310,6 +327,12 @@ Closed loop
   +130 ps to -250 ps over the ten cycles with FINE ending a code below the preset (hand run of
   the loop bench at tt). The analog_top runs now take 100 points a cycle.
 
+- The ten transistor cycles started 150 ps (12 LSB) off, which asks for less than one FINE code at
+  kp 0.056 to 0.074 codes an LSB, while the transistor ring runs 0.03 to 0.09 % off the analog_top
+  run's reading (7 to 21 ps a cycle). The run read the ring's offset, not the loop. The cycles now
+  start about 400 ps off on the side that the ring's offset opposes, and the run is compared with
+  the model from the same start and the offset measured in it (see transistor_correction below).
+
 Frequency counter
 -----------------
 
@@ -355,6 +378,17 @@ Logic
 - Under read_slang an incomplete always_comb becomes a combinational loop rather than a latch, so
   `make synth` runs Yosys's `check -assert` as well as the latch check.
 
+- The temperature ramp at 1.2e-3 K a REF cycle left a standing error of 4.2 LSB at ff against the
+  case's own 4 LSB, and it was swapped for a 0.9e-3 K ramp that passes. Both ramps now run, and the
+  faster one is a listed miss (listed_misses, and logic_ramp_fast in the pending list).
+- The ramps' ss and ff parameter files came from hand runs of the model bench and named no origin,
+  and a missing file fell back to the nominal tt set without a word. `make case-parameters` now
+  writes them with the command, bench, corner and commit of their run, and the bench stops on a
+  missing, garbled or unnamed file.
+- The PI filter's tests let an integrator clamped at 128 through, because FINE's own clip at 127
+  hides the extra code of windup until the error reverses. Exact runs at both integrator bounds and
+  at FINE 0 and 127 now catch it, with seven other bound slips tried on copies.
+
 Loop model
 ----------
 
@@ -365,6 +399,11 @@ Loop model
 - The DAC's output impedance steps down near 0.5 MHz, where the 100 pF at the string top starts to
   shunt the current sources, so a pole read against the low-frequency level came out at 0.6 MHz. The
   fit reads it against the flat level at 10 MHz (about 136 MHz).
+
+- With ki = 0 the PI filter's zero cancels the integrator's pole at z = 1, and np.roots left a root
+  at 1 to within rounding, which fell outside the unit circle on a clean machine (numpy 2.4.6, scipy
+  1.17.1), so a proportional loop at G = 0.2 read unstable and CI failed. A filter with ki = 0 is now
+  kp alone, and every Python package is pinned.
 
 Benches and tools
 -----------------
@@ -393,6 +432,15 @@ Benches and tools
   choose their circuits without `.if`.
 - `vector(1)` in ngspice is a scalar and cannot be indexed, and a plain `let` inside an analysis plot
   makes a shadow copy, so only indexed assignments reach the constants plot.
+
+- The bias bench's bias_startup counts from the end of its 10 us supply ramp and read 0 wherever the
+  outputs settled during the ramp, which showed no margin. The bench also prints the settling time
+  from the ramp's start (8.8 to 9.1 us at the corners and 8.5 to 10.3 us at the crossings, against
+  the row's 12 us from that start). The row is still blind to a slow start after EN on a settled
+  supply (design review G1, in the pending list).
+- fcount_count compared COUNT only with the counter's own gated edges, so a gate open for the wrong
+  span passed. The own row fcount_window holds COUNT to the CKV edges inside WIN within one count,
+  the one that the gate's synchronizer can take or lose within its setup time of a WIN edge.
 
 Rows still missed, with their attempts
 --------------------------------------
