@@ -53,9 +53,8 @@ because it sits outside signoff/. One bench runs at the four crossings with::
     make crossings BENCH=bias
 
 The runs land in build/signoff/crossings, and CROSSINGS_JOBS=4 runs the crossings side by side. The
-detector, model and loop benches start cpbias and the bias from presets fitted at the three
-sign-off corners, which do not hold at the crossings (see Oscillator, detector and model below),
-so those three benches are not run through this target yet.
+detector, model and loop benches settle cpbias and the bias at their own corner before they
+start, so they run at the crossings as they are.
 
 Results
 -------
@@ -419,15 +418,11 @@ Oscillator, detector and model
 
 These benches were run at the four crossings later, on the netlists with the wider-range ring and
 the trimmed string (each a hand run of the shortest bench, schematic, no mismatch samples). The
-detector and model decks start cpbias and the bias from presets fitted at the three sign-off
-corners, and at the crossings those presets are far enough off that the detector bench stops on
-its drift check at ss_cold and ff_hot_low ("cpbias still settling"), finds too few linear points
-at ss_rc_low and reads a step of 24.4 ps at ff_rc_high. For these runs the presets came from a
-16 us settling run of the bias and cpbias at each crossing, with the pump's reference diode as
-load. The diode's voltage moved by under 3 uV over the last 2 us of those runs. A private configuration like the
-one above carried the four settled presets as corner parameters, into copies of the detector
-deck and the model's detector deck. At ss_cold the settled pump diode sits at 0.664 V against
-0.814 V from the corners' fit.
+oscillator bench ran on 1846d16. The detector and model benches ran again on 860959c through the
+committed configuration, once both settle cpbias and the bias at their own corner; before that,
+their decks started from presets fitted at the three sign-off corners, which stopped the detector
+bench on its drift check at two crossings. The detector bench on 860959c places DIV out to
++-0.78 ns, so its span is no longer held at the bench's 1.33 ns.
 
 .. list-table::
    :header-rows: 1
@@ -464,20 +459,25 @@ deck and the model's detector deck. At ss_cold the settled pump diode sits at 0.
      - 0.617
      - 0.760
    * - tdc_step (10.5 to 14.5 ps)
-     - 12.61
-     - 11.06
-     - 11.62
-     - 11.99
+     - 12.59
+     - 10.99
+     - 11.59
+     - 11.95
    * - tdc_span (>= 1.2 ns)
-     - 1.33
-     - 1.33
-     - 1.33
-     - 1.33
+     - 1.56
+     - 1.20
+     - 1.44
+     - 1.44
+   * - tdc gain mismatch (nominal, %)
+     - +0.13
+     - +1.48
+     - -0.04
+     - +0.44
    * - EOC after REF (ns, no row)
-     - 11.27
+     - 11.69
      - 6.02
-     - 7.75
-     - 5.18
+     - 7.84
+     - 5.19
    * - bandwidth (0.7 to 1.3 MHz)
      - 0.976
      - 1.200
@@ -500,7 +500,7 @@ deck and the model's detector deck. At ss_cold the settled pump diode sits at 0.
      - 0.20
    * - holdover (<= 1 %)
      - 0.021
-     - 0.035
+     - 0.028
      - 0.008
      - 0.059
 
@@ -514,8 +514,12 @@ figure is not settled to better than a few percent, but the gain alone puts the 
 A DAC window that narrows at cold, or a smaller step in the string's upper segments, would close
 it. The case is listed as crossing_fine_step.
 
-**Detector at ss_cold.** The conversion ends 11.3 ns after REF, against the 8 ns planned at ss and
-inside the 20 ns cycle. Steps and span are met at every crossing.
+**Detector at ss_cold and ff_hot_low.** At ss_cold the conversion ends 11.7 ns after REF, against
+the 8 ns planned at ss and inside the 20 ns cycle. At ff_hot_low the span meets its row only just
+(1.20 ns). The step there is 10.99 ps, 0.5 ps inside its row, so 64 steps cover only 0.70 ns and
+the points at +-0.72 ns already clip at codes 127 and 0. The bench's span is then the run of points
+out to +-0.6 ns, and the detector's own linear range (about 1.4 ns) is not resolved by its points.
+Steps and span are met at every crossing, and the model's figures with them.
 
 **Output pulse at ss_cold with the new ring.** The buffer bench with its ring source at the
 corners' fit of VREF(127) (1.350 V, about 52 mV above the real VREF(127) at -40 C) now gives a
@@ -525,6 +529,6 @@ shifter). Which of the two changes gained the margin was not separated.
 Not run
 -------
 
-The loop bench was not run at the crossings. It takes about 60 to 75 minutes and two cores a
-corner, and its analog_top and transistor runs start cpbias from the same corner presets. The
+The loop bench was not run at the crossings. It takes about 25 to 35 minutes and two cores a
+corner on a quiet machine. The
 comparator bench was run at the crossings on the netlist of the moment, as described above.
