@@ -28,7 +28,19 @@ F_TARGET = N_DIV * F_REF
 T_RES = T_REF / STEPS_PER_REF
 INITIAL_ERROR = 200e-12
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_LEAD = 150e-12
+
+# Start of the ten transistor cycles: 400 ps at the PFD's receivers (about 33 LSB), on the side
+# that the transistor ring's own offset opposes. On transistors the ring runs about one code
+# (14 to 18 ps a cycle) off the chain run's reading at the preset, while kp moves FINE only
+# 0.056 to 0.074 codes an LSB. From a small start on the helping side the error closes by the
+# offset alone and the tenth cycle reads the ring, not the loop. Sides from the clean-clone run of
+# 97b6126 (REF leading by 150 ps): at tt the ring ran at 1101.0 to 1101.4 MHz against the chain
+# run's 1100.38 MHz at FINE 44 (fast, CODE 76 to 53), at ff CODE fell 77 to 64 with FINE at 42
+# and 43 (fast), and at ss CODE rose 74 to 77 with FINE at 88 and 89 (slow). REF lags where the
+# ring runs fast and leads where it runs slow. From 550 ps on the helping side the model ends
+# the ten cycles a single code off the preset again.
+TRANSISTOR_START = 400e-12
+RING_FAST = {"tt": True, "ff": True, "ss": False}
 # The run ends after the eleventh REF edge, once CODE (read at the edge) and FINE (read 1 ns
 # later) can be read and the eleventh DIV edge has come.
 TRANSISTOR_TAIL = 2e-9
@@ -185,36 +197,47 @@ def count_ok(counts, n=N_DIV, cycles=TRANSISTOR_CYCLES):
 
 
 def correction_sign_ok(first_error, codes, fine, preset, latency=2):
-    """1 when the detector reads the side of the first error and FINE moves to undo it.
+    """1 when the detector reads the side of the first error and FINE undoes it in time.
 
     codes[k] and fine[k] are read at REF edge k + 1, so codes[0] is the first conversion. The
     first `latency` + 1 conversions come before FINE can act, and each must read the error's
-    side. FINE must never step to the wrong side of the preset and must end on the right one
-    (a DIV edge late, positive, calls for a faster ring).
+    side. FINE must stand on the side that undoes the error by fine[latency] (the third cycle),
+    never stand on the other side of the preset, and end at least a code from the preset on
+    the right side. A DIV edge late (positive) calls for a faster ring, so FINE goes up.
     """
     codes = np.asarray(codes, float)
     fine = np.asarray(fine, float)
     side = np.sign(first_error)
-    if side == 0 or codes.size < latency + 1 or fine.size < latency + 2:
+    if side == 0 or codes.size != fine.size or codes.size < latency + 2:
         return 0
     reads = np.all(side * (codes[:latency + 1] - CODES // 2) > 0)
-    moves = np.all(side * (fine - preset) >= 0) and side * (fine[-1] - preset) > 0
-    return int(bool(reads and moves))
+    prompt = side * (fine[latency] - preset) >= 1
+    kept = np.all(side * (fine - preset) >= 0)
+    ends = side * (fine[-1] - preset) >= 1
+    return int(bool(reads and prompt and kept and ends))
 
 
-def reference_start(next_div, div_period, div_receiver, ref_path, ahead=TRANSISTOR_LEAD):
+def transistor_lead(corner):
+    """REF's lead on DIV at the PFD's receivers at the start of the transistor run."""
+    if corner not in RING_FAST:
+        raise MeasureError(f"no side for the transistor run's start at corner {corner!r}: the "
+                           "ring's offset was measured at " + ", ".join(RING_FAST))
+    return -TRANSISTOR_START if RING_FAST[corner] else TRANSISTOR_START
+
+
+def reference_start(next_div, div_period, div_receiver, ref_path, ahead):
     """REF source edge, the PULSE delay of its first edge and PFD_CLR's fall in the
     transistor run, from the next DIV edge after its start and DIV's period.
 
-    REF's edge reaches the PFD's receiver output `ahead` of DIV's, for the first DIV edge that
-    leaves MIN_RUN_UP after PFD_CLR_FALL. REF keeps its period before that edge, and PFD_CLR
-    falls half a period ahead of it (or PFD_CLR_FALL into the run), so an earlier REF edge
-    comes while the PFD is cleared.
+    REF's edge reaches the PFD's receiver output `ahead` of DIV's (negative when it lags), for
+    the first DIV edge that leaves MIN_RUN_UP after PFD_CLR_FALL for both edges. REF keeps its
+    period before that edge, and PFD_CLR falls half a period ahead of it (or PFD_CLR_FALL into
+    the run), so an earlier REF edge comes while the PFD is cleared.
     """
     if not div_period > 0:
         raise MeasureError(f"DIV period {div_period!r} is not a positive time")
     source = next_div + div_receiver - ahead - ref_path
-    while source < PFD_CLR_FALL + MIN_RUN_UP:
+    while min(source, source + ahead) < PFD_CLR_FALL + MIN_RUN_UP:
         source += div_period
     early = (source - EDGE_MIDPOINT) % T_REF
     return source, early, max(PFD_CLR_FALL, source - T_REF / 2)
@@ -615,8 +638,10 @@ class Bench(Harness):
     def transistor_deck(self):
         snap = self.snapshot
         try:
+            self.transistor_lead = transistor_lead(self.corner)
             source, early, clear = reference_start(snap["next_div"], snap["div_period"],
-                                                   snap["div_receiver"], snap["ref_path"])
+                                                   snap["div_receiver"], snap["ref_path"],
+                                                   self.transistor_lead)
         except MeasureError as error:
             raise BenchError(f"transistor run: {error}") from error
         self.transistor_source = source
@@ -659,16 +684,45 @@ class Bench(Harness):
         fine = self.bus(t, w, "fine", ref[1:] + 1e-9)
         span = (t >= ref[0]) & (t <= ref[-1])
         power = -self.vdd * np.trapezoid(w["supply"][span], t[span]) / (ref[-1] - ref[0])
-        np.savetxt(self.folder / "transistor_cycles.txt",
-                   np.column_stack([ref[1:], errors[1:], codes, fine]),
-                   header="t_ref_s error_s code fine")
         result.update(
             count_ok=count_ok(counts), correction_sign_ok=correction_sign_ok(
                 errors[0], codes, fine, self.preset),
             transistor_error_ps=measure.peak_to_peak(errors) * 1e12, power_mw=power * 1e3,
-            counts=counts, codes=codes, fine=fine, first_error=errors[0], pfd_ahead=ahead,
-            drift=self.reference_drift(t, w["ib_cp"], ref))
+            counts=counts, codes=codes, fine=fine, errors=errors, first_error=errors[0],
+            pfd_ahead=ahead, drift=self.reference_drift(t, w["ib_cp"], ref))
+
+        # ring offset while FINE holds the preset, and the model from the same start
+        try:
+            result.update(self.transistor_model(ckv, ref, errors, fine))
+        except (MeasureError, ModelError) as error:
+            result["note"] = f"model comparison: {error}"
+            np.savetxt(self.folder / "transistor_cycles.txt",
+                       np.column_stack([ref[1:], errors[1:], codes, fine]),
+                       header="t_ref_s error_s code fine")
+            return result
+        np.savetxt(self.folder / "transistor_cycles.txt",
+                   np.column_stack([ref[1:], errors[1:], result["model"][1:], codes, fine]),
+                   header=f"start {errors[0]:.4e} s at the pins; ring {result['ring']:.6e} Hz "
+                   f"at FINE {self.preset} against the chain run's {self.chain_frequency:.6e} "
+                   f"Hz ({result['ring_offset_pct']:+.4f} %), {result['ring_drift']:.4e} s a "
+                   "cycle\nt_ref_s error_s model_error_s code fine")
         return result
+
+    def transistor_model(self, ckv, ref, errors, fine, latency=2):
+        """Ring offset over the cycles before FINE can move, and the model trace from the
+        first error with that offset's drift."""
+        if ref.size < latency + 1 or fine.size < latency:
+            raise MeasureError(f"{ref.size} REF edges, too few for the ring offset")
+        if fine[0] != self.preset:
+            raise MeasureError(f"FINE {fine[0]} at the second REF edge, preset {self.preset}")
+        stop = ref[latency]
+        offset = measure.frequency_offset_pct(ckv, ref[0], stop, self.chain_frequency)
+        ring = self.chain_frequency * (1 + offset / 100)
+        drift = N_DIV / ring - T_REF
+        model = model_trace(self.loop, errors[0], drift, errors.size)
+        mismatch = measure.trace_mismatch_pct(errors, model, errors.size)
+        return dict(ring=ring, ring_offset_pct=offset, ring_drift=drift, ring_window=stop,
+                    model=model, transistor_model_pct=mismatch)
 
 
 def settle_figures(bench, cycles, figures, failures):
@@ -693,17 +747,52 @@ def transistor_figures(bench, figures, failures):
     if "transistor" in failures:
         raise BenchError(failures["transistor"])
     result = bench.transistor_result()
-    for name in ("count_ok", "correction_sign_ok", "transistor_error_ps", "power_mw"):
+    for name in ("count_ok", "correction_sign_ok", "transistor_model_pct", "transistor_error_ps",
+                 "power_mw"):
         if name in result:
             figures[name] = result[name]
+    if "codes" in result:
+        bench.notes.extend(transistor_notes(bench, result))
     if "note" in result:
         raise BenchError(f"transistor run: {result['note']}")
-    bench.notes.append(
-        f"# transistor run: REF led DIV by {result['pfd_ahead'] * 1e12:.0f} ps at the PFD's "
-        f"receivers and by {result['first_error'] * 1e12:.0f} ps at the pins; "
-        f"DIV counts {[int(v) for v in result['counts']]}, "
-        f"CODE {[int(v) for v in result['codes']]}, FINE {[int(v) for v in result['fine']]}, "
-        f"pump diode drift {result['drift'] * 1e3:.2f} mV")
+
+
+def start_note(corner):
+    if corner not in RING_FAST:
+        return f"no side for the start at {corner}"
+    side, speed = ("lag", "fast") if RING_FAST[corner] else ("lead", "slow")
+    return (f"REF set to {side} DIV by {TRANSISTOR_START * 1e12:.0f} ps at the receivers, "
+            f"because the ring ran {speed} at {corner} in the clean-clone run of 97b6126")
+
+
+def transistor_notes(bench, result):
+    ahead, code = result["pfd_ahead"], int(result["codes"][0])
+    try:
+        step = measure.code_step(ahead, code)
+        start = f"{ahead / step:+.0f} LSB at the {step * 1e12:.2f} ps step of the first code"
+    except MeasureError as error:
+        start = f"no step from the first code ({error})"
+    notes = [
+        f"# transistor run: REF led DIV by {ahead * 1e12:+.0f} ps at the PFD's receivers "
+        f"({start}, {code} against 64) and by {result['first_error'] * 1e12:+.0f} ps at the "
+        f"pins; DIV counts {[int(v) for v in result['counts']]}, pump diode drift "
+        f"{result['drift'] * 1e3:.2f} mV",
+        f"# transistor run: CODE {[int(v) for v in result['codes']]}, "
+        f"FINE {[int(v) for v in result['fine']]} (preset {bench.preset})",
+        "# transistor run: time error (ps) " + " ".join(
+            f"{v * 1e12:.0f}" for v in result["errors"])]
+    if "model" in result:
+        fast = result["ring_offset_pct"] > 0
+        agrees = "as" if fast == RING_FAST[bench.corner] else "against"
+        notes += [
+            f"# ring offset: {result['ring'] / 1e6:.2f} MHz from the first REF edge to the "
+            f"third at FINE {bench.preset}, {result['ring_offset_pct']:+.3f} % against the chain "
+            f"run's {bench.chain_frequency / 1e6:.2f} MHz, {'fast' if fast else 'slow'} {agrees} "
+            f"the side was chosen; drift against REF {result['ring_drift'] * 1e12:+.1f} ps a "
+            "cycle",
+            "# model from the same start and offset: time error (ps) " + " ".join(
+                f"{v * 1e12:.0f}" for v in result["model"])]
+    return notes
 
 
 def main():
@@ -792,10 +881,10 @@ def main():
     except (BenchError, MeasureError) as error:
         problems.append(f"settle run: {error}")
     bench.notes.append(
-        "# count_ok, correction_sign_ok, transistor_error_ps, power_mw: run transistor, every "
-        "analog block as transistors, started in lock from the end of the chain run at FINE "
-        f"{getattr(bench, 'snapshot_fine', '-')} with the filter's preset FINE {bench.preset} "
-        f"and REF leading by {TRANSISTOR_LEAD * 1e12:.0f} ps")
+        "# count_ok, correction_sign_ok, transistor_model_pct, transistor_error_ps, power_mw: "
+        "run transistor, every analog block as transistors, started in lock from the end of the "
+        f"chain run at FINE {getattr(bench, 'snapshot_fine', '-')} with the filter's preset FINE "
+        f"{bench.preset}; {start_note(bench.corner)}")
     if not any(problem.startswith("transistor") for problem in problems):
         try:
             transistor_figures(bench, figures, failures)
@@ -812,7 +901,7 @@ def main():
     for problem in problems:
         print(f"loop bench: {problem}", file=sys.stderr)
     expected = ("lock_error_ps", "step_mismatch_pct", "count_ok", "correction_sign_ok",
-                "transistor_error_ps", "power_mw")
+                "transistor_model_pct", "transistor_error_ps", "power_mw")
     # count_ok and correction_sign_ok are judged by their own rows, so a 0 leaves the settling
     # run's figures standing
     if problems or any(name not in figures for name in expected):

@@ -105,6 +105,29 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def frequency_offset_pct(edges, start, stop, reference):
+    """Mean frequency of the rising edges from start to stop against a reference, in %."""
+    if not (np.isfinite(reference) and reference > 0):
+        raise MeasureError(f"reference frequency {reference!r} is not a positive number")
+    if not start < stop:
+        raise MeasureError("empty frequency window")
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    return float(100 * (frequency(inside) / reference - 1))
+
+
+def code_step(error, code, centre=64):
+    """Time a detector code step from one error and the code read for it.
+
+    The step comes out negative when the code reads the other side of the centre.
+    """
+    if not (np.isfinite(error) and np.isfinite(code)):
+        raise MeasureError("error or code is not a number")
+    if code == centre:
+        raise MeasureError(f"code {code} at the centre gives no step")
+    return float(error / (code - centre))
+
+
 def mean_between(time, value, start, stop):
     """Time average of a waveform from start to stop."""
     time = np.asarray(time, dtype=float)

@@ -207,4 +207,4 @@ def test_reference_start_takes_the_next_div_edge_when_one_comes_too_early():
 
 def test_reference_start_refuses_a_period_that_is_not_a_time():
     with pytest.raises(loop_bench.MeasureError):
-        loop_bench.reference_start(1.0e-9, 0.0, 90e-12, 310e-12)
+        loop_bench.reference_start(1.0e-9, 0.0, 90e-12, 310e-12, -400e-12)
