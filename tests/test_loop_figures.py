@@ -107,48 +107,152 @@ def test_count_ok_needs_exactly_ten_cycles(counts):
 
 
 def correction(side, preset=60):
-    codes = np.full(10, 64 + side * 12)
-    fine = np.array([preset, preset] + [preset + side] * 8)
+    """A 33 LSB start: FINE two codes over at the second edge, back to one code at the end."""
+    codes = np.array([64 + side * k for k in (33, 35, 36, 37, 36, 34, 33, 31, 29, 27)])
+    fine = np.array([preset] + [preset + side * 2] * 6 + [preset + side] * 3)
     return codes, fine
 
 
 @pytest.mark.parametrize("side", [+1, -1])
 def test_correction_sign_ok_for_a_correction_of_the_right_sign(side):
     codes, fine = correction(side)
-    assert loop_bench.correction_sign_ok(side * 150e-12, codes, fine, 60) == 1
+    assert loop_bench.correction_sign_ok(side * 400e-12, codes, fine, 60) == 1
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_correction_sign_ok_takes_fine_that_moves_at_the_third_edge(side):
+    codes, fine = correction(side)
+    fine[1] = 60
+    assert loop_bench.correction_sign_ok(side * 400e-12, codes, fine, 60) == 1
 
 
 @pytest.mark.parametrize("side", [+1, -1])
 def test_correction_sign_ok_catches_a_detector_of_the_wrong_sign(side):
     codes, fine = correction(side)
-    assert loop_bench.correction_sign_ok(side * 150e-12, 128 - codes, fine, 60) == 0
+    assert loop_bench.correction_sign_ok(side * 400e-12, 128 - codes, fine, 60) == 0
+
+
+@pytest.mark.parametrize("side, first", [(+1, 64), (+1, 40), (-1, 64), (-1, 88)])
+def test_correction_sign_ok_catches_a_wrong_first_code(side, first):
+    codes, fine = correction(side)
+    codes[0] = first
+    assert loop_bench.correction_sign_ok(side * 400e-12, codes, fine, 60) == 0
 
 
 @pytest.mark.parametrize("side", [+1, -1])
-def test_correction_sign_ok_catches_fine_moving_the_wrong_way(side):
+def test_correction_sign_ok_needs_the_first_three_conversions_on_the_side(side):
     codes, fine = correction(side)
-    assert loop_bench.correction_sign_ok(side * 150e-12, codes, 120 - fine, 60) == 0
-    # a single step the wrong way is enough
-    fine[4] = 60 - side
-    assert loop_bench.correction_sign_ok(side * 150e-12, codes, fine, 60) == 0
+    codes[2] = 64
+    assert loop_bench.correction_sign_ok(side * 400e-12, codes, fine, 60) == 0
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_correction_sign_ok_catches_fine_that_moves_late(side):
+    codes, fine = correction(side)
+    fine[1:3] = 60
+    assert loop_bench.correction_sign_ok(side * 400e-12, codes, fine, 60) == 0
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_correction_sign_ok_catches_fine_on_the_wrong_side(side):
+    codes, fine = correction(side)
+    assert loop_bench.correction_sign_ok(side * 400e-12, codes, 120 - fine, 60) == 0
+    # a single code on the other side is enough
+    fine[5] = 60 - side
+    assert loop_bench.correction_sign_ok(side * 400e-12, codes, fine, 60) == 0
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_correction_sign_ok_catches_fine_back_on_the_preset_at_the_end(side):
+    codes, fine = correction(side)
+    fine[-1] = 60
+    assert loop_bench.correction_sign_ok(side * 400e-12, codes, fine, 60) == 0
 
 
 def test_correction_sign_ok_needs_fine_to_move():
     codes, _ = correction(+1)
-    assert loop_bench.correction_sign_ok(150e-12, codes, np.full(10, 60), 60) == 0
+    assert loop_bench.correction_sign_ok(400e-12, codes, np.full(10, 60), 60) == 0
 
 
-def test_correction_sign_ok_needs_the_first_conversions_on_the_side():
+@pytest.mark.parametrize("first_error, size, fine_size", [(0.0, 10, 10), (400e-12, 3, 3),
+                                                          (400e-12, 10, 9)])
+def test_correction_sign_ok_refuses_no_error_too_few_cycles_or_unequal_reads(first_error, size,
+                                                                             fine_size):
     codes, fine = correction(+1)
-    codes[1] = 64
-    assert loop_bench.correction_sign_ok(150e-12, codes, fine, 60) == 0
+    assert loop_bench.correction_sign_ok(first_error, codes[:size], fine[:fine_size], 60) == 0
 
 
-@pytest.mark.parametrize("first_error, size", [(0.0, 10), (150e-12, 2)])
-def test_correction_sign_ok_refuses_no_error_or_too_few_cycles(first_error, size):
-    codes, fine = correction(+1)
-    assert loop_bench.correction_sign_ok(first_error, codes[:size], fine[:size], 60) == 0
+# start of the transistor cycles
 
+def test_transistor_lead_opposes_the_ring_offset_of_each_corner():
+    assert loop_bench.transistor_lead("tt") == pytest.approx(-400e-12)
+    assert loop_bench.transistor_lead("ff") == pytest.approx(-400e-12)
+    assert loop_bench.transistor_lead("ss") == pytest.approx(+400e-12)
+
+
+def test_transistor_lead_refuses_a_corner_without_a_measured_offset():
+    with pytest.raises(MeasureError):
+        loop_bench.transistor_lead("nokit_cold")
+
+
+# transistor cycles against the model
+
+def transistor_bench(preset=44, chain=1100.38e6):
+    bench = object.__new__(loop_bench.Bench)
+    bench.loop, bench.preset, bench.chain_frequency = trimmed_loop(), preset, chain
+    return bench
+
+
+def ring_cycles(ring, start=-400e-12):
+    """CKV edges of a ring at `ring`, REF edges, and the model's trace from the same start."""
+    ckv = np.arange(0, 230e-9, 1 / ring)
+    ref = 3e-9 + np.arange(11) * 20e-9
+    trace = loop_bench.model_trace(trimmed_loop(), start, 22 / ring - 20e-9, 11)
+    fine = np.array([44, 41, 41, 41, 42, 42, 42, 42, 42, 42])
+    return ckv, ref, trace, fine
+
+
+@pytest.mark.parametrize("ring", [1101.2e6, 1099.6e6])
+def test_transistor_model_reads_the_ring_offset_and_follows_the_model(ring):
+    bench = transistor_bench()
+    ckv, ref, trace, fine = ring_cycles(ring)
+    found = bench.transistor_model(ckv, ref, trace, fine)
+    assert found["ring_offset_pct"] == pytest.approx(100 * (ring / 1100.38e6 - 1), abs=2e-4)
+    assert found["ring_drift"] == pytest.approx(22 / ring - 20e-9, abs=0.05e-12)
+    assert found["transistor_model_pct"] == pytest.approx(0, abs=0.1)
+
+
+def test_transistor_model_catches_a_trace_off_the_model():
+    bench = transistor_bench()
+    ckv, ref, trace, fine = ring_cycles(1101.2e6)
+    measured = trace.copy()
+    measured[6:] += 60e-12
+    found = bench.transistor_model(ckv, ref, measured, fine)
+    assert found["transistor_model_pct"] == pytest.approx(15, abs=0.1)
+
+
+@pytest.mark.parametrize("gain", [2.0, 0.5])
+def test_transistor_model_catches_a_loop_gain_off_by_two(gain):
+    bench = transistor_bench()
+    ring = 1101.2e6
+    ckv, ref, trace, fine = ring_cycles(ring)
+    loop = trimmed_loop()
+    other = Loop(loop.params, gain * loop.kp, gain * loop.ki, 22, band=loop.band, fine=loop.fine)
+    measured = loop_bench.model_trace(other, trace[0], 22 / ring - 20e-9, 11)
+    assert bench.transistor_model(ckv, ref, measured, fine)["transistor_model_pct"] > 25
+
+
+def test_transistor_model_needs_fine_at_the_preset_and_a_ring():
+    bench = transistor_bench()
+    ckv, ref, trace, fine = ring_cycles(1101.2e6)
+    fine[0] = 45
+    with pytest.raises(MeasureError):
+        bench.transistor_model(ckv, ref, trace, fine)
+    fine[0] = 44
+    with pytest.raises(MeasureError):
+        bench.transistor_model(ckv[ckv > 60e-9], ref, trace, fine)
+    with pytest.raises(MeasureError):
+        bench.transistor_model(ckv, ref[:2], trace, fine)
 
 
 def _chain(first_divc, frequency):
@@ -203,6 +307,15 @@ def test_reference_start_takes_the_next_div_edge_when_one_comes_too_early():
                                                   ahead=150e-12)
     assert source == pytest.approx(1.0e-9 + 20.01e-9 + 90e-12 - 150e-12 - 310e-12)
     assert source >= clear + loop_bench.MIN_RUN_UP
+
+
+def test_reference_start_lags_and_keeps_the_early_div_edge_after_the_clear():
+    source, _, clear = loop_bench.reference_start(1.7e-9, 20e-9, 90e-12, 310e-12,
+                                                  ahead=-400e-12)
+    # REF at 1.88 ns would leave DIV's edge 1.48 ns in, too close to PFD_CLR's fall
+    assert source == pytest.approx(1.7e-9 + 20e-9 + 90e-12 + 400e-12 - 310e-12)
+    source, _, _ = loop_bench.reference_start(4.0e-9, 20e-9, 90e-12, 310e-12, ahead=-400e-12)
+    assert source == pytest.approx(4.0e-9 + 90e-12 + 400e-12 - 310e-12)
 
 
 def test_reference_start_refuses_a_period_that_is_not_a_time():

@@ -156,6 +156,44 @@ def test_frequency_rejects_too_few_or_unordered_edges(edges):
         measure.frequency(edges)
 
 
+@pytest.mark.parametrize("ring", [1101.2e6, 1099.6e6])
+def test_frequency_offset_of_a_ring_against_a_reference(ring):
+    edges = np.arange(0, 60e-9, 1 / ring)
+    found = measure.frequency_offset_pct(edges, 3e-9, 43e-9, 1100.38e6)
+    assert found == pytest.approx(100 * (ring / 1100.38e6 - 1), abs=1e-5)
+    assert np.sign(found) == np.sign(ring - 1100.38e6)
+
+
+def test_frequency_offset_counts_only_the_window():
+    slow = np.arange(0, 20e-9, 1 / 1.0e9)
+    fast = slow[-1] + np.arange(1, 60) / 2.0e9
+    edges = np.concatenate([slow, fast])
+    assert measure.frequency_offset_pct(edges, 0.0, 19.5e-9, 1.0e9) == pytest.approx(0, abs=1e-9)
+    assert measure.frequency_offset_pct(edges, 19.5e-9, 60e-9, 1.0e9) == pytest.approx(100)
+    assert measure.frequency_offset_pct(slow, 0.0, 19.5e-9, 2.0e9) == pytest.approx(-50)
+
+
+@pytest.mark.parametrize("start, stop, reference", [(3e-9, 4e-9, 1.1e9), (5e-9, 5e-9, 1.1e9),
+                                                    (3e-9, 43e-9, 0.0), (3e-9, 43e-9, np.nan)])
+def test_frequency_offset_rejects_a_short_window_or_no_reference(start, stop, reference):
+    edges = np.arange(0, 60e-9, 1 / 1.1e9)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_offset_pct(edges, start, stop, reference)
+
+
+@pytest.mark.parametrize("error, code, step", [(-402e-12, 31, 12.18e-12), (402e-12, 97, 12.18e-12),
+                                               (201e-12, 80, 12.5625e-12),
+                                               (-402e-12, 97, -12.18e-12)])
+def test_code_step_of_a_known_error(error, code, step):
+    assert measure.code_step(error, code) == pytest.approx(step, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("error, code", [(400e-12, 64), (np.nan, 97), (400e-12, np.nan)])
+def test_code_step_rejects_the_centre_code_or_a_missing_value(error, code):
+    with pytest.raises(measure.MeasureError):
+        measure.code_step(error, code)
+
+
 @pytest.mark.parametrize("slope", [+2e6, -2e6])
 def test_mean_between_of_a_ramp(slope):
     time = np.linspace(0, 40e-9, 4001)
