@@ -709,14 +709,20 @@ class Bench(Harness):
         return result
 
     def transistor_model(self, ckv, ref, errors, fine, latency=2):
-        """Ring offset over the cycles before FINE can move, and the model trace from the
-        first error with that offset's drift."""
+        """Ring offset over the last cycle before FINE can move, and the model trace from the
+        first error with that offset's drift.
+
+        The first cycle is left out. Where the chain run that the transistor run starts from
+        ran a few codes off the preset, VREG is still moving to the preset's level there (a hand
+        run of 2ccc398 at ss, from FINE 91 to 88: +0.058 % in the first cycle, -0.071 % in the
+        second). At tt and ff, started at the preset, the two cycles agreed within 0.01 %.
+        """
         if ref.size < latency + 1 or fine.size < latency:
             raise MeasureError(f"{ref.size} REF edges, too few for the ring offset")
         if fine[0] != self.preset:
             raise MeasureError(f"FINE {fine[0]} at the second REF edge, preset {self.preset}")
         stop = ref[latency]
-        offset = measure.frequency_offset_pct(ckv, ref[0], stop, self.chain_frequency)
+        offset = measure.frequency_offset_pct(ckv, ref[latency - 1], stop, self.chain_frequency)
         ring = self.chain_frequency * (1 + offset / 100)
         drift = N_DIV / ring - T_REF
         model = model_trace(self.loop, errors[0], drift, errors.size)
@@ -785,7 +791,7 @@ def transistor_notes(bench, result):
         fast = result["ring_offset_pct"] > 0
         agrees = "as" if fast == RING_FAST[bench.corner] else "against"
         notes += [
-            f"# ring offset: {result['ring'] / 1e6:.2f} MHz from the first REF edge to the "
+            f"# ring offset: {result['ring'] / 1e6:.2f} MHz from the second REF edge to the "
             f"third at FINE {bench.preset}, {result['ring_offset_pct']:+.3f} % against the chain "
             f"run's {bench.chain_frequency / 1e6:.2f} MHz, {'fast' if fast else 'slow'} {agrees} "
             f"the side was chosen; drift against REF {result['ring_drift'] * 1e12:+.1f} ps a "

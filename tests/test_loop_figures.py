@@ -222,6 +222,16 @@ def test_transistor_model_reads_the_ring_offset_and_follows_the_model(ring):
     assert found["transistor_model_pct"] == pytest.approx(0, abs=0.1)
 
 
+def test_transistor_model_leaves_out_the_first_cycle():
+    bench = transistor_bench()
+    ckv, ref, trace, fine = ring_cycles(1101.2e6)
+    # a ring 0.2 % faster until the second REF edge, as VREG settles from another code
+    early = np.arange(0, ref[1], 1 / 1103.4e6)
+    ckv = np.concatenate([early, early[-1] + np.arange(1, 200) / 1101.2e6])
+    found = bench.transistor_model(ckv, ref, trace, fine)
+    assert found["ring_offset_pct"] == pytest.approx(100 * (1101.2 / 1100.38 - 1), abs=2e-3)
+
+
 def test_transistor_model_catches_a_trace_off_the_model():
     bench = transistor_bench()
     ckv, ref, trace, fine = ring_cycles(1101.2e6)
