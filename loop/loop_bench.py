@@ -702,10 +702,11 @@ class Bench(Harness):
             return result
         np.savetxt(self.folder / "transistor_cycles.txt",
                    np.column_stack([ref[1:], errors[1:], result["model"][1:], codes, fine]),
-                   header=f"start {errors[0]:.4e} s at the pins; ring {result['ring']:.6e} Hz "
-                   f"at FINE {self.preset} against the chain run's {self.chain_frequency:.6e} "
-                   f"Hz ({result['ring_offset_pct']:+.4f} %), {result['ring_drift']:.4e} s a "
-                   "cycle\nt_ref_s error_s model_error_s code fine")
+                   header=f"{start_note(self.corner)}\n{start_reading(ahead, int(codes[0]))}, "
+                   f"start {errors[0]:.4e} s at the pins\nring {result['ring']:.6e} Hz at "
+                   f"FINE {self.preset} against the chain run's {self.chain_frequency:.6e} Hz "
+                   f"({result['ring_offset_pct']:+.4f} %), drift against REF "
+                   f"{result['ring_drift']:.4e} s a cycle\nt_ref_s error_s model_error_s code fine")
         return result
 
     def transistor_model(self, ckv, ref, errors, fine, latency=2):
@@ -771,18 +772,22 @@ def start_note(corner):
             f"because the ring ran {speed} at {corner} in the clean-clone run of 97b6126")
 
 
-def transistor_notes(bench, result):
-    ahead, code = result["pfd_ahead"], int(result["codes"][0])
+def start_reading(ahead, code):
+    """The start at the receivers in ps and in LSB of the step that the first code gives."""
     try:
         step = measure.code_step(ahead, code)
-        start = f"{ahead / step:+.0f} LSB at the {step * 1e12:.2f} ps step of the first code"
+        lsb = f"{ahead / step:+.0f} LSB at the {step * 1e12:.2f} ps step of the first code"
     except MeasureError as error:
-        start = f"no step from the first code ({error})"
+        lsb = f"no step from the first code ({error})"
+    return (f"REF led DIV by {ahead * 1e12:+.0f} ps at the PFD's receivers ({lsb}, {code} "
+            "against 64)")
+
+
+def transistor_notes(bench, result):
     notes = [
-        f"# transistor run: REF led DIV by {ahead * 1e12:+.0f} ps at the PFD's receivers "
-        f"({start}, {code} against 64) and by {result['first_error'] * 1e12:+.0f} ps at the "
-        f"pins; DIV counts {[int(v) for v in result['counts']]}, pump diode drift "
-        f"{result['drift'] * 1e3:.2f} mV",
+        f"# transistor run: {start_reading(result['pfd_ahead'], int(result['codes'][0]))} and "
+        f"by {result['first_error'] * 1e12:+.0f} ps at the pins; DIV counts "
+        f"{[int(v) for v in result['counts']]}, pump diode drift {result['drift'] * 1e3:.2f} mV",
         f"# transistor run: CODE {[int(v) for v in result['codes']]}, "
         f"FINE {[int(v) for v in result['fine']]} (preset {bench.preset})",
         "# transistor run: time error (ps) " + " ".join(
