@@ -442,10 +442,66 @@ Benches and tools
   span passed. The own row fcount_window holds COUNT to the CKV edges inside WIN within one count,
   the one that the gate's synchronizer can take or lose within its setup time of a WIN edge.
 
+Rows met after several attempts
+-------------------------------
+
+Each attempt below is a schematic run of the named bench at tt unless a corner is given. The
+figures that these rows reach now are in the README's results table, which is written from one
+named sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Row
+     - Attempts
+   * - tdc_span
+     - 1: token and decision-latch fixes, plates reset fully, 0.95 ns. 2: faster bit-6 path and
+       wider drivers, lvt pump switches, VCM at VDD/4, 0.80 ns (monotonic but the negative side at
+       half gain). 3: steered pump currents remove the gate kick, 1.18 ns; the cause left was the
+       comparator deciding at the higher plate's level near 1 V. 4: sign-first CDAC lifted from
+       ground, PMOS-pair comparator, resolved time step, 1.33 ns, which was the bench's own
+       ceiling (its outermost linear points at +-0.66 ns). 5: the bench's points out to +-0.78 ns,
+       which puts the span at 1.44 to 1.50 ns at the corners.
+   * - tdc_mismatch
+     - The first three attempts gave 9.2 %, 35.7 % and 15.7 % at nominal, from unresolved
+       decisions. Attempt 4 (as for tdc_span, and single-device pump sources) meets it at nominal
+       and on 20 samples at every corner. Since attempt 5 each side's slope comes from points away
+       from zero, and each sample settles its own bias and cpbias.
+   * - tdc_step
+     - Met at tt and ff after attempt 3, while the ss run aborted on a conversion that overran the
+       cycle. Attempt 4 converts at every corner, with EOC within 8 ns of REF at ss.
+   * - fine_step
+     - 1: DAC window narrowed from 98 to 80 mV; ff still missed by 2 % at the DAC's widest steps in
+       band 3. 2: those wide steps were the bench's reading of an unsettled DAC transient; one
+       operating point a code gives 0.650 mV at every code, and the row is met at every corner.
+       The row still misses at the ss_cold crossing (crossing_fine_step in the pending list).
+   * - lock_every_corner (ss)
+     - 1: the oscillator bench's range figures are met at ss, but its CKV load is lighter than
+       analog_top's. 2: analog_top's 3 fF route on each ring phase in the oscillator bench and
+       the model's ring points, with headers at 2.25 times the pull-up and a one-unit level
+       shifter input. Band 15 reaches 1.126 GHz at ss with the route, and the loop locks in
+       band 15 at ss.
+   * - transistor_correction
+     - 1: REF placed from the analog_top runs, 118 ps ahead at the receivers against 150 ps.
+       2: the chain runs at 100 points a ring cycle, reading the frequency on a settled VREG; REF
+       then led by 148 ps, and FINE ended at the preset at tt and ff. 3: the ten cycles start from
+       the last point of an analog_top run, on a settled VREG; met at ss and missed at tt and ff
+       with the wider-range ring (at tt the error crossed zero and FINE ended a code below the
+       preset). In all three the start was 12 LSB, which asks for less than one FINE code, while
+       the transistor ring runs 0.03 to 0.09 % off the analog_top run's reading, so the tenth
+       cycle read the ring's offset. 4: a 400 ps start (31 to 35 LSB at the step read from the
+       first code) on the side that the ring's offset opposes, and the run compared with the
+       model from the same start and offset. Hand runs of 1070737 met the row at tt, ss and ff,
+       with FINE two, two and one codes off the preset at the end and the time error within
+       8.5, 9.0 and 3.1 % of the start from the model's trace (transistor_model).
+   * - review_r2_vref
+     - 1: the flat bandgap current for IB_DAC, 1.4004 V at ff 125 C. 2: the string's base resistor
+       0.2 % shorter (l 25.70 um), which lowers the whole window by about 2 mV; band 15 still
+       reaches 1.126 GHz at ss.
+
 Rows still missed, with their attempts
 --------------------------------------
-
-Each attempt below is a schematic run of the named bench at tt unless a corner is given.
 
 .. list-table::
    :header-rows: 1
@@ -454,81 +510,15 @@ Each attempt below is a schematic run of the named bench at tt unless a corner i
    * - Row
      - Best figure
      - Attempts
-   * - tdc_span
-     - 1.33 ns at tt, ss and ff (met)
-     - 1: token and decision-latch fixes, plates reset fully, 0.95 ns. 2: faster bit-6 path and
-       wider drivers, lvt pump switches, VCM at VDD/4, 0.80 ns (monotonic but the negative side at
-       half gain). 3: steered pump currents remove the gate kick, 1.18 ns; the cause left was the
-       comparator deciding at the higher plate's level near 1 V. 4: sign-first CDAC lifted from
-       ground, PMOS-pair comparator, resolved time step, 1.33 ns (the outermost linear points at
-       +-0.66 ns; the bench's +-0.95 ns points saturate as they should).
-   * - tdc_mismatch
-     - 20 samples: -2.12 to +3.64 % at tt, -2.75 to +3.32 % at ss (mean +-3 sigma)
-     - The first three attempts gave 9.2 %, 35.7 % and 15.7 % at nominal, from unresolved
-       decisions. Attempt 4 (as for tdc_span, and single-device pump sources) meets it at nominal
-       and on 20 samples at tt and ss (hand runs of the bench); ff's 20 samples are the
-       configuration's own run.
-   * - tdc_step
-     - 11.88 ps at tt, 12.2 at ss, 11.81 at ff (met)
-     - Met at tt and ff after attempt 3, the ss run aborted on a conversion that overran the cycle.
-       Attempt 4 converts at every corner, with EOC 7.83 ns after REF at ss.
-   * - fine_step
-     - 0.932 MHz at tt, 0.961 MHz at ff (met)
-     - 1: DAC window narrowed from 98 to 80 mV; ff still missed by 2 % at the DAC's widest steps in
-       band 3. 2: those wide steps were the bench's reading of an unsettled DAC transient; one
-       operating point a code gives 0.650 mV at every code, and the row is met at every corner.
    * - comparator_decision
-     - 0.537 ns at ss for half an LSB at 0.9 V of common mode (0.508 at tt), against 0.5 ns
+     - {{COMPARATOR}}
      - 1: PMOS pair sized for the plates' common mode. 2: equal buffers between the latch and the
        output latch, with the SAR's real load on RDY. 3: stronger reset and a ramp timer. The
        conversion still ends within 8 ns of REF at ss, so the row's budget is the one missed.
-   * - lock_every_corner (ss)
-     - 17.2 ps at ss (met; 21.4 at tt and 7.4 at ff), hand runs of the loop bench
-     - 1: the oscillator bench's range figures are met at ss, but its CKV load is lighter than
-       analog_top's. 2: analog_top's 3 fF route on each ring phase in the oscillator bench and
-       the model's ring points, with headers at 2.25 times the pull-up and a one-unit level
-       shifter input. Band 15 reaches 1.126 GHz at ss with the route, and the loop locks in
-       band 15 at FINE 88 there.
-   * - transistor_correction (tt, ff)
-     - met at ss; at tt and ff the first codes read the starting side, but FINE ended a code
-       below the preset at tt and at the preset at ff (hand runs of the loop bench)
-     - 1: REF placed from the analog_top runs, 118 ps ahead at the receivers against 150 ps.
-       2: the chain runs at 100 points a ring cycle (at 50 the chain read the ring 0.09 % slow
-       and its first DIV edge 31 ps late, which accounts for the offset and the placement),
-       reading the frequency on a settled VREG. REF then led by 148 ps at tt and ff. At tt the
-       first cycle lost 56 ps to VREG's recovery from the ring's start and the error closed from
-       92 ps to -9 ps by cycle 10; at ff it fell from 149 to 55 ps with FINE one code up in six
-       cycles. In both FINE ended at the preset, so the check's last clause missed. The settled
-       reading is kept. 3: the ten cycles start from the last point of an analog_top run at 100
-       points a cycle, on a settled VREG, with no run-up. REF led by 144 ps at tt and 154 ps at
-       ff and the error held its side through the ten cycles (CODE 76 to 63 at tt, 77 to 69 at
-       ff), and FINE stepped between the preset and the code above from the third cycle, ending
-       at the preset at both corners. (A hand run at tt from 50-point runs started 0.19 % fast
-       and FINE ended a code below the preset.) The step that the truncating filter takes at a
-       phase error of a few LSB decides the tenth cycle. With the wider-range ring (hand runs of
-       the loop bench) the row is met at ss (CODE 75 to 76, FINE 88 to 89) and missed at tt and
-       ff. At tt the error fell about 32 ps a cycle. In the cycles at FINE 44 the ring ran at
-       1101.0 to 1101.4 MHz, against 1100.38 MHz read by the analog_top run at that code. A
-       12 ns hand run from the same start gave 1100.86 MHz at the transistor run's step setting
-       and 1100.50 MHz at the analog_top runs' one, so the step setting explains 0.03 % of the
-       0.06 to 0.09 % and the rest is not traced yet. The error crossed zero at the sixth cycle
-       and FINE ended a code below the preset (CODE 76 to 53, FINE 44 to 43). At ff FINE stood
-       at the preset at the tenth cycle (CODE 77 to 64).
-   * - review_r2_vref
-     - 1.3981 V at ff 125 C (met), against 1.40 V
-     - 1: the flat bandgap current for IB_DAC, 1.4004 V. 2: the string's base resistor 0.2 %
-       shorter (l 25.70 um), which lowers the whole window by about 2 mV. VREF(127) is 1.350 V
-       at ss and band 15 still reaches 1.126 GHz there (review_r2 and dco benches, hand runs).
-   * - CPU time (loop bench, detector sample, CI)
-     - loop bench 58, 56 and 69 minutes at tt, ss and ff against 25, a detector sample 111 s
-       alone (hand run at tt; 2.4 to 5.2 minutes under CI's load) against 60 s, CI 106 minutes
-       against 45 (clean-clone run of 1846d16, with the loop in full at ss for the first time)
+   * - CPU time (detector sample)
+     - {{SAMPLE}}
      - 1: lean PFD, pump and comparator timer (613 to 482 detector devices). 2: step settings;
        trtol 0.7 and chgtol 1e-14 fail the comparator's step check. 3: device bypass, 2.6 times
-       faster but it moved decisions and refined codes. 4: the benches ahead of the loop in the
-       sign-off queue made shorter (oscillator bench about 40 % less, buffer, divider, ldo and
-       review_r2 30 to 60 % less), the loop's two analog_top runs side by side and pytest beside
-       the sign-off. 5: the ten transistor cycles start from the last point of an analog_top run
-       (62 to 52 minutes at ff, with the analog_top runs back at 100 points a cycle), the model
-       bench three simulations at a time and the logic bench's ff ramp in a second simulation
-       (faults 358 to 228 s); CI went from 123 to 108 minutes.
+       faster but it moved decisions and refined codes. 4: four conversions in a mismatch sample
+       against six, with each sample settling its own bias and cpbias (10 us, 33 to 43 s of the
+       sample's CPU).
