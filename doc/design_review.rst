@@ -344,7 +344,9 @@ pending list with its failing case.
      - CI is timed only with nothing else on the machine. The whole-loop rows come first in the
        locked order, so the loop bench starts at once.
      - core-minute table in the README, from a quiet clean-clone run
-     - CI_STATE
+     - open: the quiet clean-clone run of 91dff12 took 47.5 minutes against 45, with the loop
+       bench starting at once and taking 35 to 44 minutes a corner (ci_time and loop_cpu_time in
+       the pending list; core-minute table in the README)
    * - T1
      - The ten transistor cycles started 150 ps (12 LSB) off, which asks for less than one FINE
        code at kp 0.056 to 0.074 codes an LSB, while the transistor ring runs 0.06 to 0.09 % off
@@ -357,7 +359,10 @@ pending list with its failing case.
        and FINE at least a code off the preset at the end. The ten cycles are compared with the
        model from the same start and the ring offset measured in the same run.
      - transistor_correction; own row transistor_model (within 20 % of the start)
-     - T1_STATE
+     - met at tt, ss and ff in the clean-clone run of 91dff12: the first three codes read the
+       start's side, FINE moved by the third cycle and ended two codes off the preset,
+       and the time error stayed within 9.7, 11.4 and 7.6 % of the start from the model's trace
+       (bench loop, schematic)
    * - Q5
      - A 550 ps start on the side that the ring's offset helps is 45 to 47 LSB, under 3 LSB from
        the 48 LSB loss limit, and by the sampled loop's equations it ends the ten cycles with FINE

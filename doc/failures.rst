@@ -511,12 +511,21 @@ Rows still missed, with their attempts
      - Best figure
      - Attempts
    * - comparator_decision
-     - {{COMPARATOR}}
+     - 0.537 ns at ss for half an LSB at 0.9 V of common mode (0.508 at tt), against 0.5 ns (see
+       the README's results table)
      - 1: PMOS pair sized for the plates' common mode. 2: equal buffers between the latch and the
        output latch, with the SAR's real load on RDY. 3: stronger reset and a ramp timer. The
        conversion still ends within 8 ns of REF at ss, so the row's budget is the one missed.
+   * - model_agreement (ss)
+     - 26.7 % at ss in the clean-clone runs of 848cb63 and 91dff12, against 20 %
+     - Met at every corner in earlier runs (16.4 % at ss in hand runs of 1070737). In the CI runs
+       the ring's preset drift at ss changed sign and FINE dithered between 87 and 88, where the
+       refdac's output first moves the wrong way (VREG up 0.45 mV for about 15 ns on the step
+       from 88 to 87), so the settling run's error ramped past the model's. No repair has been
+       attempted yet; the refdac's fine decode is the first suspect.
    * - CPU time (detector sample)
-     - {{SAMPLE}}
+     - 90 to 130 s of ngspice time under CI's load in the clean-clone run of 91dff12 (70 to 85 s
+       in hand runs with less beside them), against 60 s
      - 1: lean PFD, pump and comparator timer (613 to 482 detector devices). 2: step settings;
        trtol 0.7 and chgtol 1e-14 fail the comparator's step check. 3: device bypass, 2.6 times
        faster but it moved decisions and refined codes. 4: four conversions in a mismatch sample

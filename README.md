@@ -35,74 +35,84 @@ Block diagram
 Results
 -------
 
-The figures below come from the clean-clone CI run of commit 1846d16 on this machine (8 cores),
-unless a row says otherwise. That run ended SIGNOFF FAIL only because the pending list still held
-the two stretch rows ref_spur and ripple_jitter, which gate nothing; the commit after it lists their
-unbuilt benches under the project's own keys, and the later ones change only documents and the
-pending list's reasons. Every transistor figure is a schematic simulation with junction areas and
-estimated wire loads, since nothing is drawn yet; the model rows come from the loop model fitted at
-each corner, and cold start, loss of lock and holdover from the RTL closed around it. tt is 1.8 V
-and 27 C, ss 1.71 V and 125 C, ff 1.89 V and -40 C, each with the kit's R and C corner in the same
-direction. A row that is not met, or has no figure yet, is on the pending list with its reason.
+Every transistor figure is a schematic simulation with junction areas and estimated wire loads,
+since nothing is drawn yet; the model rows come from the loop model fitted at each corner, and
+cold start, loss of lock and holdover from the RTL closed around it. tt is 1.8 V and 27 C, ss
+1.71 V and 125 C, ff 1.89 V and -40 C, each with the kit's R and C corner in the same direction.
+A row that is not met, or has no figure yet, is on the pending list with its reason. The tables
+are written by `python3 tools/results_table.py RUN_FOLDER COMMIT --write README.md` from the
+values.csv of one sign-off run, a clean-clone CI run on this machine (8 cores, nothing else
+running).
+
+<!-- results table (tools/results_table.py): begin -->
+
+The figures below come from the signoff run of 91dff12.
 
 | row | limit | tt | ss | ff | source, bench | state |
 |---|---|---|---|---|---|---|
-| range_low | <= 0.9 GHz | 0.628 | 0.436 | 0.887 | schematic, dco | met |
-| range_high | >= 1.1 GHz | 1.568 | 1.126 | 2.122 | schematic, dco | met |
-| band_overlap | >= 10 % | 36.4 | 24.1 | 43.6 | schematic, dco | met |
-| fine_step | <= 1.0 MHz | 0.899 | 0.748 | 0.984 | schematic, dco | met |
-| fine_monotonic | >= 0 MHz | 0.716 | 0.614 | 0.791 | schematic, dco | met |
-| cold_start | <= 30 us | 12.8 | 12.2 | 11.9 | model and RTL, model | met |
-| bandwidth | 0.7 to 1.3 MHz | 1.055 | 1.082 | 1.089 | model, model | met |
-| peaking | <= 2 dB | 1.20 | 1.20 | 1.16 | model, model | met |
-| jitter | <= 15 ps rms (tt) | none | | | model estimate | pending: not built |
-| lol_detect | <= 2 us | 0.20 | 0.20 | 0.20 | model and RTL, model | met |
-| holdover | <= 1 % | 0.039 | 0.024 | 0.056 | model and RTL, model | met |
-| tdc_mismatch | within +-8 % (3 sigma, 20 samples) | -2.12 to +3.64 | -2.75 to +3.32 | -2.54 to +3.70 | schematic, tdc | met |
-| tdc_step | 10.5 to 14.5 ps | 11.88 | 12.20 | 11.81 | schematic, tdc | met |
-| tdc_span | >= 1.2 ns | 1.33 | 1.33 | 1.33 | schematic, tdc | met |
-| glitch_free | >= 40 % | 47.5 | 47.1 | 47.2 | schematic, buffer | met |
-| ldo_phase_margin | >= 45 deg | 60.7 | 65.8 | 55.4 | schematic, ldo | met |
-| ldo_regulation | <= 1 % | 0.024 | 0.090 | 0.010 | schematic, ldo | met |
-| divider_top | 0 miscounts | 0 | 0 | 0 | schematic, divider | met |
+| lock_typical | <= 50 ps (tt) | 6.616 |  |  | schematic, loop | met |
+| lock_every_corner | <= 50 ps | 6.616 | 24.58 | 19.76 | schematic, loop | met |
+| transistor_count | >= 1 | 1 | 1 | 1 | schematic, loop | met |
+| transistor_correction | >= 1 | 1 | 1 | 1 | schematic, loop | met |
+| model_agreement | <= 20 % | 15.82 | 26.7 | 12.92 | schematic, loop | pending |
+| power | <= 25 mW (tt) | 7.853 |  |  | schematic, loop | met |
+| tdc_mismatch | -8 to 8 % (3sigma of 20 samples) | -3.073 to 3.234 | -3.623 to 4.168 | -4.018 to 4.744 | schematic, tdc | met |
+| tdc_step | 10.5 to 14.5 ps | 11.86 | 12.15 | 11.8 | schematic, tdc | met |
+| tdc_span | >= 1.2 ns | 1.44 | 1.5 | 1.44 | schematic, tdc | met |
+| cold_start | <= 30 us | 12.76 | 12.16 | 11.9 | model, model | met |
+| bandwidth | 0.7 to 1.3 MHz | 1.055 | 1.081 | 1.089 | model, model | met |
+| peaking | <= 2 dB | 1.199 | 1.201 | 1.16 | model, model | met |
+| jitter | <= 15 ps rms (tt) |  |  |  | model, model | pending |
+| lol_detect | <= 2 us | 0.1999 | 0.2 | 0.2001 | model, model | met |
+| holdover | <= 1 % | 0.03882 | 0.02413 | 0.05603 | model, model | met |
+| range_low | <= 0.9 GHz | 0.628 | 0.4361 | 0.8874 | schematic, dco | met |
+| range_high | >= 1.1 GHz | 1.567 | 1.126 | 2.122 | schematic, dco | met |
+| band_overlap | >= 10 % | 36.4 | 24.08 | 43.61 | schematic, dco | met |
+| fine_step | <= 1 MHz | 0.8991 | 0.7477 | 0.9844 | schematic, dco | met |
+| fine_monotonic | >= 0 MHz | 0.7163 | 0.614 | 0.7912 | schematic, dco | met |
+| glitch_free | >= 40 % | 47.53 | 47.09 | 47.24 | schematic, buffer | met |
+| ldo_phase_margin | >= 45 deg | 60.73 | 65.84 | 55.44 | schematic, ldo | met |
+| ldo_regulation | <= 1 % | 0.02423 | 0.09044 | 0.0102 | schematic, ldo | met |
+| divider_top | <= 0 | 0 | 0 | 0 | schematic, divider | met |
 | bias_startup | <= 2 us | 0 | 0 | 0 | schematic, bias | met |
-| lock_typical | <= 50 ps (tt) | 21.4 | | | transistors with fitted DCO and divider, loop (settling run) | met |
-| lock_every_corner | <= 50 ps | 21.4 | 17.2 | 7.4 | as above | met |
-| transistor_count | 1 | 1 | 1 | 1 | schematic, loop (ten cycles) | met |
-| transistor_correction | 1 | 0 | 1 | 0 | schematic, loop (ten cycles) | pending (tt, ff) |
-| model_agreement | <= 20 % | 15.8 | 16.4 | 10.3 | model against the settling run, loop | met |
-| power | <= 25 mW (tt) | 7.87 | | | schematic, loop (ten cycles) | met |
-| logic_bench | 0 failures | 0 | | | RTL around the fitted model, logic | met |
-| logic_reset | 0 unknowns | 0 | | | RTL, logic | met |
-| flow_routing, flow_setup, flow_hold | 0, >= 0, >= 0 | none | | | flow | pending: not built |
-| ref_spur (stretch) | <= -40 dBc | none | | | schematic | gates nothing; bench not built (pending list) |
-| ripple_jitter (stretch) | <= 5 ps | none | | | schematic | gates nothing; bench not built (pending list) |
+| logic_bench | <= 0 (tt) | 0 |  |  | RTL, logic | met |
+| logic_reset | <= 0 (tt) | 0 |  |  | RTL, logic | met |
+| flow_routing | <= 0 (tt) |  |  |  | RTL, flow | pending |
+| flow_setup | >= 0 ns (tt) |  |  |  | RTL, flow | pending |
+| flow_hold | >= 0 ns (tt) |  |  |  | RTL, flow | pending |
+| ref_spur (stretch) | <= -40 dBc |  |  |  | loop | gates nothing, not measured |
+| ripple_jitter (stretch) | <= 5 ps |  |  |  | supply | gates nothing, not measured |
 
-The loop locks at every corner: in band 9 at FINE 44 at tt, band 15 at FINE 88 at ss and band 3
-at FINE 42 at ff. In the ten transistor cycles every DIV cycle counted 22 CKV periods and the
-first codes read the side of the starting error (REF led by 142 to 156 ps at the receivers). At
-ss the error held its side and FINE went a code up (CODE 75 to 76, FINE 88 to 89). At tt the error
-fell about 32 ps a cycle, crossed zero at the sixth cycle, and FINE ended a code below the preset
-(CODE 76 to 53, FINE 44 to 43). At ff FINE stood at the preset at the tenth cycle (CODE 77 to 64).
-Both count as misses of transistor_correction. On transistors the ring runs 0.06 to 0.09 %
-faster than the analog_top run read it at the preset, and only 0.03 % of that is explained by
-the tighter step setting (see the failure notes).
+The project's own rows:
 
-The project's own rows hold the design review runs, the comparator and the frequency counter:
+| row | limit | tt | ss | ff | source, bench | state |
+|---|---|---|---|---|---|---|
+| transistor_model | <= 20 % | 9.741 | 11.39 | 7.556 | schematic, loop | met |
+| review_r2_vref (temp=-40; temp=125) | <= 1.4 V | 1.338, 1.374 | 1.298, 1.35 | 1.363, 1.398 | schematic, review_r2 | met |
+| review_r2_regulation (temp=-40; temp=125) | <= 1 % | 0.005458, 0.1308 | 0.01002, 0.09044 | 0.0102, 0.3138 | schematic, review_r2 | met |
+| review_r5_step | 10.5 to 14.5 ps | 12.41 | 12.84 | 12.08 | schematic, review_r5 | met |
+| review_r7_settle | <= 1 us | 0.9629 | 0.9231 | 0.9341 | schematic, review_r7 | met |
+| fcount_count | <= 0 | 0 | 0 | 0 | schematic, fcount | met |
+| fcount_window | -1 to 1 | 0 | 1 | 1 | schematic, fcount | met |
+| comparator_sign | <= 0 | 0 | 0 | 0 | schematic, comparator | met |
+| comparator_step | <= 0 | 0 | 0 | 0 | schematic, comparator | met |
+| comparator_step_time | <= 3 ps | 1.81 | 2.72 | 2.07 | schematic, comparator | met |
+| comparator_decision | <= 0.5 ns | 0.5077 | 0.5369 | 0.3876 | schematic, comparator | pending |
+| comparator_forced | <= 1.6 ns | 1.007 | 1.383 | 0.7527 | schematic, comparator | met |
+| comparator_timer | >= 0.3 ns | 0.4811 | 0.8261 | 0.3496 | schematic, comparator | met |
+| comparator_output_lead | >= 0 ps | 31.13 | 36.32 | 25.64 | schematic, comparator | met |
 
-| row | limit | tt | ss | ff | state |
-|---|---|---|---|---|---|
-| review_r2_vref (-40 and 125 C) | <= 1.40 V | 1.338, 1.374 | 1.298, 1.350 | 1.363, 1.398 | met |
-| review_r2_regulation (-40 and 125 C) | <= 1 % | 0.005, 0.131 | 0.010, 0.090 | 0.010, 0.314 | met |
-| review_r5_step | 10.5 to 14.5 ps | 12.41 | 12.84 | 12.08 | met |
-| review_r7_settle | <= 1 us | 0.96 | 0.92 | 0.93 | met |
-| fcount_count | 0 | 0 | 0 | 0 | met |
-| comparator_sign, comparator_step | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| comparator_step_time | <= 3 ps | 1.81 | 2.72 | 2.07 | met |
-| comparator_decision | <= 0.5 ns | 0.508 | 0.537 | 0.388 | pending |
-| comparator_forced | <= 1.6 ns | 1.01 | 1.38 | 0.75 | met |
-| comparator_timer | >= 0.3 ns | 0.48 | 0.83 | 0.35 | met |
-| comparator_output_lead | >= 0 ps | 31.1 | 36.3 | 25.6 | met |
+<!-- results table (tools/results_table.py): end -->
+
+The loop locks at every corner, in band 9 at FINE 43 at tt, band 15 at FINE 88 at ss and band 3
+at FINE 40 at ff. In the ten transistor cycles every DIV cycle counted 22 CKV periods. The start
+was -391 ps at tt, +421 ps at ss and -382 ps at ff at the pins (31 to 35 LSB at the step read
+from the first code), on the side that each ring's offset opposes (+0.070, -0.057 and +0.016 %
+against the analog_top run's reading). FINE moved two or three codes by the third cycle and
+ended two codes off the preset at every corner, and the time error stayed within 9.7, 11.4 and
+7.6 % of the start from the model's trace. model_agreement misses at ss (26.7 %). There FINE
+dithered between 87 and 88 across a refdac transition that moves VREG the wrong way first, and
+the pending list gives the analysis.
 
 The design review and its runs are in doc/design_review.rst, the crossings of the corners in
 doc/crossings.rst and the failures met on the way, with the rows still missed and their attempts,
@@ -205,18 +215,18 @@ and the drift of the pump diode over the settling run must stay below 1 mV. The 
 switching point. Holding all three nodes made an operating point that failed at ff, so that
 start is only the fallback.
 
-| corner | lock_error_ps | step_mismatch_pct | count_ok | correction_sign_ok | power_mw | band, preset FINE | minutes |
-|---|---|---|---|---|---|---|---|
-| tt | 21.43 | 15.83 | 1 | 0 | 7.87 | 9, 44 | 57.6 |
-| ss | 17.23 | 16.41 | 1 | 1 | 7.50 | 15, 88 | 56.0 |
-| ff | 7.43 | 10.25 | 1 | 0 | 8.31 | 3, 42 | 68.9 |
+| corner | lock_error_ps | step_mismatch_pct | count_ok | correction_sign_ok | transistor_model_pct | power_mw | band, preset FINE | minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6.62 | 15.82 | 1 | 1 | 9.74 | 7.85 | 9, 43 | 38.7 |
+| ss | 24.58 | 26.7 | 1 | 1 | 11.39 | 7.51 | 15, 88 | 35.1 |
+| ff | 19.76 | 12.92 | 1 | 1 | 7.56 | 8.29 | 3, 40 | 43.5 |
 
 The settling run's fitted DCO starts at the preset's own offset from 1.1 GHz, as the analog_top
-run read it: -6.88 ps a cycle at tt (1100.38 MHz at FINE 44), +3.19 at ss and -0.95 at ff. The
-loop takes that out, and at tt FINE still steps between 43 and 44 over the last ten cycles,
-which sets the 21.4 ps there. The runs take 40, 45 and 43 cycles, as the model chooses. The plot
-below is the settling run at tt in the CI run of 1846d16, with the model's trace from the same
-start (drawn by tools/plot_lock.py from the run folder).
+runs read it: -2.94 ps a cycle at tt, -4.74 at ss and +4.41 at ff. The runs take 41, 40 and 47
+cycles, as the model chooses. The figures are those of the clean-clone run of 91dff12 (minutes
+are wall time there, with the other benches beside the loop). The plot below is the settling run
+at tt in the CI run of 1846d16, with the model's trace from the same start (drawn by
+tools/plot_lock.py from the run folder); it was not drawn again from the later run.
 
 ![lock transient](doc/plots/lock_transient.png)
 
@@ -284,37 +294,37 @@ CI time
 -------
 
 CI must finish within 45 minutes on 8 cores, and it does not yet. The clean-clone run of commit
-1846d16 took 6332 s (106 minutes) against CI's 120-minute limit, with pytest's 384 tests passed.
-signoff starts the runs in the order of the specification's rows, so the loop bench began 33 to
-36 minutes in, once the dco, model, detector, buffer, ldo, divider and bias runs ahead of it had
-been served. At ff it then needed 4 minutes for its fit, 12 for the two analog_top runs and 54
-for the ten transistor cycles, and the two planted faults took 4 minutes more. The loop now runs
-in full at ss as well, which adds two simulations for about 56 minutes beside the others. The
-table gives the core-minutes of that run by bench (the minutes of each corner are wall time; the
-command benches count the sum of their ngspice runs).
+91dff12, with an empty HOME and nothing else on the machine, took 2847 s (47.5 minutes) and
+ended SIGNOFF OPEN, with pytest's 518 tests passed beside it (the sign-off's spec check 43
+minutes, the three planted faults 4). The loop rows come first in the locked order, so the loop
+bench starts at once, and at ff it takes 43.5 minutes (its fit and analog_top runs 9, then the
+settling run beside the ten transistor cycles, 31 and 34 minutes). The detector's 63 runs and the
+other benches share the cores left beside it. The table gives the core-minutes of that run by
+bench, written by tools/core_minutes.py from the run folders: each simulation counts from its deck
+to the last write of its log, so a command bench that runs two simulations at a time counts both.
 
-| bench | runs | core-minutes | minutes a run |
+| bench | runs | core-minutes | wall minutes a run |
 |---|---|---|---|
-| dco | 3 | 44 | tt 9.4, ss 8.7, ff 11.3 |
-| model | 3 | 42 | tt 6.1, ss 5.9, ff 6.9 (wall) |
-| tdc | 63 | 183 | 2.4 to 5.2 |
-| buffer | 3 | 11 | 3.5 to 3.9 |
-| ldo | 3 | 9 | 3.1 to 3.2 |
-| divider | 3 | 9 | 2.3 to 3.5 |
-| bias | 3 | 0 | under 0.1 |
-| loop | 3 | 337 | tt 57.6 (analog_top runs 10.1, ten cycles 44.7 and settling run 41.3), ss 56.0 (10.3, 34.1 and 44.2), ff 68.9 (11.6, 53.8 and 47.2) |
-| logic | 1 | 3 | 2.6 |
-| review_r2 | 6 | 23 | 3.4 to 4.2 |
-| review_r5 | 3 | 8 | 2.6 to 2.7 |
-| review_r7 | 3 | 0 | 0.1 to 0.2 |
-| fcount | 3 | 5 | 1.6 to 2.0 |
-| comparator | 3 | 1 | 0.2 to 0.4 |
+| loop | 3 | 222 | 35.1 to 43.5 |
+| tdc | 63 | 124 | 1.5 to 4.1 |
+| dco | 3 | 23 | 4.0 to 5.6 |
+| model | 3 | 20 | 2.7 to 2.9 |
+| review_r2 | 6 | 9 | 1.0 to 1.8 |
+| buffer | 3 | 8 | 2.1 to 3.2 |
+| ldo | 3 | 6 | 2.1 to 2.2 |
+| divider | 3 | 4 | 1.2 to 1.7 |
+| review_r5 | 3 | 3 | 0.8 to 1.0 |
+| logic | 1 | 2 | 2.4 |
+| fcount | 3 | 2 | 0.5 to 0.6 |
+| comparator | 3 | 0 | 0.1 |
+| review_r7 | 3 | 0 | 0.0 |
+| bias | 3 | 0 | 0.0 |
+| all | 103 | 424 | |
 
-The loop bench runs two simulations at a time (the analog_top runs, then the settling run beside
-the ten cycles), and the model bench three. A detector sample takes about 3 minutes against 1
-under CI's load, and the ten transistor cycles 34 to 54 minutes against the loop bench's 25
-minutes a corner: most of that time is device evaluation of blocks that do not switch (the refdac
-and the SAR between decisions). Both are on the pending list.
+Two simulations of each loop corner run side by side with everything else, so a loop corner takes
+35 to 44 minutes of wall time against the 25 planned. A detector sample takes 90 to 130 s of
+ngspice time under CI's load (its settling run of bias and cpbias 41 to 67 s, its four
+conversions 43 to 76 s) against 60 s. Both, and the 47.5 minutes, are on the pending list.
 
 Sign-off
 --------
@@ -343,7 +353,7 @@ make setup test     # installs the Python packages, then runs pytest beside the 
 ```
 
 `make loop` runs the loop bench at typical through `signoff sim`. On a quiet 8-core machine it
-takes about LOOP_MINUTES minutes (two cores), prints the bench's notes (the fit, the analog_top
+takes about 30 minutes (two cores), prints the bench's notes (the fit, the analog_top
 runs, the settling run and the ten transistor cycles with their codes and FINE) and then one line
 for each row that the bench feeds: lock_typical, lock_every_corner, transistor_count,
 transistor_correction, model_agreement, power and transistor_model, each met or missed. It exits
@@ -371,7 +381,7 @@ Layout of the repository
 | namsan/ | the Python package: ngspice harness, measurements, kit-cell extraction, the loop model and its fit, the logic bench |
 | mk/ | make fragments for the co-simulation, the logic (synth, reset test, case parameters) and the crossings |
 | tables/ | gm/ID and inverter-delay tables, generated by tools/sizing_tables.py |
-| tools/ | sizing-table generator, the README's results table (results_table.py), plot scripts and the tool check that CI runs |
+| tools/ | sizing-table generator, the README's results table (results_table.py) and core-minute table (core_minutes.py), plot scripts and the tool check that CI runs |
 | doc/ | design review, failure notes, logic description, plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | crossings/ | the configuration of the four crossings, run outside CI by `make crossings` |
