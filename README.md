@@ -279,11 +279,11 @@ and refdac, then measures the real LDO, ring and level shifter with the LDO's in
 DAC voltages, at FINE 0 and 127 in every band and at 32, 64 and 96 in the bands that reach 0.9 to
 1.1 GHz. Each point starts the ring held just below its switching point, so that the LDO already
 supplies its running current, and times ten CKV periods from 25 ns. f(FINE) follows by
-interpolation in VREF. In the CI run the DAC window is 1.278 to 1.358 V at tt, the ring gains
-0.89 MHz a code at 1.1 GHz and draws 0.97 mA from VREG there, and the 1.1 GHz preset is band 9,
-FINE 44 at tt, band 15, FINE 92 at ss and band 3, FINE 42 at ff. The bench carries analog_top's
-3 fF route on each ring phase, and the loop bench's analog_top runs put the preset within four
-codes of these (FINE 44, 88 and 42).
+interpolation in VREF. In the clean-clone run of 91dff12 the DAC window is 1.278 to 1.358 V at tt,
+the ring gains 0.89 MHz a code at 1.1 GHz and draws 0.97 mA from VREG there, and the 1.1 GHz
+preset is band 9, FINE 44 at tt, band 15, FINE 92 at ss and band 3, FINE 42 at ff. The bench
+carries analog_top's 3 fF route on each ring phase, and the loop bench's analog_top runs in the
+same run put the preset within four codes of these (FINE 43, 88 and 40).
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
