@@ -26,9 +26,10 @@ T_REF = 1 / F_REF
 CASES = ("reset_to_lock", "cal_fail", "gain_trim", "ref_stop", "soft_start", "sync_pfd",
          "code_hold", "temperature_ramp", "temperature_ramp_fast", "disable_reset")
 
-# Cases that fail and stay in. Their failed checks print as listed misses and count apart from
-# failures, and each has a row of its own in the pending list.
-LISTED = ("temperature_ramp_fast",)
+# Known misses of cases that stay in: the case and the start of the one failed check that is
+# listed. Only that check prints as a listed miss and counts apart from failures; any other check
+# of the case that fails is a failure. Each has a row of its own in the pending list.
+LISTED = {"temperature_ramp_fast": ("ff N 18: standing phase error",)}
 
 # parameters of the cases on the nominal tt set
 NOMINAL_USE = {
@@ -286,18 +287,23 @@ def read_results(path, names):
     return cases
 
 
+def is_listed(case, message):
+    """True where a failed check is the case's known, listed miss."""
+    return message.startswith(LISTED.get(case["name"], ()))
+
+
 def case_line(case):
     verdict = "PASS"
     if case["failed"]:
-        verdict = "MISS" if case["name"] in LISTED else "FAIL"
+        known = all(is_listed(case, message) for message in case["failed"])
+        verdict = "MISS" if known else "FAIL"
     return f"{case['name']:<22} {verdict}  {case['figure']}"
 
 
 def tally(cases):
-    """Failed checks outside and inside the listed cases."""
-    failures = sum(len(case["failed"]) for case in cases if case["name"] not in LISTED)
-    listed = sum(len(case["failed"]) for case in cases if case["name"] in LISTED)
-    return failures, listed
+    """Failed checks that count as failures, and the listed misses."""
+    misses = [is_listed(case, message) for case in cases for message in case["failed"]]
+    return misses.count(False), misses.count(True)
 
 
 # simulation
@@ -432,8 +438,8 @@ def main(argv=None):
 
     for case in cases:
         print(case_line(case))
-        label = "listed miss" if case["name"] in LISTED else "miss"
         for message in case["failed"]:
+            label = "listed miss" if is_listed(case, message) else "miss"
             print(f"    {label}: {message}")
     failures, listed = tally(cases)
     checks = sum(case["checks"] for case in cases)

@@ -381,16 +381,27 @@ def test_join_ramps_without_a_corner_says_so():
 
 # listed misses
 
-def test_listed_case_counts_apart_from_failures():
-    cases = [dict(name="temperature_ramp", checks=40, failed=["a"], figure="x", values={}),
-             dict(name="temperature_ramp_fast", checks=40, failed=["b", "c"], figure="y",
+KNOWN = "ff N 18: standing phase error 4.2 LSB in the ramp"
+
+
+def test_listed_miss_counts_apart_from_failures():
+    cases = [dict(name="temperature_ramp", checks=40, failed=[KNOWN], figure="x", values={}),
+             dict(name="temperature_ramp_fast", checks=40, failed=[KNOWN], figure="y",
                   values={}),
              dict(name="ref_stop", checks=9, failed=[], figure="z", values={})]
-    assert logic_bench.tally(cases) == (1, 2)
-    assert logic_bench.tally(cases[::-1]) == (1, 2)
+    assert logic_bench.tally(cases) == (1, 1)
+    assert logic_bench.tally(cases[::-1]) == (1, 1)
     assert logic_bench.case_line(cases[1]).split()[:2] == ["temperature_ramp_fast", "MISS"]
     assert logic_bench.case_line(cases[0]).split()[:2] == ["temperature_ramp", "FAIL"]
     assert logic_bench.case_line(cases[2]).split()[:2] == ["ref_stop", "PASS"]
+
+
+def test_other_checks_of_a_listed_case_still_fail():
+    case = dict(name="temperature_ramp_fast", checks=40, figure="y", values={},
+                failed=[KNOWN, "ss N 22: LOL at 1.20 us in the ramp",
+                        "ss N 22: standing phase error 4.5 LSB in the ramp"])
+    assert logic_bench.tally([case]) == (2, 1)
+    assert logic_bench.case_line(case).split()[:2] == ["temperature_ramp_fast", "FAIL"]
 
 
 def test_both_ramp_rates_run():
