@@ -1,4 +1,5 @@
-* reference: bias and cpbias from zero to their settled state, into the pump's reference diode
+* reference: bias and cpbias to their settled state, from zero or from a tabled start, into the
+* pump's reference diode
 .include $header
 .include $netlist
 .include $cells
@@ -28,6 +29,9 @@ ctopp topp 0 1p
 ctopn topn 0 1p
 xldac ibdac ibdac 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 xlldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
+
+* the start: every node of bias and cpbias from a settled state, or none (from zero)
+$ic
 
 * The simulator's own truncation control with TMAX 1 ns. Started from the state it gave, the
 * detector bench (the comparator's step setting) saw the pump diode drift by 0.011 to 0.030 mV

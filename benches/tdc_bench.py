@@ -44,6 +44,8 @@ def main():
     except (BenchError, MeasureError, OSError) as error:
         print(f"tdc bench failed: {error}", file=sys.stderr)
         return 1
+    print(f"# settled corner: {state.key}")
+    print(f"# settled reference: {state.how}")
     print("# settled start: " + state.terms())
     print("# ngspice analysis seconds: " + ", ".join(
         f"{name} {cpu_seconds(log):.1f}" for name, log in bench.logs.items()))

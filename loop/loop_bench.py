@@ -851,6 +851,7 @@ def main():
         f"chgtol {DETECTOR_OPTIONS['chgtol']:g}, at most {DETECTOR_OPTIONS['step'] * 1e12:.0f} ps "
         f"(transistor run {bench.transistor_step() * 1e12:.1f} ps for the ring)",
     ]
+    bench.notes.append(f"# detector's current reference settled {bench.reference.how}")
     bench.notes.append(f"# chain runs: ring started {bench.start} "
                        f"(first node {RING_KICK:g} V above its switching point)")
     if hasattr(bench, "snapshot"):

@@ -501,8 +501,8 @@ class BlockFit(Harness):
         self.ldo_result()
 
     def detector_work(self):
-        self.simulate([reference.settle_deck(self)])
-        self.reference = reference.read_state(self, checked=reference.CURRENT_PATH)
+        self.reference = reference.settle(self, checked=reference.CURRENT_PATH,
+                                          run=self.simulate)
         self.simulate([self.detector_deck("detector", DETECTOR_OFFSETS)])
         self.detector_errors, self.detector_codes = self.read_conversions(
             "detector", len(DETECTOR_OFFSETS))
@@ -585,6 +585,7 @@ class BlockFit(Harness):
                          zip(self.detector_errors, self.detector_codes)],
             "reference_v": {node: round(value, 5)
                             for node, value in self.reference.state.items()},
+            "reference_settled": self.reference.how,
             "ldo_load_a": self.ldo_load,
             "load_band": self.load_band,
             "divider_delay": "nominal, not measured by this fit",

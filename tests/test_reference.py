@@ -130,3 +130,109 @@ def test_loop_bench_takes_its_start_from_the_settling_run(tmp_path, monkeypatch)
     top = bench.ic("xtop.")
     assert "v(xtop.xcpbias.gf)=0.50000" in top and "v(xtop.ib_cp)=0.55000" in top
     assert "v(ib_cp)=0.55000" in bench.ic("")
+
+
+FF_HEADER = """* ff
+.param MC_MM_SWITCH=0
+.include /kit/combined/continuous/parameters_fet_ff.spice
+.include /kit/combined/rescap/res_low__cap_low.spice
+.include /kit/combined/rescap/res_low__cap_low__lin.spice
+.option seed=1
+.temp -40
+"""
+
+
+def test_corner_key_names_transistors_passives_supply_and_temperature():
+    assert rf.corner_key(FF_HEADER, 1.89) == "ff res_low cap_low 1.89 V -40 C"
+    sample = FF_HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1").replace("seed=1", "seed=4")
+    assert rf.corner_key(sample, 1.89) == rf.corner_key(FF_HEADER, 1.89)
+    for line in (".temp -40", "parameters_fet_ff.spice", "rescap/res_low__cap_low.spice"):
+        with pytest.raises(MeasureError):
+            rf.corner_key(FF_HEADER.replace(line, ""), 1.89)
+
+
+def test_a_missing_or_garbled_start_table_fails(tmp_path):
+    with pytest.raises(rf.BenchError):
+        rf.read_starts(tmp_path / "none.json")
+    for text in ("not json", '{"states": 3}', '{"states": {"k": {"icp": 0.5}}}'):
+        (tmp_path / "t.json").write_text(text)
+        with pytest.raises(rf.BenchError):
+            rf.read_starts(tmp_path / "t.json")
+
+
+def test_the_committed_start_table_holds_the_sign_off_corners():
+    import tomllib
+    starts = rf.read_starts()
+    limits = tomllib.loads((ROOT / "signoff" / "namsan_tick.limits.toml").read_text())
+    for corner in limits["corner"]:
+        keys = [key for key in starts if key.startswith(f"{corner['process']} ") and
+                key.endswith(f" {corner['vdd']:g} V {corner['temp']:g} C")]
+        assert keys, f"no start for corner {corner['name']}"
+
+
+class FakeHarness:
+    """A folder and header for settle(); run() writes a settling output for each deck."""
+
+    def __init__(self, folder, moving):
+        self.folder = folder
+        self.vdd = 1.89
+        self.header = folder / "header.spice"
+        self.header.write_text(FF_HEADER)
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text("".join(f".subckt {cell} A\n.ends\n" for cell in rf.KIT_CELLS))
+        self.moving = moving  # decks whose output still moves
+        self.decks = []
+
+    def run(self, jobs):
+        for name, path in jobs:
+            self.decks.append((name, path.read_text()))
+            time, ref, waves = settling_waves(tau=0.2e-6, stop=3e-6)
+            if name in self.moving:
+                waves["icp"] = waves["icp"] + 2e-3 * time / 1e-6
+            columns = []
+            for node in ["ref"] + rf.NODES:
+                columns += [time, ref if node == "ref" else waves[node]]
+            np.savetxt(self.folder / f"{name}.dat", np.column_stack(columns))
+
+
+def table():
+    return {"ff res_low cap_low 1.89 V -40 C":
+            rf.Reference({node: 0.6 + 0.01 * k for k, node in enumerate(rf.NODES)})}
+
+
+def test_a_tabled_start_runs_short_and_is_judged_by_the_same_check(tmp_path):
+    harness = FakeHarness(tmp_path, moving=())
+    state = rf.settle(harness, run=harness.run, starts=table())
+    assert [name for name, _ in harness.decks] == ["reference_start0"]
+    deck = harness.decks[0][1]
+    assert ".ic v(xcpbias.gf)=0.60000" in deck and f"tran 100p {rf.START_S:.4e}" in deck
+    assert "tabled start" in state.how and state.key == "ff res_low cap_low 1.89 V -40 C"
+
+
+def test_a_tabled_start_that_does_not_settle_goes_on_then_runs_from_zero(tmp_path):
+    harness = FakeHarness(tmp_path, moving=("reference_start0",))
+    state = rf.settle(harness, run=harness.run, starts=table())
+    assert [name for name, _ in harness.decks] == ["reference_start0", "reference_start1"]
+    # the second run starts from the first one's last state, not the table's
+    assert ".ic v(xcpbias.gf)=0.60000" not in harness.decks[1][1]
+    assert "1 run" not in state.how and "2 run(s)" in state.how
+    moving = tuple(f"reference_start{k}" for k in range(rf.START_ROUNDS))
+    harness = FakeHarness(tmp_path, moving=moving)
+    state = rf.settle(harness, run=harness.run, starts=table())
+    assert [name for name, _ in harness.decks] == list(moving) + ["reference"]
+    assert "* from zero" in harness.decks[-1][1]
+    assert f"tran 100p {rf.SETTLE_S:.4e}" in harness.decks[-1][1]
+    assert state.how.startswith("from zero") and "did not settle" in state.how
+
+
+def test_a_corner_not_in_the_table_settles_from_zero(tmp_path):
+    harness = FakeHarness(tmp_path, moving=())
+    state = rf.settle(harness, run=harness.run, starts={})
+    assert [name for name, _ in harness.decks] == ["reference"]
+    assert "no tabled start" in state.how
+
+
+def test_a_run_from_zero_that_does_not_settle_fails(tmp_path):
+    harness = FakeHarness(tmp_path, moving=("reference",))
+    with pytest.raises(MeasureError, match="still moves"):
+        rf.settle(harness, run=harness.run, starts={})
