@@ -395,8 +395,10 @@ pending list with its failing case.
        with no generator, so a planted slip of cpbias's switched capacitor gave the unpatched
        codes and was not caught.
      - serious
-     - namsan.reference runs bias and cpbias from zero into the pump's reference diode at the
-       bench's own corner, and the detector, model and loop benches start from that state. A
+     - namsan.reference settles bias and cpbias into the pump's reference diode at the bench's
+       own corner (from the corner's tabled nominal state, or from zero where the table has no
+       entry or the short runs do not settle), and the detector, model and loop benches start
+       from that state. A
        mismatch sample's settling deck draws its devices in the detector deck's order, so it
        settles its own sample. The slip (160 CDAC units for C_sc against 320) is planted again.
      - fault cpbias_half_capacitor on tdc_step

@@ -230,9 +230,13 @@ def reference_start(next_div, div_period, div_receiver, ref_path, ahead):
 
 
 class Bench(Harness):
+    # the loop's runs set CI's time, so they keep the normal priority
+    nice = 0
+
     def __init__(self):
         super().__init__(TEMPLATES, KIT_CELLS, "loop_cells.spice")
         self.blocks = BlockFit(parallel=2)
+        self.blocks.nice = 0
         self.reversals = {}
         self.notes = []
         self.start = RING_STARTS[0]

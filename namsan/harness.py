@@ -22,12 +22,21 @@ DETECTOR_CHGTOL = 3e-15
 DETECTOR_TMAX = 200e-12
 
 
+# CI's time is set by the loop bench's long simulations, which signoff starts first. Every other
+# command bench starts ngspice at this niceness, so that it takes the cores the loop leaves
+# rather than slowing the loop; the loop bench runs at 0. No result depends on it, since every
+# run is limited by count and never by time.
+BACKGROUND_NICE = 5
+
+
 class BenchError(RuntimeError):
     pass
 
 
 class Harness:
     """One command bench at one corner, as signoff starts it."""
+
+    nice = BACKGROUND_NICE
 
     def __init__(self, templates, kit_cells=(), cell_file="cells.spice"):
         try:
@@ -59,6 +68,10 @@ class Harness:
         path.write_text(text.substitute(common, **values))
         return name, path
 
+    def command(self, deck):
+        lower = ["nice", "-n", str(self.nice)] if self.nice else []
+        return lower + ["ngspice", "-b", str(deck)]
+
     def run(self, jobs, parallel=2, allowed=""):
         """Run decks, at most `parallel` at a time; return {name: reason} for the failed ones.
 
@@ -71,7 +84,7 @@ class Harness:
             while waiting and len(running) < parallel:
                 name, deck = waiting.pop(0)
                 log = open(self.folder / f"{name}.log", "w")
-                process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder,
+                process = subprocess.Popen(self.command(deck), cwd=self.folder,
                                            stdout=log, stderr=subprocess.STDOUT)
                 running.append((name, process, log, time.time()))
             time.sleep(0.2)

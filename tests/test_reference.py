@@ -236,3 +236,21 @@ def test_a_run_from_zero_that_does_not_settle_fails(tmp_path):
     harness = FakeHarness(tmp_path, moving=("reference",))
     with pytest.raises(MeasureError, match="still moves"):
         rf.settle(harness, run=harness.run, starts={})
+
+
+def test_only_the_loop_bench_runs_ngspice_at_the_normal_priority(tmp_path, monkeypatch):
+    from loop import loop_bench
+    from namsan.harness import BACKGROUND_NICE, Harness
+    cells = ["buf_2", "clkbuf_16", "or2_1", "inv_1", "inv_2", "buf_1", "inv_4"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt sky130_fd_sc_hd__{cell} A\n.ends\n" for cell in cells))
+    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", netlist),
+                        ("DIR", tmp_path / "run"), ("VDD", "1.8")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.setattr(rf, "settle", lambda harness, *args, **kwargs: None)
+    other = Harness(tmp_path, [])
+    assert BACKGROUND_NICE > 0
+    assert other.command("a.sp") == ["nice", "-n", str(BACKGROUND_NICE), "ngspice", "-b", "a.sp"]
+    bench = loop_bench.Bench()
+    assert bench.command("a.sp") == ["ngspice", "-b", "a.sp"]
+    assert bench.blocks.command("a.sp") == ["ngspice", "-b", "a.sp"]

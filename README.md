@@ -234,9 +234,14 @@ Detector
 --------
 
 The detector bench (`tdc`, a command bench around benches/tdc.sp) runs the PFD, pump, CDAC,
-comparator and SAR with the bias and cpbias as transistors. It first settles bias and cpbias from
-zero at its own corner (10 us into the pump's reference diode), then converts from that state with
-no lead-in cycle. In the nominal run ten DIV edges against REF (+0.30, -0.60, +0.60, -0.30, +0.72,
+comparator and SAR with the bias and cpbias as transistors. It first settles bias and cpbias at its
+own corner into the pump's reference diode, then converts from that state with no lead-in cycle.
+The settling run starts from the nominal settled state of its corner, taken from
+namsan/reference_start.json (written by tools/reference_start.py from the bench's nominal runs at
+the sign-off corners and the crossings), and lasts 3 us. The last 1 us must hold within 0.5 mV,
+as for a run from zero; a run that does not is continued from its own last state, at most three
+runs, and then a 10 us run from zero decides. A corner missing from the table settles from zero.
+The bench prints which of these made its start. In the nominal run ten DIV edges against REF (+0.30, -0.60, +0.60, -0.30, +0.72,
 -0.95, +0.78, -0.72, +0.95 and -0.78 ns) alternate in sign and size, so a code that depends on the
 previous conversion shows in the fit. The step and each side's slope come from the points between
 0.2 and 0.75 ns, away from zero where one LSB would move a slope by 2 %. The span is the widest run
