@@ -47,7 +47,9 @@ def main():
     print(f"# settled corner: {state.key}")
     print(f"# settled reference: {state.how}")
     print("# settled start: " + state.terms())
-    print("# ngspice analysis seconds: " + ", ".join(
+    print("# ngspice CPU seconds: " + ", ".join(
+        f"{name} {seconds:.1f}" for name, seconds in bench.cpu.items()))
+    print("# ngspice analysis seconds (wall): " + ", ".join(
         f"{name} {cpu_seconds(log):.1f}" for name, log in bench.logs.items()))
     return detector.main(["tdc", str(bench.folder)])
 

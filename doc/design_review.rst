@@ -283,10 +283,10 @@ that reading and from a review of the changes made for them.
      - serious
      - A core-minute table kept from the last whole run; a detector sample of at most 1 minute.
      - CI wall time in the README
-     - open: in the clean-clone run of b67f588 the benches ahead of the loop took 34 minutes of
-       8 cores, a detector sample 2.4 to 4.6 minutes and the loop's ten transistor cycles 58
-       minutes at tt and over 77 at ff, so CI passed 120 minutes; listed as loop_cpu_time,
-       tdc_sample_cost and ci_time, with the table in the README
+     - open: the quiet clean-clone run of 492ff79 took 37.7 minutes, with the loop at 23.7 to
+       33.4 minutes a corner against 25 and a detector sample at 40 to 41 s of ngspice time in a
+       hand run (CI's own CPU-time figure is not recorded yet); listed as loop_cpu_time and
+       tdc_sample_cost, with the table in the README
    * - P4
      - Halving the step fails on correct circuits: a code whose input lies within the two runs'
        numerical difference of a threshold flips, and every later code of a closed loop follows.
@@ -344,9 +344,10 @@ pending list with its failing case.
      - CI is timed only with nothing else on the machine. The whole-loop rows come first in the
        locked order, so the loop bench starts at once.
      - core-minute table in the README, from a quiet clean-clone run
-     - open: the quiet clean-clone run of 91dff12 took 47.5 minutes against 45, with the loop
-       bench starting at once and taking 35 to 44 minutes a corner (ci_time and loop_cpu_time in
-       the pending list; core-minute table in the README)
+     - met: the quiet clean-clone run of 492ff79 took 37.7 minutes, with the loop bench starting
+       at once and the other command benches at a lower priority; the loop still takes 23.7 to
+       33.4 minutes a corner against 25 (loop_cpu_time in the pending list; core-minute table
+       in the README)
    * - T1
      - The ten transistor cycles started 150 ps (12 LSB) off, which asks for less than one FINE
        code at kp 0.056 to 0.074 codes an LSB, while the transistor ring runs 0.06 to 0.09 % off
@@ -359,10 +360,10 @@ pending list with its failing case.
        and FINE at least a code off the preset at the end. The ten cycles are compared with the
        model from the same start and the ring offset measured in the same run.
      - transistor_correction; own row transistor_model (within 20 % of the start)
-     - met at tt, ss and ff in the clean-clone run of 91dff12: the first three codes read the
-       start's side, FINE moved by the third cycle and ended two codes off the preset,
-       and the time error stayed within 9.7, 11.4 and 7.6 % of the start from the model's trace
-       (bench loop, schematic)
+     - met at tt, ss and ff in the clean-clone run of 492ff79: the first three codes read the
+       start's side, FINE moved by the third cycle and ended two, two and two codes off the
+       preset, and the time error stayed within 9.7, 6.8 and 7.6 % of the start from the
+       model's trace (bench loop, schematic)
    * - Q5
      - A 550 ps start on the side that the ring's offset helps is 45 to 47 LSB, under 3 LSB from
        the 48 LSB loss limit, and by the sampled loop's equations it ends the ten cycles with FINE

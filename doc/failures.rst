@@ -517,17 +517,26 @@ Rows still missed, with their attempts
        output latch, with the SAR's real load on RDY. 3: stronger reset and a ramp timer. The
        conversion still ends within 8 ns of REF at ss, so the row's budget is the one missed.
    * - model_agreement (ss)
-     - 26.7 % at ss in the clean-clone runs of 848cb63 and 91dff12, against 20 %
+     - 25.1 % at ss in the clean-clone run of 492ff79 (26.7 % in those of 848cb63 and 91dff12),
+       against 20 %
      - Met at every corner in earlier runs (16.4 % at ss in hand runs of 1070737). In the CI runs
        the ring's preset drift at ss changed sign and FINE dithered between 87 and 88, where the
        refdac's output first moves the wrong way (VREG up 0.45 mV for about 15 ns on the step
        from 88 to 87), so the settling run's error ramped past the model's. No repair has been
        attempted yet; the refdac's fine decode is the first suspect.
    * - CPU time (detector sample)
-     - 90 to 130 s of ngspice time under CI's load in the clean-clone run of 91dff12 (70 to 85 s
-       in hand runs with less beside them), against 60 s
+     - 40 and 41 s of ngspice time at ss in a hand run of a8ede79 with one loop corner beside it,
+       against 60 s. CI's figure waits for the CPU time that the harness now records, because
+       the samples run at a lower priority beside the loop there.
      - 1: lean PFD, pump and comparator timer (613 to 482 detector devices). 2: step settings;
        trtol 0.7 and chgtol 1e-14 fail the comparator's step check. 3: device bypass, 2.6 times
        faster but it moved decisions and refined codes. 4: four conversions in a mismatch sample
        against six, with each sample settling its own bias and cpbias (10 us, 33 to 43 s of the
-       sample's CPU).
+       sample's CPU). 5: the settling run starts from the corner's tabled state and lasts 3 us
+       (9 to 12 s), continued from its own state where the check fails.
+   * - CPU time (loop bench)
+     - 33.4 minutes at ff in the clean-clone run of 492ff79 (28.1 at tt, 23.7 at ss), against 25
+     - 1: the detector reference from its tabled state (saves about 25 s of the fit). 2: the
+       other command benches at niceness 5, so the loop's six simulations keep their cores (43.5
+       to 33.4 minutes at ff in CI). The ten transistor cycles alone take 24 to 27 minutes at ff,
+       most of it in evaluating blocks that hardly switch (refdac, idle counter).

@@ -889,6 +889,8 @@ def main():
             problems.append(f"transistor run: {error}")
     bench.notes.append("# run minutes: " + ", ".join(
         f"{k} {v:.1f}" for k, v in {**bench.blocks.minutes, **bench.minutes}.items()))
+    bench.notes.append("# CPU minutes: " + ", ".join(
+        f"{k} {v / 60:.1f}" for k, v in {**bench.blocks.cpu, **bench.cpu}.items()))
     bench.notes.append("# Icarus shim time reversals: " + ", ".join(
         f"{k} {v}" for k, v in bench.reversals.items() if k in ("settle", "transistor")))
 

@@ -53,6 +53,7 @@ class Harness:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.templates = Path(templates)
         self.minutes = {}
+        self.cpu = {}
         self.logs = {}
         try:
             self.cell_file = write_kit_cells(self.netlist, self.folder / cell_file, kit_cells)
@@ -88,7 +89,7 @@ class Harness:
                                            stdout=log, stderr=subprocess.STDOUT)
                 running.append((name, process, log, time.time()))
             time.sleep(0.2)
-            for job in [job for job in running if job[1].poll() is not None]:
+            for job in [job for job in running if self.reaped(job[0], job[1])]:
                 name, process, log, started = job
                 log.close()
                 running.remove(job)
@@ -100,6 +101,20 @@ class Harness:
                     reason = found.group(0) if found else f"exit {process.returncode}"
                     failures[name] = f"run {name} failed: {reason} (see {log.name})"
         return failures
+
+    def reaped(self, name, process):
+        """True once the run has ended; its CPU seconds go into self.cpu and NAME.cpu.
+
+        The CPU time, unlike the wall time, does not count the time that a run at a lower
+        priority waits for a core, so tools/core_minutes.py takes it where it is written.
+        """
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid == 0:
+            return False
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        (self.folder / f"{name}.cpu").write_text(f"{self.cpu[name]:.2f}\n")
+        return True
 
     def run_all(self, jobs, parallel=2, allowed=""):
         failures = self.run(jobs, parallel, allowed)

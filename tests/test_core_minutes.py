@@ -41,3 +41,18 @@ def test_a_run_without_a_command_file_fails(tmp_path):
 
 def test_a_missing_run_folder_fails(tmp_path):
     assert core_minutes.main([str(tmp_path / "absent")]) == 1
+
+
+def test_a_recorded_cpu_time_counts_in_place_of_the_wall_time(tmp_path):
+    run = tmp_path / "spec" / "tdc" / "tt_sample_1"
+    touch(run / "command.log.cmd", 1000)
+    touch(run / "tdc.sp", 1000)
+    touch(run / "tdc.log", 1240)
+    (run / "tdc.cpu").write_text("60.0\n")
+    os.utime(run / "tdc.cpu", (1240, 1240))
+    wall, core = core_minutes.run_minutes(run)
+    assert wall == pytest.approx(4.0)
+    assert core == pytest.approx(1.0)
+    (run / "tdc.cpu").write_text("not a number\n")
+    with pytest.raises(ValueError):
+        core_minutes.run_minutes(run)

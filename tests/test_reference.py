@@ -254,3 +254,21 @@ def test_only_the_loop_bench_runs_ngspice_at_the_normal_priority(tmp_path, monke
     bench = loop_bench.Bench()
     assert bench.command("a.sp") == ["ngspice", "-b", "a.sp"]
     assert bench.blocks.command("a.sp") == ["ngspice", "-b", "a.sp"]
+
+
+def test_the_harness_records_each_run_s_cpu_time(tmp_path, monkeypatch):
+    from namsan.harness import Harness
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", netlist),
+                        ("DIR", tmp_path / "run"), ("VDD", "1.8")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    harness = Harness(tmp_path, [])
+    busy = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\n"
+    monkeypatch.setattr(harness, "command",
+                        lambda deck: ["python3", "-c", busy + f"raise SystemExit({deck})"])
+    failures = harness.run([("spin", "0"), ("broken", "3")], parallel=2)
+    assert set(failures) == {"broken"} and "exit 3" in failures["broken"]
+    assert 0.25 < harness.cpu["spin"] < 5
+    assert float((tmp_path / "run" / "spin.cpu").read_text()) == pytest.approx(
+        harness.cpu["spin"], abs=0.01)

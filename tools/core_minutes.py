@@ -2,9 +2,11 @@
 """Core-minutes by bench of one sign-off run, from its run folders, as a Markdown table.
 
 A run's wall time runs from its command file to the last file that it wrote. Core-minutes add
-the time of every simulation in it, from its deck (NAME.sp, written just before the run) to the
-last write of its log (NAME.log), so a command bench that runs two simulations at a time counts
-both. A run folder with no deck (the logic bench) counts its wall time once.
+the time of every simulation in it: its CPU time where the bench's harness wrote it (NAME.cpu,
+in seconds), else from its deck (NAME.sp, written just before the run) to the last write of its
+log (NAME.log). A command bench that runs two simulations at a time counts both, and a run at a
+lower priority does not count the time it waited for a core. A run folder with no deck (the
+logic bench) counts its wall time once.
 """
 
 import argparse
@@ -25,7 +27,11 @@ def run_minutes(folder):
         deck = path.with_suffix(".sp")
         if path.suffix != ".log" or not deck.is_file():
             continue
-        seconds += max(path.stat().st_mtime - deck.stat().st_mtime, 0.0)
+        cpu = path.with_suffix(".cpu")
+        if cpu.is_file():
+            seconds += float(cpu.read_text())
+        else:
+            seconds += max(path.stat().st_mtime - deck.stat().st_mtime, 0.0)
         decks += 1
     return wall, (seconds / 60 if decks else wall)
 

@@ -46,21 +46,21 @@ running).
 
 <!-- results table (tools/results_table.py): begin -->
 
-The figures below come from the signoff run of 91dff12.
+The figures below come from the signoff run of 492ff79.
 
 | row | limit | tt | ss | ff | source, bench | state |
 |---|---|---|---|---|---|---|
 | lock_typical | <= 50 ps (tt) | 6.616 |  |  | schematic, loop | met |
-| lock_every_corner | <= 50 ps | 6.616 | 24.58 | 19.76 | schematic, loop | met |
+| lock_every_corner | <= 50 ps | 6.616 | 30.25 | 19.7 | schematic, loop | met |
 | transistor_count | >= 1 | 1 | 1 | 1 | schematic, loop | met |
 | transistor_correction | >= 1 | 1 | 1 | 1 | schematic, loop | met |
-| model_agreement | <= 20 % | 15.82 | 26.7 | 12.92 | schematic, loop | pending |
+| model_agreement | <= 20 % | 15.82 | 25.07 | 12.93 | schematic, loop | pending |
 | power | <= 25 mW (tt) | 7.853 |  |  | schematic, loop | met |
-| tdc_mismatch | -8 to 8 % (3sigma of 20 samples) | -3.073 to 3.234 | -3.623 to 4.168 | -4.018 to 4.744 | schematic, tdc | met |
+| tdc_mismatch | -8 to 8 % (3sigma of 20 samples) | -3.037 to 3.224 | -3.672 to 4.25 | -3.977 to 4.72 | schematic, tdc | met |
 | tdc_step | 10.5 to 14.5 ps | 11.86 | 12.15 | 11.8 | schematic, tdc | met |
 | tdc_span | >= 1.2 ns | 1.44 | 1.5 | 1.44 | schematic, tdc | met |
 | cold_start | <= 30 us | 12.76 | 12.16 | 11.9 | model, model | met |
-| bandwidth | 0.7 to 1.3 MHz | 1.055 | 1.081 | 1.089 | model, model | met |
+| bandwidth | 0.7 to 1.3 MHz | 1.055 | 1.082 | 1.09 | model, model | met |
 | peaking | <= 2 dB | 1.199 | 1.201 | 1.16 | model, model | met |
 | jitter | <= 15 ps rms (tt) |  |  |  | model, model | pending |
 | lol_detect | <= 2 us | 0.1999 | 0.2 | 0.2001 | model, model | met |
@@ -87,7 +87,7 @@ The project's own rows:
 
 | row | limit | tt | ss | ff | source, bench | state |
 |---|---|---|---|---|---|---|
-| transistor_model | <= 20 % | 9.741 | 11.39 | 7.556 | schematic, loop | met |
+| transistor_model | <= 20 % | 9.741 | 6.842 | 7.586 | schematic, loop | met |
 | review_r2_vref (temp=-40; temp=125) | <= 1.4 V | 1.338, 1.374 | 1.298, 1.35 | 1.363, 1.398 | schematic, review_r2 | met |
 | review_r2_regulation (temp=-40; temp=125) | <= 1 % | 0.005458, 0.1308 | 0.01002, 0.09044 | 0.0102, 0.3138 | schematic, review_r2 | met |
 | review_r5_step | 10.5 to 14.5 ps | 12.41 | 12.84 | 12.08 | schematic, review_r5 | met |
@@ -217,14 +217,14 @@ start is only the fallback.
 
 | corner | lock_error_ps | step_mismatch_pct | count_ok | correction_sign_ok | transistor_model_pct | power_mw | band, preset FINE | minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.62 | 15.82 | 1 | 1 | 9.74 | 7.85 | 9, 43 | 38.7 |
-| ss | 24.58 | 26.7 | 1 | 1 | 11.39 | 7.51 | 15, 88 | 35.1 |
-| ff | 19.76 | 12.92 | 1 | 1 | 7.56 | 8.29 | 3, 40 | 43.5 |
+| tt | 6.62 | 15.82 | 1 | 1 | 9.74 | 7.85 | 9, 43 | 28.1 |
+| ss | 30.25 | 25.07 | 1 | 1 | 6.84 | 7.50 | 15, 88 | 23.7 |
+| ff | 19.70 | 12.93 | 1 | 1 | 7.59 | 8.29 | 3, 40 | 33.4 |
 
 The settling run's fitted DCO starts at the preset's own offset from 1.1 GHz, as the analog_top
-runs read it: -2.94 ps a cycle at tt, -4.74 at ss and +4.41 at ff. The runs take 41, 40 and 47
-cycles, as the model chooses. The figures are those of the clean-clone run of 91dff12 (minutes
-are wall time there, with the other benches beside the loop). The plot below is the settling run
+runs read it: -2.94 ps a cycle at tt, -6.03 at ss and +4.41 at ff. The runs take 41, 40 and 47
+cycles, as the model chooses. The figures are those of the clean-clone run of 492ff79 (minutes
+are wall time there, with the other benches beside the loop at a lower priority). The plot below is the settling run
 at tt in the CI run of 1846d16, with the model's trace from the same start (drawn by
 tools/plot_lock.py from the run folder); it was not drawn again from the later run.
 
@@ -284,7 +284,7 @@ and refdac, then measures the real LDO, ring and level shifter with the LDO's in
 DAC voltages, at FINE 0 and 127 in every band and at 32, 64 and 96 in the bands that reach 0.9 to
 1.1 GHz. Each point starts the ring held just below its switching point, so that the LDO already
 supplies its running current, and times ten CKV periods from 25 ns. f(FINE) follows by
-interpolation in VREF. In the clean-clone run of 91dff12 the DAC window is 1.278 to 1.358 V at tt,
+interpolation in VREF. In the clean-clone run of 492ff79 the DAC window is 1.278 to 1.358 V at tt,
 the ring gains 0.89 MHz a code at 1.1 GHz and draws 0.97 mA from VREG there, and the 1.1 GHz
 preset is band 9, FINE 44 at tt, band 15, FINE 92 at ss and band 3, FINE 42 at ff. The bench
 carries analog_top's 3 fF route on each ring phase, and the loop bench's analog_top runs in the
@@ -298,38 +298,47 @@ tuning curves, from the files that the loop and dco benches leave in their run f
 CI time
 -------
 
-CI must finish within 45 minutes on 8 cores, and it does not yet. The clean-clone run of commit
-91dff12, with an empty HOME and nothing else on the machine, took 2847 s (47.5 minutes) and
-ended SIGNOFF OPEN, with pytest's 518 tests passed beside it (the sign-off's spec check 43
-minutes, the three planted faults 4). The loop rows come first in the locked order, so the loop
-bench starts at once, and at ff it takes 43.5 minutes (its fit and analog_top runs 9, then the
-settling run beside the ten transistor cycles, 31 and 34 minutes). The detector's 63 runs and the
-other benches share the cores left beside it. The table gives the core-minutes of that run by
-bench, written by tools/core_minutes.py from the run folders: each simulation counts from its deck
-to the last write of its log, so a command bench that runs two simulations at a time counts both.
+CI must finish within 45 minutes on 8 cores. The clean-clone run of commit 492ff79, with an empty
+HOME and nothing else on the machine, took 2262 s (37.7 minutes) and ended SIGNOFF OPEN, with
+pytest's 531 tests passed beside it (the sign-off's spec check 34 minutes, the three planted
+faults 3.7). The loop rows come first in the locked order, so signoff starts the loop bench at
+each corner at once, and each of them runs two simulations in its one slot. Every other command
+bench (tdc, dco, model) starts ngspice at niceness 5, so the loop's six simulations keep their
+cores and the other benches take what is left. The loop then took 28.1, 23.7 and 33.4 minutes at
+tt, ss and ff (at ff its fit and analog_top runs 6, the settling run 23 and the ten transistor
+cycles 27). Each detector run settles bias and cpbias from its corner's tabled state in 3 us
+(namsan.reference) instead of 10 us from zero.
+
+The table gives the core-minutes of that run by bench, written by tools/core_minutes.py from the
+run folders. Each simulation counts from its deck to the last write of its log, so a command
+bench that runs two simulations at a time counts both. In this run that is wall time, and the
+benches at niceness 5 count the time they waited for a core: the detector's 63 runs read 138
+core-minutes here, while a mismatch sample took 40 and 41 s of ngspice time at ss in a hand run
+of a8ede79 with only one loop corner beside it. The harness now also writes each run's CPU time
+(NAME.cpu), which tools/core_minutes.py takes where it is present.
 
 | bench | runs | core-minutes | wall minutes a run |
 |---|---|---|---|
-| loop | 3 | 222 | 35.1 to 43.5 |
-| tdc | 63 | 124 | 1.5 to 4.1 |
-| dco | 3 | 23 | 4.0 to 5.6 |
-| model | 3 | 20 | 2.7 to 2.9 |
-| review_r2 | 6 | 9 | 1.0 to 1.8 |
-| buffer | 3 | 8 | 2.1 to 3.2 |
-| ldo | 3 | 6 | 2.1 to 2.2 |
-| divider | 3 | 4 | 1.2 to 1.7 |
-| review_r5 | 3 | 3 | 0.8 to 1.0 |
-| logic | 1 | 2 | 2.4 |
-| fcount | 3 | 2 | 0.5 to 0.6 |
+| loop | 3 | 159 | 23.7 to 33.4 |
+| tdc | 63 | 138 | 1.0 to 3.4 |
+| dco | 3 | 25 | 4.0 to 5.7 |
+| model | 3 | 19 | 2.5 to 2.8 |
+| review_r2 | 6 | 6 | 0.9 to 1.2 |
+| buffer | 3 | 4 | 1.3 to 1.4 |
+| ldo | 3 | 4 | 1.1 to 1.3 |
+| divider | 3 | 3 | 0.8 to 1.1 |
+| review_r5 | 3 | 2 | 0.7 to 0.9 |
+| logic | 1 | 2 | 1.6 |
+| fcount | 3 | 1 | 0.4 to 0.5 |
 | comparator | 3 | 0 | 0.1 |
 | review_r7 | 3 | 0 | 0.0 |
 | bias | 3 | 0 | 0.0 |
-| all | 103 | 424 | |
+| all | 103 | 363 | |
 
-Two simulations of each loop corner run side by side with everything else, so a loop corner takes
-35 to 44 minutes of wall time against the 25 planned. A detector sample takes 90 to 130 s of
-ngspice time under CI's load (its settling run of bias and cpbias 41 to 67 s, its four
-conversions 43 to 76 s) against 60 s. Both, and the 47.5 minutes, are on the pending list.
+The loop at ff still takes 33.4 minutes against the 25 planned, mostly in its ten transistor
+cycles (27 minutes at the detector's step setting, 38,500 accepted and 18,300 rejected time
+points). The refdac's 540 MOSFETs and the idle frequency counter's 266, which hardly switch, are
+evaluated at every one of them. That figure is on the pending list.
 
 Sign-off
 --------
