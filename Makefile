@@ -25,13 +25,23 @@ SAMPLES ?= 0
 bench: cosim
 	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
-# pytest beside the whole sign-off; a pytest failure fails, and so do SIGNOFF FAIL and ERROR,
-# while SIGNOFF OPEN passes. pytest takes one core for about three minutes, so it runs while the
-# sign-off's first benches do.
+# pytest beside the whole sign-off of every configuration in signoff/; a pytest failure fails, and
+# so do SIGNOFF FAIL and ERROR, while SIGNOFF OPEN passes. pytest and the smaller configurations
+# take a core or two for a few minutes, so they run while the main sign-off's first benches do.
+OTHER_CONFIGS := $(filter-out $(SIGNOFF_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 test: cosim
 	mkdir -p build
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	others=""; for config in $(OTHER_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j 2 > build/signoff_$$name.log 2>&1 & others="$$others $$!:$$name"; \
+	done; \
 	signoff run $(SIGNOFF_CONFIG); status=$$?; \
+	for job in $$others; do \
+	  wait $${job%%:*} || status=1; \
+	  echo "---- signoff run signoff/$${job#*:}.toml ----"; cat build/signoff_$${job#*:}.log; \
+	done; \
 	wait $$tests; tested=$$?; \
 	echo "---- pytest ----"; cat build/pytest.log; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
