@@ -10,7 +10,7 @@ xen 0 0 0 VLOG VLOG EN sky130_fd_sc_hd__inv_1
 vfastn FASTN 0 pulse(0 {vdd} {tramp+tfast} 100p 100p 1 2)
 xfast FASTN 0 0 VLOG VLOG FAST sky130_fd_sc_hd__inv_1
 
-xdut VDD 0 EN FAST IB_DAC IB_LDO IB_CP bias
+xdut VDD 0 EN FAST IB_DAC IB_LDO IB_CP BIAS_OK bias
 
 * receivers: diode NMOS for 20 uA at gm/ID 10, with ammeters
 vmdac IB_DAC DDAC 0

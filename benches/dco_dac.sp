@@ -13,7 +13,7 @@ ven ENs 0 $vdd
 vfast FASTs 0 0
 xen ENs 0 0 VDDL VDDL EN sky130_fd_sc_hd__buf_1
 xfast FASTs 0 0 VDDL VDDL FAST sky130_fd_sc_hd__buf_1
-xbias VDDB 0 EN FAST IB_DAC IB_LDO IB_CP bias
+xbias VDDB 0 EN FAST IB_DAC IB_LDO IB_CP BIAS_OK bias
 
 * receivers of the other bias outputs
 xnldo IB_LDO IB_LDO 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6

@@ -47,7 +47,7 @@ vdcoen DCOENI 0 {ringon}
 xdcoen DCOENI 0 0 VLOG VLOG DCOEN sky130_fd_sc_hd__buf_1
 
 * tuning path
-xbias VDDB 0 EN FAST IB_DAC IB_LDO IB_CP bias
+xbias VDDB 0 EN FAST IB_DAC IB_LDO IB_CP BIAS_OK bias
 xdac VDDA 0 IB_DAC FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS2 SS1 SS0 VREF refdac
 vinj VREF VREFIN dc 0 ac 1
 xldo VDDL 0 EN IB_LDO VREFIN VREG ldo

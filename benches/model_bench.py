@@ -6,6 +6,8 @@ import subprocess
 import sys
 import time
 
+from benches.bias_step_bench import EN_TIME, StepBench, bias_ok_time
+from namsan import bias_step
 from namsan.fit import BlockFit
 from namsan.harness import ROOT, BenchError
 from namsan.measure import MeasureError
@@ -50,13 +52,13 @@ def loop_notes(loop):
             f"{loop.bandwidth_hz() / 1e6:.3f} MHz, peaking {loop.peaking_db():.2f} dB")
 
 
-def logic_figures(folder):
+def logic_figures(folder, bias_ok_us):
     """Figures of the logic closed around the model, or None where the runner is not built."""
     if not (ROOT / "namsan" / "logic_run.py").exists():
         return None
     command = [sys.executable, "-m", "namsan.logic_run", "--params",
                str(folder / "model_parameters.json"), "--cases", LOGIC_CASES,
-               "--out", str(folder / "logic")]
+               "--out", str(folder / "logic"), "--bias-ok-us", f"{bias_ok_us:.4f}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / "logic_run.log").write_text(result.stdout + result.stderr)
     figures = {}
@@ -97,7 +99,13 @@ def main():
                                       BANDWIDTH_CENTRE_MHZ),
             "peaking_db": max(loop.peaking_db() for loop in loops),
         }
-    except (BenchError, MeasureError, ModelError, OSError) as error:
+
+        # the cold start waits for this corner's own BIAS_OK
+        bias_ok_us = (bias_ok_time(StepBench(), bias_step.rtl_timing(), "bias_start")
+                      - EN_TIME) * 1e6
+        notes.append(f"# BIAS_OK {bias_ok_us:.3f} us after EN (EN step, FAST high), which the "
+                     "logic's cold start takes")
+    except (BenchError, MeasureError, ModelError, bias_step.StepError, OSError) as error:
         if fit is not None:
             print("\n".join(fit.measured_notes()))
         print(f"model bench failed: {error}", file=sys.stderr)
@@ -105,7 +113,7 @@ def main():
 
     failed = False
     try:
-        logic = logic_figures(fit.folder)
+        logic = logic_figures(fit.folder, bias_ok_us)
         if logic is None:
             notes.append("# namsan.logic_run is not built yet, so cold_start_us, lol_detect_us "
                          "and holdover_drift_pct are not measured")

@@ -20,7 +20,7 @@ vref refs 0 pulse(0 $vdd 10.0n 100p 100p 9.9n 20.0n)
 xiref refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 vdiv divs 0 $vdd
 xidiv divs 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
-xbias vdd 0 en fast ibdac ibldo ibcp bias
+xbias vdd 0 en fast ibdac ibldo ibcp biasok bias
 xcpbias vdet 0 en ref ibcp icp cpbias
 
 * load: the pump with its sources steered off, so that only its reference diode takes I_cp/10

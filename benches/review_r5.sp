@@ -14,7 +14,7 @@ vfastp FASTP 0 pulse({vdd} 0 100n 100p 100p 1u 2)
 xfast FASTP 0 0 VLOG VLOG FAST sky130_fd_sc_hd__inv_1
 
 * switched-capacitor path: bias IB_CP into cpbias, cpbias into the pump's diode
-xbias VDD 0 EN FAST IBDAC IBLDO IBCP bias
+xbias VDD 0 EN FAST IBDAC IBLDO IBCP BIASOK bias
 xndac IBDAC IBDAC 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 xnldo IBLDO IBLDO 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 xcpb VDD 0 EN REF IBCP SINK cpbias
@@ -22,7 +22,7 @@ vmsink PDSC SINK 0
 cwpdsc PDSC 0 45f
 
 * fixed path: a second bias's IB_CP mirrored 2.5x to the same nominal 50 uA
-xbfix VDD 0 EN FAST FDAC FLDO FCP bias
+xbfix VDD 0 EN FAST FDAC FLDO FCP FOK bias
 xnfdac FDAC FDAC 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 xnfldo FLDO FLDO 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 xnfin FCP FCP 0 0 sky130_fd_pr__nfet_01v8 w=2.1 l=1 m=2 ad=0.61 as=0.61 pd=4.78 ps=4.78

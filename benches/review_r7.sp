@@ -12,8 +12,8 @@ xfast FASTN 0 0 VLOG VLOG FAST sky130_fd_sc_hd__inv_1
 vslow SLOWN 0 {vdd}
 xslow SLOWN 0 0 VLOG VLOG SLOW sky130_fd_sc_hd__inv_1
 
-xfst VDD 0 EN FAST FDAC FLDO FCP bias
-xslw VDD 0 EN SLOW SDAC SLDO SCP bias
+xfst VDD 0 EN FAST FDAC FLDO FCP FOK bias
+xslw VDD 0 EN SLOW SDAC SLDO SCP SOK bias
 
 * receivers: diode NMOS for 20 uA at gm/ID 10, with ammeters and 300 um of routing
 vmfdac FDAC RFDAC 0

@@ -39,7 +39,7 @@ vdiv divs 0 pwl(0 {vdd} 20.300n {vdd} 20.400n 0 30.300n 0 30.400n {vdd} 39.400n 
 + 209.220n 0 209.320n {vdd})
 xidiv divs 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
 
-xbias vdd 0 en fast ibdac ibldo ibcp bias
+xbias vdd 0 en fast ibdac ibldo ibcp biasok bias
 xcpbias vdet 0 en ref ibcp icp cpbias
 xtdc vdet 0 ref div clr icp c6 c5 c4 c3 c2 c1 c0 eoc tdc
 

@@ -5,10 +5,10 @@
 + N4 N3 N2 N1 N0 SYNC WIN CLR
 + CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EOC
 + COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
-+ DIV CLK_OUT CLK_ACK
++ DIV CLK_OUT CLK_ACK BIAS_OK
 
 * bias and detector current
-xbias VDD VSS EN FAST IB_DAC IB_LDO IB_BIAS_CP bias
+xbias VDD VSS EN FAST IB_DAC IB_LDO IB_BIAS_CP BIAS_OK bias
 xcpbias VDD VSS EN REF IB_BIAS_CP IB_CP cpbias
 
 * tuning path
@@ -45,6 +45,7 @@ Cw_IB_DAC IB_DAC VSS 15f
 Cw_IB_LDO IB_LDO VSS 15f
 Cw_IB_BIAS_CP IB_BIAS_CP VSS 15f
 Cw_IB_CP IB_CP VSS 15f
+Cw_BIAS_OK BIAS_OK VSS 15f
 Cw_P1 P1 VSS 3f
 Cw_P2 P2 VSS 3f
 Cw_P3 P3 VSS 3f

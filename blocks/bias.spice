@@ -1,5 +1,5 @@
 * bias: beta-multiplier and V_BE-referred currents with filtered output mirrors
-.subckt bias VDD VSS EN FAST IB_DAC IB_LDO IB_CP
+.subckt bias VDD VSS EN FAST IB_DAC IB_LDO IB_CP BIAS_OK
 
 * enable and filter-bypass logic
 xenb EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_1
@@ -118,6 +118,9 @@ xmocp IB_CP PBF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8
 * 2x the xmp2 branch
 xmodac IB_DAC PGF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2x the xmpa branch
+
+* settle detector on the bandgap's sense nodes, biased from the beta multiplier
+xbiasok VDD VSS EN PB NB AH BH BIAS_OK biasok
 
 * wire load
 Cw_PB PB VSS 9f

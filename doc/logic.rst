@@ -86,6 +86,10 @@ Ports
      - in
      - 1
      - Clock gate ACK (gate open), from the DCO domain
+   * - bias_ok
+     - in
+     - 1
+     - The bias's settle detector, from the analog top (asynchronous)
    * - en
      - out
      - 1
@@ -93,7 +97,7 @@ Ports
    * - fast
      - out
      - 1
-     - Bias filter bypass during BIAS
+     - Bias filter bypass, high from enable until BIAS_OK has been held for 1 us
    * - dco_en
      - out
      - 1
@@ -198,7 +202,8 @@ sets addr and samples rdata at the next REF edge. Fields not listed read as 0.
      - STATUS
      - ro
      - 3:0 state, 4 lock, 5 lol, 6 holdover, 7 cal_fail, 8 no band holds the target,
-       9 implausible gain, 10 FLL did not converge, 11 no lock within the PLL time-out
+       9 implausible gain, 10 FLL did not converge, 11 no lock within the PLL time-out,
+       12 no BIAS_OK within 10 us, 13 bias_ok (synchronised)
      -
    * - 9
      - TUNING
@@ -261,8 +266,9 @@ read. The target count is N x 32.
      - until enable
    * - 1
      - BIAS
-     - en and fast high
-     - 50 (1 us)
+     - en and fast high until bias_ok has been high for 50 cycles; CAL_FAIL if bias_ok is
+       still low 500 cycles (10 us) after en
+     - bias_ok's time, plus 52
    * - 2
      - SOFT_START
      - dco_en high, ss steps from 0 to 7 every 14 cycles
@@ -463,6 +469,8 @@ Crossings
    * - Arm, LOL and holdover flags into DIV
      - Two flops each (levels that are static whenever REF has stopped)
    * - clk_ack into REF
+     - Two flops
+   * - bias_ok into REF
      - Two flops
    * - COUNT
      - Read one REF cycle after win falls, and cleared only while win is low

@@ -27,7 +27,7 @@ Rss1 SS2 SS1 1
 Rss0 SS2 SS0 1
 
 * analog blocks
-xbias VDD 0 EN FAST IB_DAC IB_LDO IB_BIAS_CP bias
+xbias VDD 0 EN FAST IB_DAC IB_LDO IB_BIAS_CP BIAS_OK bias
 xcpbias VDD 0 EN REF IB_BIAS_CP IB_CP cpbias
 xrefdac VDD 0 IB_DAC FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS2 SS1 SS0 VREF refdac
 xldo VDD 0 EN IB_LDO VREF VREG ldo

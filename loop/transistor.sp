@@ -55,7 +55,7 @@ xtop VDD 0 EN FAST DCO_EN CLK_EN CLK_RSTB REF PFD_CLR
 + N4 N3 N2 N1 N0 SYNC WIN CLR
 + CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EOC
 + COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
-+ DIV CLK_OUT CLK_ACK analog_top
++ DIV CLK_OUT CLK_ACK BIAS_OK analog_top
 
 * serializer input behind its wire
 Cw_CLK_OUT CLK_OUT 0 150f

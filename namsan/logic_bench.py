@@ -24,7 +24,8 @@ T_REF = 1 / F_REF
 
 # bench cases in the order they run and print
 CASES = ("reset_to_lock", "cal_fail", "gain_trim", "ref_stop", "soft_start", "sync_pfd",
-         "code_hold", "temperature_ramp", "temperature_ramp_fast", "disable_reset")
+         "code_hold", "temperature_ramp", "temperature_ramp_fast", "disable_reset", "bias_slow",
+         "bias_never")
 
 # Known misses of cases that stay in: the case and the start of the one failed check that is
 # listed. Only that check prints as a listed miss and counts apart from failures; any other check
@@ -41,6 +42,8 @@ NOMINAL_USE = {
     "sync_pfd": "nominal tt, bands scaled",
     "code_hold": "nominal tt, bands scaled",
     "disable_reset": "nominal tt, bands scaled",
+    "bias_slow": "nominal tt, BIAS_OK as late as at the slowest crossing",
+    "bias_never": "nominal tt, no BIAS_OK",
 }
 
 # detector timing after the later edge of a pair: EOC falls as the SAR starts and rises with
@@ -52,6 +55,11 @@ EARLY_START = 0.2e-9
 EARLY_CONVERSION = 0.4e-9
 
 LOCK_LIMIT_LSB = 4
+
+# BIAS_OK after EN: the cases' own time, and one a little later than the slowest corner or
+# crossing in the bias_step bench (1.77 us at ff_rc_high)
+BIAS_OK_TIME = 0.5e-6
+BIAS_SLOW_TIME = 2.0e-6
 
 # temperature ramps: rate in K a REF cycle, and the divider ratio at each corner
 RAMP_LOW, RAMP_HIGH = -40.0, 125.0

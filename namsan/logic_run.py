@@ -32,6 +32,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     parser.add_argument("--n", type=int, default=22, choices=range(18, 23))
     parser.add_argument("--rtl", type=Path, default=logic_bench.ROOT / "rtl")
+    parser.add_argument("--bias-ok-us", type=float, default=None,
+                        help="BIAS_OK after EN, measured at the corner (us)")
     options = parser.parse_args(argv)
     wanted = [name for name in options.cases.split(",") if name]
     if not wanted or any(name not in CASES for name in wanted):
@@ -39,10 +41,11 @@ def main(argv=None):
 
     try:
         Parameters.load(options.params)
+        settings = {"params": str(options.params.resolve()), "n": options.n}
+        if options.bias_ok_us is not None:
+            settings["bias_ok_us"] = options.bias_ok_us
         results = logic_bench.simulate([CASES[name][0] for name in wanted], options.out,
-                                       options.rtl,
-                                       settings={"params": str(options.params.resolve()),
-                                                 "n": options.n})
+                                       options.rtl, settings=settings)
         lines = figures(results, wanted)
     except (ParameterError, logic_bench.BenchError, OSError) as error:
         print(f"logic run failed: {error}", file=sys.stderr)

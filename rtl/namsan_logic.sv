@@ -14,6 +14,7 @@ module namsan_logic (
     input  logic        eoc,
     input  logic [11:0] count,
     input  logic        clk_ack,
+    input  logic        bias_ok,
     output logic        en,
     output logic        fast,
     output logic        dco_en,
@@ -45,7 +46,8 @@ module namsan_logic (
     logic [7:0]  spread_min, spread_max;
 
     // sequencer
-    logic [3:0]  state, fail_reason, sequencer_band;
+    logic [3:0]  state, sequencer_band;
+    logic [4:0]  fail_reason;
     logic [6:0]  preset, filter_fine;
     logic        filter_load, filter_enable, detect_enable;
     logic        recentre_active, recentre_init, recentre_upper;
@@ -61,7 +63,7 @@ module namsan_logic (
     logic [7:0]  step_up, step_down;
 
     // crossings
-    logic        ack, ref_lost, ref_lost_div, ref_toggle, lol_ref, holdover_ref;
+    logic        ack, bias_ready, ref_lost, ref_lost_div, ref_toggle, lol_ref, holdover_ref;
 
     // resets
     reset_sync ref_reset (.clk(clk_ref), .rst_n(rst_n), .rst_sync_n(ref_rst_n));
@@ -69,6 +71,7 @@ module namsan_logic (
 
     // REF-domain crossings
     synchronizer ack_sync (.clk(clk_ref), .rst_n(ref_rst_n), .d(clk_ack), .q(ack));
+    synchronizer bias_sync (.clk(clk_ref), .rst_n(ref_rst_n), .d(bias_ok), .q(bias_ready));
     synchronizer lost_sync (.clk(clk_ref), .rst_n(ref_rst_n), .d(ref_lost_div), .q(ref_lost));
     synchronizer lol_sync (.clk(clk_ref), .rst_n(ref_rst_n), .d(lol), .q(lol_ref));
     synchronizer holdover_sync (.clk(clk_ref), .rst_n(ref_rst_n), .d(holdover), .q(holdover_ref));
@@ -115,6 +118,7 @@ module namsan_logic (
         .holdover        (holdover_ref),
         .cal_fail        (cal_fail),
         .fail_reason     (fail_reason),
+        .bias_ok         (bias_ready),
         .band            (band),
         .fine            (fine),
         .count_band      (count_band),
@@ -142,6 +146,7 @@ module namsan_logic (
         .settle          (settle),
         .fll_tolerance   (fll_tolerance),
         .ack             (ack),
+        .bias_ok         (bias_ready),
         .ref_lost        (ref_lost),
         .count           (count),
         .en              (en),

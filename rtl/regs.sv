@@ -40,7 +40,8 @@ module regs (
     input  logic        lol,
     input  logic        holdover,
     input  logic        cal_fail,
-    input  logic [3:0]  fail_reason,
+    input  logic [4:0]  fail_reason,
+    input  logic        bias_ok,
     input  logic [3:0]  band,
     input  logic [6:0]  fine,
     input  logic [11:0] count_band,
@@ -129,7 +130,7 @@ module regs (
             RECENTRE:    rdata = recentre_limits;
             GAIN_LIMITS: rdata = gain_limits;
             COUNTING:    rdata = counting;
-            STATUS:      rdata = {4'b0, fail_reason, cal_fail, holdover, lol, lock, state};
+            STATUS:      rdata = {2'b0, bias_ok, fail_reason, cal_fail, holdover, lol, lock, state};
             TUNING:      rdata = {1'b0, fine, 4'b0, band};
             COUNT_BAND:  rdata = {4'b0, count_band};
             COUNT_LOW:   rdata = {4'b0, count_low};

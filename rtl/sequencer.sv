@@ -1,11 +1,13 @@
 `timescale 1ns / 1ps
 
-// Cold-start and mode sequencer on REF. It brings up bias and soft start, searches the band,
-// trims the loop gain from two counts, pulls FINE in by counting (FLL), synchronises the divider
-// with the PFD cleared and hands over to the PI filter. It also runs holdover, re-acquisition,
-// calibration failure and the shutdown order (gate closed and ACK low before DCO, LDO and bias).
+// Cold-start and mode sequencer on REF. It brings up the bias with its filters bypassed until
+// BIAS_OK and a hold after it, runs soft start, searches the band, trims the loop gain from two
+// counts, pulls FINE in by counting (FLL), synchronises the divider with the PFD cleared and hands
+// over to the PI filter. It also runs holdover, re-acquisition, calibration failure and the
+// shutdown order (gate closed and ACK low before DCO, LDO and bias).
 module sequencer #(
-    parameter int BIAS_CYCLES = 50,
+    parameter int BIAS_HOLD_CYCLES = 50,
+    parameter int BIAS_TIMEOUT_CYCLES = 500,
     parameter int SOFT_START_CYCLES = 100,
     parameter int SS_STEP_CYCLES = 14,
     parameter int FLL_WINDOWS = 4,
@@ -32,6 +34,7 @@ module sequencer #(
 
     // synchronised inputs
     input  logic        ack,
+    input  logic        bias_ok,
     input  logic        ref_lost,
 
     // analog
@@ -73,7 +76,7 @@ module sequencer #(
     // status
     output logic [3:0]  state_code,
     output logic        cal_fail,
-    output logic [3:0]  fail_reason,
+    output logic [4:0]  fail_reason,
     output logic [11:0] count_band,
     output logic [11:0] count_low,
     output logic [11:0] count_high,
@@ -95,14 +98,16 @@ module sequencer #(
         OPEN_LOOP   = 4'd11
     } state_t;
 
-    localparam logic [3:0] NO_BAND     = 4'b0001;
-    localparam logic [3:0] BAD_GAIN    = 4'b0010;
-    localparam logic [3:0] NO_FLL      = 4'b0100;
-    localparam logic [3:0] NO_LOCK     = 4'b1000;
+    localparam logic [4:0] NO_BAND     = 5'b00001;
+    localparam logic [4:0] BAD_GAIN    = 5'b00010;
+    localparam logic [4:0] NO_FLL      = 5'b00100;
+    localparam logic [4:0] NO_LOCK     = 5'b01000;
+    localparam logic [4:0] NO_BIAS     = 5'b10000;
 
     state_t      state;
     logic [2:0]  phase;
     logic [9:0]  timer;
+    logic [6:0]  bias_hold;
     logic [3:0]  ramp;
     logic [1:0]  tries;
     logic        output_open;
@@ -206,6 +211,7 @@ module sequencer #(
             state            <= RESET;
             phase            <= '0;
             timer            <= '0;
+            bias_hold        <= '0;
             ramp             <= '0;
             tries            <= '0;
             output_open      <= 1'b0;
@@ -256,7 +262,8 @@ module sequencer #(
                     lol_flag       <= 1'b0;
                     if (enable) begin
                         state          <= BIAS;
-                        timer          <= 10'(BIAS_CYCLES - 1);
+                        timer          <= '0;
+                        bias_hold      <= '0;
                         en             <= 1'b1;
                         fast           <= 1'b1;
                         clk_rstb       <= 1'b1;
@@ -266,15 +273,26 @@ module sequencer #(
                     end
                 end
 
+                // FAST stays high until BIAS_OK has been held for BIAS_HOLD_CYCLES, the bandgap
+                // loop's 2.6 time constants that take IB_DAC from the detector's window to 0.3 %.
+                // A BIAS_OK that drops restarts the hold; none by the timeout is a failure.
                 BIAS:
-                    if (timer == 0) begin
+                    if (bias_hold == 7'(BIAS_HOLD_CYCLES - 1)) begin
                         state  <= SOFT_START;
                         timer  <= 10'(SOFT_START_CYCLES - 1);
                         ramp   <= 4'(SS_STEP_CYCLES - 1);
                         fast   <= 1'b0;
                         dco_en <= 1'b1;
-                    end else
-                        timer <= timer - 1'b1;
+                    end else if (!bias_ok && timer == 10'(BIAS_TIMEOUT_CYCLES - 1)) begin
+                        state       <= CAL_FAIL;
+                        phase       <= '0;
+                        timer       <= '0;
+                        fail_reason <= NO_BIAS;
+                    end else begin
+                        bias_hold <= bias_ok ? bias_hold + 1'b1 : '0;
+                        if (timer != 10'(BIAS_TIMEOUT_CYCLES - 1))
+                            timer <= timer + 1'b1;
+                    end
 
                 SOFT_START: begin
                     if (ramp == 0) begin
@@ -516,6 +534,7 @@ module sequencer #(
                             if (timer == 10'd3) begin
                                 phase  <= 3'd2;
                                 en     <= 1'b0;
+                                fast   <= 1'b0;
                                 ss     <= '0;
                                 preset <= 7'd64;
                                 band   <= 4'd8;

@@ -263,6 +263,25 @@ def test_ref_stop_and_cal_fail_pass_on_the_logic(tmp_path):
     assert any(line.split()[:2] == ["ref_stop", "PASS"] for line in result.stdout.splitlines())
 
 
+def test_bias_cases_pass_on_the_logic(tmp_path):
+    result = bench(tmp_path, "bias_slow,bias_never")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") == 0
+    lines = [line.split()[:2] for line in result.stdout.splitlines()]
+    assert ["bias_slow", "PASS"] in lines and ["bias_never", "PASS"] in lines
+
+
+def test_sequencer_that_ignores_bias_ok_fails_bias_never(tmp_path):
+    rtl = planted(tmp_path, "namsan_logic.sv",
+                  "        .bias_ok         (bias_ready),\n        .ref_lost",
+                  "        .bias_ok         (1'b1),\n        .ref_lost",
+                  "the sequencer takes the bias as settled at once")
+    result = bench(tmp_path, "bias_never", rtl)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") >= 2
+    assert "no CAL_FAIL within 20 us" in result.stdout
+
+
 def test_slow_watchdog_fails_ref_stop(tmp_path):
     rtl = planted(tmp_path, "watchdog.sv", "    parameter int QUIET = 8,",
                   "    parameter int QUIET = 80,", "the watchdog waits 80 DIV cycles")
@@ -325,6 +344,22 @@ def test_logic_run_on_nominal_parameters(tmp_path):
     assert 8 < float(values["cold_start_us"]) < 16
     assert 0.15 < float(values["lol_detect_us"]) < 0.3
     assert 0 < float(values["holdover_drift_pct"]) < 0.05
+
+
+def test_logic_run_cold_start_waits_for_bias_ok(tmp_path):
+    from namsan.model import Parameters
+    params = tmp_path / "tt.json"
+    Parameters.nominal("tt").save(params)
+    starts = []
+    for bias_ok in ("0.5", "3.5"):
+        result = subprocess.run([sys.executable, "-m", "namsan.logic_run", "--params", str(params),
+                                 "--cases", "cold_start", "--bias-ok-us", bias_ok,
+                                 "--out", str(tmp_path / f"run{bias_ok}")],
+                                cwd=ROOT, capture_output=True, text=True, timeout=900)
+        assert result.returncode == 0, result.stderr
+        values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+        starts.append(float(values["cold_start_us"]))
+    assert starts[1] - starts[0] == pytest.approx(3.0, abs=0.3)
 
 
 @pytest.mark.parametrize("content", [None, "{}", "not json"])

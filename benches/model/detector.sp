@@ -25,7 +25,7 @@ xidiv divs 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
 vclr clrs 0 pwl(0 0 5n 0 5.1n $vdd)
 xiclr clrs 0 0 vdd vdd clr sky130_fd_sc_hd__inv_2
 
-xbias vdd 0 en fast ibdac ibldo ibcp bias
+xbias vdd 0 en fast ibdac ibldo ibcp biasok bias
 xcpbias vdet 0 en ref ibcp icp cpbias
 xtdc vdet 0 ref div clr icp c6 c5 c4 c3 c2 c1 c0 eoc tdc
 

@@ -15,7 +15,7 @@ ven ENs 0 $vdd
 vfast FASTs 0 0
 xen ENs 0 0 VDDL VDDL EN sky130_fd_sc_hd__buf_1
 xfast FASTs 0 0 VDDL VDDL FAST sky130_fd_sc_hd__buf_1
-xbias VDDB 0 EN FAST IB_DAC IB_LDO IB_CP bias
+xbias VDDB 0 EN FAST IB_DAC IB_LDO IB_CP BIAS_OK bias
 xncp IB_CP IB_CP 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 Cw_IB_DAC IB_DAC 0 15f
 Cw_IB_LDO IB_LDO 0 15f

@@ -22,7 +22,7 @@ STATE_NAMES = ("RESET", "BIAS", "SOFT_START", "BAND_SEARCH", "GAIN_TRIM", "FLL",
                "HOLDOVER", "CAL_FAIL", "SHUTDOWN", "OPEN_LOOP")
 RUN = 0x83                      # enable, clock output and recentring
 STOP = 0x82
-NO_BAND, BAD_GAIN = 1, 2
+NO_BAND, BAD_GAIN, NO_BIAS = 1, 2, 16
 
 T_REF = bench.T_REF
 PS = 1e-12
@@ -48,9 +48,17 @@ WATCHDOG_DIV_CYCLES = 12
 # level. The faster ramp (1.2e-3 K a cycle) leaves 4.0 to 4.2 LSB at ff near 125 C and stays in
 # as a listed miss beside the slower one (0.9e-3).
 RAMP_LOW, RAMP_HIGH = bench.RAMP_LOW, bench.RAMP_HIGH
+BIAS_SLOW_TIME = bench.BIAS_SLOW_TIME
 TEMPERATURE_STEP_CYCLES = 16
 CLR_MARGIN = 2e-9
 STANDING_LIMIT = 4.0
+
+# BIAS_OK after EN where a case or the settings give no other time, the sequencer's hold after it
+# and its timeout. BIAS_NEVER is a bias whose detector never fires.
+BIAS_OK_TIME = bench.BIAS_OK_TIME
+BIAS_HOLD = 50 * T_REF
+BIAS_TIMEOUT = 500 * T_REF
+BIAS_NEVER = -1.0
 
 # The phase error at a band step must stay inside the detector's span of +-64 LSB, where its
 # code clips. We hold it to the loss-of-lock threshold, so a step would not trip LOL unmasked.
@@ -240,10 +248,18 @@ class ClosedLoop:
 
     # set-up of a run
 
-    def power_up(self, case, params, temperature=None, seed=1):
-        """A fresh Plant from this slot on; the caller resets the logic."""
+    def power_up(self, case, params, temperature=None, seed=1, bias_ok=None):
+        """A fresh Plant from this slot on; the caller resets the logic.
+
+        bias_ok is BIAS_OK's time after EN (s), BIAS_NEVER for none; by default the settings'
+        bias_ok_us or BIAS_OK_TIME.
+        """
         self.case = case
         self._new_run()
+        if bias_ok is None:
+            bias_ok = self.settings.get("bias_ok_us", BIAS_OK_TIME * 1e6) * 1e-6
+        self.bias_ok = bias_ok
+        self.dut.bias_ok_delay.value = bias_ok * 1e9 if bias_ok >= 0 else -1.0
         self.plant = BenchPlant(params, seed)
         if temperature is not None:
             self.plant.set_controls(self.time, temperature=temperature)
@@ -538,9 +554,9 @@ class ClosedLoop:
 
 # shared sequences
 
-async def power_on(loop, case, params, n, temperature=None, seed=1):
+async def power_on(loop, case, params, n, temperature=None, seed=1, bias_ok=None):
     """Plant from params, logic reset, then the enable write; returns the write's REF edge."""
-    loop.power_up(case, params, temperature, seed)
+    loop.power_up(case, params, temperature, seed, bias_ok)
     await loop.reset()
     await loop.write(CTRL, n << 8 | RUN)
     return loop.time
@@ -1057,6 +1073,95 @@ async def case_disable_reset(loop, case):
     case.figure = ", ".join(figures) if figures else "no restart measured"
 
 
+# 10: a bias as slow as the slowest crossing, and one that never settles
+
+def watch_bias(loop):
+    """Slot times of EN rising, FAST falling, SS leaving 0 and CAL_FAIL, kept in a dict."""
+    marks = {}
+
+    def observe(t):
+        pins = loop.pins
+        if pins.en and "en" not in marks:
+            marks["en"] = t
+        if "en" in marks and pins.en and not pins.fast and "fast" not in marks:
+            marks["fast"] = t
+        if pins.ss and "ss" not in marks:
+            marks["ss"] = t
+        if pins.cal_fail and "cal_fail" not in marks:
+            marks["cal_fail"] = t
+
+    loop.on_step = observe
+    return marks
+
+
+async def case_bias_slow(loop, case):
+    params = tt()
+    loop.power_up(case, params, bias_ok=BIAS_SLOW_TIME)
+    marks = watch_bias(loop)
+    await loop.reset()
+    enabled = await loop.write(CTRL, 22 << 8 | RUN)
+    locked = await wait_for_lock(loop)
+    label = f"BIAS_OK {microseconds(BIAS_SLOW_TIME)} after EN"
+    if not case.check(locked is not None and "fast" in marks and "en" in marks,
+                      f"{label}: no lock within 60 us (state {state_name(loop.state())})"):
+        case.figure = "no lock"
+        return
+    held = marks["fast"] - marks["en"]
+    earliest = BIAS_SLOW_TIME + BIAS_HOLD
+    case.check(earliest <= held <= earliest + 3 * T_REF,
+               f"{label}: FAST fell {microseconds(held)} after EN, expected "
+               f"{microseconds(earliest)} and up to three REF cycles more")
+    case.check(marks.get("ss", 0.0) > marks["fast"], f"{label}: soft start began with FAST high")
+    elapsed = locked - enabled
+    case.check(elapsed <= LOCK_TIME_LIMIT, f"{label}: lock {microseconds(elapsed)} after enable")
+    await loop.cycles(20)
+    await check_locked(loop, case, params, 22, label)
+    case.figure = (f"FAST fell {microseconds(held)} after EN, lock {microseconds(elapsed)} after "
+                   f"enable with {label}")
+    case.values.update(fast_us=held * 1e6, lock_us=elapsed * 1e6)
+
+
+async def case_bias_never(loop, case):
+    params = tt()
+    loop.power_up(case, params, bias_ok=BIAS_NEVER)
+    marks = watch_bias(loop)
+    await loop.reset()
+    await loop.write(CTRL, 22 << 8 | RUN)
+    failed = await loop.wait_for(lambda: loop.pins.cal_fail or loop.pins.lock,
+                                 round(2 * BIAS_TIMEOUT / T_REF))
+    if not case.check(failed is not None and loop.pins.cal_fail and "en" in marks,
+                      f"no CAL_FAIL within 20 us (state {state_name(loop.state())})"):
+        case.figure = "no CAL_FAIL"
+        return
+    waited = marks["cal_fail"] - marks["en"]
+    case.check(BIAS_TIMEOUT <= waited <= BIAS_TIMEOUT + 3 * T_REF,
+               f"CAL_FAIL {microseconds(waited)} after EN against the {microseconds(BIAS_TIMEOUT)} "
+               "timeout")
+    case.check(marks.get("fast", math.inf) >= marks["cal_fail"] and "ss" not in marks,
+               "FAST fell or soft start began without BIAS_OK")
+    await loop.cycles(20)
+    status = loop.status()
+    pins = loop.pins
+    case.check(status & 0xF == CAL_FAIL and status >> 8 & 0x1F == NO_BIAS,
+               f"STATUS {status:#06x}, expected CAL_FAIL with reason {NO_BIAS}")
+    on = [name for name, value in (("en", pins.en), ("fast", pins.fast), ("dco_en", pins.dco_en),
+                                   ("clk_en", pins.clk_en)) if value]
+    case.check(not on, f"{', '.join(on)} still on in CAL_FAIL")
+
+    # enable cleared, then a bias that settles locks as usual
+    await loop.write(CTRL, 22 << 8 | STOP)
+    back = await loop.wait_for(lambda: loop.state() == RESET, 100)
+    case.check(back is not None, f"enable cleared in CAL_FAIL, then state "
+                                 f"{state_name(loop.state())}")
+    elapsed = await lock_from_enable(loop, case, params, 22)
+    case.check(elapsed is not None and elapsed <= LOCK_TIME_LIMIT,
+               "no lock within 30 us of the next enable with a settling bias")
+    case.figure = (f"CAL_FAIL {microseconds(waited)} after EN with no BIAS_OK; the next enable "
+                   + (f"locked in {microseconds(elapsed)}" if elapsed is not None else
+                      "did not lock"))
+    case.values.update(cal_fail_us=waited * 1e6)
+
+
 # model bench runs on one parameter file
 
 async def case_cold_start(loop, case):
@@ -1096,6 +1201,8 @@ CASE_FUNCTIONS = {
     "temperature_ramp": case_temperature_ramp,
     "temperature_ramp_fast": case_temperature_ramp,
     "disable_reset": case_disable_reset,
+    "bias_slow": case_bias_slow,
+    "bias_never": case_bias_never,
     "model_cold_start": case_cold_start,
     "model_ref_stop": case_model_ref_stop,
 }

@@ -14,6 +14,7 @@ module logic_harness;
     logic        eoc = 1'b0;
     logic [11:0] count = '0;
     logic        clk_ack = 1'b0;
+    logic        bias_ok = 1'b0;
     logic        en, fast, dco_en, clk_en, clk_rstb, sync, pfd_clr, win, cnt_clr;
     logic        lock, lol, holdover, cal_fail;
     logic [2:0]  ss;
@@ -68,6 +69,26 @@ module logic_harness;
             code <= #(after(conversion[30:16])) code_next[6:0];
             eoc  <= #(after(conversion[30:16])) 1'b1;
         end
+    end
+
+    // BIAS_OK rises this long after EN (ns), or never where it is negative. It moves 1 ns later
+    // than asked, so that it never lands on a REF edge and the synchroniser sees no race.
+    real bias_ok_delay = 500.0;
+    int  bias_enables = 0;
+
+    task automatic release_bias(input int enable_count);
+        #(bias_ok_delay + 1.0);
+        if (en && bias_enables == enable_count)
+            bias_ok = 1'b1;
+    endtask
+
+    always @(en) begin
+        bias_ok = 1'b0;
+        bias_enables++;
+        if (en && bias_ok_delay >= 0.0)
+            fork
+                release_bias(bias_enables);
+            join_none
     end
 
     always @(ack_plan)

@@ -13,6 +13,7 @@ module reset_bench;
     logic        eoc;
     logic [11:0] count;
     logic        clk_ack;
+    logic        bias_ok;
     logic        en, fast, dco_en, clk_en, clk_rstb, sync, pfd_clr, win, cnt_clr;
     logic        lock, lol, holdover, cal_fail;
     logic [2:0]  ss;
@@ -41,6 +42,7 @@ module reset_bench;
         eoc     = $random(seed);
         count   = $random(seed);
         clk_ack = $random(seed);
+        bias_ok = $random(seed);
     endtask
 
     task automatic check_pins();

@@ -131,10 +131,10 @@ Pins
 | rdata | out | 16 | read data, follows addr without a clock |
 | lock | out | 1 | locked (REF domain, forced low in holdover) |
 | lol, holdover | out | 1, 1 | loss of lock and holdover, straight from DIV-clocked flops |
-| cal_fail | out | 1 | calibration failed (no band holds the target, or an implausible gain) |
+| cal_fail | out | 1 | calibration failed (no BIAS_OK within 10 us, no band holds the target, or an implausible gain) |
 
 The analog top (blocks/analog_top.spice) and the logic (rtl/namsan_logic.sv) meet on CODE, EOC,
-COUNT, CLK_ACK, EN, FAST, DCO_EN, CLK_EN, CLK_RSTB, SS, FINE, BAND, N, SYNC, PFD_CLR, WIN and CLR.
+COUNT, CLK_ACK, BIAS_OK, EN, FAST, DCO_EN, CLK_EN, CLK_RSTB, SS, FINE, BAND, N, SYNC, PFD_CLR, WIN and CLR.
 doc/logic.rst gives every port of the logic.
 
 Registers
@@ -152,7 +152,7 @@ Writes take effect at the REF edge with we high. rdata is a plain multiplexer on
 | 5 | RECENTRE | rw | 6:0 low FINE threshold, 14:8 high FINE threshold | 0x7708 |
 | 6 | GAIN_LIMITS | rw | 7:0 least and 15:8 largest plausible COUNT104 - COUNT24 | 0x6010 |
 | 7 | COUNTING | rw | 3:0 settle cycles before a window, 7:4 FLL tolerance, 11:8 band-step advance in eighths | 0x0226 |
-| 8 | STATUS | ro | 3:0 state, 4 lock, 5 lol, 6 holdover, 7 cal_fail, 8 to 11 failure causes | |
+| 8 | STATUS | ro | 3:0 state, 4 lock, 5 lol, 6 holdover, 7 cal_fail, 8 to 12 failure causes, 13 bias_ok | |
 | 9 | TUNING | ro | 3:0 band, 14:8 fine | |
 | 10 to 13 | COUNT_BAND, COUNT_LOW, COUNT_HIGH, COUNT_LAST | ro | counts at FINE 64, 24 and 104, and the last count | |
 | 14 | GAIN | ro | kp in use, Q16 | |
@@ -253,6 +253,29 @@ bench fixes the step setting that resolves a decision: at +-1/4 LSB on 1 pF plat
 the decision time are the same at trtol 0.5 with 200 ps and at a quarter of that with 100 ps,
 within 3 ps, at every corner.
 
+Bias start
+----------
+
+The refdac's gate filter (931 kOhm and 48 pF, 45 us) holds whatever error IB_DAC has when SS
+reaches 7, so calibration must not start on a bias that is still settling. The bias block carries
+its own settle detector (blocks/biasok.spice). Two comparators with a built-in offset of about
+5 mV watch the bandgap amplifier's sense nodes (AH and BH), a level detector ignores them while AH
+is still near ground (at EN both sit at 0 V, which a plain window would read as settled), and a
+0.45 pF capacitor charged from the beta multiplier must ramp for about 0.7 us without a break
+before BIAS_OK rises. The sequencer keeps FAST high until BIAS_OK has been high for 50 REF cycles
+(1 us, 2.6 time constants of the bandgap loop at its slowest crossing), and a BIAS_OK that has not
+come 500 cycles (10 us) after EN ends in CAL_FAIL with STATUS bit 12.
+
+The `bias_step` bench (benches/bias_step_bench.py) steps EN on a settled supply with bias, biasok
+and refdac as transistors. A first run holds FAST high and finds BIAS_OK. A second run drives FAST
+and SS on the REF edges that the sequencer would use for that BIAS_OK (the timing is read from the
+RTL's parameters), holds FINE at 64 for 100 us after SS reaches 7 and then steps it to 65 for the
+local LSB. Its rows are bias_ok_time (BIAS_OK within 10 us), bias_ok_settle (IB_DAC within 0.3 %
+of its final value when SS reaches 7) and bias_ok_drift (VREF(64) within 2 FINE codes of its value
+at SS 7 over the next 100 us).
+
+@@BIAS_TABLE@@
+
 Model and logic bench
 ---------------------
 
@@ -263,11 +286,13 @@ and runs the sampled loop after the gain trim at N = 22 and 18: the closed-loop 
 peaking, with the crossover and the phase margin (also by the latency equation) in its notes.
 Cold start, loss of lock (on the LOL pin) and holdover come from the RTL closed around that fitted
 model in cocotb. The TDC noise formula is in namsan.model and its tests, and no bench runs it yet.
-The `logic` bench runs the RTL in Icarus around the loop model's plant. Eight of its ten cases run
+The `logic` bench runs the RTL in Icarus around the loop model's plant. Ten of its twelve cases run
 on the nominal tt parameters (Parameters.nominal, scaled or reshaped for each case): reset to lock
 at N = 18 to 22, a calibration that can't succeed, the gain trim, REF stuck high and low, soft
-start, SYNC in either PFD state, CODE changing after the sampling edge, and disable and reset
-while running. The two temperature ramps (-40 to 125 C and back, at 0.9e-3 and 1.2e-3 K a
+start, SYNC in either PFD state, CODE changing after the sampling edge, disable and reset
+while running, a bias as slow as at the slowest crossing and a bias that never settles. BIAS_OK
+comes 0.5 us after EN unless a case sets it, and the model bench's cold start takes the BIAS_OK
+time that it measures at its corner with the bias_step bench's first run. The two temperature ramps (-40 to 125 C and back, at 0.9e-3 and 1.2e-3 K a
 reference cycle) run on the model bench's fits at ss and ff in tests/cases, which `make
 case-parameters` writes with the command, corner and commit of their run. The bench stops if
 either file is missing, garbled or names no run. The faster ramp leaves 4.2 LSB of standing error
