@@ -2,8 +2,10 @@
 .subckt biasok VDD VSS EN PB NB AH BH BIAS_OK
 
 * window comparators: HI rises once AH is above BH by the window, LO once BH is above AH
-* The input device on the comparator's output side is 1.15 times wider, which puts its trip point
-* n V_T ln 1.15 (about 5 mV at 27 C) off balance. Both sense nodes carry the same two gates.
+* The input device on the comparator's output side is 1.15 times wider. With the swing that the
+* output needs to reach the NOR's threshold, a DC sweep at tt trips at +-8.7 mV. Both sense nodes
+* carry the same two gates. Note that 2 uA tails and a 1.1 ratio (+-6.6 mV) kicked the sense nodes
+* hard enough to prolong the start's ringing at ff with R and C high.
 xtailh TH NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1 uA, a tenth of the xmn1 diode
 xinh1 DH AH TH VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,7 +50,7 @@ xctp CT QB CS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 xctn CT QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * min-size reset, empties CT in a few ns
 xct CT VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* 0.45 pF: about 0.7 us from reset to the inverter's threshold at 0.6 uA
+* 0.45 pF: 0.3 to 0.5 us from reset to the inverter's threshold
 
 * output
 xob CT VSS VSS VDD VDD CTB sky130_fd_sc_hd__inv_1

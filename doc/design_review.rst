@@ -311,9 +311,9 @@ Third round: after logic, model and corners
 What had landed was read again as at a review: the netlists of every block, the benches, the loop
 bench's code, the docs and the pending list, and a clean-clone CI run on a quiet 8-core machine.
 The cases below come from that reading and from a few short runs. The cases of the same round
-that concern the start-up, VREF, the ring against the supply and the logic's modes (G1 to G3, G5,
-G6, Q1 to Q4 and K1 to K4) join this table with their repairs, and until then each stands in the
-pending list with its failing case.
+that concern VREF, the ring against the supply and the logic's modes (G2, G3, G5, G6, Q1, Q2, Q4
+and K1 to K4) join this table with their repairs, and until then each stands in the pending list
+with its failing case.
 
 .. list-table::
    :header-rows: 1
@@ -419,6 +419,41 @@ pending list with its failing case.
        the CKV edges inside WIN.
      - the README; logic bench; bias bench; fcount_window
      - met
+   * - G1
+     - Calibration could start on an unsettled bias. At ff 1.89 V -40 C with R and C high, IB_DAC
+       was 15 % low when FAST fell 1 us after EN and within 5 % only 5.2 us after EN, while the
+       sequencer ended BIAS and soft start on fixed times. From SS 7 the refdac's 45 us gate
+       filter holds the error, so about 10 % low at 3 us is VREF about 130 mV low, and band
+       search picks a band too high. The bias bench hid it behind its 10 us supply ramp.
+     - serious
+     - The bias raises BIAS_OK from its own settle detector (blocks/biasok.spice). The sequencer
+       keeps FAST high until BIAS_OK has been high for 50 REF cycles (1 us), and a BIAS_OK that
+       has not come 10 us after EN ends in CAL_FAIL (STATUS bit 12). The bias_step bench steps EN
+       on a settled supply and drives FAST and SS on the REF edges that the RTL gives for the
+       BIAS_OK it sees.
+     - own rows bias_ok_time, bias_ok_settle and bias_ok_drift (bench bias_step at the corners,
+       and at the crossings with `make crossings`); logic cases bias_slow and bias_never; the
+       model bench's cold start on its measured BIAS_OK
+     - BIAS_OK 0.84 to 1.77 us after EN and IB_DAC within 0.26 % at SS 7 at every corner and
+       crossing (0.088 % at ff_rc_high); VREF(64) then still moves 3.2 to 23.4 codes against 2,
+       which the refdac's gate filter does on its own (bias_ok_drift in the pending list); the
+       logic locks 14.8 us after enable with BIAS_OK 2 us late and fails calibration 10.02 us
+       after EN without it (signoff sim of 42de2f4, schematic and RTL)
+   * - Q3
+     - A settle window cannot certify what the refdac's filter needs. IB_DAC must be within about
+       0.3 % at SS 7 (1 % of 1.1 GHz is 5.8 mV of VREF at ss -40 C), 1 mV between the bandgap's
+       sense nodes is 0.79 % of current, and at EN both sense nodes sit at 0 V, so a plain window
+       reads settled at once.
+     - serious
+     - The detector's window on AH and BH (comparators offset by about 5 mV) counts only while AH
+       is above a level, and a capacitor charged from the beta multiplier must ramp for about
+       0.4 us inside the window before BIAS_OK rises. FAST is then held another 1 us, 2.6 time
+       constants of the bandgap loop at the slowest crossing.
+     - bias_ok_settle at the corners and crossings
+     - met: IB_DAC 3 to 5 % off as BIAS_OK rises at tt and ff_rc_high, and +0.254, +0.085 and
+       -0.121 % at SS 7 at tt, ss and ff (-0.007 to +0.088 % at the crossings); the largest part
+       left at SS 7 is the step of the bias's own mirror filter as FAST falls, which then decays
+       with the filter's 3 us (bench bias_step, 42de2f4)
    * - A4
      - Hand mutations that the tests let through: the detector drift returned in V instead of mV,
        the conversion check `!= 7` loosened to `< 7`, and the PI integrator clamped at 128.

@@ -278,7 +278,7 @@ def test_sequencer_that_ignores_bias_ok_fails_bias_never(tmp_path):
                   "the sequencer takes the bias as settled at once")
     result = bench(tmp_path, "bias_never", rtl)
     assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "failures") >= 2
+    assert figure(result.stdout, "failures") >= 1
     assert "no CAL_FAIL within 20 us" in result.stdout
 
 

@@ -274,7 +274,28 @@ local LSB. Its rows are bias_ok_time (BIAS_OK within 10 us), bias_ok_settle (IB_
 of its final value when SS reaches 7) and bias_ok_drift (VREF(64) within 2 FINE codes of its value
 at SS 7 over the next 100 us).
 
-@@BIAS_TABLE@@
+The figures below are schematic runs of commit 42de2f4 (`signoff sim signoff/namsan_tick.toml
+bias_step --corner tt,ss,ff` and `make crossings BENCH=bias_step`). The IB_DAC column is its error
+when SS reaches 7, and the drift is taken from 3 us after SS 7, once the string's top node has
+followed the last SS step. A bench run takes 40 to 60 s of wall time, of which the two ngspice
+runs' analysis takes the seconds in the last column.
+
+| corner | BIAS_OK after EN | FAST falls after EN | IB_DAC at SS 7 | VREF(64) drift | ngspice s (start, sequence) |
+|---|---|---|---|---|---|
+| tt | 1.303 us | 2.340 us | +0.254 % | **3.20 codes** | 5.8, 34.3 |
+| ss | 1.444 us | 2.480 us | +0.085 % | **17.96 codes** | 5.4, 31.7 |
+| ff | 1.108 us | 2.140 us | -0.121 % | **7.80 codes** | 6.4, 33.9 |
+| ss_cold | 1.663 us | 2.700 us | -0.007 % | **5.65 codes** | 7.1, 33.8 |
+| ff_hot_low | 1.078 us | 2.100 us | -0.095 % | **14.36 codes** | 6.7, 35.6 |
+| ss_rc_low | 0.835 us | 1.860 us | +0.003 % | **23.38 codes** | 5.8, 32.0 |
+| ff_rc_high | 1.769 us | 2.800 us | +0.088 % | **5.58 codes** | 9.1, 44.5 |
+
+BIAS_OK and IB_DAC meet their rows everywhere. VREF(64) keeps creeping up after SS 7 at every
+corner, with the refdac's 45 us time constant, while IB_DAC has settled, so bias_ok_drift is
+missed and stands in the pending list with its analysis. At the slow start of ff_rc_high (5.2 us
+to settle within 5 % in the review_r7 bench) the bandgap overshoots and rings for about 2 us;
+BIAS_OK waits until the ringing is inside the window and then holds 0.5 us, so IB_DAC is 5 % off
+when BIAS_OK rises and 0.012 % off when FAST falls 1.03 us later.
 
 Model and logic bench
 ---------------------
