@@ -52,7 +52,8 @@ because it sits outside signoff/. One bench runs at the four crossings with::
 
     make crossings BENCH=bias
 
-The runs land in build/signoff/crossings, and CROSSINGS_JOBS=4 runs the crossings side by side. The
+The runs land in build/signoff/crossings (or in CROSSINGS_OUT), and CROSSINGS_JOBS=4 runs the
+crossings side by side. The
 detector, model and loop benches settle cpbias and the bias at their own corner before they
 start, so they run at the crossings as they are.
 
@@ -525,6 +526,44 @@ Steps and span are met at every crossing, and the model's figures with them.
 corners' fit of VREF(127) (1.350 V, about 52 mV above the real VREF(127) at -40 C) now gives a
 narrowest pulse of 42.3 %, which meets glitch_free (39.5 % with the earlier ring and level
 shifter). Which of the two changes gained the margin was not separated.
+
+Bias start
+----------
+
+The bias_step bench (EN stepped on a settled supply, FAST and SS on the sequencer's REF edges
+after BIAS_OK) ran at the four crossings on 42de2f4 with `make crossings BENCH=bias_step
+CROSSINGS_JOBS=2`, schematic, no mismatch samples, 43 to 57 s a crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (limit)
+     - ss_cold
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - bias_ok_time (<= 10 us)
+     - 1.663
+     - 1.078
+     - 0.835
+     - 1.769
+   * - bias_ok_settle (<= 0.3 %)
+     - 0.007
+     - 0.095
+     - 0.003
+     - 0.088
+   * - bias_ok_drift (<= 2 codes)
+     - **5.65**
+     - **14.36**
+     - **23.38**
+     - **5.58**
+
+At ff_rc_high, where review_r7 finds IB_DAC within 5 % only 5.2 us after EN with a fixed 1 us of
+FAST, BIAS_OK comes 1.77 us after EN, FAST falls 2.80 us after EN with IB_DAC 0.012 % off, and
+IB_DAC is 0.088 % off when SS reaches 7. The drift misses at every crossing as at the corners.
+IB_DAC has settled by then, and VREF creeps up with the refdac's 45 us gate filter after its
+bypass opens (bias_ok_drift in the pending list).
 
 Not run
 -------

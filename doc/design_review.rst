@@ -436,24 +436,28 @@ with its failing case.
        model bench's cold start on its measured BIAS_OK
      - BIAS_OK 0.84 to 1.77 us after EN and IB_DAC within 0.26 % at SS 7 at every corner and
        crossing (0.088 % at ff_rc_high); VREF(64) then still moves 3.2 to 23.4 codes against 2,
-       which the refdac's gate filter does on its own (bias_ok_drift in the pending list); the
-       logic locks 14.8 us after enable with BIAS_OK 2 us late and fails calibration 10.02 us
-       after EN without it (signoff sim of 42de2f4, schematic and RTL)
+       which the refdac's gate filter does on its own (bias_ok_drift in the pending list)
+       (signoff sim of 42de2f4, schematic). The logic locks 13.76 us after enable with BIAS_OK
+       2 us after EN and fails calibration 10.02 us after EN without it (logic bench at
+       5ee2060), and the model bench's cold start at tt takes its own BIAS_OK (1.303 us) and
+       locks 14.1 us after enable (a hand run of 5ee2060)
    * - Q3
      - A settle window cannot certify what the refdac's filter needs. IB_DAC must be within about
        0.3 % at SS 7 (1 % of 1.1 GHz is 5.8 mV of VREF at ss -40 C), 1 mV between the bandgap's
        sense nodes is 0.79 % of current, and at EN both sense nodes sit at 0 V, so a plain window
        reads settled at once.
      - serious
-     - The detector's window on AH and BH (comparators offset by about 5 mV) counts only while AH
-       is above a level, and a capacitor charged from the beta multiplier must ramp for about
-       0.4 us inside the window before BIAS_OK rises. FAST is then held another 1 us, 2.6 time
-       constants of the bandgap loop at the slowest crossing.
+     - The detector's window on AH and BH counts only while AH is above a level, and a capacitor
+       charged from the beta multiplier must ramp for 0.3 to 0.5 us inside the window before
+       BIAS_OK rises. FAST is then held another 1 us, 2.6 time constants of the bandgap loop at
+       the slowest crossing.
      - bias_ok_settle at the corners and crossings
-     - met: IB_DAC 3 to 5 % off as BIAS_OK rises at tt and ff_rc_high, and +0.254, +0.085 and
-       -0.121 % at SS 7 at tt, ss and ff (-0.007 to +0.088 % at the crossings); the largest part
-       left at SS 7 is the step of the bias's own mirror filter as FAST falls, which then decays
-       with the filter's 3 us (bench bias_step, 42de2f4)
+     - met on the row: IB_DAC +0.254, +0.085 and -0.121 % at SS 7 at tt, ss and ff and -0.095
+       to +0.088 % at the crossings; the largest part left at SS 7 is the step of the bias's own
+       mirror filter as FAST falls, which decays with the filter's 3 us (bench bias_step,
+       42de2f4). The window is wider than planned (+-8.7 mV at tt, about 7 %) and its
+       comparators miss the 40 ns peaks of the start's ringing, so BIAS_OK rose with IB_DAC 0.3
+       to 5.0 % off; listed as biasok_window
    * - A4
      - Hand mutations that the tests let through: the detector drift returned in V instead of mV,
        the conversion check `!= 7` loosened to `< 7`, and the PI integrator clamped at 128.

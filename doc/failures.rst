@@ -19,6 +19,16 @@ Bias
   gives 0.96 us.
 - In cpbias, a regular transmission gate into the 0.9 V node left 7 % of the charge on C_sc because
   of body effect. The switches are lvt devices (whose PMOS has no bin below L 0.35 um).
+- The settle detector's window was sized from n V_T ln 1.15, about 5 mV, but its comparators also
+  need their output to swing to the NOR's threshold, and a DC sweep at tt trips at +-8.7 mV. With
+  1 uA tails they also let 40 ns peaks of the start's ringing through. Doubling the tails and
+  narrowing the ratio to 1.1 (+-6.6 mV) kicked the sense nodes through the pair's gate-drain
+  capacitance and prolonged the ringing, so IB_DAC was 0.79 % off at SS 7 at ff with R and C high.
+  The first sizing is kept, and the detector is in the pending list (biasok_window).
+- With FAST high and with FAST low the bandgap settles to PG values about 0.4 mV apart at tt (AH - BH
+  0.90 against 1.30 mV), so IB_DAC steps by up to 0.39 % when FAST falls and decays with the mirror
+  filter's 3 us. At SS 7, 1.96 us later, that step is the largest part of IB_DAC's error
+  (0.254 % at tt). The cause is not traced.
 
 Models
 ------
@@ -436,8 +446,16 @@ Benches and tools
 - The bias bench's bias_startup counts from the end of its 10 us supply ramp and read 0 wherever the
   outputs settled during the ramp, which showed no margin. The bench also prints the settling time
   from the ramp's start (8.8 to 9.1 us at the corners and 8.5 to 10.3 us at the crossings, against
-  the row's 12 us from that start). The row is still blind to a slow start after EN on a settled
-  supply (design review G1, in the pending list).
+  the row's 12 us from that start). The row is blind to a slow start after EN on a settled supply,
+  which the bias_step bench now covers (design review G1).
+- The bias_step bench first ran with trapezoidal integration, and the current into the refdac's
+  diode alternated by 0.4 % from one time point to the next, which moved IB_DAC's error at SS 7 by
+  more than its 0.3 % row and BIAS_OK by 0.23 us at ff with R and C high. The bench integrates with
+  Gear.
+- The bias_step bench first took VREF's drift from its value at SS 7, but the string's top node
+  follows SS with about 0.3 us and was still 300 to 430 codes low there, so the figure read 300 to
+  400 codes. The drift is now taken from 3 us after SS 7, and the shortfall at SS 7 and 1 us after
+  it is printed beside it (refdac_soft_start_lag in the pending list).
 - fcount_count compared COUNT only with the counter's own gated edges, so a gate open for the wrong
   span passed. The own row fcount_window holds COUNT to the CKV edges inside WIN within one count,
   the one that the gate's synchronizer can take or lose within its setup time of a WIN edge.

@@ -312,7 +312,21 @@ read. The target count is N x 32.
 
 In the logic bench lock came 11.4 to 13.6 us after the enable write over N 18 to 22 and targets
 across a whole band step, against the 30 us limit. Band search and gain trim take longer than the
-3 us and 2 us planned for them, and FLL and PLL take less.
+3 us and 2 us planned for them, and FLL and PLL take less. Those times are from the fixed 1 us
+BIAS state. With BIAS_OK 0.5 us after EN, as the bench now takes it, the same runs lock 11.96 to
+14.14 us after the enable write (signoff sim of the logic bench at 5ee2060).
+
+BIAS no longer ends on a fixed time. The refdac's gate filter holds IB_DAC from SS 7 on for about
+45 us, so soft start must begin on a settled bias. The bias block raises bias_ok from its own
+settle detector, and bias_ok reaches the sequencer through two REF flops. In BIAS the sequencer
+counts the cycles with bias_ok high, restarts the count whenever bias_ok falls, and leaves for
+SOFT_START once it has seen 50 of them in a row, with fast falling on that edge. The 50 cycles
+(1 us) are 2.6 time constants of the bandgap loop at the slowest crossing, which take IB_DAC from
+the detector's window to within 0.3 %. A bias_ok that is still low 500 cycles (10 us) after en
+rose sends the sequencer to CAL_FAIL with STATUS bit 12, and en and fast then fall in the shutdown
+order. For example, with bias_ok 1.3 us after en (tt), fast falls 2.34 us after en and SS reaches
+7 at 4.30 us. The bias_step bench drives the analog blocks with this timing, computed from the
+sequencer's parameters.
 
 Band search
 ~~~~~~~~~~~
@@ -600,8 +614,19 @@ pending list. temperature_ramp_fast is the one listed case.
      - Enable cleared while locked and during band search, and rst_n while locked with the gate
        open. RESET within 10 us, everything off, and lock again after each.
      - Shutdown 0.22 us, relock after rst_n 12.78 us
+   * - bias_slow
+     - bias_ok 2 us after en, later than at any corner or crossing of the bias_step bench
+       (1.77 us at ff_rc_high). fast falls 50 to 53 cycles after bias_ok, soft start begins only
+       after it, lock within 30 us, and the locked checks of reset_to_lock.
+     - fast fell 3.04 us after en, lock 13.76 us after enable
+   * - bias_never
+     - No bias_ok. CAL_FAIL 500 to 503 cycles after en with reason 16 (no BIAS_OK), fast never
+       falls early and soft start never begins, everything off, RESET once enable is cleared, and
+       lock on the next enable with a bias that settles.
+     - CAL_FAIL 10.02 us after en; the next enable locked in 12.26 us
 
-The results in the table come from the signoff sim run of the logic bench at 9f9c2eb, with the
+The results of bias_slow and bias_never come from the signoff sim run of the logic bench at
+5ee2060. The other results in the table come from the signoff sim run of the logic bench at 9f9c2eb, with the
 RTL closed around the loop model. The ramps run on the parameters that the model bench fitted on
 the schematic at ss and ff (tests/cases), from the ring with 2.25-times headers and analog_top's
 phase route. At ff the slower ramp crosses 8 band steps with no

@@ -258,11 +258,12 @@ Bias start
 
 The refdac's gate filter (931 kOhm and 48 pF, 45 us) holds whatever error IB_DAC has when SS
 reaches 7, so calibration must not start on a bias that is still settling. The bias block carries
-its own settle detector (blocks/biasok.spice). Two comparators with a built-in offset of about
-5 mV watch the bandgap amplifier's sense nodes (AH and BH), a level detector ignores them while AH
-is still near ground (at EN both sit at 0 V, which a plain window would read as settled), and a
-0.45 pF capacitor charged from the beta multiplier must ramp for about 0.7 us without a break
-before BIAS_OK rises. The sequencer keeps FAST high until BIAS_OK has been high for 50 REF cycles
+its own settle detector (blocks/biasok.spice). Two comparators watch the bandgap amplifier's
+sense nodes (AH and BH) and trip at +-8.7 mV of AH - BH at tt (a DC sweep), a level detector
+ignores them while AH is still near ground (at EN both sit at 0 V, which a plain window would read
+as settled), and a 0.45 pF capacitor charged from the beta multiplier must ramp for 0.3 to 0.5 us
+without a break before BIAS_OK rises. Everything in the detector is biased from the beta
+multiplier, which settles well before the bandgap loop. The sequencer keeps FAST high until BIAS_OK has been high for 50 REF cycles
 (1 us, 2.6 time constants of the bandgap loop at its slowest crossing), and a BIAS_OK that has not
 come 500 cycles (10 us) after EN ends in CAL_FAIL with STATUS bit 12.
 
@@ -292,10 +293,14 @@ runs' analysis takes the seconds in the last column.
 
 BIAS_OK and IB_DAC meet their rows everywhere. VREF(64) keeps creeping up after SS 7 at every
 corner, with the refdac's 45 us time constant, while IB_DAC has settled, so bias_ok_drift is
-missed and stands in the pending list with its analysis. At the slow start of ff_rc_high (5.2 us
-to settle within 5 % in the review_r7 bench) the bandgap overshoots and rings for about 2 us;
-BIAS_OK waits until the ringing is inside the window and then holds 0.5 us, so IB_DAC is 5 % off
-when BIAS_OK rises and 0.012 % off when FAST falls 1.03 us later.
+missed and stands in the pending list with its analysis. After EN the bandgap overshoots and
+rings with a period of about 0.26 us at tt, decaying with about 0.36 us. The comparators do not
+catch every peak of that ringing (up to 13 mV at tt while the capacitor charged), so BIAS_OK
+rises with IB_DAC 0.7 % (tt), 0.3 % (ss), 3.9 % (ff) and 5.0 % (ff_rc_high) off its final
+value, and the 1 us hold brings it within 0.39 % by the time FAST falls. The rest at SS 7 is
+mostly the step of the bias's own mirror filter as FAST falls, decaying with its 3 us. This
+margin is thin at tt, and the detector's window and speed are in the pending list
+(biasok_window).
 
 Model and logic bench
 ---------------------
@@ -313,7 +318,10 @@ at N = 18 to 22, a calibration that can't succeed, the gain trim, REF stuck high
 start, SYNC in either PFD state, CODE changing after the sampling edge, disable and reset
 while running, a bias as slow as at the slowest crossing and a bias that never settles. BIAS_OK
 comes 0.5 us after EN unless a case sets it, and the model bench's cold start takes the BIAS_OK
-time that it measures at its corner with the bias_step bench's first run. The two temperature ramps (-40 to 125 C and back, at 0.9e-3 and 1.2e-3 K a
+time that it measures at its corner with the bias_step bench's first run. At tt that is 1.303 us,
+and the cold start then locks 14.1 us after enable, against 12.76 us with the fixed 1 us BIAS of
+the results table (a hand run of the model bench at 5ee2060 with signoff's tt header, the blocks'
+netlist and two ngspice runs at a time, not a signoff run). The two temperature ramps (-40 to 125 C and back, at 0.9e-3 and 1.2e-3 K a
 reference cycle) run on the model bench's fits at ss and ff in tests/cases, which `make
 case-parameters` writes with the command, corner and commit of their run. The bench stops if
 either file is missing, garbled or names no run. The faster ramp leaves 4.2 LSB of standing error
