@@ -131,10 +131,10 @@ Pins
 | rdata | out | 16 | read data, follows addr without a clock |
 | lock | out | 1 | locked (REF domain, forced low in holdover) |
 | lol, holdover | out | 1, 1 | loss of lock and holdover, straight from DIV-clocked flops |
-| cal_fail | out | 1 | calibration failed (no band holds the target, or an implausible gain) |
+| cal_fail | out | 1 | calibration failed (no BIAS_OK within 10 us, no band holds the target, or an implausible gain) |
 
 The analog top (blocks/analog_top.spice) and the logic (rtl/namsan_logic.sv) meet on CODE, EOC,
-COUNT, CLK_ACK, EN, FAST, DCO_EN, CLK_EN, CLK_RSTB, SS, FINE, BAND, N, SYNC, PFD_CLR, WIN and CLR.
+COUNT, CLK_ACK, BIAS_OK, EN, FAST, DCO_EN, CLK_EN, CLK_RSTB, SS, FINE, BAND, N, SYNC, PFD_CLR, WIN and CLR.
 doc/logic.rst gives every port of the logic.
 
 Registers
@@ -152,7 +152,7 @@ Writes take effect at the REF edge with we high. rdata is a plain multiplexer on
 | 5 | RECENTRE | rw | 6:0 low FINE threshold, 14:8 high FINE threshold | 0x7708 |
 | 6 | GAIN_LIMITS | rw | 7:0 least and 15:8 largest plausible COUNT104 - COUNT24 | 0x6010 |
 | 7 | COUNTING | rw | 3:0 settle cycles before a window, 7:4 FLL tolerance, 11:8 band-step advance in eighths | 0x0226 |
-| 8 | STATUS | ro | 3:0 state, 4 lock, 5 lol, 6 holdover, 7 cal_fail, 8 to 11 failure causes | |
+| 8 | STATUS | ro | 3:0 state, 4 lock, 5 lol, 6 holdover, 7 cal_fail, 8 to 12 failure causes, 13 bias_ok | |
 | 9 | TUNING | ro | 3:0 band, 14:8 fine | |
 | 10 to 13 | COUNT_BAND, COUNT_LOW, COUNT_HIGH, COUNT_LAST | ro | counts at FINE 64, 24 and 104, and the last count | |
 | 14 | GAIN | ro | kp in use, Q16 | |
@@ -253,6 +253,55 @@ bench fixes the step setting that resolves a decision: at +-1/4 LSB on 1 pF plat
 the decision time are the same at trtol 0.5 with 200 ps and at a quarter of that with 100 ps,
 within 3 ps, at every corner.
 
+Bias start
+----------
+
+The refdac's gate filter (931 kOhm and 48 pF, 45 us) holds whatever error IB_DAC has when SS
+reaches 7, so calibration must not start on a bias that is still settling. The bias block carries
+its own settle detector (blocks/biasok.spice). Two comparators watch the bandgap amplifier's
+sense nodes (AH and BH) and trip at +-8.7 mV of AH - BH at tt (a DC sweep), a level detector
+ignores them while AH is still near ground (at EN both sit at 0 V, which a plain window would read
+as settled), and a 0.45 pF capacitor charged from the beta multiplier must ramp for 0.3 to 0.5 us
+without a break before BIAS_OK rises. Everything in the detector is biased from the beta
+multiplier, which settles well before the bandgap loop. The sequencer keeps FAST high until BIAS_OK has been high for 50 REF cycles
+(1 us, 2.6 time constants of the bandgap loop at its slowest crossing), and a BIAS_OK that has not
+come 500 cycles (10 us) after EN ends in CAL_FAIL with STATUS bit 12.
+
+The `bias_step` bench (benches/bias_step_bench.py) steps EN on a settled supply with bias, biasok
+and refdac as transistors. A first run holds FAST high and finds BIAS_OK. A second run drives FAST
+and SS on the REF edges that the sequencer would use for that BIAS_OK (the timing is read from the
+RTL's parameters), holds FINE at 64 for 100 us after SS reaches 7 and then steps it to 65 for the
+local LSB. Its rows are bias_ok_time (BIAS_OK within 10 us), bias_ok_settle (IB_DAC within 0.3 %
+of its final value when SS reaches 7) and bias_ok_drift (VREF(64) within 2 FINE codes of its value
+at SS 7 over the next 100 us).
+
+The figures below are schematic runs of commit 42de2f4 (`signoff sim signoff/namsan_tick.toml
+bias_step --corner tt,ss,ff` and `make crossings BENCH=bias_step`). The IB_DAC column is its error
+when SS reaches 7, and the drift is taken from 3 us after SS 7, once the string's top node has
+followed the last SS step. A bench run takes 40 to 60 s of wall time, of which the two ngspice
+runs' analysis takes the seconds in the last column.
+
+| corner | BIAS_OK after EN | FAST falls after EN | IB_DAC at SS 7 | VREF(64) drift | ngspice s (start, sequence) |
+|---|---|---|---|---|---|
+| tt | 1.303 us | 2.340 us | +0.254 % | **3.20 codes** | 5.8, 34.3 |
+| ss | 1.444 us | 2.480 us | +0.085 % | **17.96 codes** | 5.4, 31.7 |
+| ff | 1.108 us | 2.140 us | -0.121 % | **7.80 codes** | 6.4, 33.9 |
+| ss_cold | 1.663 us | 2.700 us | -0.007 % | **5.65 codes** | 7.1, 33.8 |
+| ff_hot_low | 1.078 us | 2.100 us | -0.095 % | **14.36 codes** | 6.7, 35.6 |
+| ss_rc_low | 0.835 us | 1.860 us | +0.003 % | **23.38 codes** | 5.8, 32.0 |
+| ff_rc_high | 1.769 us | 2.800 us | +0.088 % | **5.58 codes** | 9.1, 44.5 |
+
+BIAS_OK and IB_DAC meet their rows everywhere. VREF(64) keeps creeping up after SS 7 at every
+corner, with the refdac's 45 us time constant, while IB_DAC has settled, so bias_ok_drift is
+missed and stands in the pending list with its analysis. After EN the bandgap overshoots and
+rings with a period of about 0.26 us at tt, decaying with about 0.36 us. The comparators do not
+catch every peak of that ringing (up to 13 mV at tt while the capacitor charged), so BIAS_OK
+rises with IB_DAC 0.7 % (tt), 0.3 % (ss), 3.9 % (ff) and 5.0 % (ff_rc_high) off its final
+value, and the 1 us hold brings it within 0.39 % by the time FAST falls. The rest at SS 7 is
+mostly the step of the bias's own mirror filter as FAST falls, decaying with its 3 us. This
+margin is thin at tt, and the detector's window and speed are in the pending list
+(biasok_window).
+
 Model and logic bench
 ---------------------
 
@@ -263,11 +312,16 @@ and runs the sampled loop after the gain trim at N = 22 and 18: the closed-loop 
 peaking, with the crossover and the phase margin (also by the latency equation) in its notes.
 Cold start, loss of lock (on the LOL pin) and holdover come from the RTL closed around that fitted
 model in cocotb. The TDC noise formula is in namsan.model and its tests, and no bench runs it yet.
-The `logic` bench runs the RTL in Icarus around the loop model's plant. Eight of its ten cases run
+The `logic` bench runs the RTL in Icarus around the loop model's plant. Ten of its twelve cases run
 on the nominal tt parameters (Parameters.nominal, scaled or reshaped for each case): reset to lock
 at N = 18 to 22, a calibration that can't succeed, the gain trim, REF stuck high and low, soft
-start, SYNC in either PFD state, CODE changing after the sampling edge, and disable and reset
-while running. The two temperature ramps (-40 to 125 C and back, at 0.9e-3 and 1.2e-3 K a
+start, SYNC in either PFD state, CODE changing after the sampling edge, disable and reset
+while running, a bias as slow as at the slowest crossing and a bias that never settles. BIAS_OK
+comes 0.5 us after EN unless a case sets it, and the model bench's cold start takes the BIAS_OK
+time that it measures at its corner with the bias_step bench's first run. At tt that is 1.303 us,
+and the cold start then locks 14.1 us after enable, against 12.76 us with the fixed 1 us BIAS of
+the results table (a hand run of the model bench at 5ee2060 with signoff's tt header, the blocks'
+netlist and two ngspice runs at a time, not a signoff run). The two temperature ramps (-40 to 125 C and back, at 0.9e-3 and 1.2e-3 K a
 reference cycle) run on the model bench's fits at ss and ff in tests/cases, which `make
 case-parameters` writes with the command, corner and commit of their run. The bench stops if
 either file is missing, garbled or names no run. The faster ramp leaves 4.2 LSB of standing error
