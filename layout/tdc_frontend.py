@@ -486,9 +486,7 @@ def build(out):
     prow = gdstk.Cell(CELL + "_prow")
     rows = Rows(Layout(top), Layout(prow))
 
-    # left of the array: PFD and comparator
-    place_block(rows, blocks["pfd"])
-    rows.section(1.0)
+    # left of the array: the comparator
     pair = [d["name"] for d in blocks["comparator"] if d["model"].endswith("pfet_01v8")
             and d["nets"][3] != "VDD"]
     place_block(rows, [d for d in blocks["comparator"] if d["name"] not in pair])
@@ -514,9 +512,13 @@ def build(out):
     spine_n = ax_last - PITCH_X / 2
     rows.section(spine_n + 0.6 + 8.5 + 0.6 + 1.0 - max(rows.n_x, rows.p_x))
 
-    # right of the array: the pump, UP side then DN side in mirror
+    # right of the array: the pump's UP side, the PFD, then the DN side in mirror, so that UP
+    # and DN are equally short
     names = [d["name"] for d in blocks["chargepump"]]
-    place_block(rows, blocks["chargepump"], mirrored(names, pump_swap))
+    order = mirrored(names, pump_swap)
+    middle = order.index(names[0].split("_")[0] + "_xmd")
+    order[middle:middle] = [d["name"] for d in blocks["pfd"]]
+    place_block(rows, blocks["chargepump"] + blocks["pfd"], order)
     x_end = rows.section(1.0)
 
     bus_x = {}
