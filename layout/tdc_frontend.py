@@ -31,9 +31,9 @@ PORTS = ["VDD", "VSS", "REF_IN", "DIV", "CLR", "IB_CP", "START", "RST", "CLKC",
          "OUTP", "OUTN", "RDY", "TOPP", "TOPN"]
 
 # band pitches
-N_PITCH = 0.40          # source, gate and drain stubs of an nfet, on met1
+N_PITCH = 0.55          # source, gate and drain stubs of an nfet, on met1
 P_PITCH = 0.65          # the same on a pfet, whose stubs drop on met3
-TRACK = 0.48            # met2 trunks in the channel
+TRACK = 0.62            # met2 trunks in the channel
 FINGER_MAX = 10.0
 
 
