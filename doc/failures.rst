@@ -20,6 +20,28 @@ Bias
 - In cpbias, a regular transmission gate into the 0.9 V node left 7 % of the charge on C_sc because
   of body effect. The switches are lvt devices (whose PMOS has no bin below L 0.35 um).
 
+Front-end layout
+----------------
+
+- The array's bottom-plate buses were joined to trunks named BP5 and so on, while the drivers'
+  nets carry the detector's instance prefix (xdac_BP5). LVS found 14 nets split in two. The
+  script now names the buses' nets as the drivers do.
+- Neighbouring pfet fingers 0.27 um apart put their met3 stubs 0.23 um apart (met3.2, 791
+  markers in Magic). The p fingers are now 0.4 um apart.
+- A gate contact 0.2 um from a p diffusion broke licon.9 with psdm.5a (0.235 um). Gate contacts now
+  start 0.26 um from the diffusion.
+- The pump's two res_high_po stood upright in the n row, which pushed the substrate taps 15 um
+  from the small nfets (LU.2). The resistors now lie along the row under the gate pads.
+- The comparator pair's second tap strip left 0.25 um of nsdm gap to its tap column (nsdm.1). The
+  column now reaches the strip.
+- With the PFD at the band's left end, UP and DN ran 350 um to the pump with 64 and 85 fF, and
+  the PFD's own nets carried 23 to 38 fF of channel wiring. The overlap pulse grew from 0.33 ns to
+  about 2 ns and frontend_mismatch read -7.4 % at tt. The PFD now sits between the pump's halves
+  (37 fF on each), but the row is still missed (see the layout notes and the pending list).
+- Putting each UP net and its DN mirror on one channel track balanced the gate coupling (GU to SU
+  43 fF, GD to SD 45 fF) but raised both, and frontend_mismatch fell to -14.7 % at tt and -20.1 %
+  at ff. That attempt was taken back.
+
 Models
 ------
 
