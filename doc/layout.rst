@@ -22,10 +22,10 @@ the band has one horizontal metal-2 trunk in the channel. An nfet's source, gate
 onto their trunks on metal 1, and a pfet's on metal 3, so the two rows can share the same x
 without their stubs meeting. A source on VSS or VDD goes straight to its row's rail instead. The
 rails sit on tap strips (p+ under the n row, n+ on top of the p row), so every device is within
-a few um of its well or substrate tie. There are no guard rings yet. The only wells are the p
-row's VDD well and the comparator pair's TAIL well, and the array and the pump's sources sit over
-the substrate that the n row's tap strip ties to VSS, so any ring would be added around the pump
-and the pair when the PFD gets its local wiring.
+a few um of its well or substrate tie. There are no guard rings yet. Every pfet but the
+comparator's pair sits in the p row's VDD well, the pair sits in its own TAIL well, and the PFD's
+switching and the array share the substrate that the n row's tap strip ties to VSS. A ring around
+the PFD and one around the pair come first when the PFD gets its own local wiring.
 
 From left to right the band holds the comparator, the CDAC's drivers and the pump with the PFD
 in its middle:

@@ -36,13 +36,13 @@ Results
 -------
 
 Every transistor figure is a schematic simulation with junction areas and estimated wire loads,
-since the one drawn cell (the detector front end) is not yet simulated in these benches; the model rows come from the loop model fitted at each corner, and
-cold start, loss of lock and holdover from the RTL closed around it. tt is 1.8 V and 27 C, ss
-1.71 V and 125 C, ff 1.89 V and -40 C, each with the kit's R and C corner in the same direction.
-A row that is not met, or has no figure yet, is on the pending list with its reason. The tables
-are written by `python3 tools/results_table.py RUN_FOLDER COMMIT --write README.md` from the
-values.csv of one sign-off run, a clean-clone CI run on this machine (8 cores, nothing else
-running).
+since the one drawn cell (the detector front end) is not yet simulated in these benches; the model
+rows come from the loop model fitted at each corner, and cold start, loss of lock and holdover from
+the RTL closed around it. tt is 1.8 V and 27 C, ss 1.71 V and 125 C, ff 1.89 V and -40 C, each with
+the kit's R and C corner in the same direction. A row that is not met, or has no figure yet, is on
+the pending list with its reason. The tables are written by `python3 tools/results_table.py
+RUN_FOLDER COMMIT --write README.md` from the values.csv of one sign-off run, a clean-clone CI run
+on this machine (8 cores, nothing else running).
 
 <!-- results table (tools/results_table.py): begin -->
 
