@@ -378,12 +378,19 @@ def unit_cap(lay, xc, y0, dummy=False):
     lay.box(CAPM, xc - UNIT / 2, cy0, xc + UNIT / 2, cy0 + UNIT)
     lay.square(VIA3, xc, cy0 + UNIT / 2, 0.2)
     if dummy:
-        # a dummy's plates are shorted, so it drops out of the netlist
+        # a dummy's plates are shorted to each other and to VSS, so it drops out of the netlist
         lay.square(VIA3, xc, y0 + 0.165, 0.2)
         lay.box(MET4, xc - UNIT / 2 - 0.1, y0 + 0.0, xc + UNIT / 2 + 0.1, cy0 + UNIT + 0.1)
-        return None
     lay.square(VIA2, xc, y0 + 0.165, 0.2)
     return xc, y0 + 0.165
+
+
+def dummy_to_vss(lay, xc, plate_y0, base):
+    """A dummy unit whose met3 drops on met2 to its row's VSS trunk."""
+    via = unit_cap(lay, xc, plate_y0, dummy=True)
+    y = base + 0.5 + 7 * 0.5
+    lay.box(MET2, xc - 0.14, y - 0.16, xc + 0.14, via[1] + 0.185)
+    lay.square(VIA1, xc, y, 0.15)
 
 
 def fixed_cap(lay, x0, y0):
@@ -428,7 +435,7 @@ def array_pattern():
 # ---------------------------------------------------------------- floor plan
 
 PITCH_X = 2.8           # MIM units; capm.11 keeps a unit 1.34 um from its neighbour's met3
-CHANNEL = 4.0           # bottom-plate trunks under each array row
+CHANNEL = 4.5           # bottom-plate trunks and a VSS trunk under each array row
 PITCH_Y = CHANNEL + 2.2
 BITS = ["5", "4", "3", "2", "1", "0", "L"]
 PLATE_ROWS = {"P": {1: 0, 4: 1, 5: 2, 8: 3}, "N": {2: 0, 3: 1, 6: 2, 7: 3}}
@@ -598,7 +605,7 @@ def build(out):
                 lay.square(VIA1, xc, ty, 0.15)
                 units.setdefault(net, []).append(xc)
             for column in (0, 23):
-                unit_cap(lay, ax0 + column * PITCH_X, plate_y0, dummy=True)
+                dummy_to_vss(lay, ax0 + column * PITCH_X, plate_y0, base)
             for net, xs in units.items():
                 bit = BITS[[bit_net(side, b) for b in BITS].index(net)]
                 ty = base + 0.5 + BITS.index(bit) * 0.5
@@ -614,8 +621,16 @@ def build(out):
             else:
                 lay.box(MET4, ax0 + PITCH_X - UNIT / 2 - 0.1, cy0, spine_n + 0.2, cy1)
     for row in (0, 9):
+        base = ay0 + row * PITCH_Y
         for column in range(24):
-            unit_cap(lay, ax0 + column * PITCH_X, ay0 + row * PITCH_Y + CHANNEL, dummy=True)
+            dummy_to_vss(lay, ax0 + column * PITCH_X, base + CHANNEL, base)
+
+    # each row's VSS trunk out to both VSS buses
+    for row in range(10):
+        y = ay0 + row * PITCH_Y + 0.5 + 7 * 0.5
+        lay.box(MET1, vss_buses[0] - 0.2, y - 0.13, vss_buses[1] + 0.2, y + 0.13)
+        for x in vss_buses:
+            via_stack(lay, x, y, 1, 3)
 
     for net, x in bus_x.items():
         y = track_y[net]
