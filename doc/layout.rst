@@ -71,14 +71,14 @@ rest by largest remainder. Both plates use the same pattern, so they have the sa
 and the same edge.
 
 Every unit's top plate is contacted by one via3 at its centre. A row's units share a metal-4 strip,
-and the strips of the P rows meet a metal-4 spine left of the array, while those of the N rows
-meet a spine to its right. The two combs are mirror images of each other. Each spine comes
-down to its trunk in the band and goes up to the plate's fixed capacitor (17.67 um square, 0.64
-pF) above the array, TOPP's on the left and TOPN's on the right. The bottom plates drop on
-metal 2 to metal-1 trunks in a channel under each row, which run out to a metal-3 bus for each
-bit at the array's side, P on the left and N on the right. The buses come down to the drivers'
-trunks in the band. A dummy has its two plates shorted by a via3 beside the MIM and is left
-floating.
+and the strips of the P rows meet a metal-4 spine left of the array, while those of the N rows meet
+a spine to its right. The two combs are mirror images of each other. Each spine comes down to its
+trunk in the band and goes up to the plate's fixed capacitor (17.67 um square, 0.64 pF) above the
+array, TOPP's on the left and TOPN's on the right. The bottom plates drop on metal 2 to metal-1
+trunks in a channel under each row, which run out to a metal-3 bus for each bit at the array's
+side, P on the left and N on the right. The buses come down to the drivers' trunks in the band. A
+dummy has its two plates shorted by a via3 beside the MIM and drops to a VSS trunk under its row,
+so no extracted node floats.
 
 MIM rules set the pitch. A unit must be 1.34 um from any met3 that is not its own plate (Magic's
 capm.11) and 1.2 um from another unit's bottom plate (the KLayout deck's capm.2b).
@@ -87,10 +87,10 @@ Checks and figures
 ------------------
 
 The configuration signoff/tdc_frontend.toml judges the cell on the locked front-end limits.
-`signoff run signoff/tdc_frontend.toml` (after `make gds`) on f98c573 gave zero DRC errors in
+`signoff run signoff/tdc_frontend.toml` (after `make gds`) on 5a2b05d gave zero DRC errors in
 Magic's full rules and in the kit's KLayout deck, an LVS match against blocks/tdc_frontend.spice,
 the extracted netlist (capacitance only), and the planted slip caught (the via2 under TOPP's
-spine left out, tests/faults/frontend_plate_via.patch, fails LVS). The cell is 410.8 by 128.5 um.
+spine left out, tests/faults/frontend_plate_via.patch, fails LVS). The cell is 410.8 by 133.5 um.
 
 The `frontend` bench (benches/frontend_bench.py) runs the extracted cell alone with nominal
 devices. A warm-up conversion is followed by four with DIV at +100, +400, -100 and -400 ps from
@@ -105,23 +105,24 @@ the slope between its two points, so the overlap pulse and any offset drop out, 
      - tt
      - ss
      - ff
-   * - extracted layout, f98c573
-     - -7.65 %
-     - +0.61 %
-     - -10.14 %
+   * - extracted layout, 5a2b05d
+     - -7.63 %
+     - +0.49 %
+     - -10.17 %
    * - schematic (`signoff sim ... --schematic`)
      - -0.01 %
      -
      -
 
-The row is missed at tt and ff and is on the pending list. The gains are 0.35 and 0.38 mV/ps at
-tt against 0.51 in the schematic, since the drawn wiring adds about 210 fF to each plate. The
-difference between the sides comes from the pump's current-source gates GU and GD. They sit
-behind the 5 kOhm filter resistors with no reservoir, because xcgu and xcgd are wired with the
-gate on VDD and GU or GD on the drain, so the 85 to 90 fF of wiring on each gate, much of it to SU
-and SD, couples the steering into the source current. With the wiring capacitance of GU, GD and
-IB_CP taken out of the extracted netlist the ff case gives -0.29 % (a hand run of the bench's own
-deck). The PFD is the other weak spot. Its inner nets carry 19 to 35 fF of wiring, against the
-0.3 to 4.5 fF that its schematic estimates, because every stub crosses the shared channel.
+The row is missed at tt and ff and is on the pending list. The gains are 0.35 and 0.38 mV/ps at tt
+against 0.51 in the schematic, since the drawn wiring adds about 210 fF to each plate. The
+difference between the sides comes from the pump's current-source gates GU and GD. They sit behind
+the 5 kOhm filter resistors with no reservoir, because xcgu and xcgd are wired with the gate on VDD
+and GU or GD on the drain, so the 85 to 90 fF of wiring on each gate, much of it to SU and SD,
+couples the steering into the source current. With the wiring capacitance of GU, GD and IB_CP taken
+out of the extracted netlist the ff case gives -0.29 % (a hand run of the bench's own deck on
+f98c573, which differs from 5a2b05d only in the dummies' tie). The PFD is the other weak spot. Its
+inner nets carry 19 to 35 fF of wiring, against the 0.3 to 4.5 fF that its schematic estimates,
+because every stub crosses the shared channel.
 
-Each corner of the bench takes 23 to 33 s of ngspice analysis time.
+Each corner of the bench takes 18 to 21 s of ngspice analysis time.
