@@ -30,7 +30,7 @@ bench: cosim
 # take a core or two for a few minutes, so they run while the main sign-off's first benches do.
 OTHER_CONFIGS := $(filter-out $(SIGNOFF_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
-test: cosim
+test: cosim gds
 	mkdir -p build
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	others=""; for config in $(OTHER_CONFIGS); do \

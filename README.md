@@ -409,8 +409,12 @@ the project's own rows for the design review runs, the comparator and the freque
 `signoff/namsan_tick.toml`. Three planted slips, each a patch in tests/faults/ that signoff
 applies to a copy, must fail their rows: a CDAC unit redrawn without the pump reference's
 capacitor (bandwidth), cpbias's switched capacitor drawn with half its CDAC units (tdc_step) and a
-watchdog clocked by REF (logic_bench). The last line of `signoff run` is its
-verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+watchdog clocked by REF (logic_bench). The drawn front end has a configuration of its own,
+`signoff/tdc_frontend.toml` (kind analog, on the locked `signoff/tdc_frontend.limits.toml`), with
+Magic and KLayout DRC, netgen LVS, the extraction, the frontend bench and a planted missing via
+that LVS must catch. `make test` runs `signoff run` on every configuration in signoff/, the
+smaller ones beside the main one (their output follows the main one's). The last line of
+`signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in `signoff/pending`, which also names every part and fault of the specification that is not
 built yet, each with its reason. The drawn front end has its own configuration,
 signoff/tdc_frontend.toml, on its locked limits: `make gds` writes its GDS, then `signoff run
