@@ -28,14 +28,10 @@ xms4 SU ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * min size, holds SU low while disabled
 
 * bandgap-referred current: I = V_BG / R1 per branch (Banba)
-xmpa AHT PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpa AH PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same unit as the beta multiplier, 10 uA
-xmpb BHT PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpb BH PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matched to xmpa
-xrta AHT AH VSS sky130_fd_pr__res_high_po_1p41 l=88
-* 0.2 V above the pair's gates for the cascodes' gates
-xrtb BHT BH VSS sky130_fd_pr__res_high_po_1p41 l=88
-* matched to xrta
 xrsa AH A VSS sky130_fd_pr__res_high_po_1p41 l=88
 * level shift of 0.2 V keeps the NMOS pair in saturation at 125 C
 xrsb BH B VSS sky130_fd_pr__res_high_po_1p41 l=88
@@ -55,20 +51,13 @@ xq2 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
 * error amplifier: V_BH - V_AH lowers OX and raises PG
 xmt TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * one xmn1 unit, 5 uA tail
-xmi1 C1 AH TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmi1 D1 AH TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * gm/ID 18, weak inversion; area for 1 mV offset
-xmi2 C2 BH TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmi2 OX BH TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * matched to xmi1
-xmc1 D1 AHT C1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Holds the pair's drains near 0.2 V whatever D1 does. Without it D1 follows VDD, OX does not,
-* and the pair's Vds mismatch moved the offset 1.2 mV over 1.71 to 1.89 V. A pair of twice the
-* length did not help and made the loop ring for 5 us after EN.
-xmc2 OX BHT C2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* matched to xmc1
-xml1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lvt: with the 01v8 pfet's 1 V threshold D1 sat 0.07 V above TAIL at 1.71 V and -40 C; L 4
-* halves the drift that xml2's Vsd, which follows VDD, leaves in the offset
-xml2 OX D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xml1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gm/ID 8 at 2.5 uA, low load gm
+xml2 OX D1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched to xml1
 xcox OX VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * dominant pole of the bandgap loop, 0.8 pF
@@ -137,10 +126,6 @@ Cw_NS NS VSS 2f
 Cw_SU SU VSS 2f
 Cw_PG PG VSS 9f
 Cw_AH AH VSS 5f
-Cw_AHT AHT VSS 5f
-Cw_BHT BHT VSS 5f
-Cw_C1 C1 VSS 2f
-Cw_C2 C2 VSS 2f
 Cw_BH BH VSS 5f
 Cw_A A VSS 5f
 Cw_B B VSS 5f

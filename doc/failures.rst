@@ -168,6 +168,25 @@ Tuning path
   head and body differently with corner and temperature. Twenty longer shunts a segment held it
   within 1.5 % over the corners in a trial; the block does not carry that change yet.
 
+- VREF followed the supply by 0.28 to 0.49 V/V, 4 to 8 FINE codes per 10 mV. With the refdac's
+  supply swept alone, VREF(64) moved 2.0 mV per 10 mV at tt, and with the bias's alone 1.5 (bench
+  vref_supply on the earlier netlists). Three paths in the refdac added to the bias's offset above.
+  The string sources' Vsd was VDD less TOP, about 0.35 V at 1.71 V, so at L 1 their current
+  followed VDD. The reference diode's Vsd came from its level-shift resistor (0.54, 0.44 and
+  0.30 V at -40, 27 and 125 C), so it matched the sources' only at one supply and temperature. And
+  the NMOS mirror's output drain was PGATE, which moves one for one with VDD (0.54 to 0.72 V at
+  27 C). Every source and the reference now have a cascode, with the cascode gates one cascode
+  Vsg and 0.2 V below VDD (a 10 kohm resistor carrying the bandgap current), so every main device
+  drops the same 0.2 V at any supply. The main devices are W 40 um, L 2 um and the cascodes
+  W 160 um, L 1 um, which keeps the cascodes saturated with the 0.13 to 0.17 V left at 1.71 V. The
+  NMOS mirror is a wide-swing cascode, and its output device is 2.2 % narrower than its input, so
+  VREF(64) at tt is 1.319 V as before (1.318 V).
+- The SS steering switches were described as dropping 6 mV, but the 40 um one dropped 31 mV at
+  240 uA, and every millivolt there comes off the cascodes' headroom. They are four times wider.
+- With the cascode gates tied straight to their bias branch, the noise of its resistor and NMOS
+  sink reached the main devices' drains, and VREF carried 144 nV/sqrt(Hz) at 0.1 MHz against 81
+  before (bench vref_noise). The gates now sit behind 4.7 Mohm and 20 pF to VDD (67 nV).
+
 Divider and output
 ------------------
 
