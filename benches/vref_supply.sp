@@ -57,8 +57,8 @@ let hi = supply[2]
 dc vsup 1.71 1.8901 0.01
 let v64 = v(VREF)
 let hr64 = v(VDDA) - v(xdac.top)
-let pairvds = v(xbias.c1) - v(xbias.tail)
-let outvds = v(xbias.c2) - v(xbias.tail)
+let pairvds = v(xbias.d1) - v(xbias.tail)
+let outvds = v(xbias.ox) - v(xbias.tail)
 alter vf0 dc = 0
 dc vsup 1.71 1.8901 0.01
 let v65 = v(VREF)
