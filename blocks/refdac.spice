@@ -1,29 +1,17 @@
 * refdac: 7-bit segmented res_high_po string on a bandgap-referred current
 .subckt refdac VDD VSS IB_DAC FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS2 SS1 SS0 VREF
 
-* bias input: wide-swing cascode mirror, so the reference current does not follow VDD through PGATE
-XRNC IB_DAC NA VSS sky130_fd_pr__res_high_po_0p35 l=10.5 $ 10 kOhm, 0.2 V between the cascode gates and NA
-XMNIN NIN NA VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ gm/ID 12 at 20 uA, tables/gmid_nfet_01v8_tt.csv; L 2 for mirror accuracy
-XMNINC NA IB_DAC NIN VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ holds XMNIN's drain at about 0.2 V, where XMNMIR's sits
-XMNMIR NOUT NA VSS VSS sky130_fd_pr__nfet_01v8 W=9.78 L=2 ad=2.84 as=2.84 pd=20.2 ps=20.2 $ 2.2 % under XMNIN: puts VREF back where the uncascoded DAC had it at tt
-XMNMC PGATE IB_DAC NOUT VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ same as XMNINC; takes PGATE's swing with VDD
-XMNCB VCAS NA VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 20 uA for the PMOS cascode bias
-
-* PMOS cascode bias: every main device below drops the same 0.2 V whatever VDD is
-XROFF VDD VCS VSS sky130_fd_pr__res_high_po_0p35 l=8.5 $ 10 kOhm at the bandgap current, so its 0.2 V is flat over corners
-XMPCB VCAS VCAS VCS VDD sky130_fd_pr__pfet_01v8 W=160 L=1 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ one cascode unit as a diode
-XRCF VCAS VCASF VSS sky130_fd_pr__res_high_po_0p35 l=5000 $ 4.7 MOhm, 1.7 kHz with XMCCF: the bias branch's noise moves the main devices' drains
-XMCCF VDD VCASF VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 m=25 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 20 pF to VDD, so the cascode gates follow the supply
-
-* reference unit: cascoded PMOS diode, gate taken from below its cascode
-XMPDIODE PX PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ unit source, gm/ID 10 at 20 uA, tables/gmid_pfet_01v8_tt.csv; L 2 for flicker and output resistance
-XMPDCAS PGATE VCASF PX VDD sky130_fd_pr__pfet_01v8 W=160 L=1 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ cascode unit, gm/ID 15, saturated from about 0.1 V
+* bias input and level-shifted PMOS diode
+XMNIN IB_DAC IB_DAC VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ gm/ID 12 at 20 uA, tables/gmid_nfet_01v8_tt.csv; L 2 for mirror accuracy
+XMNMIR PGATE IB_DAC VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 1:1 with XMNIN, drain near its Vds
+XRSHIFT PDIODE PGATE VSS sky130_fd_pr__res_high_po_0p35 l=36 $ 35 kOhm, 0.7 V: diode Vsd 0.45 V like the sources'
+XMPDIODE PDIODE PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ unit source, gm/ID 10 at 20 uA, tables/gmid_pfet_01v8_tt.csv
 
 * gate filter, bypassed while SS is below 7 so that soft start sees the settled bias
 * On its own the filter takes about 200 us to settle, so VREF is slow after a power-up that
 * skips the SS ramp. Operating-point starts are not affected.
-XRFILT PGATE PFILT VSS sky130_fd_pr__res_high_po_0p35 l=500 $ 466 kOhm, 3 kHz with XMCFILT and the sources' gates (51 us)
-XMCFILT VDD PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 m=120 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 96 pF to VDD, so the sources' Vsg is held and not their gate; half the resistor and twice the capacitor of the first filter, 10 % less noise at 0.1 MHz
+XRFILT PGATE PFILT VSS sky130_fd_pr__res_high_po_0p35 l=1000 $ 931 kOhm, 3 kHz with XMCFILT
+XMCFILT VDD PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 m=60 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 48 pF to VDD, so the sources' Vsg is held and not their gate
 XMNBYP PGATE NALL7 PFILT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass, 0.2 us with XMCFILT; no Vds in normal operation, so no leakage
 XMPBYP PGATE ALL7 PFILT VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
 XDALL7 SS2 SS1 SS0 VSS VSS VDD VDD NALL7 sky130_fd_sc_hd__nand3_1
@@ -31,21 +19,16 @@ XIALL7 NALL7 VSS VSS VDD VDD ALL7 sky130_fd_sc_hd__inv_1
 
 * string current: 21 units, SS0..2 steer 3, 6 and 12 of them into the string or to VSS
 * Steering keeps every source on, so soft start never disturbs the filtered gate.
-* Each slice is cascoded, so VDD moves only the cascodes' drop and not the main devices'. At
-* 1.71 V and VREF(127) 1.37 V the cascodes keep about 0.13 V.
-XMPSRC0 SX0 PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=2 m=3 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 3 units of XMPDIODE
-XMPSRC1 SX1 PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=2 m=6 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 6 units of XMPDIODE
-XMPSRC2 SX2 PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=2 m=12 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 12 units of XMPDIODE
-XMPCAS0 SDRAIN0 VCASF SX0 VDD sky130_fd_pr__pfet_01v8 W=160 L=1 m=3 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ 3 units of XMPDCAS
-XMPCAS1 SDRAIN1 VCASF SX1 VDD sky130_fd_pr__pfet_01v8 W=160 L=1 m=6 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ 6 units of XMPDCAS
-XMPCAS2 SDRAIN2 VCASF SX2 VDD sky130_fd_pr__pfet_01v8 W=160 L=1 m=12 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ 12 units of XMPDCAS
-XMPSTEER0 SDRAIN0 SSB0 TOP VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ about 8 mV at 60 uA; every mV here comes off the cascodes' headroom
+XMPSRC0 SDRAIN0 PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 m=3 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 3 units of XMPDIODE
+XMPSRC1 SDRAIN1 PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 m=6 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 6 units of XMPDIODE
+XMPSRC2 SDRAIN2 PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 m=12 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 12 units of XMPDIODE
+XMPSTEER0 SDRAIN0 SSB0 TOP VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 10 um, 6 mV at 60 uA, inside the 0.3 V headroom at ss
 XMNDUMP0 SDRAIN0 SSB0 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump, any size that sinks the slice
 XISSB0 SS0 VSS VSS VDD VDD SSB0 sky130_fd_sc_hd__inv_1
-XMPSTEER1 SDRAIN1 SSB1 TOP VDD sky130_fd_pr__pfet_01v8 W=80 L=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ same drop at 120 uA
+XMPSTEER1 SDRAIN1 SSB1 TOP VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 20 um, 6 mV at 120 uA, inside the 0.3 V headroom at ss
 XMNDUMP1 SDRAIN1 SSB1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump, any size that sinks the slice
 XISSB1 SS1 VSS VSS VDD VDD SSB1 sky130_fd_sc_hd__inv_1
-XMPSTEER2 SDRAIN2 SSB2 TOP VDD sky130_fd_pr__pfet_01v8 W=160 L=0.15 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ same drop at 240 uA
+XMPSTEER2 SDRAIN2 SSB2 TOP VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 40 um, 6 mV at 240 uA, inside the 0.3 V headroom at ss
 XMNDUMP2 SDRAIN2 SSB2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump, any size that sinks the slice
 XISSB2 SS2 VSS VSS VDD VDD SSB2 sky130_fd_sc_hd__inv_1
 
@@ -559,16 +542,7 @@ XMPC7 SEG7 CSB7 VREF VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=
 * wire load
 Cw_PGATE PGATE VSS 3f $ wire load
 Cw_PFILT PFILT VSS 12f
-Cw_PX PX VSS 3f
-Cw_NA NA VSS 3f
-Cw_NIN NIN VSS 2f
-Cw_NOUT NOUT VSS 2f
-Cw_VCAS VCAS VSS 2f
-Cw_VCASF VCASF VSS 10f
-Cw_VCS VCS VSS 2f
-Cw_SX0 SX0 VSS 4f
-Cw_SX1 SX1 VSS 4f
-Cw_SX2 SX2 VSS 4f
+Cw_PDIODE PDIODE VSS 3f
 Cw_TOP TOP VSS 12f
 Cw_NALL7 NALL7 VSS 1.5f
 Cw_ALL7 ALL7 VSS 1.5f

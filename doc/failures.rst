@@ -20,6 +20,21 @@ Bias
 - In cpbias, a regular transmission gate into the 0.9 V node left 7 % of the charge on C_sc because
   of body effect. The switches are lvt devices (whose PMOS has no bin below L 0.35 um).
 
+- The bandgap amplifier's pfet_01v8 diode loads (threshold near 1 V) hold D1 1.1 to 1.25 V below
+  VDD, so at 1.71 V the NMOS pair's drain sits only 0.07 to 0.08 V above TAIL at -40 C and 0.17 to
+  0.20 V at 27 C, while the output side keeps 0.4 V. The pair's offset therefore follows the
+  supply: between AH and BH it goes from 5.1 mV at 1.71 V to 1.3 mV at 1.89 V at tt and -40 C, and
+  from 2.3 to 0.5 mV at 27 C, where a millivolt is about 0.8 % of IB_DAC. With the refdac
+  cascoded, this is what is left of VREF's supply dependence (see the tuning path). The repair
+  that was tried, lvt loads at L 4 um and NMOS cascodes on the pair's drains gated from resistors
+  0.2 V above the sense nodes, met the vref_supply row at every corner (0.30, 0.53 and 0.09 codes
+  per 10 mV at tt, ss and ff), but the bandgap loop then rang after EN and review_r7's settling
+  went from 0.96 to 3.6 us at tt and 6.0 us at ff. A pair of twice the length rang for 5 us, and a
+  1.6 pF dominant capacitor left PG 7.6 mV off at the end of FAST at tt. The bias keeps its earlier
+  netlist until the loop is compensated for the new amplifier (review_g2_vref_supply in the
+  pending list). (DC sweeps of VDD on the vref_supply bench's netlist at -40, 27 and 125 C with the
+  tt, ss and ff models and R and C, and review_r7 runs, all hand runs.)
+
 Models
 ------
 
@@ -170,8 +185,8 @@ Tuning path
 
 - VREF followed the supply by 0.28 to 0.49 V/V, 4 to 8 FINE codes per 10 mV. With the refdac's
   supply swept alone, VREF(64) moved 2.0 mV per 10 mV at tt, and with the bias's alone 1.5 (bench
-  vref_supply on the earlier netlists). Three paths in the refdac added to the bias's offset above.
-  The string sources' Vsd was VDD less TOP, about 0.35 V at 1.71 V, so at L 1 their current
+  vref_supply on the earlier netlists). Besides the bias's offset (see the bias), three paths in
+  the refdac set it. The string sources' Vsd was VDD less TOP, about 0.35 V at 1.71 V, so at L 1 their current
   followed VDD. The reference diode's Vsd came from its level-shift resistor (0.54, 0.44 and
   0.30 V at -40, 27 and 125 C), so it matched the sources' only at one supply and temperature. And
   the NMOS mirror's output drain was PGATE, which moves one for one with VDD (0.54 to 0.72 V at
@@ -180,12 +195,15 @@ Tuning path
   drops the same 0.2 V at any supply. The main devices are W 40 um, L 2 um and the cascodes
   W 160 um, L 1 um, which keeps the cascodes saturated with the 0.13 to 0.17 V left at 1.71 V. The
   NMOS mirror is a wide-swing cascode, and its output device is 2.2 % narrower than its input, so
-  VREF(64) at tt is 1.319 V as before (1.318 V).
+  VREF(64) at tt is 1.319 V as before (1.318 V). With the refdac's supply alone swept, VREF(64)
+  now moves at most TTDAC, SSDAC and FFDAC mV per 10 mV at tt, ss and ff (bench vref_supply).
 - The SS steering switches were described as dropping 6 mV, but the 40 um one dropped 31 mV at
   240 uA, and every millivolt there comes off the cascodes' headroom. They are four times wider.
 - With the cascode gates tied straight to their bias branch, the noise of its resistor and NMOS
   sink reached the main devices' drains, and VREF carried 144 nV/sqrt(Hz) at 0.1 MHz against 81
-  before (bench vref_noise). The gates now sit behind 4.7 Mohm and 20 pF to VDD (67 nV).
+  before (bench vref_noise). The gates now sit behind 4.7 Mohm and 20 pF to VDD (67 nV in a hand
+  run), and with the gate filter's resistor halved and its capacitor doubled at the same time
+  constant VREF carries 60.2 nV/sqrt(Hz) at 0.1 MHz (see the pending list for the row).
 
 Divider and output
 ------------------
