@@ -311,9 +311,9 @@ Third round: after logic, model and corners
 What had landed was read again as at a review: the netlists of every block, the benches, the loop
 bench's code, the docs and the pending list, and a clean-clone CI run on a quiet 8-core machine.
 The cases below come from that reading and from a few short runs. The cases of the same round
-that concern the start-up, VREF, the ring against the supply and the logic's modes (G1 to G3, G5,
-G6, Q1 to Q4 and K1 to K4) join this table with their repairs, and until then each stands in the
-pending list with its failing case.
+that concern the start-up, the ring against the supply and the logic's modes (G1, G3, G5, Q1 to Q4
+and K1 to K4) join this table with their repairs, and until then each stands in the pending list
+with its failing case. G2 and G6 have their own rows and benches, and are still open.
 
 .. list-table::
    :header-rows: 1
@@ -426,3 +426,29 @@ pending list with its failing case.
      - Tests that fail on each, each mutation tried on a copy.
      - pytest
      - met
+   * - G2
+     - VREF followed the supply: 2.81, 2.62 and 4.82 mV of VREF per 10 mV of VDD at FINE 64 at tt,
+       ss and ff (0.28 to 0.49 V/V, 4 to 8 codes), the refdac's own supply 1.74 to 1.84 of it.
+     - serious
+     - Traced by DC sweeps of VDD at -40, 27 and 125 C (failure notes, Bias and Tuning path): the
+       bandgap pair's offset follows VDD, most at -40 C where its drain sits 0.07 V above the tail,
+       and the refdac's sources, reference diode and NMOS mirror each see a Vsd that moves with VDD.
+       A cascoded refdac with an lvt-loaded, cascoded amplifier met the row at every corner but is
+       not in the netlist: the amplifier slowed the bias's start (review_r7) and the cascodes moved
+       the window at 125 C.
+     - own row vref_supply at every corner (bench vref_supply: one supply for bias, refdac and
+       their logic, with each block's own supply swept too)
+     - open: 5.49, 4.79 and 19.3 codes per 10 mV at tt, ss and ff (3.40, 2.94 and 11.7 mV), bench
+       vref_supply, signoff sim of 3fab9b3, schematic; 0.29, 0.51 and 0.09 codes with the repair
+       that is not landed (78e58fb)
+   * - G6
+     - VREF carried 84 nV/sqrt(Hz) at 100 kHz and 14 at 1 MHz, no run named, against the plan's 8.
+     - serious
+     - An own .noise deck at FINE 64 with the LDO as the load. The sources' gate sees the filter
+       resistor's noise and the sources' own, and the DAC turns a gate voltage into VREF with a gain
+       of gm/ID times VREF, about 13, so 8 nV at 0.1 MHz needs under 0.6 nV at the gate: with the
+       filter's 45 us that is a resistor under about 17 kohm and 2.6 nF. The attempts on the
+       cascoded refdac reached 60.2 nV at 0.1 MHz.
+     - own row vref_noise at tt (bench vref_noise)
+     - open: 81.5, 13.7 and 4.39 nV/sqrt(Hz) at 0.1, 1 and 10 MHz at tt (bench vref_noise, signoff
+       sim of 3fab9b3, schematic)

@@ -24,16 +24,14 @@ Bias
   VDD, so at 1.71 V the NMOS pair's drain sits only 0.07 to 0.08 V above TAIL at -40 C and 0.17 to
   0.20 V at 27 C, while the output side keeps 0.4 V. The pair's offset therefore follows the
   supply: between AH and BH it goes from 5.1 mV at 1.71 V to 1.3 mV at 1.89 V at tt and -40 C, and
-  from 2.3 to 0.5 mV at 27 C, where a millivolt is about 0.8 % of IB_DAC. With the refdac
-  cascoded, this is what is left of VREF's supply dependence (see the tuning path). The repair
-  that was tried, lvt loads at L 4 um and NMOS cascodes on the pair's drains gated from resistors
-  0.2 V above the sense nodes, met the vref_supply row at every corner (0.30, 0.53 and 0.09 codes
-  per 10 mV at tt, ss and ff), but the bandgap loop then rang after EN and review_r7's settling
-  went from 0.96 to 3.6 us at tt and 6.0 us at ff. A pair of twice the length rang for 5 us, and a
-  1.6 pF dominant capacitor left PG 7.6 mV off at the end of FAST at tt. The bias keeps its earlier
-  netlist until the loop is compensated for the new amplifier (review_g2_vref_supply in the
-  pending list). (DC sweeps of VDD on the vref_supply bench's netlist at -40, 27 and 125 C with the
-  tt, ss and ff models and R and C, and review_r7 runs, all hand runs.)
+  from 2.3 to 0.5 mV at 27 C, and a millivolt there is about 0.8 % of IB_DAC. We tried lvt loads
+  at L 4 um with NMOS cascodes on the pair's drains, gated from resistors 0.2 V above the sense
+  nodes. The offset then moved 0.15 mV over the range, but the bandgap loop rang after EN and
+  review_r7 read 3.6 us at tt and 6.0 us at ff against 1 us (0.96 and 0.93 before). A pair of
+  twice the length rang for 5 us, and a 1.6 pF dominant capacitor left PG 7.6 mV off when FAST
+  fell at tt. The bias keeps its netlist until the loop is compensated for such an amplifier (DC
+  sweeps of VDD on the vref_supply bench's netlist at -40, 27 and 125 C with the tt, ss and ff
+  models and R and C, and review_r7 runs of 78e58fb and 6025707, hand runs).
 
 Models
 ------
@@ -183,27 +181,29 @@ Tuning path
   head and body differently with corner and temperature. Twenty longer shunts a segment held it
   within 1.5 % over the corners in a trial; the block does not carry that change yet.
 
-- VREF followed the supply by 0.28 to 0.49 V/V, 4 to 8 FINE codes per 10 mV. With the refdac's
-  supply swept alone, VREF(64) moved 2.0 mV per 10 mV at tt, and with the bias's alone 1.5 (bench
-  vref_supply on the earlier netlists). Besides the bias's offset (see the bias), three paths in
-  the refdac set it. The string sources' Vsd was VDD less TOP, about 0.35 V at 1.71 V, so at L 1 their current
-  followed VDD. The reference diode's Vsd came from its level-shift resistor (0.54, 0.44 and
-  0.30 V at -40, 27 and 125 C), so it matched the sources' only at one supply and temperature. And
-  the NMOS mirror's output drain was PGATE, which moves one for one with VDD (0.54 to 0.72 V at
-  27 C). Every source and the reference now have a cascode, with the cascode gates one cascode
-  Vsg and 0.2 V below VDD (a 10 kohm resistor carrying the bandgap current), so every main device
-  drops the same 0.2 V at any supply. The main devices are W 40 um, L 2 um and the cascodes
-  W 160 um, L 1 um, which keeps the cascodes saturated with the 0.13 to 0.17 V left at 1.71 V. The
-  NMOS mirror is a wide-swing cascode, and its output device is 2.2 % narrower than its input, so
-  VREF(64) at tt is 1.319 V as before (1.318 V). With the refdac's supply alone swept, VREF(64)
-  now moves at most TTDAC, SSDAC and FFDAC mV per 10 mV at tt, ss and ff (bench vref_supply).
-- The SS steering switches were described as dropping 6 mV, but the 40 um one dropped 31 mV at
-  240 uA, and every millivolt there comes off the cascodes' headroom. They are four times wider.
-- With the cascode gates tied straight to their bias branch, the noise of its resistor and NMOS
-  sink reached the main devices' drains, and VREF carried 144 nV/sqrt(Hz) at 0.1 MHz against 81
-  before (bench vref_noise). The gates now sit behind 4.7 Mohm and 20 pF to VDD (67 nV in a hand
-  run), and with the gate filter's resistor halved and its capacitor doubled at the same time
-  constant VREF carries 60.2 nV/sqrt(Hz) at 0.1 MHz (see the pending list for the row).
+- VREF follows the supply by 0.28 to 0.49 V/V. A DC sweep of VDD from 1.71 to 1.89 V (bench
+  vref_supply) moves VREF(64) by 3.4 mV per 10 mV at tt, 2.0 with the refdac's own supply swept
+  alone and 1.5 with the bias's alone. Besides the bias's offset (see the bias), three paths in the
+  refdac set it. The string sources' Vsd is VDD less TOP, about 0.35 V at 1.71 V, so at L 1 um
+  their current follows VDD. The reference diode's Vsd comes from its level-shift resistor (0.54,
+  0.44 and 0.30 V at -40, 27 and 125 C at tt), so it matches the sources' at one supply and
+  temperature only. And the NMOS mirror's output drain is PGATE, which moves one for one with VDD
+  (0.54 to 0.72 V at 27 C). The SS steering switch of 40 um drops 31 mV at 240 uA, not 6 mV.
+- A cascoded refdac was tried: every source and the reference with a cascode whose gate sits one
+  cascode Vsg and 0.2 V below VDD, so that every main device drops the same 0.2 V, a wide-swing
+  NMOS mirror and steering switches four times wider. The refdac's own part fell to 0.16 to
+  0.19 mV per 10 mV at tt, ss and ff, and with the bias repair above the row was met at every
+  corner (0.29, 0.51 and 0.09 codes per 10 mV at tt, ss and ff, signoff sim runs of 78e58fb). It
+  is not in the netlist, because the earlier window rests on the reference's Vsd mismatch, which
+  changes with temperature: with the mismatch gone, VREF(127) at ss 125 C read 1.314 V against
+  1.350 V (review_r2, 7ee66c0), which would take range_high at ss (1.126 GHz) under 1.1 GHz, while
+  at -40 C it stayed within 5 mV. A fixed trim cannot hold both range_high at ss (125 C) and
+  range_low at ff (-40 C), so the window must be placed again, with the bandgap's PTAT share,
+  before the cascodes can land.
+- In that cascoded refdac, cascode gates tied straight to their bias branch let the noise of its
+  resistor and NMOS sink reach the main devices' drains, and VREF carried 144 nV/sqrt(Hz) at
+  0.1 MHz against 81 (bench vref_noise). Behind 4.7 Mohm and 20 pF to VDD it read 67 nV, and with
+  the gate filter's resistor halved and its capacitor doubled 60.2 nV (7ee66c0).
 
 Divider and output
 ------------------
