@@ -188,16 +188,18 @@ Tuning path
   their current follows VDD. The reference diode's Vsd comes from its level-shift resistor (0.54,
   0.44 and 0.30 V at -40, 27 and 125 C at tt), so it matches the sources' at one supply and
   temperature only. And the NMOS mirror's output drain is PGATE, which moves one for one with VDD
-  (0.54 to 0.72 V at 27 C). The SS steering switch of 40 um drops 31 mV at 240 uA, not 6 mV.
+  (0.54 to 0.72 V at 27 C). The SS steering switch of 40 um drops about 30 mV at 240 uA, not the 6 mV
+  that its comment gives.
 - A cascoded refdac was tried: every source and the reference with a cascode whose gate sits one
   cascode Vsg and 0.2 V below VDD, so that every main device drops the same 0.2 V, a wide-swing
   NMOS mirror and steering switches four times wider. The refdac's own part fell to 0.16 to
-  0.19 mV per 10 mV at tt, ss and ff, and with the bias repair above the row was met at every
-  corner (0.29, 0.51 and 0.09 codes per 10 mV at tt, ss and ff, signoff sim runs of 78e58fb). It
+  0.19 mV per 10 mV at tt, ss and ff, and with the bias repair that was tried the row was met at
+  every corner (0.29, 0.51 and 0.09 codes per 10 mV at tt, ss and ff, signoff sim runs of 78e58fb). It
   is not in the netlist, because the earlier window rests on the reference's Vsd mismatch, which
   changes with temperature: with the mismatch gone, VREF(127) at ss 125 C read 1.314 V against
-  1.350 V (review_r2, 7ee66c0), which would take range_high at ss (1.126 GHz) under 1.1 GHz, while
-  at -40 C it stayed within 5 mV. A fixed trim cannot hold both range_high at ss (125 C) and
+  1.350 V (review_r2, 7ee66c0). At the ring's 12 to 14 % per 100 mV that is about 4 % of
+  frequency, which would take range_high at ss (1.126 GHz) under 1.1 GHz (an estimate; the dco
+  bench was not run on it), while at -40 C VREF(127) moved by 5 mV at tt and 14 mV at ss. A fixed trim cannot hold both range_high at ss (125 C) and
   range_low at ff (-40 C), so the window must be placed again, with the bandgap's PTAT share,
   before the cascodes can land.
 - In that cascoded refdac, cascode gates tied straight to their bias branch let the noise of its
