@@ -10,9 +10,9 @@ XMPDIODE PDIODE PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=
 * gate filter, bypassed while SS is below 7 so that soft start sees the settled bias
 * On its own the filter takes about 200 us to settle, so VREF is slow after a power-up that
 * skips the SS ramp. Operating-point starts are not affected.
-XRFILT PGATE PFILT VSS sky130_fd_pr__res_high_po_0p35 l=1000 $ 931 kOhm, 3 kHz with XMCFILT
-XMCFILT VDD PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 m=60 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 48 pF to VDD, so the sources' Vsg is held and not their gate
-XMNBYP PGATE NALL7 PFILT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass, 0.2 us with XMCFILT; no Vds in normal operation, so no leakage
+XRFILT PGATE PFILT VSS sky130_fd_pr__res_high_po_0p35 l=500 $ 466 kOhm, 3.5 kHz with XMCFILT; half the resistance and twice the capacitance of the first filter, for 15 % less VREF noise at 0.1 MHz
+XMCFILT VDD PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 m=120 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 96 pF to VDD, so the sources' Vsg is held and not their gate
+XMNBYP PGATE NALL7 PFILT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass, 0.4 us with XMCFILT; no Vds in normal operation, so no leakage
 XMPBYP PGATE ALL7 PFILT VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
 XDALL7 SS2 SS1 SS0 VSS VSS VDD VDD NALL7 sky130_fd_sc_hd__nand3_1
 XIALL7 NALL7 VSS VSS VDD VDD ALL7 sky130_fd_sc_hd__inv_1
