@@ -447,8 +447,9 @@ with its failing case. G2 and G6 have their own rows and benches, and are still 
      - An own .noise deck at FINE 64 with the LDO as the load. The sources' gate sees the filter
        resistor's noise and the sources' own, and the DAC turns a gate voltage into VREF with a gain
        of gm/ID times VREF, about 13, so 8 nV at 0.1 MHz needs under 0.6 nV at the gate: with the
-       filter's 45 us that is a resistor under about 17 kohm and 2.6 nF. The attempts on the
+       filter's 45 us that is a resistor under about 17 kohm and 2.6 nF. The filter now has half
+       the resistor and twice the capacitor at the same time constant. The attempts on the
        cascoded refdac reached 60.2 nV at 0.1 MHz.
      - own row vref_noise at tt (bench vref_noise)
-     - open: 81.5, 13.7 and 4.39 nV/sqrt(Hz) at 0.1, 1 and 10 MHz at tt (bench vref_noise, signoff
-       sim of 3fab9b3, schematic)
+     - open: 69.6, 13.5 and 4.39 nV/sqrt(Hz) at 0.1, 1 and 10 MHz at tt (bench vref_noise, signoff
+       sim of e535586, schematic; 81.5, 13.7 and 4.39 before the filter's change)

@@ -206,6 +206,10 @@ Tuning path
   resistor and NMOS sink reach the main devices' drains, and VREF carried 144 nV/sqrt(Hz) at
   0.1 MHz against 81 (bench vref_noise). Behind 4.7 Mohm and 20 pF to VDD it read 67 nV, and with
   the gate filter's resistor halved and its capacitor doubled 60.2 nV (7ee66c0).
+- The refdac's gate filter resistor (931 kohm) set most of VREF's noise at 0.1 MHz. Above the
+  filter's corner its noise at the gate is sqrt(4kTR) / (2 pi f R C), so at a fixed time constant
+  it falls with the square root of R. It is now 466 kohm with 96 pF, the same 45 us, and VREF carries 69.6 nV/sqrt(Hz) at 0.1 MHz against 81.5 (bench
+  vref_noise, e535586).
 
 Divider and output
 ------------------
