@@ -294,15 +294,17 @@ same run put the preset within four codes of these (FINE 43, 88 and 40).
 
 VREF against the supply and its noise have rows of our own, both still open. The `vref_supply`
 bench sweeps one supply for the bias, the refdac and their logic from 1.71 to 1.89 V in DC steps
-of 10 mV and reads VREF(64) against the DAC's own step from FINE 64 to 65 in the same sweep; it
+of 10 mV and reads VREF(64) against the DAC's own step from FINE 64 to 65 in the same sweep. It
 also sweeps each block's supply alone. In signoff sim runs of 3fab9b3 (schematic) VREF(64) moves
 5.49, 4.79 and 19.3 codes per 10 mV at tt, ss and ff against one, and at tt the refdac's own
 supply gives 2.0 mV per 10 mV and the bias's 1.5. The `vref_noise` bench is a .noise run of the
-bias and refdac at FINE 64 with the LDO as VREF's load, on ngspice's default solver: 69.6, 13.5
-and 4.39 nV/sqrt(Hz) at 0.1, 1 and 10 MHz at tt against 8 (signoff sim of e535586, with the
-refdac's gate filter at half the resistor and twice the capacitor; 81.5 nV at 0.1 MHz before). The traces, the repairs tried and why
-they are not in the netlist are in the failure notes (Bias, Tuning path), and the pending list
-gives the figures of each attempt. The bench costs 24 to 39 s a corner (signoff sim wall time, the kit's .lib included), and vref_noise about 4 s.
+bias and refdac at FINE 64 with the LDO as VREF's load, on ngspice's default solver. It reads
+69.6, 13.5 and 4.39 nV/sqrt(Hz) at 0.1, 1 and 10 MHz at tt against 8 (signoff sim of e535586,
+with the refdac's gate filter at half the resistor and twice the capacitor; 81.5 nV at 0.1 MHz
+before). The traces, the repairs tried and why they are not in the netlist are in the failure
+notes (Bias, Tuning path), and the pending list gives the figures of each attempt. A
+`vref_supply` run takes 24 to 39 s a corner and a `vref_noise` run about 5 s (signoff sim wall
+time, the kit's models included).
 
 Both plots are generated: tools/plot_lock.py draws the settling run and tools/plot_tuning.py the
 tuning curves, from the files that the loop and dco benches leave in their run folders.
