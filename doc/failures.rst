@@ -52,6 +52,19 @@ Front-end layout
   43 fF, GD to SD 45 fF) but raised both, and frontend_mismatch fell to -14.7 % at tt and -20.1 %
   at ff. That attempt was taken back.
 
+- The bandgap amplifier's pfet_01v8 diode loads (threshold near 1 V) hold D1 1.1 to 1.25 V below
+  VDD, so at 1.71 V the NMOS pair's drain sits only 0.07 to 0.08 V above TAIL at -40 C and 0.17 to
+  0.20 V at 27 C, while the output side keeps 0.4 V. The pair's offset therefore follows the
+  supply: between AH and BH it goes from 5.1 mV at 1.71 V to 1.3 mV at 1.89 V at tt and -40 C, and
+  from 2.3 to 0.5 mV at 27 C, and a millivolt there is about 0.8 % of IB_DAC. We tried lvt loads
+  at L 4 um with NMOS cascodes on the pair's drains, gated from resistors 0.2 V above the sense
+  nodes. The offset then moved 0.15 mV over the range, but the bandgap loop rang after EN and
+  review_r7 read 3.6 us at tt and 6.0 us at ff against 1 us (0.96 and 0.93 before). A pair of
+  twice the length rang for 5 us, and a 1.6 pF dominant capacitor left PG 7.6 mV off when FAST
+  fell at tt. The bias keeps its netlist until the loop is compensated for such an amplifier (DC
+  sweeps of VDD on the vref_supply bench's netlist at -40, 27 and 125 C with the tt, ss and ff
+  models and R and C, and review_r7 runs of 78e58fb and 6025707, hand runs).
+
 Models
 ------
 
@@ -199,6 +212,36 @@ Tuning path
   resistance while the resistors that set the string current are body resistance, and the kit moves
   head and body differently with corner and temperature. Twenty longer shunts a segment held it
   within 1.5 % over the corners in a trial; the block does not carry that change yet.
+
+- VREF follows the supply by 0.28 to 0.49 V/V. A DC sweep of VDD from 1.71 to 1.89 V (bench
+  vref_supply) moves VREF(64) by 3.4 mV per 10 mV at tt, 2.0 with the refdac's own supply swept
+  alone and 1.5 with the bias's alone. Besides the bias's offset (see the bias), three paths in the
+  refdac set it. The string sources' Vsd is VDD less TOP, about 0.35 V at 1.71 V, so at L 1 um
+  their current follows VDD. The reference diode's Vsd comes from its level-shift resistor (0.54,
+  0.44 and 0.30 V at -40, 27 and 125 C at tt), so it matches the sources' at one supply and
+  temperature only. And the NMOS mirror's output drain is PGATE, which moves one for one with VDD
+  (0.54 to 0.72 V at 27 C). The SS steering switch of 40 um drops about 30 mV at 240 uA, not the 6 mV
+  that its comment gives.
+- A cascoded refdac was tried: every source and the reference with a cascode whose gate sits one
+  cascode Vsg and 0.2 V below VDD, so that every main device drops the same 0.2 V, a wide-swing
+  NMOS mirror and steering switches four times wider. The refdac's own part fell to 0.16 to
+  0.19 mV per 10 mV at tt, ss and ff, and with the bias repair that was tried the row was met at
+  every corner (0.29, 0.51 and 0.09 codes per 10 mV at tt, ss and ff, signoff sim runs of 78e58fb). It
+  is not in the netlist, because the earlier window rests on the reference's Vsd mismatch, which
+  changes with temperature: with the mismatch gone, VREF(127) at ss 125 C read 1.314 V against
+  1.350 V (review_r2, 7ee66c0). At the ring's 12 to 14 % per 100 mV that is about 4 % of
+  frequency, which would take range_high at ss (1.126 GHz) under 1.1 GHz (an estimate; the dco
+  bench was not run on it), while at -40 C VREF(127) moved by 5 mV at tt and 14 mV at ss. A fixed trim cannot hold both range_high at ss (125 C) and
+  range_low at ff (-40 C), so the window must be placed again, with the bandgap's PTAT share,
+  before the cascodes can land.
+- In that cascoded refdac, cascode gates tied straight to their bias branch let the noise of its
+  resistor and NMOS sink reach the main devices' drains, and VREF carried 144 nV/sqrt(Hz) at
+  0.1 MHz against 81 (bench vref_noise). Behind 4.7 Mohm and 20 pF to VDD it read 67 nV, and with
+  the gate filter's resistor halved and its capacitor doubled 60.2 nV (7ee66c0).
+- The refdac's gate filter resistor (931 kohm) set most of VREF's noise at 0.1 MHz. Above the
+  filter's corner its noise at the gate is sqrt(4kTR) / (2 pi f R C), so at a fixed time constant
+  it falls with the square root of R. It is now 466 kohm with 96 pF, the same 45 us, and VREF carries 69.6 nV/sqrt(Hz) at 0.1 MHz against 81.5 (bench
+  vref_noise, e535586).
 
 Divider and output
 ------------------
