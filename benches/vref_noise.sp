@@ -19,7 +19,7 @@ xs1 0 0 0 VDD VDD SS1 sky130_fd_sc_hd__inv_1
 xs0 0 0 0 VDD VDD SS0 sky130_fd_sc_hd__inv_1
 
 * tuning path
-xbias VDD 0 EN FAST IB_DAC IB_LDO IB_CP bias
+xbias VDD 0 EN FAST IB_DAC IB_LDO IB_CP BIAS_OK bias
 xdac VDD 0 IB_DAC FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS2 SS1 SS0 VREF refdac
 xldo VDD 0 EN IB_LDO VREF VREG ldo
 

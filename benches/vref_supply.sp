@@ -26,7 +26,7 @@ xs1 0 0 0 VLOG VLOG SS1 sky130_fd_sc_hd__inv_1
 xs0 0 0 0 VLOG VLOG SS0 sky130_fd_sc_hd__inv_1
 
 * tuning path; VREF has no DC load, as at the LDO's gate
-xbias VDDB 0 EN FAST IB_DAC IB_LDO IB_CP bias
+xbias VDDB 0 EN FAST IB_DAC IB_LDO IB_CP BIAS_OK bias
 xdac VDDA 0 IB_DAC FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS2 SS1 SS0 VREF refdac
 
 * receivers of the other bias outputs

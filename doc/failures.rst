@@ -7,6 +7,14 @@ same slip is not made twice. Runs are schematic simulations unless a note says o
 Bias
 ----
 
+- With the settle detector (blocks/biasok.spice) on the bandgap's sense nodes and the beta
+  multiplier, review_r7's fixed 1 us of FAST leaves IB_DAC within 5 % only 1.466 us after EN at
+  ff (0.974 us at tt) in the clean-clone run of ee748f4, where it read 0.923 to 0.963 us before.
+  The sequence itself now holds FAST until BIAS_OK and 1 us more, and bias_ok_settle is met, but
+  the detector's load on the bandgap's start is not traced yet (pending list).
+- The vref_supply and vref_noise decks were written against the bias before it gained its
+  BIAS_OK port, and the merged tree failed both with too few subcircuit nodes. Both decks now
+  wire the port.
 - A minimum-length PMOS pull-up on a filtered mirror gate leaked about 10 nA at 125 C. Across the
   600 kohm filter resistor that is 6.7 mV, which cost 7 % of IB_DAC. The pull-up is now W 0.42 um,
   L 1 um.
