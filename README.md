@@ -46,33 +46,33 @@ on this machine (8 cores, nothing else running).
 
 <!-- results table (tools/results_table.py): begin -->
 
-The figures below come from the signoff run of 492ff79.
+The figures below come from the signoff run of 9c6bef6.
 
 | row | limit | tt | ss | ff | source, bench | state |
 |---|---|---|---|---|---|---|
-| lock_typical | <= 50 ps (tt) | 6.616 |  |  | schematic, loop | met |
-| lock_every_corner | <= 50 ps | 6.616 | 30.25 | 19.7 | schematic, loop | met |
+| lock_typical | <= 50 ps (tt) | 6.838 |  |  | schematic, loop | met |
+| lock_every_corner | <= 50 ps | 6.838 | 26.36 | 16.1 | schematic, loop | met |
 | transistor_count | >= 1 | 1 | 1 | 1 | schematic, loop | met |
 | transistor_correction | >= 1 | 1 | 1 | 1 | schematic, loop | met |
-| model_agreement | <= 20 % | 15.82 | 25.07 | 12.93 | schematic, loop | pending |
-| power | <= 25 mW (tt) | 7.853 |  |  | schematic, loop | met |
-| tdc_mismatch | -8 to 8 % (3sigma of 20 samples) | -3.037 to 3.224 | -3.672 to 4.25 | -3.977 to 4.72 | schematic, tdc | met |
+| model_agreement | <= 20 % | 15.82 | 26.17 | 13.78 | schematic, loop | pending |
+| power | <= 25 mW (tt) | 7.857 |  |  | schematic, loop | met |
+| tdc_mismatch | -8 to 8 % (3sigma of 20 samples) | -2.9 to 2.134 | -2.838 to 2.464 | -2.485 to 2.499 | schematic, tdc | met |
 | tdc_step | 10.5 to 14.5 ps | 11.86 | 12.15 | 11.8 | schematic, tdc | met |
 | tdc_span | >= 1.2 ns | 1.44 | 1.5 | 1.44 | schematic, tdc | met |
-| cold_start | <= 30 us | 12.76 | 12.16 | 11.9 | model, model | met |
-| bandwidth | 0.7 to 1.3 MHz | 1.055 | 1.082 | 1.09 | model, model | met |
-| peaking | <= 2 dB | 1.199 | 1.201 | 1.16 | model, model | met |
+| cold_start | <= 30 us | 14.08 | 13.32 | 13.02 | model, model | met |
+| bandwidth | 0.7 to 1.3 MHz | 1.055 | 1.081 | 1.089 | model, model | met |
+| peaking | <= 2 dB | 1.198 | 1.201 | 1.161 | model, model | met |
 | jitter | <= 15 ps rms (tt) |  |  |  | model, model | pending |
-| lol_detect | <= 2 us | 0.1999 | 0.2 | 0.2001 | model, model | met |
-| holdover | <= 1 % | 0.03882 | 0.02413 | 0.05603 | model, model | met |
-| range_low | <= 0.9 GHz | 0.628 | 0.4361 | 0.8874 | schematic, dco | met |
-| range_high | >= 1.1 GHz | 1.567 | 1.126 | 2.122 | schematic, dco | met |
-| band_overlap | >= 10 % | 36.4 | 24.08 | 43.61 | schematic, dco | met |
-| fine_step | <= 1 MHz | 0.8991 | 0.7477 | 0.9844 | schematic, dco | met |
-| fine_monotonic | >= 0 MHz | 0.7163 | 0.614 | 0.7912 | schematic, dco | met |
+| lol_detect | <= 2 us | 0.1999 | 0.2001 | 0.2 | model, model | met |
+| holdover | <= 1 % | 0.03882 | 0.03763 | 0.03151 | model, model | met |
+| range_low | <= 0.9 GHz | 0.628 | 0.4362 | 0.8874 | schematic, dco | met |
+| range_high | >= 1.1 GHz | 1.568 | 1.126 | 2.122 | schematic, dco | met |
+| band_overlap | >= 10 % | 36.47 | 24.07 | 43.61 | schematic, dco | met |
+| fine_step | <= 1 MHz | 0.8969 | 0.7485 | 0.9841 | schematic, dco | met |
+| fine_monotonic | >= 0 MHz | 0.7163 | 0.6141 | 0.7912 | schematic, dco | met |
 | glitch_free | >= 40 % | 47.53 | 47.09 | 47.24 | schematic, buffer | met |
 | ldo_phase_margin | >= 45 deg | 60.73 | 65.84 | 55.44 | schematic, ldo | met |
-| ldo_regulation | <= 1 % | 0.02423 | 0.09044 | 0.0102 | schematic, ldo | met |
+| ldo_regulation | <= 1 % | 0.0243 | 0.09037 | 0.0102 | schematic, ldo | met |
 | divider_top | <= 0 | 0 | 0 | 0 | schematic, divider | met |
 | bias_startup | <= 2 us | 0 | 0 | 0 | schematic, bias | met |
 | logic_bench | <= 0 (tt) | 0 |  |  | RTL, logic | met |
@@ -87,11 +87,16 @@ The project's own rows:
 
 | row | limit | tt | ss | ff | source, bench | state |
 |---|---|---|---|---|---|---|
-| transistor_model | <= 20 % | 9.741 | 6.842 | 7.586 | schematic, loop | met |
-| review_r2_vref (temp=-40; temp=125) | <= 1.4 V | 1.338, 1.374 | 1.298, 1.35 | 1.363, 1.398 | schematic, review_r2 | met |
-| review_r2_regulation (temp=-40; temp=125) | <= 1 % | 0.005458, 0.1308 | 0.01002, 0.09044 | 0.0102, 0.3138 | schematic, review_r2 | met |
+| transistor_model | <= 20 % | 9.139 | 6.645 | 7.637 | schematic, loop | met |
+| review_r2_vref (temp=-40; temp=125) | <= 1.4 V | 1.338, 1.375 | 1.298, 1.35 | 1.363, 1.398 | schematic, review_r2 | met |
+| review_r2_regulation (temp=-40; temp=125) | <= 1 % | 0.005532, 0.1309 | 0.01002, 0.09037 | 0.0102, 0.3138 | schematic, review_r2 | met |
 | review_r5_step | 10.5 to 14.5 ps | 12.41 | 12.84 | 12.08 | schematic, review_r5 | met |
-| review_r7_settle | <= 1 us | 0.9629 | 0.9231 | 0.9341 | schematic, review_r7 | met |
+| review_r7_settle | <= 1 us | 0.9766 | 0.9738 | 1.466 | schematic, review_r7 | pending |
+| bias_ok_time | <= 10 us | 1.304 | 1.441 | 1.111 | schematic, bias_step | met |
+| bias_ok_settle | <= 0.3 % | 0.2665 | 0.08519 | 0.1297 | schematic, bias_step | met |
+| bias_ok_drift | <= 2 | 26.29 | 39.09 | 11.18 | schematic, bias_step | pending |
+| vref_supply | <= 1 codes | 5.485 | 4.789 | 19.34 | schematic, vref_supply | pending |
+| vref_noise | <= 8 nV/sqrt(Hz) (tt) | 69.61 |  |  | schematic, vref_noise | pending |
 | fcount_count | <= 0 | 0 | 0 | 0 | schematic, fcount | met |
 | fcount_window | -1 to 1 | 0 | 1 | 1 | schematic, fcount | met |
 | comparator_sign | <= 0 | 0 | 0 | 0 | schematic, comparator | met |
@@ -407,6 +412,12 @@ of a8ede79 with only one loop corner beside it. The harness now also writes each
 | review_r7 | 3 | 0 | 0.0 |
 | bias | 3 | 0 | 0.0 |
 | all | 103 | 363 | |
+
+The last clean-clone run, of 9c6bef6 (with the drawn front end's configuration beside the main
+one, the bias start and the VREF benches), took 2442 s (40.7 minutes) on the quiet machine and
+ended SIGNOFF OPEN for both configurations. With the CPU time that the harness now records, its
+core-minutes are 282 in all: loop 151, tdc 72, dco 16, model 12, the rest 31. The results table
+above comes from that run.
 
 The loop at ff still takes 33.4 minutes against the 25 planned, mostly in its ten transistor
 cycles (27 minutes at the detector's step setting, 38,500 accepted and 18,300 rejected time
