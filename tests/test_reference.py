@@ -110,14 +110,19 @@ def test_the_current_path_check_leaves_out_the_bias():
         rf.settled(time, ref, waves, 1.8, rf.CURRENT_PATH)
 
 
+def signoff_env(monkeypatch, folder, netlist, vdd):
+    """The variables that signoff sets for a command bench, pointing into a test folder."""
+    for name, value in (("HEADER", folder / "header.spice"), ("NETLIST", netlist),
+                        ("DIR", folder / "run"), ("VDD", vdd)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+
+
 def test_loop_bench_takes_its_start_from_the_settling_run(tmp_path, monkeypatch):
     from loop import loop_bench
     cells = ["buf_2", "clkbuf_16", "or2_1", "inv_1", "inv_2", "buf_1", "inv_4"]
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt sky130_fd_sc_hd__{cell} A\n.ends\n" for cell in cells))
-    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", netlist),
-                        ("DIR", tmp_path / "run"), ("VDD", "1.71")):
-        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    signoff_env(monkeypatch, tmp_path, netlist, "1.71")
     runs = []
 
     def settle(harness, name="reference", checked=rf.NODES):
@@ -244,9 +249,7 @@ def test_only_the_loop_bench_runs_ngspice_at_the_normal_priority(tmp_path, monke
     cells = ["buf_2", "clkbuf_16", "or2_1", "inv_1", "inv_2", "buf_1", "inv_4"]
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt sky130_fd_sc_hd__{cell} A\n.ends\n" for cell in cells))
-    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", netlist),
-                        ("DIR", tmp_path / "run"), ("VDD", "1.8")):
-        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    signoff_env(monkeypatch, tmp_path, netlist, "1.8")
     monkeypatch.setattr(rf, "settle", lambda harness, *args, **kwargs: None)
     other = Harness(tmp_path, [])
     assert BACKGROUND_NICE > 0
@@ -260,9 +263,7 @@ def test_the_harness_records_each_run_s_cpu_time(tmp_path, monkeypatch):
     from namsan.harness import Harness
     netlist = tmp_path / "cells.spice"
     netlist.write_text("")
-    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", netlist),
-                        ("DIR", tmp_path / "run"), ("VDD", "1.8")):
-        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    signoff_env(monkeypatch, tmp_path, netlist, "1.8")
     harness = Harness(tmp_path, [])
     busy = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\n"
     monkeypatch.setattr(harness, "command",
