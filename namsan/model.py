@@ -33,6 +33,14 @@ HALF_POWER_DB = 10 * math.log10(0.5)
 # loop latency in reference cycles: CODE sampled at the next edge, FINE moved at the one after
 LATENCY = 2
 
+# The plant's closed form holds the DAC target constant within a segment, so while VREF is still
+# settling after SS 7 it advances in pieces of at most this length.
+SETTLING_PIECE = 20e-9
+
+# bounds of a settling table's entries
+SETTLING_SPAN = 1e-2
+SHORTFALL_LIMIT = 0.5
+
 
 class ModelError(ValueError):
     pass
@@ -75,6 +83,8 @@ class Parameters:
     divider_delay: float         # last CKV rising edge to DIV rising edge (s)
     detector_noise: float = 0.0  # input-referred rms (s); zero for a noiseless plant
     f_ref: float = F_REF
+    # [s after SS reaches 7, VREF's shortfall as a share of its settled value]; empty: settled
+    vref_settling: list = field(default_factory=list)
     notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -113,6 +123,16 @@ class Parameters:
             number(f"soft_start[{k}]", value, 0, 1.5)
         if np.any(np.diff(self.soft_start) <= 0):
             raise ParameterError("soft_start shares must rise with SS")
+        if not isinstance(self.vref_settling, list):
+            raise ParameterError("vref_settling must be a list of [time, shortfall] pairs")
+        for k, pair in enumerate(self.vref_settling):
+            if not isinstance(pair, (list, tuple)) or len(pair) != 2:
+                raise ParameterError(f"vref_settling[{k}] is not a [time, shortfall] pair")
+            number(f"vref_settling[{k}] time", pair[0], 0, SETTLING_SPAN)
+            number(f"vref_settling[{k}] shortfall", pair[1], -SHORTFALL_LIMIT, SHORTFALL_LIMIT)
+        times = [pair[0] for pair in self.vref_settling]
+        if times and (times[0] != 0 or np.any(np.diff(times) <= 0)):
+            raise ParameterError("vref_settling times must start at 0 and rise")
         if not isinstance(self.notes, dict):
             raise ParameterError("notes must be a table")
         if len(self.bands) != BANDS:
@@ -144,6 +164,22 @@ class Parameters:
     def vref(self, fine, ss=SS_FULL):
         """Settled DAC voltage for a FINE code (array or scalar) and an SS code."""
         return np.polyval(self.dac[::-1], fine) * self.soft_start[ss]
+
+    def vref_shortfall(self, elapsed):
+        """VREF's shortfall, as a share of its settled value, elapsed seconds after SS 7.
+
+        Linear between the table's points and held at its last value after them; zero without
+        a table.
+        """
+        if not self.vref_settling:
+            return 0.0
+        times, shortfalls = zip(*self.vref_settling)
+        return float(np.interp(elapsed, times, shortfalls))
+
+    @property
+    def settling_end(self):
+        """Time after SS 7 from which the shortfall no longer changes (s)."""
+        return self.vref_settling[-1][0] if self.vref_settling else 0.0
 
     def band_frequency(self, band, v, temperature=None):
         """Ring frequency of a band at DAC voltage v; zero where the ring does not run."""
@@ -453,6 +489,11 @@ class Plant:
     of two exponentials and the ring's phase has a closed form. The divider counts N rising
     CKV edges per DIV edge and the detector turns an edge pair into a code. A new plant is
     cold: ring disabled, SS 0 and VREG at 0 V.
+
+    When SS rises to 7, the DAC's target falls short of the settled VREF by the parameters'
+    vref_settling table from then on, until SS falls again or settle() is called. Within the
+    table the plant advances in pieces of at most SETTLING_PIECE, each with the target of its
+    middle.
     """
 
     def __init__(self, params, seed=1):
@@ -462,6 +503,8 @@ class Plant:
         self.phase = 0.0
         self.band, self.fine, self.n = 0, FINE_MID, 22
         self.dco_enable, self.soft_start = False, 0
+        self.ss7_time = None
+        self.shortfall = 0.0
         self.temperature = params.temperature
         self.dac_v = self.ldo_v = 0.0
         self.next_div = self.n
@@ -495,13 +538,23 @@ class Plant:
         if soft_start is not None:
             if not 0 <= soft_start <= SS_FULL:
                 raise ModelError(f"SS {soft_start} out of range")
+            if soft_start == SS_FULL and self.soft_start < SS_FULL:
+                self.ss7_time = t
+            elif soft_start < SS_FULL:
+                self.ss7_time = None
             self.soft_start = int(soft_start)
+            self.shortfall = self._shortfall_at(t)
         if temperature is not None:
             self.temperature = float(temperature)
 
     def settle(self):
-        """Put the DAC and LDO at their targets now, as a start from an operating point."""
-        self.dac_v = self.ldo_v = self.target
+        """Put the DAC and LDO at their settled targets now, as a start from an operating point.
+
+        Any VREF settling after an earlier rise to SS 7 ends here.
+        """
+        self.ss7_time = None
+        self.shortfall = 0.0
+        self.dac_v = self.ldo_v = self.goal
 
     def sync(self, t):
         """Restart the divider: the first DIV edge comes N rising CKV edges after t."""
@@ -543,21 +596,33 @@ class Plant:
 
     @property
     def target(self):
+        """Settled DAC voltage at the present FINE and SS."""
         return float(self.params.vref(self.fine, self.soft_start))
 
+    @property
+    def goal(self):
+        """The voltage the DAC moves to in this segment: the target less VREF's shortfall."""
+        return self.target * (1 - self.shortfall)
+
+    def _shortfall_at(self, t):
+        if self.ss7_time is None:
+            return 0.0
+        return self.params.vref_shortfall(t - self.ss7_time)
+
     def _coefficients(self):
-        """VREG(t) = target + c e^(-t/tau_dac) + d e^(-t/tau_ldo)."""
-        target = self.target
-        c = (self.dac_v - target) * self.tau_dac / (self.tau_dac - self.tau_ldo)
-        d = self.ldo_v - target - c
-        return target, c, d
+        """VREG(t) = goal + c e^(-t/tau_dac) + d e^(-t/tau_ldo)."""
+        goal = self.goal
+        c = (self.dac_v - goal) * self.tau_dac / (self.tau_dac - self.tau_ldo)
+        d = self.ldo_v - goal - c
+        return goal, c, d
 
     def _ldo_at(self, dt):
         target, c, d = self._coefficients()
         return target + c * math.exp(-dt / self.tau_dac) + d * math.exp(-dt / self.tau_ldo)
 
     def _dac_at(self, dt):
-        return self.target + (self.dac_v - self.target) * math.exp(-dt / self.tau_dac)
+        goal = self.goal
+        return goal + (self.dac_v - goal) * math.exp(-dt / self.tau_dac)
 
     def _cycles(self, dt_a, dt_b):
         """Ring cycles from dt_a to dt_b after the segment start, the ring running throughout."""
@@ -605,8 +670,27 @@ class Plant:
     def _run_to(self, t):
         if t < self.time:
             raise ModelError(f"time {t:.6e} s is before the plant's present {self.time:.6e} s")
+        if t == self.time:
+            return
+
+        # pieces while VREF settles, each with the shortfall of its middle
+        if self.ss7_time is not None and self.params.vref_settling:
+            start = self.time
+            end = min(t, self.ss7_time + self.params.settling_end)
+            if end > start:
+                pieces = max(1, math.ceil((end - start) / SETTLING_PIECE * (1 - 1e-9)))
+                for k in range(1, pieces + 1):
+                    stop = end if k == pieces else start + (end - start) * k / pieces
+                    self.shortfall = self._shortfall_at((self.time + stop) / 2)
+                    self._segment(stop)
+            self.shortfall = self._shortfall_at(t)
+        if t > self.time:
+            self._segment(t)
+
+    def _segment(self, t):
+        """Advance to t with the present goal."""
         span = t - self.time
-        if span == 0:
+        if span <= 0:
             return
         if self.dco_enable:
             marks = [0.0] + self._threshold_crossings(span) + [span]

@@ -333,6 +333,115 @@ def test_plant_refuses_time_going_back():
         plant.set_controls(30e-9, fine=3)
 
 
+# VREF settling after soft start
+
+SETTLING = [[0.0, 0.04], [1e-6, 0.02], [4e-6, 0.0]]
+
+
+def settling_plant(table, poles=NO_POLE, band=10, fine=64):
+    """A plant running at SS 6 from its operating point, SS raised to 7 at 1 us."""
+    p = params(dac_pole=poles, ldo_pole=poles, vref_settling=table)
+    plant = Plant(p)
+    plant.set_controls(0.0, band=band, fine=fine, soft_start=6, dco_enable=True)
+    plant.settle()
+    plant.set_controls(1e-6, soft_start=7)
+    return p, plant
+
+
+def short_frequency(p, shortfall, band=10, fine=64):
+    return float(p.band_frequency(band, p.vref(fine) * (1 - shortfall)))
+
+
+@pytest.mark.parametrize("elapsed, shortfall", [
+    (-1e-6, 0.04), (0.0, 0.04), (0.25e-6, 0.035), (1e-6, 0.02), (2.5e-6, 0.01), (4e-6, 0.0),
+    (9e-6, 0.0)])
+def test_shortfall_is_linear_in_the_table_and_held_after_it(elapsed, shortfall):
+    assert params(vref_settling=SETTLING).vref_shortfall(elapsed) == pytest.approx(shortfall)
+
+
+def test_shortfall_holds_a_table_that_ends_short():
+    p = params(vref_settling=[[0.0, 0.03], [2e-6, -0.01]])
+    assert p.vref_shortfall(1.5e-6) == pytest.approx(0.0)
+    assert p.vref_shortfall(50e-6) == pytest.approx(-0.01)
+    assert p.settling_end == 2e-6
+    assert params().vref_shortfall(0.0) == 0.0 and params().settling_end == 0.0
+
+
+def test_ring_runs_slow_just_after_soft_start_and_settles_at_the_table_end():
+    p, plant = settling_plant(SETTLING)
+    settled = float(p.frequency(10, 64))
+
+    # 0.5 us after SS 7 the target is 3 % short, taken at the middle of the last 20 ns piece
+    plant.advance(1.5e-6)
+    expected = short_frequency(p, p.vref_shortfall(0.5e-6 - 10e-9))
+    assert plant.frequency() == pytest.approx(expected, rel=2e-5)
+    assert (settled - plant.frequency()) / settled == pytest.approx(
+        (settled - short_frequency(p, 0.03)) / settled, rel=0.02)
+    assert plant.frequency() < short_frequency(p, 0.025)
+
+    # cycles over a microsecond against the integral of the shortfall
+    probe = np.linspace(1.5e-6, 2.5e-6, 2001)
+    cycles = np.trapezoid([short_frequency(p, p.vref_shortfall(t - 1e-6)) for t in probe], probe)
+    counted = plant.advance(2.5e-6)[1]
+    assert abs(counted - cycles) <= 2
+
+    plant.advance(5e-6 + 1e-9)
+    assert plant.frequency() == pytest.approx(settled, rel=1e-12)
+
+
+def test_settling_through_the_poles_lags_the_table():
+    p, plant = settling_plant(SETTLING, poles=10e6)
+    plant.advance(1.3e-6)
+    ahead = short_frequency(p, p.vref_shortfall(0.3e-6))
+    behind = short_frequency(p, p.vref_shortfall(0.2e-6))
+    assert behind < plant.frequency() < ahead
+
+
+def test_settle_and_operating_point_starts_take_no_settling():
+    p = params(vref_settling=SETTLING, dac_pole=NO_POLE, ldo_pole=NO_POLE)
+    settled = float(p.frequency(10, 64))
+    plant = running_plant(p, band=10, fine=64)
+    plant.advance(200e-9)
+    assert plant.frequency() == pytest.approx(settled, rel=1e-12)
+
+    _, plant = settling_plant(SETTLING)
+    plant.advance(1.2e-6)
+    plant.settle()
+    plant.advance(1.4e-6)
+    assert plant.frequency() == pytest.approx(settled, rel=1e-12)
+
+
+def test_soft_start_lowered_ends_the_settling_and_a_new_rise_restarts_it():
+    p, plant = settling_plant(SETTLING)
+    plant.advance(3e-6)
+    plant.set_controls(3e-6, soft_start=6)
+    plant.advance(3.5e-6)
+    assert plant.frequency() == pytest.approx(float(p.band_frequency(10, p.vref(64, 6))),
+                                              rel=1e-9)
+    plant.set_controls(3.5e-6, soft_start=7)
+    plant.advance(3.5e-6 + 0.5e-6)
+    assert plant.frequency() == pytest.approx(
+        short_frequency(p, p.vref_shortfall(0.5e-6 - 10e-9)), rel=2e-5)
+
+
+def test_fine_moves_the_short_target_by_the_same_share():
+    p, plant = settling_plant([[0.0, 0.02], [1e-3, 0.02]])
+    plant.set_controls(2e-6, fine=90)
+    plant.advance(2.2e-6)
+    assert plant.frequency() == pytest.approx(short_frequency(p, 0.02, fine=90), rel=1e-9)
+
+
+def test_default_parameters_keep_the_settled_plant():
+    assert params().vref_settling == []
+    p = params(dac_pole=NO_POLE, ldo_pole=NO_POLE)
+    plant = Plant(p)
+    plant.set_controls(0.0, band=10, fine=64, soft_start=6, dco_enable=True)
+    plant.settle()
+    plant.set_controls(1e-6, soft_start=7)
+    plant.advance(1.1e-6)
+    assert plant.frequency() == pytest.approx(float(p.frequency(10, 64)), rel=1e-12)
+
+
 # detector
 
 @pytest.mark.parametrize("error, code", [
@@ -408,16 +517,54 @@ def garble(data, how):
         data["dac"] = [1.36, -0.08 / 127, 0.0]
     elif how == "soft_start":
         data["soft_start"] = [0, 0.5, 0.4, 0.6, 0.7, 0.8, 0.9, 1.0]
+    elif how == "settling_table":
+        data["vref_settling"] = {"0": 0.03}
+    elif how == "settling_pair":
+        data["vref_settling"] = [[0.0, 0.03, 1.0]]
+    elif how == "settling_start":
+        data["vref_settling"] = [[1e-6, 0.03], [2e-6, 0.01]]
+    elif how == "settling_order":
+        data["vref_settling"] = [[0.0, 0.03], [2e-6, 0.02], [1e-6, 0.01]]
+    elif how == "settling_repeat":
+        data["vref_settling"] = [[0.0, 0.03], [1e-6, 0.02], [1e-6, 0.01]]
+    elif how == "settling_nan":
+        data["vref_settling"] = [[0.0, 0.03], [1e-6, float("nan")]]
+    elif how == "settling_string":
+        data["vref_settling"] = [[0.0, "3 %"]]
+    elif how == "settling_large":
+        data["vref_settling"] = [[0.0, 0.6]]
+    elif how == "settling_negative":
+        data["vref_settling"] = [[0.0, -0.6]]
     return data
 
 
 @pytest.mark.parametrize("how", ["missing", "unknown", "nan", "string", "bands", "band_key",
-                                 "falling", "dac", "soft_start"])
+                                 "falling", "dac", "soft_start", "settling_table",
+                                 "settling_pair", "settling_start", "settling_order",
+                                 "settling_repeat", "settling_nan", "settling_string",
+                                 "settling_large", "settling_negative"])
 def test_garbled_parameters_fail(tmp_path, how):
     path = tmp_path / "p.json"
     path.write_text(json.dumps(garble(params().to_dict(), how)))
     with pytest.raises(ParameterError):
         Parameters.load(path)
+
+
+def test_settling_table_round_trip(tmp_path):
+    p = params(vref_settling=SETTLING)
+    path = tmp_path / "p.json"
+    p.save(path)
+    back = Parameters.load(path)
+    assert back.vref_settling == SETTLING
+    assert back.vref_shortfall(0.5e-6) == pytest.approx(0.03)
+
+
+def test_parameters_without_a_settling_table_load(tmp_path):
+    data = params().to_dict()
+    del data["vref_settling"]
+    path = tmp_path / "p.json"
+    path.write_text(json.dumps(data))
+    assert Parameters.load(path).vref_settling == []
 
 
 def test_truncated_or_missing_file_fails(tmp_path):
