@@ -6,7 +6,8 @@ import subprocess
 import sys
 import time
 
-from benches.bias_step_bench import EN_TIME, StepBench, bias_ok_time
+from benches import bias_step_bench
+from benches.bias_step_bench import EN_TIME, StepBench
 from namsan import bias_step
 from namsan.fit import BlockFit
 from namsan.harness import ROOT, BenchError
@@ -18,6 +19,7 @@ DIVIDERS = (22, 18)
 BANDWIDTH_CENTRE_MHZ = 1.0
 LOGIC_FIGURES = ("cold_start_us", "lol_detect_us", "holdover_drift_pct")
 LOGIC_CASES = "cold_start,ref_stop"
+SETTLING_NOTE_LAGS = (0.0, 1e-6, 3e-6, 12e-6, 32e-6, 100e-6, 150e-6)
 
 
 def parameter_notes(params, fit):
@@ -41,6 +43,17 @@ def parameter_notes(params, fit):
     lines.append(f"# ring threshold {params.ring_threshold:.3f} V; divider delay and soft-start "
                  "shares are design values, not measured here")
     return lines
+
+
+def settling_notes(run, params):
+    """The settling table as a '#' line, its shortfall in LSB of the corner's string."""
+    scale = run.vref_settled / run.lsb
+    return (f"# VREF(64) after SS 7, from the bias_step sequence at this corner (schematic), in "
+            f"the cold start and holdover: below its operating point of {run.vref_settled:.5f} V "
+            "by " + ", ".join(f"{params.vref_shortfall(lag) * scale:.1f}"
+                              for lag in SETTLING_NOTE_LAGS) +
+            " LSB at " + ", ".join(f"{lag * 1e6:g}" for lag in SETTLING_NOTE_LAGS) +
+            f" us (LSB {run.lsb * 1e3:.4f} mV)")
 
 
 def loop_notes(loop):
@@ -89,7 +102,6 @@ def main():
         fit = BlockFit(args.parallel, args.tdc)
         fit.measure_all()
         params = fit.parameters()
-        params.save(fit.folder / "model_parameters.json")
         loops = [Loop.trimmed(params, n) for n in DIVIDERS]
         notes = parameter_notes(params, fit) + [loop_notes(loop) for loop in loops]
         if fit.tdc != (ROOT / "blocks" / "tdc.spice").resolve():
@@ -100,11 +112,19 @@ def main():
             "peaking_db": max(loop.peaking_db() for loop in loops),
         }
 
-        # the cold start waits for this corner's own BIAS_OK
-        bias_ok_us = (bias_ok_time(StepBench(), bias_step.rtl_timing(), "bias_start")
-                      - EN_TIME) * 1e6
+        # the cold start waits for this corner's own BIAS_OK and sees its VREF settling
+        steps = StepBench()
+        run = bias_step_bench.measure(steps, "bias_")
+        bias_ok_us = (run.rise - EN_TIME) * 1e6
+        params.vref_settling = run.settling_table()
+        params.notes["vref_settling"] = ("VREF(64)'s shortfall below its operating point after "
+                                         "SS reaches 7, from the bias_step sequence run of the "
+                                         "model bench at this corner (schematic)")
+        params.validate()
+        params.save(fit.folder / "model_parameters.json")
         notes.append(f"# BIAS_OK {bias_ok_us:.3f} us after EN (EN step, FAST high), which the "
                      "logic's cold start takes")
+        notes.append(settling_notes(run, params))
     except (BenchError, MeasureError, ModelError, bias_step.StepError, OSError) as error:
         if fit is not None:
             print("\n".join(fit.measured_notes()))
@@ -124,8 +144,9 @@ def main():
         print(f"model bench: {error.args[0]}", file=sys.stderr)
         failed = True
 
+    minutes = dict(fit.minutes, **steps.minutes)
     notes.append("# run minutes: " + ", ".join(f"{name} {minutes:.1f}"
-                                               for name, minutes in fit.minutes.items()) +
+                                               for name, minutes in minutes.items()) +
                  f"; whole bench {(time.time() - started) / 60:.1f}")
     print("\n".join(notes))
     for name, value in figures.items():

@@ -13,6 +13,25 @@ T_REF = 20e-9
 EDGE = 100e-12
 TIMING_NAMES = ("BIAS_HOLD_CYCLES", "BIAS_TIMEOUT_CYCLES", "SOFT_START_CYCLES", "SS_STEP_CYCLES")
 
+# operating points at these FINE codes
+OP_CODES = (0, 64, 65, 127)
+FINE_BITS = 7
+
+# IB_DAC follows the bias's resistor corner, while a bias that the op leaves off carries almost
+# nothing, so the window that shows the running state is wide.
+IB_DAC_NOMINAL = 20e-6
+IB_DAC_TOLERANCE = 0.5
+
+# instants after SS 7 of the settling table that the model takes (s)
+SETTLING_INSTANTS = (0.0, 20e-9, 50e-9, 100e-9, 200e-9, 300e-9, 500e-9, 750e-9, 1e-6, 1.5e-6,
+                     2e-6, 3e-6, 4e-6, 6e-6, 8e-6, 12e-6, 16e-6, 24e-6, 32e-6, 48e-6, 64e-6,
+                     80e-6, 100e-6, 120e-6, 150e-6)
+
+# Each table value is the mean over a window centred on its instant, 10 % of the lag wide and at
+# most 2 us, so a single noisy point cannot set it.
+WINDOW_SHARE = 0.1
+WINDOW_MAX = 2e-6
+
 
 class StepError(RuntimeError):
     pass
@@ -82,7 +101,10 @@ def bit_points(ss_points, bit):
 
 def read_columns(path, count):
     """Time and count values from an ngspice wrdata file of count vectors."""
-    data = np.loadtxt(path)
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise StepError(f"{path}: {error}") from error
     if data.ndim != 2 or data.shape[1] != 2 * count or len(data) < 10:
         raise StepError(f"{path} holds no run of {count} vectors")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
@@ -113,8 +135,10 @@ def average(t, v, start, stop):
     """Time average of v from start to stop."""
     if stop <= start or start < t[0] or stop > t[-1]:
         raise StepError(f"no samples from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
-    grid = np.linspace(start, stop, 201)
-    return float(np.mean(np.interp(grid, t, v)))
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, v)
+    return float(np.trapezoid(values, times) / (stop - start))
 
 
 def error_pct(t, i, when, final):
@@ -131,3 +155,75 @@ def drift_codes(t, v, start, span, lsb):
     base = value_at(t, v, start)
     inside = (t >= start) & (t <= start + span)
     return float(np.max(np.abs(v[inside] - base)) / lsb)
+
+
+def op_commands(codes, vdd, run):
+    """ngspice commands for one operating point at each FINE code, each written to its own file."""
+    lines = []
+    for code in codes:
+        if not 0 <= code < 2 ** FINE_BITS:
+            raise StepError(f"FINE {code} out of range")
+        lines += [f"alter vfine{bit} dc = {vdd * ((code >> bit) & 1):g}"
+                  for bit in reversed(range(FINE_BITS))]
+        lines += ["op", f"wrdata {run}.fine{code}.dat v(VREF) i(vmdac)"]
+    return "\n".join(lines)
+
+
+def read_operating_points(folder, run, codes=OP_CODES):
+    """{FINE: (VREF, IB_DAC)} from the operating-point files, each checked for a running bias."""
+    points = {}
+    for code in codes:
+        path = Path(folder) / f"{run}.fine{code}.dat"
+        try:
+            row = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise StepError(f"operating point at FINE {code}: {error}") from error
+        if row.shape != (1, 4) or not np.all(np.isfinite(row)):
+            raise StepError(f"{path} holds no single operating point of VREF and IB_DAC")
+        vref, current = float(row[0, 1]), float(row[0, 3])
+        if abs(current / IB_DAC_NOMINAL - 1) > IB_DAC_TOLERANCE:
+            raise StepError(f"IB_DAC {current * 1e6:.3f} uA at FINE {code}: the operating point "
+                            "is not the running bias")
+        points[code] = (vref, current)
+    ordered = [points[code][0] for code in sorted(points)]
+    if np.any(np.diff(ordered) <= 0):
+        raise StepError("VREF does not rise with FINE over the operating points")
+    return points
+
+
+def string_lsb(points):
+    """The string's own step (V): VREF from FINE 0 to 127 over 127 codes."""
+    if 0 not in points or 127 not in points:
+        raise StepError("the LSB needs the operating points at FINE 0 and 127")
+    lsb = (points[127][0] - points[0][0]) / 127
+    if lsb <= 0:
+        raise StepError(f"LSB of {lsb * 1e3:.4f} mV")
+    return lsb
+
+
+def value_near(t, v, when, start=0.0):
+    """v at `when`, as the mean over a window centred on it; lags are taken from start."""
+    half = min(WINDOW_SHARE * (when - start), WINDOW_MAX) / 2
+    if half <= 0:
+        return value_at(t, v, when)
+    return average(t, v, when - half, min(when + half, t[-1]))
+
+
+def shortfall(t, v, start, lags, settled):
+    """How far v lies below its settled value at each lag after start (V)."""
+    return [settled - value_near(t, v, start + lag, start) for lag in lags]
+
+
+def settling_table(t, v, start, settled, instants=SETTLING_INSTANTS):
+    """[lag (s), shortfall as a share of the settled value] at each instant after start.
+
+    The first microsecond also holds the string's top node following the last SS step, which
+    the model's soft-start shares do not have.
+    """
+    if settled <= 0:
+        raise StepError(f"settled value of {settled:g} V")
+    if start + instants[-1] > t[-1]:
+        raise StepError(f"the run ends {(t[-1] - start) * 1e6:.3f} us after SS 7, before the "
+                        f"table's last instant of {instants[-1] * 1e6:g} us")
+    return [[float(lag), float(gap / settled)]
+            for lag, gap in zip(instants, shortfall(t, v, start, instants, settled))]

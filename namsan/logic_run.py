@@ -46,13 +46,13 @@ def main(argv=None):
             settings["bias_ok_us"] = options.bias_ok_us
         results = logic_bench.simulate([CASES[name][0] for name in wanted], options.out,
                                        options.rtl, settings=settings)
+        for case in results:
+            for message in case["failed"]:
+                print(f"miss: {message}")
         lines = figures(results, wanted)
     except (ParameterError, logic_bench.BenchError, OSError) as error:
         print(f"logic run failed: {error}", file=sys.stderr)
         return 1
-    for case in results:
-        for message in case["failed"]:
-            print(f"miss: {message}")
     print("\n".join(lines))
     return 0
 

@@ -362,6 +362,22 @@ def test_logic_run_cold_start_waits_for_bias_ok(tmp_path):
     assert starts[1] - starts[0] == pytest.approx(3.0, abs=0.3)
 
 
+def test_logic_run_cold_start_takes_the_settling_table(tmp_path):
+    # VREF 3 % short at SS 7 and creeping up over 150 us moves FINE's lock point by about 60
+    # codes while the loop acquires, and no lock comes; settled, the same plant locks (above)
+    from namsan.model import Parameters
+    params = tmp_path / "tt.json"
+    nominal = Parameters.nominal("tt")
+    nominal.vref_settling = [[0.0, 0.03], [150e-6, 0.0]]
+    nominal.save(params)
+    result = subprocess.run([sys.executable, "-m", "namsan.logic_run", "--params", str(params),
+                             "--cases", "cold_start", "--out", str(tmp_path / "run")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert result.returncode != 0
+    assert "miss: no lock" in result.stdout
+    assert " = " not in result.stdout
+
+
 @pytest.mark.parametrize("content", [None, "{}", "not json"])
 def test_logic_run_refuses_missing_or_garbled_parameters(tmp_path, content):
     params = tmp_path / "p.json"

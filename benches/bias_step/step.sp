@@ -28,14 +28,12 @@ Cw_IB_LDO IB_LDO 0 15f
 Cw_IB_CP IB_CP 0 15f
 Cw_BIAS_OK BIAS_OK 0 15f
 
-* FINE 64, then 65 for the LSB once the drift window has passed
+* FINE 64 throughout
 vfine6 FINE6s 0 $vdd
-vfine0 FINE0s 0 pwl($fine0)
 xf6 FINE6s 0 0 VDDL VDDL FINE6 sky130_fd_sc_hd__buf_1
-xf0 FINE0s 0 0 VDDL VDDL FINE0 sky130_fd_sc_hd__buf_1
 
 vmdac IB_DAC DAC_IN 0
-xrefdac VDD 0 DAC_IN FINE6 0 0 0 0 0 FINE0 SS2 SS1 SS0 VREF refdac
+xrefdac VDD 0 DAC_IN FINE6 0 0 0 0 0 0 SS2 SS1 SS0 VREF refdac
 Cw_VREF VREF 0 15f
 
 * Gear: with trap the current into the refdac's diode rang point to point by 0.4 %.

@@ -35,6 +35,11 @@ GAIN_TOLERANCE = 0.05
 LOL_LIMIT = 2e-6
 HOLDOVER_TIME = 100e-6
 HOLDOVER_LIMIT_PCT = 1.0
+LOCKED_SAMPLES = 50
+
+# REF stops this long after LOCK, in the logic bench's own case and in the model bench's
+REF_STOP_AFTER = 3e-6
+MODEL_REF_STOP_AFTER = 5e-6
 SHUTDOWN_LIMIT = 10e-6
 
 # The watchdog's own delay: 8 quiet DIV cycles, two flops on DIV's falling edge and the output
@@ -721,17 +726,21 @@ async def case_gain_trim(loop, case):
 
 # 4: REF stuck high and low while locked
 
-async def ref_stop(loop, case, params, n, level, temperature=None):
-    """LOL delay (s), holdover drift (%) and the DIV period, or None where not measured."""
+async def ref_stop(loop, case, params, n, level, temperature=None, stop_after=REF_STOP_AFTER):
+    """LOL delay (s) and holdover drift (%), or None where not measured.
+
+    REF stops stop_after seconds after LOCK, and the locked frequency is taken over the last
+    microsecond before it.
+    """
     label = "high" if level else "low"
     elapsed = await lock_from_enable(loop, case, params, n, temperature)
     if not case.check(elapsed is not None, f"REF stuck {label}: no lock before REF stopped"):
         return None, None
-    await loop.cycles(100)
+    await loop.cycles(round(stop_after / T_REF) - LOCKED_SAMPLES)
 
     # locked frequency over the last microsecond
     samples = []
-    for _ in range(50):
+    for _ in range(LOCKED_SAMPLES):
         await loop.step()
         samples.append(loop.frequency())
     locked = bench.locked_frequency(samples)
@@ -1180,7 +1189,8 @@ async def case_model_ref_stop(loop, case):
     n = int(loop.settings.get("n", 22))
     delays, drifts = [], []
     for level in (1, 0):
-        delay, drift = await ref_stop(loop, case, params, n, level, params.temperature)
+        delay, drift = await ref_stop(loop, case, params, n, level, params.temperature,
+                                      MODEL_REF_STOP_AFTER)
         delays.append(delay)
         drifts.append(drift)
     if None not in delays:
