@@ -2,29 +2,44 @@
 .subckt refdac VDD VSS IB_DAC FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 SS2 SS1 SS0 VREF
 
 * bias input and level-shifted PMOS diode
+* The diode runs at ten times IB_DAC, so its gm (about 2 mS) slews and settles the 96 pF gate
+* filter within a few hundred ns while the bypass is closed.
 XMNIN IB_DAC IB_DAC VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ gm/ID 12 at 20 uA, tables/gmid_nfet_01v8_tt.csv; L 2 for mirror accuracy
-XMNMIR PGATE IB_DAC VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 1:1 with XMNIN, drain near its Vds
-XRSHIFT PDIODE PGATE VSS sky130_fd_pr__res_high_po_0p35 l=36 $ 35 kOhm, 0.7 V: diode Vsd 0.45 V like the sources'
-XMPDIODE PDIODE PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ unit source, gm/ID 10 at 20 uA, tables/gmid_pfet_01v8_tt.csv
+XMNMIR PGATE IB_DAC VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 m=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 10 units of XMNIN, 200 uA, drain near its Vds
+XRSHIFT0 PDIODE PGATE VSS sky130_fd_pr__res_high_po_0p35 l=36 $ ten 35 kOhm units in parallel, 0.7 V at 200 uA: diode Vsd 0.45 V like the sources'
+XRSHIFT1 PDIODE PGATE VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRSHIFT2 PDIODE PGATE VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRSHIFT3 PDIODE PGATE VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRSHIFT4 PDIODE PGATE VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRSHIFT5 PDIODE PGATE VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRSHIFT6 PDIODE PGATE VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRSHIFT7 PDIODE PGATE VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRSHIFT8 PDIODE PGATE VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRSHIFT9 PDIODE PGATE VSS sky130_fd_pr__res_high_po_0p35 l=36
+XMPDIODE PDIODE PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 m=10 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 10 source units, gm/ID 10 at 20 uA a unit, tables/gmid_pfet_01v8_tt.csv
 
-* gate filter, bypassed while SS is below 7 so that soft start sees the settled bias
+* gate filter, bypassed while SS is below 7
+* SS 7 comes at the end of soft start, after the string has carried its whole current from SS 6
+* for over 2 us, so the filter closes on a settled gate and nothing it holds relaxes afterwards.
 * On its own the filter takes about 200 us to settle, so VREF is slow after a power-up that
 * skips the SS ramp. Operating-point starts are not affected.
 XRFILT PGATE PFILT VSS sky130_fd_pr__res_high_po_0p35 l=500 $ 466 kOhm, 3.5 kHz with XMCFILT; half the resistance and twice the capacitance of the first filter, for 15 % less VREF noise at 0.1 MHz
 XMCFILT VDD PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 m=120 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 96 pF to VDD, so the sources' Vsg is held and not their gate
-XMNBYP PGATE NALL7 PFILT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass, 0.4 us with XMCFILT; no Vds in normal operation, so no leakage
-XMPBYP PGATE ALL7 PFILT VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+XMNBYP PGATE NALL7 PFILT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass, 0.2 kOhm against the diode's 0.5 kOhm; about 2 fC into 96 pF as it opens; no Vds in normal operation, so no leakage
+XMPBYP PGATE ALL7 PFILT VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size, cancels part of XMNBYP's gate charge
 XDALL7 SS2 SS1 SS0 VSS VSS VDD VDD NALL7 sky130_fd_sc_hd__nand3_1
 XIALL7 NALL7 VSS VSS VDD VDD ALL7 sky130_fd_sc_hd__inv_1
 
 * string current: 21 units, SS0..2 steer 3, 6 and 12 of them into the string or to VSS
-* Steering keeps every source on, so soft start never disturbs the filtered gate.
-XMPSRC0 SDRAIN0 PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 m=3 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 3 units of XMPDIODE
-XMPSRC1 SDRAIN1 PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 m=6 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 6 units of XMPDIODE
-XMPSRC2 SDRAIN2 PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 m=12 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 12 units of XMPDIODE
+* Steering keeps every source on. The 3-unit slice is also on at SS 6, so SS 1 to 6 give 3, 6, 9,
+* 12, 15 and 21 units and SS 7 switches no source. A slice's drain swings 1.4 V as it is steered,
+* which its gate-drain capacitance couples into the filter, so no slice may move as it closes.
+XMPSRC0 SDRAIN0 PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 m=3 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 3 of XMPDIODE's units
+XMPSRC1 SDRAIN1 PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 m=6 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 6 of XMPDIODE's units
+XMPSRC2 SDRAIN2 PFILT VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 m=12 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 12 of XMPDIODE's units
 XMPSTEER0 SDRAIN0 SSB0 TOP VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 10 um, 6 mV at 60 uA, inside the 0.3 V headroom at ss
 XMNDUMP0 SDRAIN0 SSB0 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump, any size that sinks the slice
-XISSB0 SS0 VSS VSS VDD VDD SSB0 sky130_fd_sc_hd__inv_1
+XISSB0 SS1 SS2 SS0 VSS VSS VDD VDD SSB0 sky130_fd_sc_hd__a21oi_1 $ on for SS0 or SS1 and SS2
 XMPSTEER1 SDRAIN1 SSB1 TOP VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 20 um, 6 mV at 120 uA, inside the 0.3 V headroom at ss
 XMNDUMP1 SDRAIN1 SSB1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump, any size that sinks the slice
 XISSB1 SS1 VSS VSS VDD VDD SSB1 sky130_fd_sc_hd__inv_1

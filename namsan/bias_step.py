@@ -54,8 +54,9 @@ def sequence(t_en, t_ok, timing, t_ref=T_REF):
 
     EN rises on a REF edge at t_en and BIAS_OK at t_ok. BIAS_OK passes two flops, so the
     sequencer counts its hold from the second edge after the first edge that sees it, and
-    FAST falls on the edge after the hold. Returns (fast_fall, [(time, ss), ...]) with SS 7 last,
-    or None where BIAS_OK comes after the timeout.
+    FAST falls on the edge after the hold. SS then steps up every SS_STEP_CYCLES up to 6 and
+    goes to 7 at the end of soft start. Returns (fast_fall, [(time, ss), ...]) with SS 7 last, or
+    None where BIAS_OK comes after the timeout.
     """
     hold = timing["BIAS_HOLD_CYCLES"]
     timeout = timing["BIAS_TIMEOUT_CYCLES"]
@@ -70,7 +71,7 @@ def sequence(t_en, t_ok, timing, t_ref=T_REF):
     for k in range(1, soft_start + 1):
         if k == soft_start:
             new = 7
-        elif k % step == 0:
+        elif k % step == 0 and value < 6:
             new = value + 1
         else:
             continue

@@ -11,8 +11,8 @@ from namsan import measure, reference
 from namsan.harness import (DETECTOR_CHGTOL, DETECTOR_TMAX, DETECTOR_TRTOL, ROOT, BenchError,
                             Harness)
 from namsan.measure import MeasureError
-from namsan.model import (BANDS, CODES, FINE_MID, HALF_POWER_DB, SS_FULL, TRIM_CODES, Band,
-                          ParameterError, Parameters)
+from namsan.model import (BANDS, CODES, FINE_MID, HALF_POWER_DB, SOFT_START_SHARES, TRIM_CODES,
+                          Band, ParameterError, Parameters)
 from namsan.tuning import PERIODS, SETTLE, point_figures, read_points
 
 TEMPLATES = ROOT / "benches" / "model"
@@ -589,7 +589,7 @@ class BlockFit(Harness):
             "ldo_load_a": self.ldo_load,
             "load_band": self.load_band,
             "divider_delay": "nominal, not measured by this fit",
-            "soft_start": "nominal SS/7 shares, not measured by this fit",
+            "soft_start": "design shares of the string current, not measured by this fit",
         }
         try:
             return Parameters(
@@ -597,7 +597,7 @@ class BlockFit(Harness):
                 dac_pole=self.dac_pole, ldo_pole=self.ldo_pole, t_res=self.t_res,
                 span=CODES * self.t_res, gain_mismatch=self.gain_mismatch, offset=self.offset,
                 ring_threshold=ring_threshold(bands, v_mid),
-                soft_start=[k / SS_FULL for k in range(SS_FULL + 1)],
+                soft_start=list(SOFT_START_SHARES),
                 divider_delay=self.nominal.divider_delay, f_ref=F_REF, notes=notes)
         except ParameterError as error:
             raise BenchError(f"fitted parameters are implausible: {error}") from error

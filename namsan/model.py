@@ -14,6 +14,10 @@ FINE_MID = 64
 CODE_ZERO = 64
 BANDS = 16
 SS_FULL = 7
+
+# The refdac's string current at each SS code, in its 21 source units: the ramp reaches the whole
+# current at SS 6, and SS 7 only closes the DAC's gate filter.
+SOFT_START_SHARES = tuple(units / 21 for units in (0, 3, 6, 9, 12, 15, 21, 21))
 BOLTZMANN = 1.380649e-23
 
 # gain trim as the logic does it
@@ -121,7 +125,7 @@ class Parameters:
             raise ParameterError(f"soft_start must hold {SS_FULL + 1} shares")
         for k, value in enumerate(self.soft_start):
             number(f"soft_start[{k}]", value, 0, 1.5)
-        if np.any(np.diff(self.soft_start) <= 0):
+        if np.any(np.diff(self.soft_start) < 0) or self.soft_start[-1] <= self.soft_start[0]:
             raise ParameterError("soft_start shares must rise with SS")
         if not isinstance(self.vref_settling, list):
             raise ParameterError("vref_settling must be a list of [time, shortfall] pairs")
@@ -286,7 +290,7 @@ class Parameters:
         return cls(corner=corner, temperature=temperature, bands=bands, dac=dac,
                    dac_pole=20e6, ldo_pole=10e6, t_res=1 / F_REF / STEPS_PER_REF, span=1.6e-9,
                    gain_mismatch=0.0, offset=0.0, ring_threshold=0.6,
-                   soft_start=[k / SS_FULL for k in range(SS_FULL + 1)], divider_delay=0.4e-9)
+                   soft_start=list(SOFT_START_SHARES), divider_delay=0.4e-9)
 
 
 # gain trim and band choice, as the logic does them

@@ -6,9 +6,9 @@
 // over to the PI filter. It also runs holdover, re-acquisition, calibration failure and the
 // shutdown order (gate closed and ACK low before DCO, LDO and bias).
 module sequencer #(
-    parameter int BIAS_HOLD_CYCLES = 50,
+    parameter int BIAS_HOLD_CYCLES = 100,
     parameter int BIAS_TIMEOUT_CYCLES = 500,
-    parameter int SOFT_START_CYCLES = 100,
+    parameter int SOFT_START_CYCLES = 200,
     parameter int SS_STEP_CYCLES = 14,
     parameter int FLL_WINDOWS = 4,
     parameter int PLL_TIMEOUT = 512,
@@ -273,8 +273,9 @@ module sequencer #(
                     end
                 end
 
-                // FAST stays high until BIAS_OK has been held for BIAS_HOLD_CYCLES, the bandgap
-                // loop's 2.6 time constants that take IB_DAC from the detector's window to 0.3 %.
+                // FAST stays high until BIAS_OK has been held for BIAS_HOLD_CYCLES (2 us), by
+                // which the bandgap loop's ringing has died out, so the bias's mirror filters
+                // close on a settled gate and IB_DAC is within about 0.07 % when SS reaches 7.
                 // A BIAS_OK that drops restarts the hold; none by the timeout is a failure.
                 BIAS:
                     if (bias_hold == 7'(BIAS_HOLD_CYCLES - 1)) begin
@@ -294,10 +295,14 @@ module sequencer #(
                             timer <= timer + 1'b1;
                     end
 
+                // The ramp stops at SS 6, where the refdac's string already carries its whole
+                // current. SS 7 only engages the refdac's gate filter, so it waits for the end
+                // of soft start, once the string's top node has settled, and band search counts
+                // on a VREF that the filter then holds.
                 SOFT_START: begin
                     if (ramp == 0) begin
                         ramp <= 4'(SS_STEP_CYCLES - 1);
-                        if (ss != 3'd7)
+                        if (ss < 3'd6)
                             ss <= ss + 1'b1;
                     end else
                         ramp <= ramp - 1'b1;

@@ -5,7 +5,7 @@ from benches import bias_step_bench, model_bench
 from namsan import bias_step
 from namsan.model import Parameters
 
-TIMING = dict(BIAS_HOLD_CYCLES=50, BIAS_TIMEOUT_CYCLES=500, SOFT_START_CYCLES=100,
+TIMING = dict(BIAS_HOLD_CYCLES=100, BIAS_TIMEOUT_CYCLES=500, SOFT_START_CYCLES=200,
               SS_STEP_CYCLES=14)
 T = bias_step.T_REF
 
@@ -24,23 +24,29 @@ def test_rtl_timing_missing_parameter(tmp_path):
 def test_sequence_from_bias_ok():
     # BIAS_OK just after EN's edge: the first edge to see it is 1, the hold counts from 3
     fast, steps = bias_step.sequence(0.0, 1e-9, TIMING)
-    assert fast == pytest.approx(52 * T)
+    assert fast == pytest.approx(102 * T)
     assert [value for _, value in steps] == [1, 2, 3, 4, 5, 6, 7]
-    assert steps[0][0] == pytest.approx(66 * T)
-    assert steps[-1][0] == pytest.approx(150 * T)
+    assert steps[0][0] == pytest.approx(116 * T)
+    assert steps[-1][0] == pytest.approx(302 * T)
+
+
+def test_sequence_ramp_stops_at_six():
+    _, steps = bias_step.sequence(0.0, 1e-9, TIMING)
+    assert steps[-2] == (pytest.approx((102 + 84) * T), 6)
+    assert steps[-1][0] - steps[-2][0] == pytest.approx(116 * T)
 
 
 def test_sequence_later_bias_ok_moves_everything():
     fast, steps = bias_step.sequence(1e-6, 1e-6 + 3.001e-6, TIMING)
-    assert fast == pytest.approx(1e-6 + (151 + 51) * T)
-    assert steps[-1][0] - fast == pytest.approx(98 * T)
+    assert fast == pytest.approx(1e-6 + (151 + 101) * T)
+    assert steps[-1][0] - fast == pytest.approx(200 * T)
 
 
 def test_sequence_soft_start_end_sets_seven():
-    timing = dict(TIMING, SS_STEP_CYCLES=20)
+    timing = dict(TIMING, SS_STEP_CYCLES=40)
     _, steps = bias_step.sequence(0.0, 1e-9, timing)
     assert [value for _, value in steps] == [1, 2, 3, 4, 7]
-    assert steps[-1][0] == pytest.approx((52 + 100) * T)
+    assert steps[-1][0] == pytest.approx((102 + 200) * T)
 
 
 def test_sequence_after_timeout():

@@ -339,9 +339,9 @@ def test_logic_run_on_nominal_parameters(tmp_path):
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert set(values) == {"cold_start_us", "lol_detect_us", "holdover_drift_pct"}
-    # lock about 12 us after enable, LOL 8 DIV cycles and synchronisers after REF stops, and a
+    # lock about 16 us after enable, LOL 8 DIV cycles and synchronisers after REF stops, and a
     # held FINE dithering by a fraction of a code
-    assert 8 < float(values["cold_start_us"]) < 16
+    assert 12 < float(values["cold_start_us"]) < 20
     assert 0.15 < float(values["lol_detect_us"]) < 0.3
     assert 0 < float(values["holdover_drift_pct"]) < 0.05
 

@@ -10,6 +10,7 @@ import cocotb
 from cocotb.handle import Immediate
 from cocotb.triggers import Timer
 
+from namsan import bias_step
 from namsan import logic_bench as bench
 from namsan.logic_bench import BenchError, PhaseDetector
 from namsan.model import BANDS, ModelError, Parameters, Plant, band_search, gain_trim
@@ -61,7 +62,7 @@ STANDING_LIMIT = 4.0
 # BIAS_OK after EN where a case or the settings give no other time, the sequencer's hold after it
 # and its timeout. BIAS_NEVER is a bias whose detector never fires.
 BIAS_OK_TIME = bench.BIAS_OK_TIME
-BIAS_HOLD = 50 * T_REF
+BIAS_HOLD = bias_step.rtl_timing()["BIAS_HOLD_CYCLES"] * T_REF
 BIAS_TIMEOUT = 500 * T_REF
 BIAS_NEVER = -1.0
 
