@@ -419,8 +419,9 @@ Oscillator, detector and model
 
 These benches were run at the four crossings later, on the netlists with the wider-range ring and
 the trimmed string (each a hand run of the shortest bench, schematic, no mismatch samples). The
-oscillator bench ran on 1846d16. The detector and model benches ran again on 860959c through the
-committed configuration, once both settle cpbias and the bias at their own corner; before that,
+oscillator bench ran on 1846d16. The detector bench ran again on 860959c through the committed
+configuration, once it settled cpbias and the bias at its own corner, and the model bench ran on
+15a8607, with VREF's settling after SS 7 from the bias_step sequence at each crossing; before that,
 their decks started from presets fitted at the three sign-off corners, which stopped the detector
 bench on its drift check at two crossings. The detector bench on 860959c places DIV out to
 +-0.78 ns, so its span is no longer held at the bench's 1.33 ns.
@@ -480,7 +481,7 @@ bench on its drift check at two crossings. The detector bench on 860959c places 
      - 7.84
      - 5.19
    * - bandwidth (0.7 to 1.3 MHz)
-     - 0.976
+     - 0.975
      - 1.200
      - 1.147
      - 1.078
@@ -488,22 +489,22 @@ bench on its drift check at two crossings. The detector bench on 860959c places 
      - 1.25
      - 1.11
      - 1.15
-     - 1.20
+     - 1.19
    * - cold_start (<= 30 us)
-     - 13.0
-     - 13.7
-     - 13.4
-     - 11.8
+     - 17.9
+     - 16.4
+     - 15.9
+     - 18.0
    * - lol_detect (<= 2 us)
      - 0.20
      - 0.20
      - 0.20
      - 0.20
    * - holdover (<= 1 %)
-     - 0.021
-     - 0.028
-     - 0.008
-     - 0.059
+     - 0.113
+     - 0.024
+     - 0.030
+     - 0.055
 
 The oscillator bench took 9.3 to 12.8 minutes a crossing and the model bench about 4.
 
@@ -531,8 +532,9 @@ Bias start
 ----------
 
 The bias_step bench (EN stepped on a settled supply, FAST and SS on the sequencer's REF edges
-after BIAS_OK) ran at the four crossings on 42de2f4 with `make crossings BENCH=bias_step
-CROSSINGS_JOBS=2`, schematic, no mismatch samples, 43 to 57 s a crossing.
+after BIAS_OK) ran at the four crossings on 15a8607 with `make crossings BENCH=bias_step
+CROSSINGS_JOBS=4`, schematic, no mismatch samples, about 50 s a crossing. The drift is in the
+string's own LSB, from operating points at the same crossing.
 
 .. list-table::
    :header-rows: 1
@@ -544,26 +546,25 @@ CROSSINGS_JOBS=2`, schematic, no mismatch samples, 43 to 57 s a crossing.
      - ss_rc_low
      - ff_rc_high
    * - bias_ok_time (<= 10 us)
-     - 1.663
+     - 1.660
      - 1.078
-     - 0.835
-     - 1.769
+     - 0.834
+     - 1.760
    * - bias_ok_settle (<= 0.3 %)
-     - 0.007
-     - 0.095
-     - 0.003
-     - 0.088
-   * - bias_ok_drift (<= 2 codes)
-     - **5.65**
-     - **14.36**
-     - **23.38**
-     - **5.58**
+     - 0.034
+     - 0.010
+     - 0.012
+     - 0.021
+   * - bias_ok_drift (<= 2 LSB)
+     - 1.17
+     - 0.43
+     - 0.47
+     - 0.27
 
 At ff_rc_high, where review_r7 finds IB_DAC within 5 % only 5.2 us after EN with a fixed 1 us of
-FAST, BIAS_OK comes 1.77 us after EN, FAST falls 2.80 us after EN with IB_DAC 0.012 % off, and
-IB_DAC is 0.088 % off when SS reaches 7. The drift misses at every crossing as at the corners.
-IB_DAC has settled by then, and VREF creeps up with the refdac's 45 us gate filter after its
-bypass opens (bias_ok_drift in the pending list).
+FAST, BIAS_OK comes 1.76 us after EN, FAST falls 3.78 us after EN with IB_DAC 0.13 % off, and
+IB_DAC is 0.021 % off when SS reaches 7. VREF(64) is within 1.3 LSB of its operating point from
+0.2 us after SS 7 at every crossing.
 
 Not run
 -------

@@ -428,20 +428,19 @@ failing case. G2 and G6 have their own rows and benches, and are still open.
        search picks a band too high. The bias bench hid it behind its 10 us supply ramp.
      - serious
      - The bias raises BIAS_OK from its own settle detector (blocks/biasok.spice). The sequencer
-       keeps FAST high until BIAS_OK has been high for 50 REF cycles (1 us), and a BIAS_OK that
+       keeps FAST high until BIAS_OK has been high for 100 REF cycles (2 us), and a BIAS_OK that
        has not come 10 us after EN ends in CAL_FAIL (STATUS bit 12). The bias_step bench steps EN
        on a settled supply and drives FAST and SS on the REF edges that the RTL gives for the
        BIAS_OK it sees.
      - own rows bias_ok_time, bias_ok_settle and bias_ok_drift (bench bias_step at the corners,
        and at the crossings with `make crossings`); logic cases bias_slow and bias_never; the
        model bench's cold start on its measured BIAS_OK
-     - BIAS_OK 0.84 to 1.77 us after EN and IB_DAC within 0.26 % at SS 7 at every corner and
-       crossing (0.088 % at ff_rc_high); VREF(64) then still moves 3.2 to 23.4 codes against 2,
-       which the refdac's gate filter does on its own (bias_ok_drift in the pending list)
-       (signoff sim of 42de2f4, schematic). The logic locks 13.76 us after enable with BIAS_OK
-       2 us after EN and fails calibration 10.02 us after EN without it (logic bench at
-       5ee2060), and the model bench's cold start at tt takes its own BIAS_OK (1.303 us) and
-       locks 14.1 us after enable (a hand run of 5ee2060)
+     - met: BIAS_OK 0.83 to 1.76 us after EN, IB_DAC within 0.034 % at SS 7 and VREF(64)
+       drift 0.27 to 1.17 LSB at every corner and crossing (signoff sim of 15a8607, schematic).
+       The logic locks 17.64 us after enable with BIAS_OK 2 us after EN and fails calibration
+       10.02 us after EN without it (logic bench at 15a8607), and the model bench's cold start,
+       on its own BIAS_OK and VREF settling, locks 17.26 to 17.32 us after enable at tt, ss and
+       ff (signoff sim of 15a8607)
    * - Q3
      - A settle window cannot certify what the refdac's filter needs. IB_DAC must be within about
        0.3 % at SS 7 (1 % of 1.1 GHz is 5.8 mV of VREF at ss -40 C), 1 mV between the bandgap's
@@ -450,15 +449,14 @@ failing case. G2 and G6 have their own rows and benches, and are still open.
      - serious
      - The detector's window on AH and BH counts only while AH is above a level, and a capacitor
        charged from the beta multiplier must ramp for 0.3 to 0.5 us inside the window before
-       BIAS_OK rises. FAST is then held another 1 us, 2.6 time constants of the bandgap loop at
-       the slowest crossing.
+       BIAS_OK rises. FAST is then held another 2 us, by which the start's ringing has died
+       out.
      - bias_ok_settle at the corners and crossings
-     - met on the row: IB_DAC +0.254, +0.085 and -0.121 % at SS 7 at tt, ss and ff and -0.095
-       to +0.088 % at the crossings; the largest part left at SS 7 is the step of the bias's own
-       mirror filter as FAST falls, which decays with the filter's 3 us (bench bias_step,
-       42de2f4). The window is wider than planned (+-8.7 mV at tt, about 7 %) and its
-       comparators miss the 40 ns peaks of the start's ringing, so BIAS_OK rose with IB_DAC 0.3
-       to 5.0 % off; listed as biasok_window
+     - met on the row: IB_DAC +0.028, +0.016 and +0.016 % at SS 7 at tt, ss and ff and -0.021
+       to +0.034 % at the crossings (bench bias_step, 15a8607). The window is wider than planned
+       (+-8.7 mV at tt, about 7 %) and its comparators miss the 40 ns peaks of the start's
+       ringing, so BIAS_OK rose with IB_DAC 0.3 to 5.0 % off (42de2f4), which the 2 us hold
+       covers; listed as biasok_window
    * - A4
      - Hand mutations that the tests let through: the detector drift returned in V instead of mV,
        the conversion check `!= 7` loosened to `< 7`, and the PI integrator clamped at 128.
@@ -491,5 +489,13 @@ failing case. G2 and G6 have their own rows and benches, and are still open.
        the resistor and twice the capacitor at the same time constant. The attempts on the
        cascoded refdac reached 60.2 nV at 0.1 MHz.
      - own row vref_noise at tt (bench vref_noise)
-     - open: 69.6, 13.5 and 4.39 nV/sqrt(Hz) at 0.1, 1 and 10 MHz at tt (bench vref_noise, signoff
-       sim of e535586, schematic; 81.5, 13.7 and 4.39 before the filter's change)
+     - open: 67.6, 13.5 and 4.39 nV/sqrt(Hz) at 0.1, 1 and 10 MHz at tt (bench vref_noise, signoff
+       sim of 15a8607, schematic; 81.5, 13.7 and 4.39 before the filter's change)
+   * - V1
+     - VREF crept after SS 7: the gate filter closed on an unsettled gate, so the model's cold
+       start never locked.
+     - serious
+     - Diode at ten times IB_DAC, whole string current from SS 6, SS 7 after 200 cycles, FAST
+       held 2 us.
+     - bias_ok_drift, cold_start, holdover
+     - met (15a8607)

@@ -10,7 +10,7 @@ Bias
 - With the settle detector (blocks/biasok.spice) on the bandgap's sense nodes and the beta
   multiplier, review_r7's fixed 1 us of FAST leaves IB_DAC within 5 % only 1.466 us after EN at
   ff (0.974 us at tt) in the clean-clone run of ee748f4, where it read 0.923 to 0.963 us before.
-  The sequence itself now holds FAST until BIAS_OK and 1 us more, and bias_ok_settle is met, but
+  The sequence itself now holds FAST until BIAS_OK and 2 us more, and bias_ok_settle is met, but
   the detector's load on the bandgap's start is not traced yet (pending list).
 - The vref_supply and vref_noise decks were written against the bias before it gained its
   BIAS_OK port, and the merged tree failed both with too few subcircuit nodes. Both decks now
@@ -250,6 +250,21 @@ Tuning path
   filter's corner its noise at the gate is sqrt(4kTR) / (2 pi f R C), so at a fixed time constant
   it falls with the square root of R. It is now 466 kohm with 96 pF, the same 45 us, and VREF carries 69.6 nV/sqrt(Hz) at 0.1 MHz against 81.5 (bench
   vref_noise, e535586).
+- VREF crept up for tens of microseconds after soft start, so the model's cold start never
+  locked and holdover drifted 1 to 4 %. The gate filter's capacitor followed PGATE through the
+  bypass with only IB_DAC's 20 uA to slew its 96 pF and the diode's 0.2 mS to settle it, so it
+  still sat 2 to 3 mV above PGATE at tt when SS reached 7. The last SS step also swung the 3-unit
+  slice's drain by 1.4 V just as the bypass opened, which coupled through the sources' gate-drain
+  capacitance into the filter, and the bias's 3 us mirror filter left IB_DAC 0.27 % high. The
+  filter held all of it and let it out with its own 45 us: VREF(64) 62 LSB (string step) below
+  its operating point 3 us after SS 7 and still 5 LSB below 100 us after it at tt, and 438 LSB of
+  drift at ss (bias_step with the string's own LSB, 9f5d76e). Each mV at the gate is about 13 mV
+  of VREF, so the gate must be settled to tens of uV when the filter closes. The diode now
+  runs at ten times IB_DAC, the string reaches its whole current at SS 6, SS 7 comes 2.3 us later
+  at the end of a 200-cycle soft start, and FAST is held 2 us after BIAS_OK. VREF(64) is within
+  1.3 LSB of its operating point from 0.2 us after SS 7 at every corner and crossing (15a8607).
+  A faster bias mirror filter (0.3 us) instead of the longer hold met the drift too, but raised
+  VREF's noise at 0.1 MHz from 67.6 to 77.7 nV/sqrt(Hz), so it was not kept.
 
 Divider and output
 ------------------
@@ -528,7 +543,13 @@ Benches and tools
 - The bias_step bench first took VREF's drift from its value at SS 7, but the string's top node
   follows SS with about 0.3 us and was still 300 to 430 codes low there, so the figure read 300 to
   400 codes. The drift is now taken from 3 us after SS 7, and the shortfall at SS 7 and 1 us after
-  it is printed beside it (refdac_soft_start_lag in the pending list).
+  it is printed beside it.
+- The bias_step bench took its LSB from a step to FINE 65 made 100 us after SS 7 and read 10 us
+  later, while VREF was still creeping, and read 1.381 mV against the string's 0.634 mV at tt, so
+  bias_ok_drift understated the drift about 2.2 times. The LSB now comes from operating points
+  at FINE 0 and 127. The loop model took VREF as settled from the first count, so cold_start and
+  holdover read met while the logic could not lock. The model bench now hands VREF's measured
+  settling after SS 7 to the model.
 - fcount_count compared COUNT only with the counter's own gated edges, so a gate open for the wrong
   span passed. The own row fcount_window holds COUNT to the CKV edges inside WIN within one count,
   the one that the gate's synchronizer can take or lose within its setup time of a WIN edge.

@@ -97,7 +97,7 @@ Ports
    * - fast
      - out
      - 1
-     - Bias filter bypass, high from enable until BIAS_OK has been held for 1 us
+     - Bias filter bypass, high from enable until BIAS_OK has been held for 2 us
    * - dco_en
      - out
      - 1
@@ -109,7 +109,7 @@ Ports
    * - ss
      - out
      - 3
-     - DAC soft-start level, 7 is the full window
+     - DAC soft-start level: 6 is the full window, 7 also closes the DAC's gate filter
    * - fine, band
      - out
      - 7, 4
@@ -266,13 +266,13 @@ read. The target count is N x 32.
      - until enable
    * - 1
      - BIAS
-     - en and fast high until bias_ok has been high for 50 cycles; CAL_FAIL if bias_ok is
+     - en and fast high until bias_ok has been high for 100 cycles; CAL_FAIL if bias_ok is
        still low 500 cycles (10 us) after en
-     - bias_ok's time, plus 52
+     - bias_ok's time, plus 102
    * - 2
      - SOFT_START
-     - dco_en high, ss steps from 0 to 7 every 14 cycles
-     - 100 (2 us)
+     - dco_en high, ss steps from 0 to 6 every 14 cycles, and goes to 7 at the end
+     - 200 (4 us)
    * - 3
      - BAND_SEARCH
      - Five counts at FINE 64 (four binary steps, then the other band of the pair)
@@ -310,23 +310,27 @@ read. The target count is N x 32.
      - After soft start with CTRL bit 2: BAND and FINE from OVERRIDE, counts back to back
      -
 
-In the logic bench lock came 11.4 to 13.6 us after the enable write over N 18 to 22 and targets
-across a whole band step, against the 30 us limit. Band search and gain trim take longer than the
-3 us and 2 us planned for them, and FLL and PLL take less. Those times are from the fixed 1 us
-BIAS state. With BIAS_OK 0.5 us after EN, as the bench now takes it, the same runs lock 11.96 to
-14.14 us after the enable write (signoff sim of the logic bench at 5ee2060).
+In the logic bench lock comes 14.96 to 17.22 us after the enable write over N 18 to 22 and
+targets across a whole band step, against the 30 us limit, with BIAS_OK 0.5 us after EN (signoff
+sim of the logic bench at 15a8607). Band search and gain trim take longer than the 3 us and 2 us
+planned for them, and FLL and PLL take less.
 
-BIAS no longer ends on a fixed time. The refdac's gate filter holds IB_DAC from SS 7 on for about
-45 us, so soft start must begin on a settled bias. The bias block raises bias_ok from its own
-settle detector, and bias_ok reaches the sequencer through two REF flops. In BIAS the sequencer
-counts the cycles with bias_ok high, restarts the count whenever bias_ok falls, and leaves for
-SOFT_START once it has seen 50 of them in a row, with fast falling on that edge. The 50 cycles
-(1 us) are 2.6 time constants of the bandgap loop at the slowest crossing, which take IB_DAC from
-the detector's window to within 0.3 %. A bias_ok that is still low 500 cycles (10 us) after en
-rose sends the sequencer to CAL_FAIL with STATUS bit 12, and en and fast then fall in the shutdown
-order. For example, with bias_ok 1.3 us after en (tt), fast falls 2.34 us after en and SS reaches
-7 at 4.30 us. The bias_step bench drives the analog blocks with this timing, computed from the
-sequencer's parameters.
+BIAS does not end on a fixed time. The refdac's gate filter holds whatever its capacitor carries
+from SS 7 on for about 45 us, so the bias and the DAC's gate must have settled by then. The bias
+block raises bias_ok from its own settle detector, and bias_ok reaches the sequencer through two
+REF flops. In BIAS the sequencer counts the cycles with bias_ok high, restarts the count whenever
+bias_ok falls, and leaves for SOFT_START once it has seen 100 of them in a row, with fast falling
+on that edge. By then (2 us) the bandgap's start-up ringing has died out, so the bias's mirror
+filters close on a settled gate. A bias_ok that is still low 500 cycles (10 us) after en rose
+sends the sequencer to CAL_FAIL with STATUS bit 12, and en and fast then fall in the shutdown
+order.
+
+SOFT_START lasts 200 cycles. ss steps up every 14 cycles to 6, where the refdac's string already
+carries its whole current, and goes to 7 on the last cycle. SS 7 switches no current source and
+only closes the refdac's gate filter, and the 2.3 us at SS 6 let the string's top node settle, so
+band search counts on a settled VREF. For example, with bias_ok 1.3 us after en (tt), fast falls
+3.34 us after en and SS reaches 7 at 7.34 us. The bias_step bench drives the analog blocks with
+this timing, computed from the sequencer's parameters.
 
 Band search
 ~~~~~~~~~~~
@@ -570,16 +574,16 @@ pending list. temperature_ramp_fast is the one listed case.
      - Cold start at N 18 to 22 with the tt bands scaled so that N f_ref sits 0, 0.2, 0.4, 0.6
        and 0.8 of the way from one band centre to the next. Lock within 30 us, the band with the
        nearest count, counts, kp and the locked frequency.
-     - 25 of 25 runs locked, 11.42 to 13.60 us after enable
+     - 25 of 25 runs locked, 14.96 to 17.22 us after enable
    * - cal_fail
      - Every band below the target, every band above it, and a ring gain of a tenth. CAL_FAIL
        within 30 us with the right reason, everything off, and RESET once enable is cleared.
-     - CAL_FAIL 9.00 to 9.86 us after enable
+     - CAL_FAIL 12.54 to 13.40 us after enable
    * - gain_trim
      - N 18 and 22 with the ring gain scaled by 0.85, 1 and 1.2. kp within 5 % of
        G N f_ref / (1600 K_dco) for the Plant's K_dco at the locked FINE, equal to the value from
        the counts, and no conversion before SYNC.
-     - kp 2.5 % off at worst
+     - kp 4.1 % off at worst
    * - ref_stop
      - REF held high and then low while locked at N 22. LOL within 2 us and within 12 DIV cycles
        (the watchdog's own delay), HOLDOVER high and LOCK low, FINE and BAND held, the output
@@ -588,12 +592,12 @@ pending list. temperature_ramp_fast is the one listed case.
    * - soft_start
      - Bands with band 8 at 0.55 GHz through the top of soft start, so DIV runs at half the REF
        rate at N 22 (design review R8). No LOL or HOLDOVER, and lock.
-     - DIV at 0.49 of REF for 74 cycles, no LOL
+     - DIV at 0.49 of REF for 174 cycles at SS 5 to 7, no LOL, lock 16.48 us
    * - sync_pfd
      - The PFD forced into its UP and then its DN state as SYNC rises (L2). CLR high at SYNC,
        the PFD idle when CLR falls, CLR 2 ns or more from any edge, and the first 20 pairs
        after it within 5 ns of each other and read right.
-     - First pair -29.5 LSB apart in both runs, CLR 9.6 ns from any edge
+     - First pair +9.4 LSB apart in both runs, CLR 10.0 ns or more from any edge
    * - code_hold
      - The same cold start with CODE 6 ns and 0.4 ns after the later edge (L3). FINE must be the
        same in every one of 1200 cycles.
@@ -604,35 +608,33 @@ pending list. temperature_ramp_fast is the one listed case.
        steps both ways, after every band step an error of at most 48 LSB and a return within
        4 LSB of the level before the step within 2 us, and a standing error of at most 4 LSB.
        The ramp is compressed to 0.0009 K a REF cycle (3.67 ms each way).
-     - ff: 8 band steps, worst 32.4 LSB, back in 1.12 us, standing 3.5 LSB. ss: 5 band steps,
-       worst 21.8 LSB, back in 0.76 us, standing 2.5 LSB
+     - ff: 8 band steps, worst 31.6 LSB. ss: 5 band steps, worst 31.9 LSB. Peak 35.0 LSB, back
+       within 4 LSB in 1.14 us at worst, standing 3.5 LSB
    * - temperature_ramp_fast
      - The same ramp and checks at 0.0012 K a REF cycle (2.75 ms each way). Listed miss.
-     - Miss at ff: standing 4.2 LSB against 4, 8 band steps, worst 31.5 LSB, back in 1.48 us.
-       ss: 5 band steps, worst 21.5 LSB, back in 0.72 us, standing 2.8 LSB
+     - Miss at ff: standing 4.3 LSB against 4. ff: 8 band steps, worst 31.9 LSB. ss: 5 band
+       steps, worst 32.1 LSB. Peak 35.9 LSB, back within 4 LSB in 1.16 us at worst
    * - disable_reset
      - Enable cleared while locked and during band search, and rst_n while locked with the gate
        open. RESET within 10 us, everything off, and lock again after each.
-     - Shutdown 0.22 us, relock after rst_n 12.78 us
+     - Shutdown 0.22 us, relock after rst_n 15.10 us
    * - bias_slow
      - bias_ok 2 us after en, later than at any corner or crossing of the bias_step bench
-       (1.77 us at ff_rc_high). fast falls 50 to 53 cycles after bias_ok, soft start begins only
-       after it, lock within 30 us, and the locked checks of reset_to_lock.
-     - fast fell 3.04 us after en, lock 13.76 us after enable
+       (1.76 us at ff_rc_high). fast falls 100 to 103 cycles after bias_ok, soft start begins
+       only after it, lock within 30 us, and the locked checks of reset_to_lock.
+     - fast fell 4.04 us after en, lock 17.64 us after enable
    * - bias_never
      - No bias_ok. CAL_FAIL 500 to 503 cycles after en with reason 16 (no BIAS_OK), fast never
        falls early and soft start never begins, everything off, RESET once enable is cleared, and
        lock on the next enable with a bias that settles.
-     - CAL_FAIL 10.02 us after en; the next enable locked in 12.26 us
+     - CAL_FAIL 10.02 us after en; the next enable locked in 16.14 us
 
-The results of bias_slow and bias_never come from the signoff sim run of the logic bench at
-5ee2060. The other results in the table come from the signoff sim run of the logic bench at 9f9c2eb, with the
+The results in the table come from the signoff sim run of the logic bench at 15a8607, with the
 RTL closed around the loop model. The ramps run on the parameters that the model bench fitted on
 the schematic at ss and ff (tests/cases), from the ring with 2.25-times headers and analog_top's
 phase route. At ff the slower ramp crosses 8 band steps with no
-LOL and LOCK high throughout. The worst step peaks at 32.4 LSB, the whole ramp's error at
-35.8 LSB, and every step is back within 4 LSB in 1.12 us at most. At ss it crosses 5 steps and
-the worst peaks at 21.8 LSB. Most of each peak is the timing part of the preload; the rest is the
+LOL and LOCK high throughout, and at ss 5. The worst step peaks at 31.9 LSB, the whole ramp's
+error at 35.0 LSB, and every step is back within 4 LSB in 1.14 us at most. Most of each peak is the timing part of the preload; the rest is the
 difference between the step learned on the pair below and the pair being crossed. The unfitted
 bands take a blend of the two fitted bands around them. An earlier fit that gave each unfitted
 band the gain and temperature coefficient of its nearest fitted band put the whole difference
@@ -652,7 +654,7 @@ the rate, so at 1 K/s the ramp's part of it is a small fraction of an LSB and wh
 the detector's offset (-1.3 LSB at ss and -0.9 LSB at ff in the fitted files).
 
 The faster ramp is the one the bench ran until the fitted parameters came in. On the ff file it
-leaves a standing error of 4.2 LSB near 125 C, where the ring's gain has fallen by a quarter,
+leaves a standing error of 4.3 LSB near 125 C, where the ring's gain has fallen by a quarter,
 against the case's own 4 LSB, while the slower ramp leaves 3.5 LSB. It stays in beside the
 slower ramp as a listed miss. Every other check of the faster ramp passes at both corners,
 including every band step.

@@ -266,51 +266,57 @@ benches still run the four blocks as schematics.
 Bias start
 ----------
 
-The refdac's gate filter (931 kOhm and 48 pF, 45 us) holds whatever error IB_DAC has when SS
-reaches 7, so calibration must not start on a bias that is still settling. The bias block carries
-its own settle detector (blocks/biasok.spice). Two comparators watch the bandgap amplifier's
-sense nodes (AH and BH) and trip at +-8.7 mV of AH - BH at tt (a DC sweep), a level detector
-ignores them while AH is still near ground (at EN both sit at 0 V, which a plain window would read
-as settled), and a 0.45 pF capacitor charged from the beta multiplier must ramp for 0.3 to 0.5 us
-without a break before BIAS_OK rises. Everything in the detector is biased from the beta
-multiplier, which settles well before the bandgap loop. The sequencer keeps FAST high until BIAS_OK has been high for 50 REF cycles
-(1 us, 2.6 time constants of the bandgap loop at its slowest crossing), and a BIAS_OK that has not
-come 500 cycles (10 us) after EN ends in CAL_FAIL with STATUS bit 12.
+The refdac's gate filter (466 kOhm and 96 pF, about 45 us) holds whatever its capacitor carries
+when SS reaches 7, so the filter must close on a settled gate. Three things see to that. The bias
+block carries its own settle detector (blocks/biasok.spice). Two comparators watch the bandgap
+amplifier's sense nodes (AH and BH) and trip at +-8.7 mV of AH - BH at tt (a DC sweep), a level
+detector ignores them while AH is still near ground (at EN both sit at 0 V, which a plain window
+would read as settled), and a 0.45 pF capacitor charged from the beta multiplier must ramp for
+0.3 to 0.5 us without a break before BIAS_OK rises. The sequencer keeps FAST high until BIAS_OK
+has been high for 100 REF cycles (2 us), by which the bandgap's start-up ringing has died out, so
+the bias's mirror filters close on a settled gate. A BIAS_OK that has not come 500 cycles (10 us)
+after EN ends in CAL_FAIL with STATUS bit 12.
+
+In the refdac, the reference diode runs at ten times IB_DAC, so it slews and settles the filter's
+96 pF within a few hundred ns while the bypass is closed. Soft start lasts 200 cycles. SS steps
+every 14 cycles up to 6, where the string already carries its whole current, and goes to 7 only
+at the end, once the string's top node (100 pF, 0.33 us) has settled for 2.3 us. SS 7 switches no
+current source, so no drain swing couples into the filter as it closes, and band search counts
+on a VREF that the filter then holds.
 
 The `bias_step` bench (benches/bias_step_bench.py) steps EN on a settled supply with bias, biasok
 and refdac as transistors. A first run holds FAST high and finds BIAS_OK. A second run drives FAST
 and SS on the REF edges that the sequencer would use for that BIAS_OK (the timing is read from the
-RTL's parameters), holds FINE at 64 for 100 us after SS reaches 7 and then steps it to 65 for the
-local LSB. Its rows are bias_ok_time (BIAS_OK within 10 us), bias_ok_settle (IB_DAC within 0.3 %
-of its final value when SS reaches 7) and bias_ok_drift (VREF(64) within 2 FINE codes of its value
-at SS 7 over the next 100 us).
+RTL's parameters) and holds FINE at 64 for 150 us after SS reaches 7. Operating points of the same
+netlist at FINE 0, 64, 65 and 127 give VREF(64)'s settled value and the LSB, the string's own step
+(VREF(127) - VREF(0)) / 127. Its rows are bias_ok_time (BIAS_OK within 10 us), bias_ok_settle
+(IB_DAC within 0.3 % of its final value when SS reaches 7) and bias_ok_drift (VREF(64) within
+2 LSB of its value 3 us after SS 7 up to 100 us after it). The model bench runs the same sequence
+at its corner and hands VREF(64)'s shortfall after SS 7 to the loop model, so the cold start and
+the holdover take it.
 
-The figures below are schematic runs of commit 42de2f4 (`signoff sim signoff/namsan_tick.toml
-bias_step --corner tt,ss,ff` and `make crossings BENCH=bias_step`). The IB_DAC column is its error
-when SS reaches 7, and the drift is taken from 3 us after SS 7, once the string's top node has
-followed the last SS step. A bench run takes 40 to 60 s of wall time, of which the two ngspice
-runs' analysis takes the seconds in the last column.
+The figures below are schematic runs of commit 15a8607 (`signoff sim signoff/namsan_tick.toml
+bias_step --corner tt,ss,ff` and `make crossings BENCH=bias_step`). The shortfall columns give
+VREF(64) below its operating point, in LSB, 0.2 us and 12 us after SS 7 (a negative figure is
+above it). A bench run takes about 50 s of wall time, of which the sequence run's analysis takes
+the seconds in the last column.
 
-| corner | BIAS_OK after EN | FAST falls after EN | IB_DAC at SS 7 | VREF(64) drift | ngspice s (start, sequence) |
-|---|---|---|---|---|---|
-| tt | 1.303 us | 2.340 us | +0.254 % | **3.20 codes** | 5.8, 34.3 |
-| ss | 1.444 us | 2.480 us | +0.085 % | **17.96 codes** | 5.4, 31.7 |
-| ff | 1.108 us | 2.140 us | -0.121 % | **7.80 codes** | 6.4, 33.9 |
-| ss_cold | 1.663 us | 2.700 us | -0.007 % | **5.65 codes** | 7.1, 33.8 |
-| ff_hot_low | 1.078 us | 2.100 us | -0.095 % | **14.36 codes** | 6.7, 35.6 |
-| ss_rc_low | 0.835 us | 1.860 us | +0.003 % | **23.38 codes** | 5.8, 32.0 |
-| ff_rc_high | 1.769 us | 2.800 us | +0.088 % | **5.58 codes** | 9.1, 44.5 |
+| corner | BIAS_OK after EN | FAST falls after EN | IB_DAC at SS 7 | shortfall 0.2 us, 12 us | VREF(64) drift | ngspice s |
+|---|---|---|---|---|---|---|
+| tt | 1.300 us | 3.340 us | +0.028 % | -0.8, -0.9 | 1.00 LSB | 36.8 |
+| ss | 1.443 us | 3.480 us | +0.016 % | 0.0, -0.5 | 0.54 LSB | 35.8 |
+| ff | 1.111 us | 3.140 us | +0.016 % | -0.7, -0.7 | 0.88 LSB | 37.6 |
+| ss_cold | 1.660 us | 3.700 us | +0.034 % | -0.7, -1.1 | 1.17 LSB | 38.1 |
+| ff_hot_low | 1.078 us | 3.100 us | +0.010 % | -0.3, -0.4 | 0.43 LSB | 38.8 |
+| ss_rc_low | 0.834 us | 2.860 us | +0.012 % | -0.4, -0.4 | 0.47 LSB | 37.8 |
+| ff_rc_high | 1.760 us | 3.780 us | -0.021 % | +0.4, -0.2 | 0.27 LSB | 39.6 |
 
-BIAS_OK and IB_DAC meet their rows everywhere. VREF(64) keeps creeping up after SS 7 at every
-corner, with the refdac's 45 us time constant, while IB_DAC has settled, so bias_ok_drift is
-missed and stands in the pending list with its analysis. After EN the bandgap overshoots and
-rings with a period of about 0.26 us at tt, decaying with about 0.36 us. The comparators do not
-catch every peak of that ringing (up to 13 mV at tt while the capacitor charged), so BIAS_OK
-rises with IB_DAC 0.7 % (tt), 0.3 % (ss), 3.9 % (ff) and 5.0 % (ff_rc_high) off its final
-value, and the 1 us hold brings it within 0.39 % by the time FAST falls. The rest at SS 7 is
-mostly the step of the bias's own mirror filter as FAST falls, decaying with its 3 us. This
-margin is thin at tt, and the detector's window and speed are in the pending list
-(biasok_window).
+Every row is met at every corner and crossing. What VREF still carries after SS 7 (about one LSB
+above its operating point at tt, relaxing with the filter) is mostly the charge of the bypass
+switches as they open. The comparators of the settle detector do not catch every peak of the
+start's ringing (up to 13 mV at tt while the capacitor charged), so BIAS_OK can rise a few
+percent early, and the 2 us hold is what covers it. The detector's window and speed are in the
+pending list (biasok_window).
 
 Model and logic bench
 ---------------------
@@ -328,13 +334,13 @@ at N = 18 to 22, a calibration that can't succeed, the gain trim, REF stuck high
 start, SYNC in either PFD state, CODE changing after the sampling edge, disable and reset
 while running, a bias as slow as at the slowest crossing and a bias that never settles. BIAS_OK
 comes 0.5 us after EN unless a case sets it, and the model bench's cold start takes the BIAS_OK
-time that it measures at its corner with the bias_step bench's first run. At tt that is 1.303 us,
-and the cold start then locks 14.1 us after enable, against 12.76 us with the fixed 1 us BIAS of
-the results table (a hand run of the model bench at 5ee2060 with signoff's tt header, the blocks'
-netlist and two ngspice runs at a time, not a signoff run). The two temperature ramps (-40 to 125 C and back, at 0.9e-3 and 1.2e-3 K a
+time that it measures at its corner with the bias_step bench's first run, and VREF's settling
+after SS 7 from the bench's sequence run. At tt BIAS_OK comes 1.300 us after EN, and the cold
+start then locks 17.3 us after enable at N 22, 17.1 us at N 18 and 18.1 us at N 20 (signoff sim
+of the model bench at 15a8607 and namsan.logic_run by hand on its fit for N 18 and 20). The two temperature ramps (-40 to 125 C and back, at 0.9e-3 and 1.2e-3 K a
 reference cycle) run on the model bench's fits at ss and ff in tests/cases, which `make
 case-parameters` writes with the command, corner and commit of their run. The bench stops if
-either file is missing, garbled or names no run. The faster ramp leaves 4.2 LSB of standing error
+either file is missing, garbled or names no run. The faster ramp leaves 4.3 LSB of standing error
 at ff against the case's own 4 LSB, and it is kept as a listed miss (printed as listed_misses and
 in the pending list, not counted in failures). An Icarus reset test fails on any unknown output.
 `make synth` reads the RTL into Yosys
@@ -363,9 +369,9 @@ also sweeps each block's supply alone. In signoff sim runs of 3fab9b3 (schematic
 5.49, 4.79 and 19.3 codes per 10 mV at tt, ss and ff against one, and at tt the refdac's own
 supply gives 2.0 mV per 10 mV and the bias's 1.5. The `vref_noise` bench is a .noise run of the
 bias and refdac at FINE 64 with the LDO as VREF's load, on ngspice's default solver. It reads
-69.6, 13.5 and 4.39 nV/sqrt(Hz) at 0.1, 1 and 10 MHz at tt against 8 (signoff sim of e535586,
-with the refdac's gate filter at half the resistor and twice the capacitor; 81.5 nV at 0.1 MHz
-before). The traces, the repairs tried and why they are not in the netlist are in the failure
+67.6, 13.5 and 4.39 nV/sqrt(Hz) at 0.1, 1 and 10 MHz at tt against 8 (signoff sim of 15a8607,
+with the refdac's reference diode at ten times IB_DAC; 69.6 nV at 0.1 MHz with the diode at
+IB_DAC, and 81.5 nV before the gate filter had half the resistor and twice the capacitor). The traces, the repairs tried and why they are not in the netlist are in the failure
 notes (Bias, Tuning path), and the pending list gives the figures of each attempt. A
 `vref_supply` run takes 24 to 39 s a corner and a `vref_noise` run about 5 s (signoff sim wall
 time, the kit's models included).
