@@ -144,9 +144,9 @@ def main():
         print(f"model bench: {error.args[0]}", file=sys.stderr)
         failed = True
 
-    minutes = dict(fit.minutes, **steps.minutes)
+    run_minutes = dict(fit.minutes, **steps.minutes)
     notes.append("# run minutes: " + ", ".join(f"{name} {minutes:.1f}"
-                                               for name, minutes in minutes.items()) +
+                                               for name, minutes in run_minutes.items()) +
                  f"; whole bench {(time.time() - started) / 60:.1f}")
     print("\n".join(notes))
     for name, value in figures.items():
