@@ -67,11 +67,11 @@ Cw_C1 C1 0 15f
 Cw_C0 C0 0 15f
 
 * the rest of CKV's load: the divider's CKV pins and the output clock gate
-* The divider is represented by the gates that CKV drives in it (8.19 um of PMOS and 5.04 um of
-* NMOS in cell 1 and the retiming flop), because its 163 devices would double the run time. The
+* The divider is represented by the gates that CKV drives in it (8.19 um of PMOS and 5.46 um of
+* NMOS in cell 1 and the retiming flop), because its 164 devices would double the run time. The
 * output gate is held disabled and in reset.
 xdvp VDD CKV VDD VDD sky130_fd_pr__pfet_01v8 w=8.19 l=0.15 ad=2.38 as=2.38 pd=17.96 ps=17.96
-xdvn 0 CKV 0 0 sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=11.66 ps=11.66
+xdvn 0 CKV 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.58 as=1.58 pd=12.5 ps=12.5
 xcg VDD 0 CKV LO LO CKG ACK clkgate
 Cw_CKG CKG 0 15f
 Cw_ACK ACK 0 15f

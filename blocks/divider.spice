@@ -6,6 +6,12 @@
 * on the Nth. Cell 1 is reset through its logic, so SYNC must stay high for two CKV cycles.
 * N4 must be high: the four cells cover 16 to 31 and N4 is not decoded.
 
+* The first stage of each flop has its clocked PMOS next to X. With that device at the supply end,
+* the inner node stayed charged while the clock was high, and a data input falling in that phase
+* shared the charge onto a low X (0.5 to 0.8 V at ff). Y then discharged through its own NMOS over
+* the rest of the half period, so the slow cells failed first. Cell 1's modulus flop is the
+* exception (see xfe01k).
+
 * sync inverter
 xisyn SYNCB SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; min size, static control
 xisyp SYNCB SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; min size, static control
@@ -17,9 +23,9 @@ xsg0nc sb0 SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xsg0pa sg0_t e0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; AOI21 pull-up, 2-stack
 xsg0pb sg0_t N0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; AOI21 pull-up, 2-stack
 xsg0pc sb0 SYNC sg0_t VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; AOI21 pull-up, 2-stack
-xfa01c fa0_pc CKV VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; full rate: X settles in half a 2 GHz cycle at ss
-xfa01p0 fa0_x ab0 fa0_pc VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; full rate: X settles in half a 2 GHz cycle at ss
-xfa01p1 fa0_x sb0 fa0_pc VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; full rate: X settles in half a 2 GHz cycle at ss
+xfa01c fa0_x CKV fa0_pc VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; full rate: X settles in half a 2 GHz cycle at ss
+xfa01p0 fa0_pc ab0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; full rate: X settles in half a 2 GHz cycle at ss
+xfa01p1 fa0_pc sb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; full rate: X settles in half a 2 GHz cycle at ss
 xfa01n0 fa0_x ab0 fa0_s0 VSS sky130_fd_pr__nfet_01v8 w=1.176 l=0.15 ad=0.341 as=0.341 pd=2.93 ps=2.93 ; full rate: X settles in half a 2 GHz cycle at ss, stacked
 xfa01n1 fa0_s0 sb0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.176 l=0.15 ad=0.341 as=0.341 pd=2.93 ps=2.93 ; full rate: X settles in half a 2 GHz cycle at ss, stacked
 xfa02p fa0_y CKV VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; evaluates Y within 60 ps at ss
@@ -33,6 +39,9 @@ xfe01ps fe0_ps SYNC fe0_pc VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.548 as
 xfe01ns fe0_x SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sync set, static
 xfe01p0 fe0_x e1 fe0_ps VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36 ; full rate: X settles in half a 2 GHz cycle at ss, 3-stack
 xfe01p1 fe0_x a0 fe0_ps VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36 ; full rate: X settles in half a 2 GHz cycle at ss, 3-stack
+* a0 can fall as late as CKV at the top rate, so this stack keeps CKV at the supply end, where its
+* inner nodes stay precharged for X's rise. xfe01k empties them into X's pull-down while CKV is high.
+xfe01k fe0_x CKV fe0_ps VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; min size: empties ps in the 130 ps from CKV rising to a0 falling at ff
 xfe01n0 fe0_x e1 fe0_s0 VSS sky130_fd_pr__nfet_01v8 w=1.176 l=0.15 ad=0.341 as=0.341 pd=2.93 ps=2.93 ; full rate: X settles in half a 2 GHz cycle at ss, stacked
 xfe01n1 fe0_s0 a0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.176 l=0.15 ad=0.341 as=0.341 pd=2.93 ps=2.93 ; full rate: X settles in half a 2 GHz cycle at ss, stacked
 xfe02p fe0_y CKV VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; evaluates Y within 60 ps at ss
@@ -51,9 +60,9 @@ xsg1na sb1 e1 sg1_s VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 
 xsg1nb sg1_s N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; NAND2, fast enough at 1/2 rate
 xsg1pa sb1 e1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; NAND2, fast enough at 1/2 rate
 xsg1pb sb1 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; NAND2, fast enough at 1/2 rate
-xfa11c fa1_pc a0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; toggle at 1/2 rate
-xfa11p0 fa1_x ab1 fa1_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; toggle at 1/2 rate
-xfa11p1 fa1_x sb1 fa1_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; toggle at 1/2 rate
+xfa11c fa1_x a0 fa1_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; toggle at 1/2 rate
+xfa11p0 fa1_pc ab1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; toggle at 1/2 rate
+xfa11p1 fa1_pc sb1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; toggle at 1/2 rate
 xfa11n0 fa1_x ab1 fa1_s0 VSS sky130_fd_pr__nfet_01v8 w=0.896 l=0.15 ad=0.26 as=0.26 pd=2.37 ps=2.37 ; toggle at 1/2 rate, stacked
 xfa11n1 fa1_s0 sb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.896 l=0.15 ad=0.26 as=0.26 pd=2.37 ps=2.37 ; toggle at 1/2 rate, stacked
 xfa12p fa1_y a0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; Y at 1/2 rate
@@ -63,9 +72,9 @@ xfa13p ab1 fa1_y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xfa13n ab1 fa1_y fa1_nq VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; QB at 1/2 rate
 xfa13c fa1_nq a0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; QB at 1/2 rate
 xfa1rqb ab1 SYNCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; reset: clock held low, output stage floats
-xfe11c fe1_pc a0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; mod at 1/2 rate
-xfe11p0 fe1_x e2 fe1_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; mod at 1/2 rate
-xfe11p1 fe1_x a1 fe1_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; mod at 1/2 rate
+xfe11c fe1_x a0 fe1_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; mod at 1/2 rate
+xfe11p0 fe1_pc e2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; mod at 1/2 rate
+xfe11p1 fe1_pc a1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; mod at 1/2 rate
 xfe11n0 fe1_x e2 fe1_s0 VSS sky130_fd_pr__nfet_01v8 w=0.896 l=0.15 ad=0.26 as=0.26 pd=2.37 ps=2.37 ; mod at 1/2 rate, stacked
 xfe11n1 fe1_s0 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.896 l=0.15 ad=0.26 as=0.26 pd=2.37 ps=2.37 ; mod at 1/2 rate, stacked
 xfe12p fe1_y a0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; Y at 1/2 rate
@@ -85,9 +94,9 @@ xsg2na sb2 e2 sg2_s VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 
 xsg2nb sg2_s N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; NAND2, fast enough at 1/2 rate
 xsg2pa sb2 e2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; NAND2, fast enough at 1/2 rate
 xsg2pb sb2 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; NAND2, fast enough at 1/2 rate
-xfa21c fa2_pc a1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; toggle at 1/4 rate
-xfa21p0 fa2_x ab2 fa2_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; toggle at 1/4 rate
-xfa21p1 fa2_x sb2 fa2_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; toggle at 1/4 rate
+xfa21c fa2_x a1 fa2_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; toggle at 1/4 rate
+xfa21p0 fa2_pc ab2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; toggle at 1/4 rate
+xfa21p1 fa2_pc sb2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; toggle at 1/4 rate
 xfa21n0 fa2_x ab2 fa2_s0 VSS sky130_fd_pr__nfet_01v8 w=0.896 l=0.15 ad=0.26 as=0.26 pd=2.37 ps=2.37 ; toggle at 1/4 rate, stacked
 xfa21n1 fa2_s0 sb2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.896 l=0.15 ad=0.26 as=0.26 pd=2.37 ps=2.37 ; toggle at 1/4 rate, stacked
 xfa22p fa2_y a1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; Y at 1/4 rate
@@ -97,9 +106,9 @@ xfa23p ab2 fa2_y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xfa23n ab2 fa2_y fa2_nq VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; QB at 1/4 rate
 xfa23c fa2_nq a1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; QB at 1/4 rate
 xfa2rqb ab2 SYNCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; reset: clock held low, output stage floats
-xfe21c fe2_pc a1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; mod at 1/4 rate
-xfe21p0 fe2_x e3 fe2_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; mod at 1/4 rate
-xfe21p1 fe2_x a2 fe2_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; mod at 1/4 rate
+xfe21c fe2_x a1 fe2_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; mod at 1/4 rate
+xfe21p0 fe2_pc e3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; mod at 1/4 rate
+xfe21p1 fe2_pc a2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; mod at 1/4 rate
 xfe21n0 fe2_x e3 fe2_s0 VSS sky130_fd_pr__nfet_01v8 w=0.896 l=0.15 ad=0.26 as=0.26 pd=2.37 ps=2.37 ; mod at 1/4 rate, stacked
 xfe21n1 fe2_s0 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.896 l=0.15 ad=0.26 as=0.26 pd=2.37 ps=2.37 ; mod at 1/4 rate, stacked
 xfe22p fe2_y a1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; Y at 1/4 rate
@@ -119,9 +128,9 @@ xsg3na sb3 e3 sg3_s VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 
 xsg3nb sg3_s N3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; NAND2, fast enough at 1/2 rate
 xsg3pa sb3 e3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; NAND2, fast enough at 1/2 rate
 xsg3pb sb3 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; NAND2, fast enough at 1/2 rate
-xfa31c fa3_pc a2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; toggle at 1/8 rate
-xfa31p0 fa3_x ab3 fa3_pc VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; toggle at 1/8 rate
-xfa31p1 fa3_x sb3 fa3_pc VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; toggle at 1/8 rate
+xfa31c fa3_x a2 fa3_pc VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; toggle at 1/8 rate
+xfa31p0 fa3_pc ab3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; toggle at 1/8 rate
+xfa31p1 fa3_pc sb3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; toggle at 1/8 rate
 xfa31n0 fa3_x ab3 fa3_s0 VSS sky130_fd_pr__nfet_01v8 w=0.588 l=0.15 ad=0.171 as=0.171 pd=1.76 ps=1.76 ; toggle at 1/8 rate, stacked
 xfa31n1 fa3_s0 sb3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.588 l=0.15 ad=0.171 as=0.171 pd=1.76 ps=1.76 ; toggle at 1/8 rate, stacked
 xfa32p fa3_y a2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; Y at 1/8 rate
@@ -131,8 +140,8 @@ xfa33p ab3 fa3_y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 xfa33n ab3 fa3_y fa3_nq VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; QB at 1/8 rate
 xfa33c fa3_nq a2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; QB at 1/8 rate
 xfa3rqb ab3 SYNCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; reset: clock held low, output stage floats
-xfe31c fe3_pc a2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; mod at 1/8 rate
-xfe31p0 fe3_x a3 fe3_pc VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; mod at 1/8 rate
+xfe31c fe3_x a2 fe3_pc VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; mod at 1/8 rate
+xfe31p0 fe3_pc a3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; mod at 1/8 rate
 xfe31n0 fe3_x a3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; mod at 1/8 rate
 xfe32p fe3_y a2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; Y at 1/8 rate
 xfe32n fe3_y fe3_x fe3_ny VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; Y at 1/8 rate
@@ -157,9 +166,9 @@ xmlp3 ml_s2 SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 xmlp4 mb m ml_s2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; NOR latch pull-up, 2-stack
 
 * pipeline flop on a0, then retiming flop on CKV
-xfq1c fq_pc a0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; samples e2 two CKV cycles after it moves
-xfq1p0 fq_x e2 fq_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; samples e2 two CKV cycles after it moves
-xfq1p1 fq_x mb fq_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; samples e2 two CKV cycles after it moves
+xfq1c fq_x a0 fq_pc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; samples e2 two CKV cycles after it moves
+xfq1p0 fq_pc e2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; samples e2 two CKV cycles after it moves
+xfq1p1 fq_pc mb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; samples e2 two CKV cycles after it moves
 xfq1n0 fq_x e2 fq_s0 VSS sky130_fd_pr__nfet_01v8 w=0.896 l=0.15 ad=0.26 as=0.26 pd=2.37 ps=2.37 ; samples e2 two CKV cycles after it moves, stacked
 xfq1n1 fq_s0 mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.896 l=0.15 ad=0.26 as=0.26 pd=2.37 ps=2.37 ; samples e2 two CKV cycles after it moves, stacked
 xfq2p fq_y a0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; Y at 1/2 rate
@@ -171,8 +180,8 @@ xfq3c fq_nq a0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 p
 xfqrqb qb2 SYNCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; reset: clock held low, output stage floats
 xiqn q2 qb2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; feeds the full-rate retiming flop
 xiqp q2 qb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; feeds the full-rate retiming flop
-xfr1c fr_pc CKV VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; full rate: X settles in half a 2 GHz cycle at ss
-xfr1p0 fr_x q2 fr_pc VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; full rate: X settles in half a 2 GHz cycle at ss
+xfr1c fr_x CKV fr_pc VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; full rate: X settles in half a 2 GHz cycle at ss
+xfr1p0 fr_pc q2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; full rate: X settles in half a 2 GHz cycle at ss
 xfr1n0 fr_x q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; full rate: X settles in half a 2 GHz cycle at ss
 xfr2p fr_y CKV VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; evaluates Y within 60 ps at ss
 xfr2n fr_y fr_x fr_ny VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; evaluates Y within 60 ps at ss
