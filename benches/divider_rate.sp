@@ -3,7 +3,8 @@
 
 * The divider's slow cells hold their state on dynamic nodes for half of their own period, which
 * is longest at the lowest rate, so the cases run at the ends of the 0.9 to 1.1 GHz range instead
-* of the ring's top setting. CKV comes from a pulse source with 40 ps edges through the level
+* of the ring's top setting. The odd N also take cell 1's swallow path, whose modulus flop on CKV
+* holds for half a CKV cycle. CKV comes from a pulse source with 40 ps edges through the level
 * shifter's own output cells, so its edges are the analog top's.
 vdd VDD 0 {vdd}
 vdiv VDIV 0 {vdd}
@@ -53,8 +54,8 @@ Cw_SYNC SYNC 0 15f
 set num_threads=1
 
 * cases: CKV frequency (GHz) and N, each run on its own from SYNC's fall
-let fcase = vector(5)
-let ncase = vector(5)
+let fcase = vector(7)
+let ncase = vector(7)
 let fcase[0] = 0.9
 let ncase[0] = 18
 let fcase[1] = 0.9
@@ -65,11 +66,15 @@ let fcase[3] = 1.1
 let ncase[3] = 18
 let fcase[4] = 1.1
 let ncase[4] = 22
+let fcase[5] = 0.9
+let ncase[5] = 19
+let fcase[6] = 1.1
+let ncase[6] = 21
 let miscounts = 0
 let periods = 0
 let worst_ratio_error = 0
 let case = 0
-while case lt 5
+while case lt 7
   let f = fcase[case]
   let nmod = ncase[case]
   let tp = floor(1000 / f + 0.5) * 1p
