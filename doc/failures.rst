@@ -297,6 +297,19 @@ Divider and output
   the clear. CLR is held to 10 ns and the bench fails if the gate is still open when CLR falls.
 - The fcount bench marked a missing COUNT bit with -1 and tested for "< 0", so a low bit 80 nV below
   ground read as missing. The marker is -9 V.
+- With CKV at 0.9 to 1.1 GHz the divider gave no DIV edge after SYNC fell at ff 125 C 1.89 V
+  (divider_rate, 25 periods missing). Every TSPC first stage had its clocked PMOS at the supply end,
+  so the node below it stayed charged while the clock was high. When a data input fell in that
+  phase, the charge moved onto a low X (fa3_x rose from 0.07 to 0.56 V within 250 ps of a2 rising),
+  and Y then discharged through its partly open NMOS over the rest of the half period (4.4 ns in
+  cell 4). The same effect in cell 1's modulus flop made N 19 and 21 count one short at ff from
+  0 C up at 0.9 GHz. The clocked PMOS now connects to X in every first stage except that flop.
+  There, a0 falls as late as CKV at the top rate and needs the precharged inner nodes, so a
+  min-size NMOS clocked by CKV empties them into X's pull-down instead. In runs of b558a46 and
+  0d602f3, divider_rate reads 0 at every corner and crossing, at ff 125 C 1.71 V and at ff and
+  ss -40 C 1.71 V. The divider bench's top rate, delay and power moved by less than 1 %. Leakage
+  alone moves X by about 30 mV/ns at ff 125 C, and hand runs count right down to 0.15 GHz there,
+  so no keepers were added.
 
 Oscillator
 ----------
