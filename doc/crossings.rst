@@ -528,6 +528,55 @@ corners' fit of VREF(127) (1.350 V, about 52 mV above the real VREF(127) at -40 
 narrowest pulse of 42.3 %, which meets glitch_free (39.5 % with the earlier ring and level
 shifter). Which of the two changes gained the margin was not separated.
 
+Divider at the loop's rates
+---------------------------
+
+Fast transistors at the high supply and 125 C are inside the specification's ranges, but none of
+the four crossings takes them, and the divider bench runs the ring at its top setting, where the
+slow cells' half-periods are short. There the divider gave no DIV edge at 0.9 to 1.1 GHz, because
+its TSPC first stages shared the charge of the clocked stack's inner node onto a low X (see the
+failure notes, Divider and output). The divider_rate bench drives CKV from a 40 ps-edge source
+through the level shifter's output cells at 0.9 GHz (N 18, 19 and 22), 1.0 GHz (N 20) and
+1.1 GHz (N 18, 21 and 22), and its own row holds it at every corner at 125 C and 1.89 V. The row's
+conditions also apply at the crossings, so ss_cold runs as ss_rc_low and ff_hot_low as
+ff_rc_high there. The table gives missing or miscounted DIV periods, from signoff sim runs of the
+divider before its repair (589e0d8, five cases without N 19 and 21) and after it (81b32e5 and
+28853f2), schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Conditions
+     - Before
+     - After
+   * - ff, 125 C, 1.89 V (the row at ff)
+     - **25 (no DIV edge)**
+     - 0
+   * - tt and ss, 125 C, 1.89 V
+     - 0, 0
+     - 0, 0
+   * - ff, 125 C, 1.71 V
+     - 0
+     - 0
+   * - ff and ss, -40 C, 1.71 V
+     - 0, 0
+     - 0, 0
+   * - ss crossings at 125 C, 1.89 V
+     - 0
+     - 0
+   * - ff crossings at 125 C, 1.89 V
+     - **25**
+     - 0
+   * - ff, 27 C, 1.89 V, with N 19 and 21
+     - **8 (each odd-N period one short)**
+     - 0
+
+The divider bench (row divider_top, the ring at its top setting) reads 0 miscounts at the four
+crossings after the repair as before, with its top rate, DIV delay and power within 1 % of the
+earlier netlist (1.449 GHz at ss_cold, 2.150 GHz at ff_rc_high). The fcount bench still counts
+right at ff, 125 C and 1.89 V (a check, no row).
+
 Bias start
 ----------
 

@@ -499,3 +499,10 @@ failing case. G2 and G6 have their own rows and benches, and are still open.
        held 2 us.
      - bias_ok_drift, cold_start, holdover
      - met (15a8607)
+   * - V2
+     - At ff, 1.89 V and 125 C the divider gave no DIV edge at 0.9 to 1.1 GHz: charge sharing in
+       its TSPC first stages.
+     - serious
+     - Clocked PMOS next to X; a clocked NMOS empties cell 1's modulus stack.
+     - divider_rate
+     - met (81b32e5)

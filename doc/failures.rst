@@ -305,8 +305,8 @@ Divider and output
   cell 4). The same effect in cell 1's modulus flop made N 19 and 21 count one short at ff from
   0 C up at 0.9 GHz. The clocked PMOS now connects to X in every first stage except that flop.
   There, a0 falls as late as CKV at the top rate and needs the precharged inner nodes, so a
-  min-size NMOS clocked by CKV empties them into X's pull-down instead. In runs of b558a46 and
-  0d602f3, divider_rate reads 0 at every corner and crossing, at ff 125 C 1.71 V and at ff and
+  min-size NMOS clocked by CKV empties them into X's pull-down instead. In runs of 81b32e5 and
+  28853f2, divider_rate reads 0 at every corner and crossing, at ff 125 C 1.71 V and at ff and
   ss -40 C 1.71 V. The divider bench's top rate, delay and power moved by less than 1 %. Leakage
   alone moves X by about 30 mV/ns at ff 125 C, and hand runs count right down to 0.15 GHz there,
   so no keepers were added.
