@@ -261,10 +261,10 @@ within 3 ps, at every corner.
 The front end (PFD, pump, CDAC and comparator) is drawn as one cell, tdc_frontend, by the gdstk
 script layout/tdc_frontend.py (`make gds`). Its floor plan, its checks and the frontend_mismatch
 figures of the extracted layout are in [the layout notes](doc/layout.rst). The detector and loop
-benches still run the four blocks as schematics. The drawn front end does not meet the detector rows
-yet. At ss its conversions do not finish within a reference period and its codes are not monotonic,
-and its frontend_mismatch at ff (-10.17 %, signoff run of 5a2b05d) is outside the specification's 8
-% as well as the own 2 %.
+benches still run the four blocks as schematics. The drawn front end does not meet the detector
+rows yet. At ss its conversions do not finish within a reference period and its codes are not
+monotonic, and its frontend_mismatch at ff (-10.17 %, signoff run of 5a2b05d) is outside the
+specification's 8 % as well as the own 2 %.
 
 Bias start
 ----------
