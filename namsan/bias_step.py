@@ -218,8 +218,8 @@ def shortfall(t, v, start, lags, settled):
 def settling_table(t, v, start, settled, instants=SETTLING_INSTANTS):
     """[lag (s), shortfall as a share of the settled value] at each instant after start.
 
-    The first microsecond also holds the string's top node following the last SS step, which
-    the model's soft-start shares do not have.
+    Whatever the string's top node still owes to the last SS step is in the table too, since the
+    model's soft-start shares have no lag of their own.
     """
     if settled <= 0:
         raise StepError(f"settled value of {settled:g} V")
