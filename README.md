@@ -46,33 +46,33 @@ on this machine (8 cores, nothing else running).
 
 <!-- results table (tools/results_table.py): begin -->
 
-The figures below come from the signoff run of 9c6bef6.
+The figures below come from the signoff run of e7498ff.
 
 | row | limit | tt | ss | ff | source, bench | state |
 |---|---|---|---|---|---|---|
-| lock_typical | <= 50 ps (tt) | 6.838 |  |  | schematic, loop | met |
-| lock_every_corner | <= 50 ps | 6.838 | 26.36 | 16.1 | schematic, loop | met |
+| lock_typical | <= 50 ps (tt) | 6.711 |  |  | schematic, loop | met |
+| lock_every_corner | <= 50 ps | 6.711 | 20.69 | 15.99 | schematic, loop | met |
 | transistor_count | >= 1 | 1 | 1 | 1 | schematic, loop | met |
 | transistor_correction | >= 1 | 1 | 1 | 1 | schematic, loop | met |
-| model_agreement | <= 20 % | 15.82 | 26.17 | 13.78 | schematic, loop | pending |
-| power | <= 25 mW (tt) | 7.857 |  |  | schematic, loop | met |
+| model_agreement | <= 20 % | 16.07 | 22.15 | 12.38 | schematic, loop | pending |
+| power | <= 25 mW (tt) | 8.179 |  |  | schematic, loop | met |
 | tdc_mismatch | -8 to 8 % (3sigma of 20 samples) | -2.9 to 2.134 | -2.838 to 2.464 | -2.485 to 2.499 | schematic, tdc | met |
 | tdc_step | 10.5 to 14.5 ps | 11.86 | 12.15 | 11.8 | schematic, tdc | met |
 | tdc_span | >= 1.2 ns | 1.44 | 1.5 | 1.44 | schematic, tdc | met |
-| cold_start | <= 30 us | 14.08 | 13.32 | 13.02 | model, model | met |
-| bandwidth | 0.7 to 1.3 MHz | 1.055 | 1.081 | 1.089 | model, model | met |
-| peaking | <= 2 dB | 1.198 | 1.201 | 1.161 | model, model | met |
+| cold_start | <= 30 us | 17.32 | 17.3 | 17.26 | model, model | met |
+| bandwidth | 0.7 to 1.3 MHz | 1.055 | 1.05 | 1.089 | model, model | met |
+| peaking | <= 2 dB | 1.198 | 1.21 | 1.161 | model, model | met |
 | jitter | <= 15 ps rms (tt) |  |  |  | model, model | pending |
-| lol_detect | <= 2 us | 0.1999 | 0.2001 | 0.2 | model, model | met |
-| holdover | <= 1 % | 0.03882 | 0.03763 | 0.03151 | model, model | met |
+| lol_detect | <= 2 us | 0.2 | 0.2 | 0.2 | model, model | met |
+| holdover | <= 1 % | 0.03719 | 0.02396 | 0.05211 | model, model | met |
 | range_low | <= 0.9 GHz | 0.628 | 0.4362 | 0.8874 | schematic, dco | met |
 | range_high | >= 1.1 GHz | 1.568 | 1.126 | 2.122 | schematic, dco | met |
-| band_overlap | >= 10 % | 36.47 | 24.07 | 43.61 | schematic, dco | met |
-| fine_step | <= 1 MHz | 0.8969 | 0.7485 | 0.9841 | schematic, dco | met |
-| fine_monotonic | >= 0 MHz | 0.7163 | 0.6141 | 0.7912 | schematic, dco | met |
-| glitch_free | >= 40 % | 47.53 | 47.09 | 47.24 | schematic, buffer | met |
+| band_overlap | >= 10 % | 36.47 | 24.06 | 43.61 | schematic, dco | met |
+| fine_step | <= 1 MHz | 0.8969 | 0.7479 | 0.9841 | schematic, dco | met |
+| fine_monotonic | >= 0 MHz | 0.7163 | 0.6139 | 0.7912 | schematic, dco | met |
+| glitch_free | >= 40 % | 47.45 | 47.02 | 47.2 | schematic, buffer | met |
 | ldo_phase_margin | >= 45 deg | 60.73 | 65.84 | 55.44 | schematic, ldo | met |
-| ldo_regulation | <= 1 % | 0.0243 | 0.09037 | 0.0102 | schematic, ldo | met |
+| ldo_regulation | <= 1 % | 0.0243 | 0.09036 | 0.0102 | schematic, ldo | met |
 | divider_top | <= 0 | 0 | 0 | 0 | schematic, divider | met |
 | bias_startup | <= 2 us | 0 | 0 | 0 | schematic, bias | met |
 | logic_bench | <= 0 (tt) | 0 |  |  | RTL, logic | met |
@@ -87,18 +87,19 @@ The project's own rows:
 
 | row | limit | tt | ss | ff | source, bench | state |
 |---|---|---|---|---|---|---|
-| transistor_model | <= 20 % | 9.139 | 6.645 | 7.637 | schematic, loop | met |
+| transistor_model | <= 20 % | 10.86 | 13.96 | 8.747 | schematic, loop | met |
 | review_r2_vref (temp=-40; temp=125) | <= 1.4 V | 1.338, 1.375 | 1.298, 1.35 | 1.363, 1.398 | schematic, review_r2 | met |
-| review_r2_regulation (temp=-40; temp=125) | <= 1 % | 0.005532, 0.1309 | 0.01002, 0.09037 | 0.0102, 0.3138 | schematic, review_r2 | met |
+| review_r2_regulation (temp=-40; temp=125) | <= 1 % | 0.005532, 0.1308 | 0.01002, 0.09036 | 0.0102, 0.3136 | schematic, review_r2 | met |
 | review_r5_step | 10.5 to 14.5 ps | 12.41 | 12.84 | 12.08 | schematic, review_r5 | met |
 | review_r7_settle | <= 1 us | 0.9766 | 0.9738 | 1.466 | schematic, review_r7 | pending |
-| bias_ok_time | <= 10 us | 1.304 | 1.441 | 1.111 | schematic, bias_step | met |
-| bias_ok_settle | <= 0.3 % | 0.2665 | 0.08519 | 0.1297 | schematic, bias_step | met |
-| bias_ok_drift | <= 2 | 26.29 | 39.09 | 11.18 | schematic, bias_step | pending |
-| vref_supply | <= 1 codes | 5.485 | 4.789 | 19.34 | schematic, vref_supply | pending |
-| vref_noise | <= 8 nV/sqrt(Hz) (tt) | 69.61 |  |  | schematic, vref_noise | pending |
+| bias_ok_time | <= 10 us | 1.3 | 1.443 | 1.111 | schematic, bias_step | met |
+| bias_ok_settle | <= 0.3 % | 0.02847 | 0.01642 | 0.01631 | schematic, bias_step | met |
+| bias_ok_drift | <= 2 | 1.003 | 0.544 | 0.8788 | schematic, bias_step | met |
+| vref_supply | <= 1 codes | 5.485 | 4.79 | 19.34 | schematic, vref_supply | pending |
+| vref_noise | <= 8 nV/sqrt(Hz) (tt) | 67.57 |  |  | schematic, vref_noise | pending |
+| divider_rate (temp=125 vdd=1.89) | <= 0 | 0 | 0 | 0 | schematic, divider_rate | met |
 | fcount_count | <= 0 | 0 | 0 | 0 | schematic, fcount | met |
-| fcount_window | -1 to 1 | 0 | 1 | 1 | schematic, fcount | met |
+| fcount_window | -1 to 1 | 0 | 0 | 1 | schematic, fcount | met |
 | comparator_sign | <= 0 | 0 | 0 | 0 | schematic, comparator | met |
 | comparator_step | <= 0 | 0 | 0 | 0 | schematic, comparator | met |
 | comparator_step_time | <= 3 ps | 1.81 | 2.72 | 2.07 | schematic, comparator | met |
@@ -109,15 +110,15 @@ The project's own rows:
 
 <!-- results table (tools/results_table.py): end -->
 
-The loop locks at every corner, in band 9 at FINE 43 at tt, band 15 at FINE 88 at ss and band 3
+The loop locks at every corner, in band 9 at FINE 43 at tt, band 15 at FINE 87 at ss and band 3
 at FINE 40 at ff. In the ten transistor cycles every DIV cycle counted 22 CKV periods. The start
-was -391 ps at tt, +421 ps at ss and -382 ps at ff at the pins (31 to 35 LSB at the step read
-from the first code), on the side that each ring's offset opposes (+0.070, -0.057 and +0.016 %
+was -391 ps at tt, +419 ps at ss and -384 ps at ff at the pins (31 to 35 LSB at the step read
+from the first code), on the side that each ring's offset opposes (+0.065, -0.091 and +0.020 %
 against the analog_top run's reading). FINE moved two or three codes by the third cycle and
-ended two codes off the preset at every corner, and the time error stayed within 9.7, 11.4 and
-7.6 % of the start from the model's trace. model_agreement misses at ss (26.7 %). There FINE
-dithered between 87 and 88 across a refdac transition that moves VREG the wrong way first, and
-the pending list gives the analysis.
+ended one to two codes off the preset, and the time error stayed within 10.9, 14.0 and 8.7 % of
+the start from the model's trace. model_agreement misses at ss (22.15 %). There FINE dithers
+across a refdac transition that moves VREG the wrong way first, and the pending list gives the
+analysis.
 
 The design review and its runs are in doc/design_review.rst, the crossings of the corners in
 doc/crossings.rst and the failures met on the way, with the rows still missed and their attempts,
@@ -222,13 +223,13 @@ start is only the fallback.
 
 | corner | lock_error_ps | step_mismatch_pct | count_ok | correction_sign_ok | transistor_model_pct | power_mw | band, preset FINE | minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.62 | 15.82 | 1 | 1 | 9.74 | 7.85 | 9, 43 | 28.1 |
-| ss | 30.25 | 25.07 | 1 | 1 | 6.84 | 7.50 | 15, 88 | 23.7 |
-| ff | 19.70 | 12.93 | 1 | 1 | 7.59 | 8.29 | 3, 40 | 33.4 |
+| tt | 6.71 | 16.07 | 1 | 1 | 10.86 | 8.18 | 9, 43 | 24.1 |
+| ss | 20.69 | 22.15 | 1 | 1 | 13.96 | 7.77 | 15, 87 | 20.7 |
+| ff | 15.99 | 12.38 | 1 | 1 | 8.75 | 8.71 | 3, 40 | 29.9 |
 
 The settling run's fitted DCO starts at the preset's own offset from 1.1 GHz, as the analog_top
-runs read it: -2.94 ps a cycle at tt, -6.03 at ss and +4.41 at ff. The runs take 41, 40 and 47
-cycles, as the model chooses. The figures are those of the clean-clone run of 492ff79 (minutes
+runs read it: -2.99 ps a cycle at tt, +4.02 at ss and +6.06 at ff. The runs take 41, 45 and 50
+cycles, as the model chooses. The figures are those of the clean-clone run of e7498ff (minutes
 are wall time there, with the other benches beside the loop at a lower priority). The plot below is the settling run
 at tt in the CI run of 1846d16, with the model's trace from the same start (drawn by
 tools/plot_lock.py from the run folder); it was not drawn again from the later run.
@@ -385,48 +386,48 @@ tuning curves, from the files that the loop and dco benches leave in their run f
 CI time
 -------
 
-CI must finish within 45 minutes on 8 cores. The clean-clone run of commit 492ff79, with an empty
-HOME and nothing else on the machine, took 2262 s (37.7 minutes) and ended SIGNOFF OPEN, with
-pytest's 531 tests passed beside it (the sign-off's spec check 34 minutes, the three planted
-faults 3.7). The loop rows come first in the locked order, so signoff starts the loop bench at
-each corner at once, and each of them runs two simulations in its one slot. Every other command
-bench (tdc, dco, model) starts ngspice at niceness 5, so the loop's six simulations keep their
-cores and the other benches take what is left. The loop then took 28.1, 23.7 and 33.4 minutes at
-tt, ss and ff (at ff its fit and analog_top runs 6, the settling run 23 and the ten transistor
-cycles 27). Each detector run settles bias and cpbias from its corner's tabled state in 3 us
-(namsan.reference) instead of 10 us from zero.
+CI must finish within 45 minutes on 8 cores. The clean-clone run of commit e7498ff, with an empty
+HOME and nothing else on the machine, took 2295 s (38.3 minutes) and ended SIGNOFF OPEN for both
+configurations, with pytest's 598 tests passed beside it (the main configuration's spec check
+34 minutes, its three planted faults 4.4). The loop rows come first in the locked order, so
+signoff starts the loop bench at each corner at once, and each of them runs two simulations in its
+one slot. Every other command bench (tdc, dco, model, bias_step) starts ngspice at niceness 5, so
+the loop's six simulations keep their cores and the other benches take what is left. The loop then
+took 24.1, 20.7 and 29.9 minutes at tt, ss and ff (at ff its fit and analog_top runs 6, the
+settling run 20.5 and the ten transistor cycles 23.6, side by side). Each detector run settles
+bias and cpbias from its corner's tabled state in 3 us (namsan.reference) instead of 10 us from
+zero.
 
 The table gives the core-minutes of that run by bench, written by tools/core_minutes.py from the
-run folders. Each simulation counts from its deck to the last write of its log, so a command
-bench that runs two simulations at a time counts both. In this run that is wall time, and the
-benches at niceness 5 count the time they waited for a core: the detector's 63 runs read 138
-core-minutes here, while a mismatch sample took 40 and 41 s of ngspice time at ss in a hand run
-of a8ede79 with only one loop corner beside it. The harness now also writes each run's CPU time
-(NAME.cpu), which tools/core_minutes.py takes where it is present.
+run folders. It takes each simulation's CPU time (NAME.cpu, which the harness writes) where there
+is one, and the deck's wall time otherwise, so the benches at niceness 5 do not count the time
+they waited for a core. A detector mismatch sample's runs took 52.9 to 74.9 CPU seconds (mean
+60.0) against the plan's one minute, and the loop's 29.9 minutes at ff are over its 25; both stand
+in the pending list.
 
 | bench | runs | core-minutes | wall minutes a run |
 |---|---|---|---|
-| loop | 3 | 159 | 23.7 to 33.4 |
-| tdc | 63 | 138 | 1.0 to 3.4 |
-| dco | 3 | 25 | 4.0 to 5.7 |
-| model | 3 | 19 | 2.5 to 2.8 |
-| review_r2 | 6 | 6 | 0.9 to 1.2 |
-| buffer | 3 | 4 | 1.3 to 1.4 |
-| ldo | 3 | 4 | 1.1 to 1.3 |
-| divider | 3 | 3 | 0.8 to 1.1 |
-| review_r5 | 3 | 2 | 0.7 to 0.9 |
+| loop | 3 | 131 | 20.7 to 29.9 |
+| tdc | 63 | 65 | 1.0 to 3.0 |
+| dco | 3 | 14 | 3.9 to 6.1 |
+| model | 3 | 12 | 3.6 to 4.2 |
+| review_r2 | 6 | 7 | 1.0 to 1.3 |
+| divider_rate | 3 | 6 | 2.1 |
+| buffer | 3 | 4 | 1.2 to 1.4 |
+| review_r5 | 3 | 4 | 1.1 to 1.3 |
+| ldo | 3 | 4 | 1.1 to 1.2 |
+| divider | 3 | 3 | 0.9 to 1.0 |
+| bias_step | 3 | 3 | 1.0 |
 | logic | 1 | 2 | 1.6 |
+| vref_supply | 3 | 1 | 0.3 to 0.7 |
 | fcount | 3 | 1 | 0.4 to 0.5 |
 | comparator | 3 | 0 | 0.1 |
 | review_r7 | 3 | 0 | 0.0 |
 | bias | 3 | 0 | 0.0 |
-| all | 103 | 363 | |
+| vref_noise | 1 | 0 | 0.1 |
+| all | 113 | 257 | |
 
-The last clean-clone run, of 9c6bef6 (with the drawn front end's configuration beside the main
-one, the bias start and the VREF benches), took 2442 s (40.7 minutes) on the quiet machine and
-ended SIGNOFF OPEN for both configurations. With the CPU time that the harness now records, its
-core-minutes are 282 in all: loop 151, tdc 72, dco 16, model 12, the rest 31. The results table
-above comes from that run.
+The results table above comes from the same run.
 
 The loop at ff still takes 33.4 minutes against the 25 planned, mostly in its ten transistor
 cycles (27 minutes at the detector's step setting, 38,500 accepted and 18,300 rejected time
