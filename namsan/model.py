@@ -125,8 +125,10 @@ class Parameters:
             raise ParameterError(f"soft_start must hold {SS_FULL + 1} shares")
         for k, value in enumerate(self.soft_start):
             number(f"soft_start[{k}]", value, 0, 1.5)
-        if np.any(np.diff(self.soft_start) < 0) or self.soft_start[-1] <= self.soft_start[0]:
-            raise ParameterError("soft_start shares must rise with SS")
+        # SS 7 only closes the DAC's gate filter, so its share may equal SS 6's
+        steps = np.diff(self.soft_start)
+        if np.any(steps[:-1] <= 0) or steps[-1] < 0:
+            raise ParameterError("soft_start shares must rise with SS up to 6, and SS 7 not fall")
         if not isinstance(self.vref_settling, list):
             raise ParameterError("vref_settling must be a list of [time, shortfall] pairs")
         for k, pair in enumerate(self.vref_settling):

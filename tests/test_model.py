@@ -9,7 +9,8 @@ import pytest
 
 from namsan import fit, model, reference
 from namsan.measure import MeasureError
-from namsan.model import Band, Loop, ModelError, ParameterError, Parameters, Plant
+from namsan.model import (SOFT_START_SHARES, Band, Loop, ModelError, ParameterError, Parameters,
+                          Plant)
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -517,6 +518,10 @@ def garble(data, how):
         data["dac"] = [1.36, -0.08 / 127, 0.0]
     elif how == "soft_start":
         data["soft_start"] = [0, 0.5, 0.4, 0.6, 0.7, 0.8, 0.9, 1.0]
+    elif how == "soft_start_level":
+        data["soft_start"] = [0, 0.2, 0.2, 0.4, 0.6, 0.8, 1.0, 1.0]
+    elif how == "soft_start_last":
+        data["soft_start"] = [0, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 0.9]
     elif how == "settling_table":
         data["vref_settling"] = {"0": 0.03}
     elif how == "settling_pair":
@@ -539,7 +544,8 @@ def garble(data, how):
 
 
 @pytest.mark.parametrize("how", ["missing", "unknown", "nan", "string", "bands", "band_key",
-                                 "falling", "dac", "soft_start", "settling_table",
+                                 "falling", "dac", "soft_start", "soft_start_level",
+                                 "soft_start_last", "settling_table",
                                  "settling_pair", "settling_start", "settling_order",
                                  "settling_repeat", "settling_nan", "settling_string",
                                  "settling_large", "settling_negative"])
@@ -910,3 +916,9 @@ def test_bands_between_fitted_ones_blend_their_temperature_coefficients(block_fi
     assert bands[13].temperature_coefficient == pytest.approx(low + (high - low) / 3, rel=1e-6)
     assert bands[14].temperature_coefficient == pytest.approx(low + 2 * (high - low) / 3, rel=1e-6)
     assert bands[16 - 1].fitted and not bands[13].fitted
+
+
+def test_design_soft_start_shares_hold_the_window_from_ss_6():
+    p = params(soft_start=list(SOFT_START_SHARES))
+    assert p.vref(64, 6) == pytest.approx(p.vref(64, 7))
+    assert p.vref(64, 5) == pytest.approx(p.vref(64, 7) * 15 / 21)
